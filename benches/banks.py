@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""Oscillator bank figures for one corner and one mismatch sample.
+
+Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, or by
+hand with --corner (and --seed, --out), which builds its own header and netlist.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ngrun import prepare, spiceinit  # noqa: E402
+from measure import compose_bands  # noqa: E402
+
+CELLS = ["dco_core", "coil_tank", "coil_feed", "dco_buffer"]
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# settling, then the window for frequency, amplitude and stress
+T_STOP = 12e-9
+T_SETTLE = 4e-9
+T_STRESS = 8e-9
+CYCLES = 24
+
+# the 14 band points, then fine and proportional steps at coarse 0, 32 and 63
+BAND = [(0, 0, 0), (63, 127, 0)]
+for bit in range(6):
+    BAND += [(2**bit - 1, 127, 0), (2**bit, 0, 0)]
+STEPS = [(32, 127, 0), (63, 0, 0), (0, 0, 1), (32, 0, 1), (63, 0, 1)]
+RUNS = BAND + STEPS
+
+POINT = re.compile(r"^run_c(\d+)_f(\d+)_p(\d)_(freq|amp|stress)\s*=\s*(\S+)\s*$")
+GAIN = re.compile(r"^startup gon=(\S+) goff=(\S+)\s*$")
+BAD = re.compile(r"\berror\b|fatal|no such|could not|timestep too small|out of interval",
+                 re.IGNORECASE)
+
+
+def stress_pairs():
+    """Node pairs across the gate oxide of every device that sees the tank."""
+    core = "xosc.xcore"
+    pairs = []
+    for side in "pn":
+        gate = f"{core}.gate_{side}"
+        pairs += [(gate, "xosc.cs"), (gate, f"tank_{side}")]
+    pairs.append(("tank_p", "tank_n"))
+    for bit in range(6):
+        for node in (f"{core}.sp{bit}", f"{core}.sn{bit}"):
+            pairs.append((f"{core}.gate{bit}", node))
+    for bit in range(7):
+        for tank in ("tank_p", "tank_n"):
+            pairs.append((tank, f"{core}.drive{bit}"))
+    for tank in ("tank_p", "tank_n"):
+        pairs.append((tank, "prop"))
+    for buffer, outputs in (("xbuf1", ("div_p", "div_n")), ("xbuf2", ("post_p", "post_n"))):
+        for side, out in zip("pn", outputs):
+            pairs += [(f"{buffer}.gate_{side}", out), (f"{buffer}.gate_{side}", "vdd")]
+    return pairs
+
+
+def alter_lines(coarse, fine, prop, vdd):
+    lines = [f"alter vc{bit} dc = {vdd if coarse >> bit & 1 else 0}" for bit in range(6)]
+    lines += [f"alter vf{bit} dc = {vdd if fine >> bit & 1 else 0}" for bit in range(7)]
+    lines.append(f"alter vp dc = {0.9 if prop else 0}")
+    return lines
+
+
+def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
+    lines = [
+        "banks: dco_osc with both buffers, band edges, carries, steps and start-up gain",
+        f".include {header}",
+    ]
+    if stdcells:
+        lines.append(f".include {stdcells}")
+    lines += [
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'dco_osc.sp'}",
+        "",
+        "* input pair of a cml stage with a 1 mA tail and rppd loads, standing in for cml_div2 and postdiv",
+        ".subckt banks_next_stage in_p in_n vb vdd vss",
+        "xm1 out_n in_p tail vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u",
+        "xm2 out_p in_n tail vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u",
+        "xm3 tail vb vss vss sg13_lv_nmos w=2u l=0.5u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xr1 vdd out_n vss rppd w=1u l=1.3u b=0",
+        "xr2 vdd out_p vss rppd w=1u l=1.3u b=0",
+        "cw1 out_n vss 10f",
+        "cw2 out_p vss 10f",
+        ".ends",
+        "",
+        "vcore vdd_core 0 {vdd}",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vvar vvar_source 0 0.9",
+        "rvar vvar_source vvar 5",
+        "",
+        "* bias in place of bias_rppd: one pair unit as the vbp replica, the 100 uA reference device for vb",
+        "xmp vbp vbp vdd_core vdd_core sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
+        "ip vbp vss 200u",
+        "xmn vb vb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "in vdd vb 100u",
+        "",
+        "* codes through 1 kohm, set between runs",
+    ]
+    for bit in range(6):
+        lines += [f"vc{bit} code_c{bit} 0 0", f"rc{bit} code_c{bit} coarse{bit} 1k"]
+    for bit in range(7):
+        lines += [f"vf{bit} code_f{bit} 0 0", f"rf{bit} code_f{bit} fine{bit} 1k"]
+    lines += ["vp code_p 0 0", "rp code_p prop 1k", ""]
+    lines += [
+        "xosc tank_p tank_n vbp vvar coarse0 coarse1 coarse2 coarse3 coarse4 coarse5",
+        "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 prop vdd_core vss dco_osc",
+        "xbuf1 tank_p tank_n div_p div_n vb vdd vss dco_buffer",
+        "xbuf2 tank_p tank_n post_p post_n vb vdd vss dco_buffer",
+        "xload1 div_p div_n vb vdd vss banks_next_stage",
+        "xload2 post_p post_n vb vdd vss banks_next_stage",
+        "",
+        "* steps held at the 5 ps limit, so the trapezoidal shift of (omega h)^2/12 is the same in every run",
+        ".option trtol=100",
+        "",
+        "* 1.3 pC kick, close to the final swing, so each run settles within a few ns",
+        "ikick tank_n tank_p pulse(0 26m 0 10p 10p 50p 1)",
+        "* differential probe for the start-up gain",
+        "iprobe tank_n tank_p dc 0 ac 0",
+        "",
+        ".control",
+    ]
+
+    pairs = stress_pairs()
+    for coarse, fine, prop in runs:
+        lines += alter_lines(coarse, fine, prop, vdd)
+        lines += [
+            f"tran 5p {T_STOP:g} 0 5p",
+            "let vd = v(tank_p) - v(tank_n)",
+            f"meas tran t_first when vd=0 rise=1 from={T_SETTLE:g} >> measures.log",
+            f"meas tran t_last when vd=0 rise={CYCLES + 1} from={T_SETTLE:g} >> measures.log",
+            f"meas tran peak max v(tank_p) from={T_STRESS:g} to={T_STOP:g} >> measures.log",
+            f"meas tran trough min v(tank_p) from={T_STRESS:g} to={T_STOP:g} >> measures.log",
+            f"let freq = {CYCLES} / (t_last - t_first)",
+            "let amp = (peak - trough) / 2",
+            f"let window = time ge {T_STRESS:g}",
+            "let stress = 0",
+        ]
+        for a, b in pairs:
+            lines += [
+                f"let across = vecmax(abs(v({a}) - v({b})) * window)",
+                "if across > stress",
+                "let stress = across",
+                "end",
+            ]
+        for quantity in ("freq", "amp", "stress"):
+            name = f"run_c{coarse}_f{fine}_p{prop}_{quantity}"
+            lines += [f"let {name} = {quantity}", f"print {name}"]
+
+    if not startup:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+    # The start-up gain is the pair's negative conductance over the loss of the loaded tank,
+    # both taken at the tank's resonance from the differential admittance at the operating
+    # point. The loss is measured with the pair cut off (replica current removed, so its gates
+    # rise to the supply), and the pair's conductance is the drop from that to the admittance
+    # with the pair biased.
+    lines += alter_lines(63, 127, 0, vdd)
+    lines += [
+        "alter ikick pulse = [ 0 0 0 10p 10p 50p 1 ]",
+        "alter iprobe ac = 1",
+        "ac lin 301 2.5g 5.5g",
+        "let y = 1 / (v(tank_p) - v(tank_n))",
+        "let y_re = real(y)",
+        "let y_im = imag(y)",
+        "meas ac g_on find y_re when y_im=0 cross=1 >> measures.log",
+        'set g_on_value = "$&g_on"',
+        "alter ip dc = 0",
+        "ac lin 301 2.5g 5.5g",
+        "let y = 1 / (v(tank_p) - v(tank_n))",
+        "let y_re = real(y)",
+        "let y_im = imag(y)",
+        "meas ac g_off find y_re when y_im=0 cross=1 >> measures.log",
+        'echo "startup gon=$g_on_value goff=$&g_off"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def simulate(run_dir, header, netlist, stdcells, vdd, runs=RUNS, startup=True):
+    run_dir = Path(run_dir)
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    (run_dir / "banks.sp").write_text(deck(header, netlist, stdcells, vdd, runs, startup))
+    measures = run_dir / "measures.log"
+    if measures.exists():
+        measures.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "banks.sp"], cwd=run_dir, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "run.log").write_text(log)
+    text = log + (measures.read_text() if measures.exists() else "")
+    bad = [line for line in text.splitlines() if BAD.search(line)]
+    if result.returncode != 0 or bad:
+        sys.stderr.write(log[-3000:])
+        sys.exit("banks: ngspice failed: " + "; ".join(bad[:3]))
+
+    values, gain = {}, None
+    for line in log.splitlines():
+        match = POINT.match(line.strip())
+        if match:
+            run = tuple(int(match.group(k)) for k in (1, 2, 3))
+            values.setdefault(run, {})[match.group(4)] = number(match.group(5))
+        match = GAIN.match(line.strip())
+        if match:
+            gain = (number(match.group(1)), number(match.group(2)))
+    points = {run: (found["freq"], found["amp"], found["stress"])
+              for run, found in values.items() if len(found) == 3}
+    missing = [run for run in runs if run not in points]
+    if missing or (startup and gain is None):
+        sys.exit(f"banks: no result for {missing or 'the start-up gain'}")
+    for run, (freq, amp, stress) in points.items():
+        if not (2e9 < freq < 7e9 and 0.1 < amp < 2.0 and stress > 0):
+            sys.exit(f"banks: run {run} gave freq {freq:g}, amp {amp:g}, stress {stress:g}")
+    return points, gain
+
+
+def figures(points, gain):
+    freq = {run: value[0] for run, value in points.items()}
+    try:
+        bands = compose_bands({(c, f): freq[(c, f, 0)] for c, f, _ in BAND})
+    except ValueError as error:
+        sys.exit(f"banks: {error}")
+    g_on, g_off = gain
+    if g_off <= 0:
+        sys.exit(f"banks: tank loss {g_off:g} S is not positive")
+
+    out = {
+        "f_low_ghz": bands["f_low_hz"] / 1e9,
+        "f_high_ghz": bands["f_high_hz"] / 1e9,
+        "overlap_pct": bands["overlap_pct"],
+        "startup_gain": (g_off - g_on) / g_off,
+        "vgs_peak_v": max(value[2] for value in points.values()),
+        "fine_step_khz": (freq[(32, 0, 0)] - freq[(32, 127, 0)]) / 127 / 1e3,
+        "prop_step_khz": (freq[(32, 0, 0)] - freq[(32, 0, 1)]) / 1e3,
+        "amp_v": min(value[1] for value in points.values()),
+    }
+    out["fine_step_khz_c0"] = (freq[(0, 0, 0)] - freq[(0, 127, 0)]) / 127 / 1e3
+    out["fine_step_khz_c63"] = (freq[(63, 0, 0)] - freq[(63, 127, 0)]) / 127 / 1e3
+    out["prop_step_khz_c0"] = (freq[(0, 0, 0)] - freq[(0, 0, 1)]) / 1e3
+    out["prop_step_khz_c63"] = (freq[(63, 0, 0)] - freq[(63, 0, 1)]) / 1e3
+    out["amp_v_max"] = max(value[1] for value in points.values())
+    out["worst_transition"] = bands["worst_transition"]
+    out["compose_residual_pct"] = bands["residual_pct"]
+    out["tank_loss_ms"] = g_off * 1e3
+    for coarse, fine, _ in BAND:
+        out[f"f_c{coarse}_f{fine}_ghz"] = freq[(coarse, fine, 0)] / 1e9
+    return out
+
+
+def by_hand(corner, seed, out, folder):
+    """Header, netlist and run folder for a run outside signoff."""
+    name = corner + (f"_seed{seed}" if seed else "")
+    run_dir = Path(out) if out else ROOT / "build" / folder / name
+    prepare(run_dir, corner, seed)
+    header = run_dir / "header.spice"
+    netlist = run_dir / "netlist.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    text = header.read_text()
+    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.MULTILINE).group(1))
+    return run_dir, header, netlist, text, vdd
+
+
+def stdcell_include(header_text, netlist_text):
+    if "sg13g2_stdcell.spice" in header_text or re.search(
+            r"^\s*\.subckt\s+sg13g2_inv_1\b", netlist_text, re.MULTILINE | re.IGNORECASE):
+        return None
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("banks: PDK_ROOT is not set")
+    return os.path.expandvars(STDCELLS)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--out")
+    args = parser.parse_args()
+
+    if args.corner:
+        run_dir, header, netlist, text, vdd = by_hand(args.corner, args.seed, args.out, "banks")
+    else:
+        try:
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            run_dir = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            sys.exit(f"banks: {missing} is not set; give --corner to run by hand")
+        text = header.read_text()
+        extra = []
+        for pattern, line, variable in (
+            (r"^\.temp\b", ".temp {}", "SIGNOFF_TEMP"),
+            (r"^\.param\s+vdd\b", ".param vdd={}", "SIGNOFF_VDD"),
+            (r"^\.param\s+coil_q\b", ".param coil_q={}", "SIGNOFF_COIL_Q"),
+        ):
+            if not re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+                if variable not in os.environ:
+                    sys.exit(f"banks: the header lacks {line.split()[0]} and {variable} is not set")
+                extra.append(line.format(os.environ[variable]))
+        if extra:
+            local = run_dir / "banks_header.spice"
+            local.write_text(f".include {header}\n" + "\n".join(extra) + "\n")
+            header = local
+
+    stdcells = stdcell_include(text, netlist.read_text())
+    points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd)
+    for key, value in figures(points, gain).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

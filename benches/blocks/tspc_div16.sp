@@ -1,0 +1,140 @@
+tspc_div16 testbench: division, speed, realignment after hold, output skew
+.param fclk=2e9 tph=0 fref=125e6 free=0
+.include header.spice
+.include spice/tspc_div16.sp
+
+vdut vdd 0 {vdd}
+vbench vddb 0 {vdd}
+
+* clock squared from a sine by kit inverters
+vclk clk_src 0 sin({vdd/2} {vdd/2} {fclk} 0 0 0)
+xclk1 clk_b clk_src vddb 0 sg13g2_inv_4
+xclk2 clk clk_b vddb 0 sg13g2_inv_4
+
+* reference squared from a sine and moved by tph against the clock; sines keep the
+* solver free of source breakpoints, which stalled it here
+vref ref_src 0 sin({vdd/2} {vdd/2} {fref} 0 0 {-360*fref*(tph+2n)})
+xref1 ref_1 ref_src vddb 0 sg13g2_inv_1
+xref2 ref_2 ref_1 vddb 0 sg13g2_inv_1
+xref3 ref_b ref_2 vddb 0 sg13g2_inv_2
+xref4 ref ref_b vddb 0 sg13g2_inv_2
+vreq req_src 0 pwl(0 {vdd} {9n+tph} {vdd} {9.1n+tph} 0)
+* free=1 keeps hold low for the speed runs
+vfree run 0 {vdd*(1-free)}
+xreq req req_src run vddb 0 sg13g2_and2_1
+xflop hold hold_n ref req vddb vddb 0 sg13g2_dfrbp_1
+
+xdut clk hold fb fb_b q0 q1 q2 vdd 0 tspc_div16
+
+* loads: sense-amplifier input pairs, the fb-domain clock pin, probes on the stage outputs
+xsa1 sa_1 fb sa_tail 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsa2 sa_2 fb_b sa_tail 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vsa1 sa_1 0 0.6
+vsa2 sa_2 0 0.6
+vsat sa_tail 0 0
+xfbclk fbq fbq_n fb fbq_n vddb vddb 0 sg13g2_dfrbp_1
+xq0 q0_l q0 vddb 0 sg13g2_inv_1
+xq1 q1_l q1 vddb 0 sg13g2_inv_1
+xq2 q2_l q2 vddb 0 sg13g2_inv_1
+
+.control
+* state kept across runs sits in shell variables, because each run opens a new plot
+set worst = 0
+set lowest = 1
+set highest = -1
+set edges_low = 100
+set edges_high = 0
+set skew = 0
+set fmax = 0
+set passing = 1
+
+* realignment at eight phases of the clock against the reference
+foreach ph 0 62.5e-12 125e-12 187.5e-12 250e-12 312.5e-12 375e-12 437.5e-12
+  alterparam tph = $ph
+  reset
+  tran 2p 21.7n 0 2p
+  meas tran t_rel when v(ref)=0.6 rise=2
+  meas tran t_next when v(ref)=0.6 rise=3
+  meas tran t_hold when v(hold)=0.6 fall=1 td=5n
+  meas tran t_fb when v(fb)=0.6 rise=1 td=t_hold
+  let offset = t_fb - t_next
+  let lag = t_hold - t_rel
+
+  * clock edges from hold falling to the fb edge
+  let s = v(clk) gt 0.6
+  let inside = (time gt t_hold) * (time lt t_fb)
+  let len = length(s)
+  let rising = s[1,len-1] * (1 - s[0,len-2]) * inside[1,len-1]
+  let nclk = floor(mean(rising) * (len - 1) + 0.5)
+  echo "phase $ph s: hold falls $&lag s after the reference edge, fb $&offset s from the next one, $&nclk clk rising edges"
+
+  * fb against fb_b at both edges
+  meas tran fb_fall when v(fb)=0.6 fall=1 td=t_hold
+  meas tran fbb_rise when v(fb_b)=0.6 rise=1 td=t_hold
+  meas tran fbb_fall when v(fb_b)=0.6 fall=1 td=t_hold
+  let skew_run = max(abs(t_fb - fbb_fall), abs(fb_fall - fbb_rise))
+
+  let acc = max(abs(offset), $worst)
+  set worst = "$&acc"
+  let acc = min(offset, $lowest)
+  set lowest = "$&acc"
+  let acc = max(offset, $highest)
+  set highest = "$&acc"
+  let acc = min(nclk, $edges_low)
+  set edges_low = "$&acc"
+  let acc = max(nclk, $edges_high)
+  set edges_high = "$&acc"
+  let acc = max(skew_run, $skew)
+  set skew = "$&acc"
+end
+let realign = $worst*1e12
+let realign_min = $lowest*1e12
+let realign_max = $highest*1e12
+let skew_ps = $skew*1e12
+echo "realign_ps = $&realign"
+echo "realign_min_ps = $&realign_min"
+echo "realign_max_ps = $&realign_max"
+echo "release_edges_min = $edges_low"
+echo "release_edges_max = $edges_high"
+echo "skew_ps = $&skew_ps"
+
+* division and speed with hold low: 48 clock periods between the first and the fourth fb edge
+alterparam tph = 0
+alterparam free = 1
+foreach f 2e9 2.6e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9
+  if $passing gt 0
+    alterparam fclk = $f
+    reset
+    let tstop = 3e-9 + 70/$f
+    tran 2p $&tstop 0 2p
+    let s = v(fb) gt 0.6
+    let len = length(s)
+    let late = time gt 3e-9
+    let rising = s[1,len-1] * (1 - s[0,len-2]) * late[1,len-1]
+    let nfb = floor(mean(rising) * (len - 1) + 0.5)
+    let nclk = 0
+    if nfb ge 4
+      meas tran fb1 when v(fb)=0.6 rise=1 td=3n
+      meas tran fb4 when v(fb)=0.6 rise=4 td=3n
+      let c = v(clk) gt 0.6
+      let inside = (time gt fb1) * (time le fb4)
+      let crising = c[1,len-1] * (1 - c[0,len-2]) * inside[1,len-1]
+      let nclk = floor(mean(crising) * (len - 1) + 0.5)
+      if $f eq 2e9
+        meas tran i_run avg i(vdut) from=fb1 to=fb4
+        let i_ua = -i_run*1e6
+        echo "i_ua = $&i_ua"
+      end
+    end
+    echo "clock $f Hz: $&nclk clock edges over three fb periods"
+    if nclk eq 48
+      set fmax = $f
+    else
+      set passing = 0
+    end
+  end
+end
+let fmax_ghz = $fmax/1e9
+echo "fmax_ghz = $&fmax_ghz"
+.endc
+.end

@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+"""Edge, frequency, phase and band measurements for the hohlok benches."""
+
+import argparse
+import math
+import operator
+import sys
+
+import numpy as np
+
+COARSE_BITS = 6
+FINE_MAX = 127
+COARSE_MAX = 2**COARSE_BITS - 1
+FINAL_CYCLES = 16
+
+
+def _trace(t, v):
+    """Return t and v as checked float arrays of equal length."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and voltage must be one-dimensional")
+    if t.size != v.size:
+        raise ValueError(f"{t.size} time points against {v.size} voltages")
+    if t.size < 2:
+        raise ValueError("a trace needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("trace holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time decreases")
+    return t, v
+
+
+def _edges(edges, name):
+    """Return edge times as a checked, increasing float array."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of times")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must increase")
+    return edges
+
+
+def _positive(value, name):
+    """Return value as a float, refusing zero, negative and non-finite values."""
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value}")
+    return value
+
+
+def crossings(t, v, level, edge="rise"):
+    """Interpolated times at which v crosses level on edge "rise", "fall" or "both"."""
+    t, v = _trace(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+
+    # a sample exactly at the level counts as high, so rises and falls alternate
+    high = v >= level
+    rise = np.flatnonzero(~high[:-1] & high[1:])
+    fall = np.flatnonzero(high[:-1] & ~high[1:])
+    if edge == "rise":
+        index = rise
+    elif edge == "fall":
+        index = fall
+    else:
+        index = np.sort(np.concatenate((rise, fall)))
+
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def mean_frequency(t, v, level, skip=0.0, minimum=10):
+    """Mean frequency (Hz) of the rising crossings after the first skip seconds."""
+    skip = float(skip)
+    if not (math.isfinite(skip) and skip >= 0):
+        raise ValueError(f"skip must be zero or positive, got {skip}")
+    t, v = _trace(t, v)
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= t[0] + skip]
+    if edges.size < max(int(minimum), 2):
+        raise ValueError(f"{edges.size} rising crossings after the skip, {minimum} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_offsets(ref_edges, fb_edges, period):
+    """Offset of the nearest feedback edge from every reference edge (s, positive when late)."""
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges")
+    period = _positive(period, "period")
+
+    after = np.minimum(np.searchsorted(fb, ref), fb.size - 1)
+    before = np.maximum(after - 1, 0)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    offsets = fb[nearest] - ref
+
+    missing = np.flatnonzero(np.abs(offsets) >= period / 2)
+    if missing.size:
+        when = ref[missing[0]]
+        raise ValueError(f"no feedback edge within half a period of reference edge {when:.6e}")
+    if np.any(np.diff(nearest) == 0):
+        raise ValueError("two reference edges share one feedback edge")
+    return offsets
+
+
+def _final_mean(offsets):
+    """Mean of the last FINAL_CYCLES offsets, or of all when fewer."""
+    return float(np.mean(offsets[-FINAL_CYCLES:]))
+
+
+def hold_cycles(offsets, window):
+    """Number of trailing cycles whose offset stays within window of the final mean offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0:
+        raise ValueError("offsets must be a non-empty list")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets hold a value that is not finite")
+    window = _positive(window, "window")
+
+    outside = np.flatnonzero(np.abs(offsets - _final_mean(offsets)) > window)
+    if outside.size == 0:
+        return int(offsets.size)
+    return int(offsets.size - 1 - outside[-1])
+
+
+def settle_time(ref_edges, offsets, window, start):
+    """Time from start to the first edge of the trailing held run, ValueError if never settled."""
+    ref = _edges(ref_edges, "reference edges")
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != ref.shape:
+        raise ValueError(f"{ref.size} reference edges against {offsets.size} offsets")
+    start = float(start)
+    if not math.isfinite(start):
+        raise ValueError("start must be finite")
+
+    # an unsettled run has no settling time, and raising keeps it from being printed as one
+    held = hold_cycles(offsets, window)
+    if held == 0:
+        raise ValueError("the offset never settles within the window")
+
+    # a run held since before start is settled at start
+    return max(0.0, float(ref[ref.size - held]) - start)
+
+
+def _code(key):
+    """Return a band point key as a checked (coarse, fine) pair of ints."""
+    try:
+        coarse, fine = (operator.index(part) for part in key)
+    except (TypeError, ValueError):
+        raise ValueError(f"band point {key!r} is not a (coarse, fine) pair of integers") from None
+    if not (0 <= coarse <= COARSE_MAX and 0 <= fine <= FINE_MAX):
+        raise ValueError(f"band point {key!r} is out of range")
+    return coarse, fine
+
+
+def _band_points(points):
+    """Return the band points as a checked dict of (coarse, fine) to frequency."""
+    checked = {}
+    for key, frequency in points.items():
+        code = _code(key)
+        frequency = float(frequency)
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band point {code} has frequency {frequency}")
+        checked[code] = frequency
+    return checked
+
+
+def _transition_overlaps(high, low, carries=None):
+    """Overlap of every transition n to n + 1 in percent of the smaller fine range."""
+    overlap = high[1:] - low[:-1]
+    for n, value in (carries or {}).items():
+        overlap[n] = value
+    fine_range = high - low
+    return 100.0 * overlap / np.minimum(fine_range[:-1], fine_range[1:])
+
+
+def compose_bands(points):
+    """Least band overlap of all coarse transitions, composed from fitted per-bit capacitances."""
+    measured = _band_points(points)
+    required = [(0, 0), (COARSE_MAX, FINE_MAX)]
+    for k in range(COARSE_BITS):
+        required += [(2**k - 1, FINE_MAX), (2**k, 0)]
+    missing = [code for code in required if code not in measured]
+    if missing:
+        raise ValueError(f"band points missing: {missing}")
+
+    # direction of the banks
+    top = measured[(0, 0)]
+    if measured[(0, FINE_MAX)] >= top:
+        raise ValueError("fine 127 is not below fine 0 at coarse 0, the fine bank counts backwards")
+    for k in range(COARSE_BITS):
+        if measured[(2**k, 0)] >= top:
+            raise ValueError(f"coarse {2**k} is not below coarse 0, bit {k} counts backwards")
+    if measured[(COARSE_MAX, FINE_MAX)] >= min(measured[code] for code in required[2:]):
+        raise ValueError("coarse 63 at fine 127 is not the lowest point, the banks count backwards")
+
+    # least-squares fit of y = 1/f^2, scaled to the top point to keep the numbers near 1
+    codes = sorted(measured)
+    design = np.array(
+        [[1.0] + [float(c >> k & 1) for k in range(COARSE_BITS)] + [f / FINE_MAX] for c, f in codes]
+    )
+    frequency = np.array([measured[code] for code in codes])
+    scale = top**-2
+    y = frequency**-2 / scale
+    solution = np.linalg.lstsq(design, y, rcond=None)[0]
+    fitted = 1.0 / np.sqrt(design @ solution * scale)
+    residual_pct = 100.0 * float(np.max(np.abs(fitted / frequency - 1.0)))
+
+    y_base, weights, fine_full = solution[0], solution[1:-1], solution[-1]
+    if fine_full <= 0 or np.any(weights <= 0):
+        raise ValueError("a fitted bank weight is not positive, the banks count backwards")
+
+    # composed band edges
+    coarse = np.arange(COARSE_MAX + 1)
+    y_coarse = y_base + sum(weights[k] * (coarse >> k & 1) for k in range(COARSE_BITS))
+    high = 1.0 / np.sqrt(y_coarse * scale)
+    low = 1.0 / np.sqrt((y_coarse + fine_full) * scale)
+
+    # the six major carries take their overlap from the measured points
+    carries = {}
+    for k in range(COARSE_BITS):
+        n = 2**k - 1
+        carries[n] = measured[(n + 1, 0)] - measured[(n, FINE_MAX)]
+    overlaps = _transition_overlaps(high, low, carries)
+    worst = int(np.argmin(overlaps))
+
+    freq = {}
+    for c in coarse:
+        freq[(int(c), 0)] = float(high[c])
+        freq[(int(c), FINE_MAX)] = float(low[c])
+    return {
+        "overlap_pct": float(overlaps[worst]),
+        "worst_transition": worst,
+        "f_low_hz": measured[(COARSE_MAX, FINE_MAX)],
+        "f_high_hz": top,
+        "freq": freq,
+        "bits": {
+            "y_base": float(y_base * scale),
+            "w": [float(w * scale) for w in weights],
+            "F": float(fine_full * scale),
+        },
+        "residual_pct": residual_pct,
+    }
+
+
+def sweep_overlap(points):
+    """Least band overlap from a sweep that measured every coarse code at fine 0 and 127."""
+    measured = _band_points(points)
+    missing = [
+        (c, f) for c in range(COARSE_MAX + 1) for f in (0, FINE_MAX) if (c, f) not in measured
+    ]
+    if missing:
+        raise ValueError(f"band points missing: {missing}")
+
+    high = np.array([measured[(c, 0)] for c in range(COARSE_MAX + 1)])
+    low = np.array([measured[(c, FINE_MAX)] for c in range(COARSE_MAX + 1)])
+    if np.any(low >= high):
+        raise ValueError("a band has fine 127 at or above fine 0, the fine bank counts backwards")
+    overlaps = _transition_overlaps(high, low)
+    worst = int(np.argmin(overlaps))
+    return {"overlap_pct": float(overlaps[worst]), "worst_transition": worst}
+
+
+def read_wrdata(path, pair=1):
+    """Time and voltage of one column pair of an ngspice wrdata file, refusing any bad line."""
+    if pair < 1:
+        raise ValueError(f"column pair {pair} does not exist")
+    rows = []
+    width = None
+    with open(path, encoding="ascii") as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+            if not values or len(values) % 2:
+                raise ValueError(f"{path}:{number}: {len(values)} columns, not time and value pairs")
+            if width is None:
+                width = len(values)
+            elif len(values) != width:
+                raise ValueError(f"{path}:{number}: {len(values)} columns where line 1 has {width}")
+            rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    if 2 * pair > width:
+        raise ValueError(f"{path}: column pair {pair} does not exist in {width} columns")
+    data = np.array(rows)
+    return data[:, 2 * pair - 2], data[:, 2 * pair - 1]
+
+
+def main(argv=None):
+    """Print the mean frequency of one trace of a wrdata file."""
+    parser = argparse.ArgumentParser(description="Mean frequency of an ngspice wrdata trace.")
+    parser.add_argument("file", help="wrdata file (time and voltage columns, in pairs)")
+    parser.add_argument("--level", type=float, required=True, help="threshold voltage (V)")
+    parser.add_argument("--skip", type=float, default=0.0, help="start-up time to leave out (s)")
+    parser.add_argument("--pair", type=int, default=1, help="column pair to measure, from 1")
+    parser.add_argument("--minimum", type=int, default=10, help="least number of rising crossings")
+    args = parser.parse_args(argv)
+
+    try:
+        t, v = read_wrdata(args.file, args.pair)
+        frequency = mean_frequency(t, v, args.level, args.skip, args.minimum)
+    except (OSError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print(f"frequency_hz = {frequency:.10e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

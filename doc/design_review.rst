@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - With the pair's gates at the tank's 0 V and the sources at vdd, gm/ID is at most 2.7/V. Sized for 9 mW the loop gain at ss_1p14v_125c with coil Q of 10 is 0.6 to 0.8, so the oscillator does not start, and the gates see vdd plus the amplitude (1.76 V at ff) against the kit's 1.65 V rating.
+     - high
+     - The pair is cross-coupled through cap_cmim and its gates are biased from a PMOS replica near vdd - 0.7 V. Tank coil of 1.2 nH.
+     - Rows ``dco_startup`` (``banks.startup_gain``) and ``gate_stress`` (``banks.vgs_peak_v``) at every corner with 8 mismatch samples. Built.
+   * - R2
+     - After the band search the feedback edge lies anywhere within 4 ns of the reference. A sign-only loop orbits for 1400 to 4000 cycles and cold start takes 21 to 35 us.
+     - high
+     - ``tspc_div16`` has a ``hold`` port that realigns the feedback edge when the loop closes. The acquisition gear adds a kick of 8 fine steps, stepped down over 64 cycles, and the tracking accumulator is loaded from the mean of its last 32 values.
+     - ``realign_ps`` from the ``tspc_div16`` block bench (built, one corner at a time by make target). The loop filter's own testbench checks the kick, the step-down, the mean load and lock with one extra cycle of latency (built). ``model.lock_time_us`` over 64 seeds is not built yet.
+   * - R3
+     - Counting the 125 MHz feedback gives one count of 250 MHz in the 16-cycle window, and a binary search can't undo a wrong bit, so 40 to 80 % of starts end more than 16 MHz off.
+     - high
+     - ``tspc_count16`` counts the 2 GHz clock during each window, so one count is 250 MHz over the window. After the last window coarse is corrected by the remaining error and fine is preset.
+     - The ``tspc_count16`` block and its bench are built. ``model.search_residual_mhz`` and the logic bench's sweep of target bands with count slips are not built yet.
+   * - R4
+     - NMOS varactors with gates at the tank's 0 V invert only at the crest, so the steps scale with the 4th to 5th power of the amplitude and the fine range collapses at ss.
+     - high
+     - sg13_lv_pmos inversion varactors with source, drain and well driven between vss and the 0.9 V ``vvar`` rail.
+     - ``banks.fine_step_khz``, ``banks.prop_step_khz`` and ``banks.amp_v`` at coarse 0, 32 and 63 at every corner, and row ``band_overlap``. Built. The rows ``limit_cycle`` and ``random_jitter`` from fitted steps are not built yet.
+   * - R5
+     - With a beat of 20 to 30 cycles the decisions average to zero, so the lock rule declares lock 168 MHz off, and a wrong reference never sets ``cal_fail``.
+     - high
+     - Lock also needs no run of 17 equal decisions and a feedback count of 128 plus or minus 1. ``cal_fail`` on a search ending at a rail, a fourth walk, or no lock 15 us after start.
+     - Logic bench cases at 100 and 150 MHz reference, forced coarse offsets and a held-off oscillator model. Not built yet.
+   * - R6
+     - A toggle, two-flop synchronizer and edge detector on the rising feedback edge flag a lost reference 4.02 periods after the first missing edge, against 4.
+     - high
+     - A two-bit Gray count of reference edges is sampled on the falling feedback edge, and the flag rises after two edges without a change (3.5 periods).
+     - Logic bench with the reference stopped at 16 skews, rows ``ref_loss_flag`` and ``ref_loss_freeze``. Not built yet.
+   * - R7
+     - A reference lost during the band search resumed in the acquisition gear with an unfinished coarse code, 180 to 264 MHz off, and the count handshake stayed half open.
+     - high
+     - A ``calibrated`` flag set at the first lock. A loss before it restarts the search and a loss after it keeps the codes and realigns. ``ref_lost`` clears the counter and its handshake.
+     - Logic bench cases with the reference removed in each phase of the sequence. Not built yet.
+   * - R8
+     - The trapezoidal rule shifts an LC oscillator by (omega h)^2/12, 5 MHz at 5 ps steps, so presets taken from a smooth tuning run are 3 to 4 MHz off in the loop run.
+     - medium
+     - Presets come from an open-loop run of the loop's own deck with the same options and step limit, and the loop starts in the acquisition gear.
+     - ``loop.preset_error_mhz`` printed beside ``loop.hold_cycles``. Built.
+   * - R9
+     - Full bank sweeps and three long loop runs take 75 to 80 minutes on 8 cores, and a 16 ps start settles in 4 to 5 cycles, so one cycle is a fifth of the figure that the agreement row judges.
+     - medium
+     - The banks bench runs 14 transients a sample, composed from per-bit capacitances, in one ngspice process. Full sweeps are a make target. The loop starts 48 ps off.
+     - ``loop.cpu_minutes`` at each corner, and ``make banks-sweep`` against the composed ``overlap_pct`` at typical (built). ``loop.settle_mismatch_pct`` needs the model and is not built yet.

@@ -1,0 +1,133 @@
+`timescale 1ns / 1ps
+
+module loop_filter #(
+  parameter int REVERSALS = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       early,
+  input  logic       start,
+  input  logic       start_tracking,
+  input  logic [6:0] preset,
+  input  logic [3:0] kick,
+  output logic [6:0] fine,
+  output logic       tracking,
+  output logic       acquiring,
+  output logic       at_rail,
+  output logic       rail_high,
+  output logic [5:0] rail_cycles
+);
+
+  localparam logic [10:0] ACC_RESET = 11'(64 * 16);
+  localparam logic [10:0] ACC_MAX   = 11'(127 * 16);
+
+  logic [10:0] acc;  // fine code with four fractional bits
+  logic [5:0]  cycle;
+  logic [3:0]  kick_start;
+  logic [11:0] sum;
+  logic        early_last;
+  logic [3:0]  reversals;
+  logic        stepping;
+
+  // accumulator step and clamp
+  logic signed [12:0] acc_step;
+  logic signed [12:0] acc_sum;
+  logic [10:0]        acc_next;
+
+  assign acc_step = acquiring ? (early ? 13'sd16 : -13'sd16)
+                              : (early ? 13'sd1 : -13'sd1);
+  assign acc_sum  = $signed({2'b00, acc}) + acc_step;
+  assign acc_next = (acc_sum < 0) ? '0
+                  : (acc_sum > $signed({2'b00, ACC_MAX})) ? ACC_MAX
+                  : acc_sum[10:0];
+
+  // acquisition code with the kick
+  logic [6:0]        acc_code;
+  logic [3:0]        kick_now;
+  logic signed [8:0] kicked;
+  logic [6:0]        fine_kicked;
+
+  assign acc_code    = acc_next[10:4];
+  assign kick_now    = kick_start >> cycle[5:4];
+  assign kicked      = early ? $signed({2'b00, acc_code}) + $signed({5'b0, kick_now})
+                             : $signed({2'b00, acc_code}) - $signed({5'b0, kick_now});
+  assign fine_kicked = (kicked < 0) ? '0
+                     : (kicked > 9'sd127) ? 7'd127
+                     : kicked[6:0];
+
+  // The kick stays full until the decision has reversed REVERSALS times, and
+  // only then steps down. A start far off winds the integral up, and the full
+  // kick is what damps the orbits around the lock point that follow.
+  assign stepping = (reversals >= 4'(REVERSALS));
+
+  // mean of the last 32 accumulator values, in sixteenths
+  // The gear always lasts 64 updates, so the window is updates 33 to 64 and
+  // a running sum replaces a history buffer.
+  logic [11:0] sum_total;
+  logic [10:0] acc_mean;
+
+  assign sum_total = sum + {5'b0, acc_code};
+  assign acc_mean = 11'((sum_total + 12'd1) >> 1);
+
+  function automatic logic [6:0] rounded(input logic [10:0] value);
+    return 7'((value + 11'd8) >> 4);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc        <= ACC_RESET;
+      fine       <= 7'd64;
+      acquiring  <= 1'b0;
+      tracking   <= 1'b0;
+      cycle      <= '0;
+      kick_start <= '0;
+      sum        <= '0;
+      early_last <= 1'b0;
+      reversals  <= '0;
+    end else if (start || start_tracking) begin
+      acc        <= {preset, 4'b0};
+      fine       <= preset;
+      acquiring  <= start;
+      tracking   <= !start;
+      cycle      <= '0;
+      kick_start <= kick;
+      sum        <= '0;
+      early_last <= early;
+      reversals  <= '0;
+    end else if (acquiring) begin
+      early_last <= early;
+      if (!stepping && early != early_last)
+        reversals <= reversals + 4'd1;
+      if (stepping)
+        cycle <= cycle + 6'd1;
+      if (cycle[5])
+        sum <= sum_total;
+      if (cycle == 6'd63) begin
+        acc       <= acc_mean;
+        fine      <= rounded(acc_mean);
+        acquiring <= 1'b0;
+        tracking  <= 1'b1;
+      end else begin
+        acc  <= acc_next;
+        fine <= fine_kicked;
+      end
+    end else if (tracking) begin
+      acc  <= acc_next;
+      fine <= rounded(acc_next);
+    end
+  end
+
+  // rail flags and completed cycles at the rail
+  assign at_rail   = (acc == '0) || (acc == ACC_MAX);
+  assign rail_high = (acc == ACC_MAX);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rail_cycles <= '0;
+    else if (start || start_tracking || !at_rail || !(acquiring || tracking))
+      rail_cycles <= '0;
+    else if (rail_cycles != 6'd63)
+      rail_cycles <= rail_cycles + 6'd1;
+  end
+
+endmodule

@@ -1,0 +1,141 @@
+.subckt postdiv in_p in_n sel0 sel1 out_p out_n vbn vdd vss
+
+* input coupling and clock bias
+* The input is ac coupled because the clock pairs need about 1 V of common mode
+* and the dco_buffer gives 0.7 to 0.9 V.
+xcin1 in_p g_p cap_cmim w=16u l=16u
+xcin2 in_n g_n cap_cmim w=16u l=16u
+xrb1 vdd vcm vss rppd w=0.5u l=20u b=0
+xrb2 vcm vss vss rppd w=0.5u l=90u b=0
+xcb vcm vss cap_cmim w=10u l=10u
+xrg1 vcm g_p vss rppd w=0.5u l=40u b=0
+xrg2 vcm g_n vss rppd w=0.5u l=40u b=0
+cw1 g_p vss 4f
+cw2 g_n vss 4f
+
+* 4 ghz clock for retiming and output
+* xa1 keeps its enable switch on so that c1 trails k by exactly one stage.
+xa1 g_p g_n k_p k_n vbn vdd vdd vss postdiv_amp
+xa2 k_p k_n c1_p c1_n vbn en_c1 vdd vss postdiv_amp
+cw3 k_p vss 3f
+cw4 k_n vss 3f
+cw5 c1_p vss 3f
+cw6 c1_n vss 3f
+
+* divide by 2 and by 4
+* wide hold pairs and large loads give the loop gain the small input clock needs at ss
+xd1a c2_n c2_p g_n g_p c2q_p c2q_n vbn vdd vss postdiv_latch units=4 wd=4u wc=8u wh=6u rl=5u
+xd1b c2q_p c2q_n g_p g_n c2_p c2_n vbn vdd vss postdiv_latch units=4 wd=4u wc=8u wh=6u rl=5u
+xd2a c4_n c4_p c2_n c2_p c4q_p c4q_n vbn vdd vss postdiv_latch units=2 wd=2u wc=3u wh=4u rl=12u
+xd2b c4q_p c4q_n c2_p c2_n c4_p c4_n vbn vdd vss postdiv_latch units=2 wd=2u wc=3u wh=4u rl=12u
+cw7 c2_p vss 5f
+cw8 c2_n vss 5f
+cw9 c4_p vss 5f
+cw10 c4_n vss 5f
+
+* select synchronizer
+* Clocked on the falling edge of c4, so m1 and m2 settle at least 0.3 ns before
+* xr1a and xr2a sample them on the next falling edge.
+* xtoc2 only balances the load on c4
+xtoc1 c4_n clk4 vdd vss postdiv_tocmos
+xtoc2 c4_p spare vdd vss postdiv_tocmos
+xtie hi vdd vss sg13g2_tiehi
+xs0 s0 s0_b clk4 sel0 hi vdd vss sg13g2_dfrbp_1
+xs1 s1 s1_b clk4 sel1 hi vdd vss sg13g2_dfrbp_1
+xdec divided s0 s1 vdd vss sg13g2_or2_1
+xs2 m1 m1_b clk4 divided hi vdd vss sg13g2_dfrbp_1
+xs3 m2 m2_b clk4 s1 hi vdd vss sg13g2_dfrbp_1
+
+* path enables
+* The idle input of xmb is stopped, since its swing reaches the output through the
+* pair and shifts the 4 ghz edges by 2 ps. Each path starts about a c4 cycle before
+* the output switches to it and stops about a cycle after the output has left it.
+* Three taps keep the 4 ghz path running through the one-cycle 00 that a change
+* from 01 to 10 can leave in the synchronizer.
+xs4 m1_d1 m1_d1_b clk4 m1 hi vdd vss sg13g2_dfrbp_1
+xs5 m1_d2 m1_d2_b clk4 m1_d1 hi vdd vss sg13g2_dfrbp_1
+xen1 en_a m1 m1_d1 m1_d2 vdd vss sg13g2_or3_1
+xen2 en_c1 m1 m1_d1 m1_d2 vdd vss sg13g2_nand3_1
+
+* divided or direct: c4 flop, c2q low, then k high and k low
+* The last latch changes the select on the falling k edge in the quarter of the c4
+* cycle where c2 and c4 are both low, so each switch falls inside a low phase of the
+* old and the new clock.
+xr1a m1 m1_b c4_p c4_n r1a_p r1a_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+xr1b r1a_p r1a_n c4_n c4_p r1b_p r1b_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+xr1c r1b_p r1b_n c2q_n c2q_p r1c_p r1c_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+xr1d r1c_p r1c_n k_p k_n r1d_p r1d_n vbn vdd vss postdiv_latch units=2 wd=3u wc=3u wh=3u rl=7.5u
+* 0.6 V swing keeps the idle pair of xmb off
+xr1e r1d_p r1d_n k_n k_p h1_p h1_n vbn vdd vss postdiv_latch units=4 wd=3u wc=6u wh=3u rl=7u
+cw11 h1_p vss 2f
+cw12 h1_n vss 2f
+
+* /2 or /4: c4 flop, c2q low, then c2 low
+xr2a m2 m2_b c4_p c4_n r2a_p r2a_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+xr2b r2a_p r2a_n c4_n c4_p r2b_p r2b_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+xr2c r2b_p r2b_n c2q_n c2q_p r2c_p r2c_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
+* 0.6 V swing keeps the idle pair of xma off
+xr2d r2c_p r2c_n c2_n c2_p h2_p h2_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=23u
+
+* output multiplexers
+xma c2_p c2_n c4_p c4_n h2_p h2_n a_p a_n vbn en_a vdd vss postdiv_muxen units=2 wd=3u ws=3u rl=7.5u
+xmb c1_p c1_n a_p a_n h1_p h1_n out_p out_n vbn vdd vss postdiv_mux units=4 wd=5u ws=5u rl=3.6u
+cw13 a_p vss 3f
+cw14 a_n vss 3f
+cw15 out_p vss 6f
+cw16 out_n vss 6f
+.ends postdiv
+
+.subckt postdiv_amp in_p in_n q_p q_n vbn en vdd vss
+xr1 vdd q_n vss rppd w=1u l=5.5u b=0
+xr2 vdd q_p vss rppd w=1u l=5.5u b=0
+xm1 q_n in_p s vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2 q_p in_n s vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm3 s en t vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm4 t vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends postdiv_amp
+
+.subckt postdiv_latch d_p d_n clk_p clk_n q_p q_n vbn vdd vss units=1 wd=2u wc=2u wh=2u rl=4u
+xr1 vdd q_n vss rppd w=1u l={rl} b=0
+xr2 vdd q_p vss rppd w=1u l={rl} b=0
+xm1 q_n d_p t vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm2 q_p d_n t vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm3 q_n q_p h vss sg13_lv_nmos w={wh} l=0.13u as={wh*0.34u} ad={wh*0.34u} ps={2*wh+0.68u} pd={2*wh+0.68u}
+xm4 q_p q_n h vss sg13_lv_nmos w={wh} l=0.13u as={wh*0.34u} ad={wh*0.34u} ps={2*wh+0.68u} pd={2*wh+0.68u}
+xm5 t clk_p s vss sg13_lv_nmos w={wc} l=0.13u as={wc*0.34u} ad={wc*0.34u} ps={2*wc+0.68u} pd={2*wc+0.68u}
+xm6 h clk_n s vss sg13_lv_nmos w={wc} l=0.13u as={wc*0.34u} ad={wc*0.34u} ps={2*wc+0.68u} pd={2*wc+0.68u}
+xm7 s vbn vss vss sg13_lv_nmos w=2u l=0.5u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends postdiv_latch
+
+.subckt postdiv_mux a_p a_n b_p b_n s_p s_n q_p q_n vbn vdd vss units=1 wd=2u ws=2u rl=4u
+xr1 vdd q_n vss rppd w=1u l={rl} b=0
+xr2 vdd q_p vss rppd w=1u l={rl} b=0
+xm1 q_n a_p ta vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm2 q_p a_n ta vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm3 q_n b_p tb vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm4 q_p b_n tb vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm5 ta s_n s vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*ws+0.68u} pd={2*ws+0.68u}
+xm6 tb s_p s vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*ws+0.68u} pd={2*ws+0.68u}
+xm7 s vbn vss vss sg13_lv_nmos w=2u l=0.5u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends postdiv_mux
+
+.subckt postdiv_muxen a_p a_n b_p b_n s_p s_n q_p q_n vbn en vdd vss units=1 wd=2u ws=2u rl=4u
+xr1 vdd q_n vss rppd w=1u l={rl} b=0
+xr2 vdd q_p vss rppd w=1u l={rl} b=0
+xm1 q_n a_p ta vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm2 q_p a_n ta vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm3 q_n b_p tb vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm4 q_p b_n tb vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm5 ta s_n s vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*ws+0.68u} pd={2*ws+0.68u}
+xm6 tb s_p s vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*ws+0.68u} pd={2*ws+0.68u}
+xm7 s en t vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm8 t vbn vss vss sg13_lv_nmos w=2u l=0.5u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends postdiv_muxen
+
+.subckt postdiv_tocmos in out vdd vss
+* self-biased inverter, then a buffer
+xc1 in a cap_cmim w=5u l=5u
+xr1 a y vss rppd w=0.5u l=60u b=0
+xi1 y a vdd vss sg13g2_inv_1
+xi2 out y vdd vss sg13g2_inv_2
+.ends postdiv_tocmos
