@@ -42,6 +42,8 @@ BANK_SHARE = 0.0069        # one coarse step of capacitance over the tank's at c
 MAX_STEP = 5e-12
 SETTLE_TIME = 24e-9        # oscillator and dividers settle before the open-loop window
 KICK = 8
+# coarse codes that the open-loop search found at each corner
+COARSE_GUESS = {"tt_1p20v_25c": 28, "ss_1p14v_125c": 18, "ff_1p26v_m40c": 38}
 EDGE = 100e-12             # reference 10-90 edge
 
 
@@ -82,7 +84,8 @@ def bits(value, width):
     return [(value >> n) & 1 for n in range(width)]
 
 
-def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name):
+def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
+         gear="acquisition"):
     """The loop deck; before the first reference edge both runs are the same circuit."""
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
     lines = [f"hohlok {name}", f".include {header}"]
@@ -91,8 +94,11 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
     lines.append(f".include {netlist}")
     lines += [f".include {ROOT / 'spice' / (u + '.sp')}" for u in UPPER]
     lines += ["",
-              "* supply",
-              f"vsup vdd 0 {vdd}",
+              "* supply through the grid's resistance",
+              "* An ideal source straight onto the circuit stopped runs with a time step too small",
+              "* on its branch current.",
+              f"vsup supply 0 {vdd}",
+              "rgrid supply vdd 0.1",
               "",
               "* reference through 50 ohm with real edges, held low before its first edge"]
     if ref_edges:
@@ -131,12 +137,12 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
               "",
               "* loop filter in the logic, through bridges",
               f"vrst rst_a 0 pwl(0 0 4n 0 4.1n {vdd})"]
-    if start_at is None:
-        lines.append("vstart start_a 0 0")
-    else:
-        lines.append(f"vstart start_a 0 pwl(0 0 {start_at - 4e-9:.6e} 0 {start_at - 3.9e-9:.6e} {vdd} "
-                     f"{start_at + 3e-9:.6e} {vdd} {start_at + 3.1e-9:.6e} 0)")
-    lines.append("vtrack track_a 0 0")
+    pulse = "0"
+    if start_at is not None:
+        pulse = (f"pwl(0 0 {start_at - 4e-9:.6e} 0 {start_at - 3.9e-9:.6e} {vdd} "
+                 f"{start_at + 3e-9:.6e} {vdd} {start_at + 3.1e-9:.6e} 0)")
+    lines.append(f"vstart start_a 0 {pulse if gear == 'acquisition' else 0}")
+    lines.append(f"vtrack track_a 0 {pulse if gear == 'tracking' else 0}")
     for n, bit in enumerate(bits(preset, 7)):
         lines.append(f"vp{n} p{n}_a 0 {bit * vdd}")
     for n, bit in enumerate(bits(KICK, 4)):
@@ -151,9 +157,10 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "aout [d6 d5 d4 d3 d2 d1 d0] [fine6 fine5 fine4 fine3 fine2 fine1 fine0] dac",
         f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40e-12 t_fall=40e-12",
         "",
-        "* start the tank off its balance point",
-        ".ic v(xtop.tank_p)=0.05 v(xtop.tank_n)=-0.05",
-        ".options method=trap",
+        "* start kick, 120 fC across the tank",
+        "* An .ic on the tank nodes stopped runs at start-up with a time step too small.",
+        "ikick xtop.tank_n xtop.tank_p pulse(0 2m 20p 20p 20p 40p 1)",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
@@ -229,28 +236,36 @@ def main():
     parser.add_argument("--corner", default="tt_1p20v_25c")
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--out")
-    parser.add_argument("--coarse", type=int, default=32)
+    parser.add_argument("--coarse", type=int, help="coarse code of the first open-loop run")
     parser.add_argument("--open-only", action="store_true")
+    parser.add_argument("--gear", choices=["acquisition", "tracking"], default="acquisition",
+                        help="gear the closed loop starts in; tracking has no kick")
     args = parser.parse_args()
 
     run_dir, header, netlist, vdd = context(args)
     compile_logic(run_dir)
     wall = time.time()
 
-    # coarse code from short open-loop runs, then the preset from a full one
-    coarse = args.coarse
+    # preset from a full open-loop run at the expected coarse code; short runs
+    # search for another code only when that one is out of the fine bank's reach
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    coarse = args.coarse if args.coarse is not None else COARSE_GUESS.get(corner, 32)
     cpu_total = 0.0
-    for attempt in range(4):
-        found = open_loop(run_dir, header, netlist, vdd, coarse, SEARCH_CYCLES)
-        cpu_total += found["cpu"]
-        print(f"search at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
-        if abs(found["f_dco"] - F_TARGET) <= FINE_REACH:
-            break
-        coarse = next_coarse(coarse, found["f_dco"])
-    else:
-        raise RuntimeError("no coarse code puts the oscillator within the fine bank's reach")
     found = open_loop(run_dir, header, netlist, vdd, coarse)
     cpu_total += found["cpu"]
+    print(f"open loop at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
+    if abs(found["f_dco"] - F_TARGET) > FINE_REACH:
+        for attempt in range(4):
+            coarse = next_coarse(coarse, found["f_dco"])
+            found = open_loop(run_dir, header, netlist, vdd, coarse, SEARCH_CYCLES)
+            cpu_total += found["cpu"]
+            print(f"search at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
+            if abs(found["f_dco"] - F_TARGET) <= FINE_REACH:
+                break
+        else:
+            raise RuntimeError("no coarse code puts the oscillator within the fine bank's reach")
+        found = open_loop(run_dir, header, netlist, vdd, coarse)
+        cpu_total += found["cpu"]
     error = found["f_dco"] - F_TARGET
     print(f"open loop at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
     preset = int(round(64 + error / FINE_STEP))
@@ -268,7 +283,8 @@ def main():
         raise RuntimeError("open loop: the probe edge came before the first compared edge")
     ref_first = first_fb - START_ERROR - found["buffer_delay"]
     stop = ref_first + (CYCLES + 1) * PERIOD + 1e-9
-    text = deck(header, netlist, vdd, coarse, preset, ref_first, CYCLES + 2, ref_first, stop, "closed")
+    text = deck(header, netlist, vdd, coarse, preset, ref_first, CYCLES + 2, ref_first, stop, "closed",
+                args.gear)
     wave, cpu = simulate(run_dir, text, "closed")
     cpu_total += cpu
 
@@ -293,6 +309,7 @@ def main():
 
     np.savetxt(run_dir / "offsets.txt", np.column_stack([ref, offsets, fine_codes(wave, ref + PERIOD / 2, vdd)]),
                header="reference edge (s), feedback minus reference (s), fine code")
+    print(f"gear: {args.gear}")
     print(f"coarse = {coarse}")
     print(f"preset_fine = {preset}")
     print(f"open_loop_ghz = {found['f_dco'] / 1e9:.6f}")

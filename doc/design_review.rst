@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
+The plan was read against the specification twice. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
 
 First review
 ------------
@@ -60,3 +60,33 @@ First review
      - medium
      - The banks bench runs 14 transients a sample, composed from per-bit capacitances, in one ngspice process. Full sweeps are a make target. The loop starts 48 ps off.
      - ``loop.cpu_minutes`` at each corner, and ``make banks-sweep`` against the composed ``overlap_pct`` at typical (built). ``loop.settle_mismatch_pct`` needs the model and is not built yet.
+
+Second review
+-------------
+
+These cases were found by reading the plan, and each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - S1
+     - The band search joins the low four bits of ``tspc_count16`` to an upper count of ``fb`` edges, and ``fb`` runs at an arbitrary phase to the window. At 3.80 GHz the 16-cycle window holds 15 or 16 ``fb`` edges, so the count reads 243 or 259 and the search keeps a coarse bit it should clear, ending about 200 MHz low.
+     - high
+     - The upper count is clocked from ``tspc_count16`` q3 and cleared with it, and every bit is read after the gate closes.
+     - The band search is not built yet. The rule stands in the description of its open item, and the logic bench must sweep the ``fb`` phase.
+   * - S2
+     - A reference lost while ``hold`` stops ``tspc_div16`` stops ``fb`` too, so neither the sequencer nor the watchdog has a clock, ``ref_lost`` is never set and the loop is neither locked nor failed.
+     - high
+     - ``hold`` is timed on the 2 GHz clock, which ``tspc_count16`` leaves idle at that time. After two reference periods it is released and ``ref_lost`` is set.
+     - The sequencer and the watchdog are not built yet. The rule stands in the description of their open items, and the logic bench must remove the reference during realignment.
+   * - S3
+     - The transistor loop ran only in the acquisition gear, where the kick of 4 ps a cycle does most of the settling. A dead proportional path changed the settling of a 48 ps start by one cycle and passed ``hold_cycles``, while the tracking gear, the normal operating state, has no damping without it.
+     - medium
+     - The loop bench also runs the same start in the tracking gear with no kick (bench ``loop_tracking``), where the proportional varactor is the only damping.
+     - Row ``lock_tracking_typical`` of the project's configuration (``loop_tracking.hold_cycles`` at typical). The model's counterpart is not built yet.

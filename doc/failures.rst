@@ -3,6 +3,15 @@ Design failures
 
 Each failure met while designing is kept here with its cause and fix, grouped by block.
 
+dco_core
+--------
+
+Start-up against the power budget
+   Without a tail source the pair's gm is set by its own size, and at ss_1p14v_125c with a coil Q of 10 and coarse 63 a pair sized for 9 mW gave a start-up gain below 2. The pair was sized for the gain, and the core now draws about 15.4 mA (18.5 mW) at typical. The power row of the whole loop still holds, and the DCO's share is noted against its budget.
+
+Gate stress
+   With no tail the swing grew to about 1 V single-ended, and the gates, varactors and switches saw more than 1.65 V. PMOS diodes across the tank now conduct once the differential swing passes a threshold and hold the single-ended amplitude near 0.5 V, which gives a peak gate voltage of 1.59 V at ff_1p26v_m40c.
+
 bias_rppd
 ---------
 
@@ -20,6 +29,12 @@ Regulator amplifier offset
 
 vvar under load
    A w=8u pass device let ``vvar`` drop 38 mV under the 87 uA load of the bank drivers, because the amplifier's output reached its floor. A w=40u pass device fixed the drop but cut the phase margin to 22 to 37 degrees, and a 20 kohm and 5 pF lag network from the pass gate to vdd restored at least 62 degrees.
+
+postdiv
+-------
+
+Short phase into the real out_driver
+   With the 48u input pair of out_driver on the mux's 1 kohm loads, the mux output could not settle at 4 GHz, and the first high phase after a change from /4 to /1 came out at 97.6 ps at typical. A CML output buffer (8u pair, 280 ohm rppd loads, about 1 mA) now isolates the mux. One more buffer stage on the mux's select moves the select change well inside the c1 low phase, so the last 4 GHz phase before a change to /4 is no longer cut. The shortest phase is 122.5, 119.5 and 122.7 ps at tt, ss and ff (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and the block takes 4.8 mA at typical.
 
 out_driver
 ----------
@@ -41,3 +56,9 @@ Oscillator model at 0 V control
 
 Missing co-simulation image
    A missing VVP file only raised warnings in ngspice, and one run then hung. The smoke loop's post-processor now fails the run unless the filter enters acquisition at the start edge.
+
+Closed transistor loop
+----------------------
+
+Time step too small
+   A search run of the loop deck at coarse 28 stopped at 55 ns with a time step too small on the supply source's branch current, and the same deck with the KLU solver stopped at 1.3 ns. The supply source sat straight across the whole circuit. It now feeds the circuit through 0.1 ohm of grid resistance, and the deck runs with KLU.

@@ -65,8 +65,15 @@ xr1a m1 m1_b c4_p c4_n r1a_p r1a_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u
 xr1b r1a_p r1a_n c4_n c4_p r1b_p r1b_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
 xr1c r1b_p r1b_n c2q_n c2q_p r1c_p r1c_n vbn vdd vss postdiv_latch units=1 wd=2u wc=2u wh=2u rl=15u
 xr1d r1c_p r1c_n k_p k_n r1d_p r1d_n vbn vdd vss postdiv_latch units=2 wd=3u wc=3u wh=3u rl=7.5u
+xr1e r1d_p r1d_n k_n k_p l1_p l1_n vbn vdd vss postdiv_latch units=4 wd=3u wc=6u wh=3u rl=7u
+cw19 l1_p vss 2f
+cw20 l1_n vss 2f
+
+* select buffer
+* The select is delayed by one more stage so that it changes well inside the c1 low
+* phase, since a change on the falling c1 edge cuts the last 4 ghz phase before /4.
 * 0.6 V swing keeps the idle pair of xmb off
-xr1e r1d_p r1d_n k_n k_p h1_p h1_n vbn vdd vss postdiv_latch units=4 wd=3u wc=6u wh=3u rl=7u
+xh1 l1_p l1_n h1_p h1_n vbn vdd vss postdiv_buffer units=4 wd=4u wl=1u rl=7u
 cw11 h1_p vss 2f
 cw12 h1_n vss 2f
 
@@ -79,11 +86,20 @@ xr2d r2c_p r2c_n c2_n c2_p h2_p h2_n vbn vdd vss postdiv_latch units=1 wd=2u wc=
 
 * output multiplexers
 xma c2_p c2_n c4_p c4_n h2_p h2_n a_p a_n vbn en_a vdd vss postdiv_muxen units=2 wd=3u ws=3u rl=7.5u
-xmb c1_p c1_n a_p a_n h1_p h1_n out_p out_n vbn vdd vss postdiv_mux units=4 wd=5u ws=5u rl=3.6u
+xmb c1_p c1_n a_p a_n h1_p h1_n mux_p mux_n vbn vdd vss postdiv_mux units=4 wd=5u ws=5u rl=3.6u
 cw13 a_p vss 3f
 cw14 a_n vss 3f
-cw15 out_p vss 6f
-cw16 out_n vss 6f
+cw15 mux_p vss 3f
+cw16 mux_n vss 3f
+
+* output buffer
+* The mux drives out_driver through this buffer, because the 48u input pair of
+* out_driver on the 1 kohm mux loads keeps the mux from settling at 4 ghz and cuts the
+* first phase after a change from /4 to /1 to 98 ps.
+* 280 ohm loads at 1 mA for a fast 0.25 V swing, an 8u pair to keep the mux light
+xbuf mux_p mux_n out_p out_n vbn vdd vss postdiv_buffer units=12 wd=8u wl=4u rl=4u
+cw17 out_p vss 6f
+cw18 out_n vss 6f
 .ends postdiv
 
 .subckt postdiv_amp in_p in_n q_p q_n vbn en vdd vss
@@ -94,6 +110,14 @@ xm2 q_p in_n s vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.6
 xm3 s en t vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm4 t vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends postdiv_amp
+
+.subckt postdiv_buffer in_p in_n q_p q_n vbn vdd vss units=1 wd=2u wl=1u rl=4u
+xr1 vdd q_n vss rppd w={wl} l={rl} b=0
+xr2 vdd q_p vss rppd w={wl} l={rl} b=0
+xm1 q_n in_p s vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm2 q_p in_n s vss sg13_lv_nmos w={wd} l=0.13u as={wd*0.34u} ad={wd*0.34u} ps={2*wd+0.68u} pd={2*wd+0.68u}
+xm3 s vbn vss vss sg13_lv_nmos w=2u l=0.5u m={units} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends postdiv_buffer
 
 .subckt postdiv_latch d_p d_n clk_p clk_n q_p q_n vbn vdd vss units=1 wd=2u wc=2u wh=2u rl=4u
 xr1 vdd q_n vss rppd w=1u l={rl} b=0

@@ -17,6 +17,23 @@ xm8 o ck x3 vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
 xm9 x3 n2 vss vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
 .ends
 
+.subckt tspc_div16_first ck d o n2 vdd vss
+* input stage
+xm1 x1 d vdd vdd sg13_lv_pmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xm2 n1 ck x1 vdd sg13_lv_pmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xm3 n1 d vss vss sg13_lv_nmos w=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u l=0.13u
+
+* precharged stage, strong precharge for 2.6 GHz at ss
+xm4 n2 ck vdd vdd sg13_lv_pmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xm5 n2 ck x2 vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xm6 x2 n1 vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+
+* output stage
+xm7 o n2 vdd vdd sg13_lv_pmos w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u l=0.13u
+xm8 o ck x3 vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
+xm9 x3 n2 vss vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
+.ends
+
 .subckt tspc_div16 clk hold fb fb_b q0 q1 q2 vdd vss
 * hold buffers
 xm1 hold_b hold vss vss sg13_lv_nmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
@@ -25,15 +42,15 @@ xm3 hold_d hold_b vss vss sg13_lv_nmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xm4 hold_d hold_b vdd vdd sg13_lv_pmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
 
 * clock gate, low during hold
-xm5 gate_b clk x1 vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
-xm6 x1 hold_b vss vss sg13_lv_nmos w=1.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u l=0.13u
-xm7 gate_b clk vdd vdd sg13_lv_pmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
-xm8 gate_b hold_b vdd vdd sg13_lv_pmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
-xm9 ck0 gate_b vss vss sg13_lv_nmos w=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u l=0.13u
-xm10 ck0 gate_b vdd vdd sg13_lv_pmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.13u
+xm5 gate_b clk x1 vss sg13_lv_nmos w=4.5u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u l=0.13u
+xm6 x1 hold_b vss vss sg13_lv_nmos w=4.5u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u l=0.13u
+xm7 gate_b clk vdd vdd sg13_lv_pmos w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u l=0.13u
+xm8 gate_b hold_b vdd vdd sg13_lv_pmos w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u l=0.13u
+xm9 ck0 gate_b vss vss sg13_lv_nmos w=3u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u l=0.13u
+xm10 ck0 gate_b vdd vdd sg13_lv_pmos w=6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u l=0.13u
 
 * ripple stages, each toggles on the rising edge of the one before, so the state counts down
-xs0 ck0 o0 o0 s0_n2 vdd vss tspc_div16_flop
+xs0 ck0 o0 o0 s0_n2 vdd vss tspc_div16_first
 xs1 o0 o1 o1 s1_n2 vdd vss tspc_div16_flop
 xs2 o1 o2 o2 s2_n2 vdd vss tspc_div16_flop
 xs3 o2 o3 o3 s3_n2 vdd vss tspc_div16_flop

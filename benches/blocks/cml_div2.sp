@@ -30,7 +30,7 @@ set fmax = 0
 set passing = 1
 
 * 4 GHz: division, swing, common mode, current over 40 input periods after 3 ns
-tran 5p 13.5n 0 5p
+tran 4.93p 13.5n 0 4.93p
 let in_d = v(in_p) - v(in_n)
 let out_d = v(out_p) - v(out_n)
 let len = length(time)
@@ -42,10 +42,10 @@ let n_out = floor(mean(b[1,len-1] * (1 - b[0,len-2]) * inside[1,len-1]) * (len -
 let ratio = n_in / n_out
 echo "4 GHz: $&n_in input periods, $&n_out output periods"
 echo "ratio_4ghz = $&ratio"
-meas tran out_max max v(out_p) from=3n to=13n
-meas tran out_min min v(out_p) from=3n to=13n
-meas tran out_cm avg v(out_p) from=3n to=13n
-meas tran i_dut avg i(vdut) from=3n to=13n
+meas tran out_max max v(out_p) from=3n to=13n >> measures.log
+meas tran out_min min v(out_p) from=3n to=13n >> measures.log
+meas tran out_cm avg v(out_p) from=3n to=13n >> measures.log
+meas tran i_dut avg i(vdut) from=3n to=13n >> measures.log
 let swing = out_max - out_min
 let i_ma = -i_dut*1e3
 echo "swing_v = $&swing"
@@ -60,7 +60,7 @@ foreach f 4.5e9 5e9 5.1e9 5.5e9 6e9 6.5e9 7e9 7.5e9 8e9 8.5e9 9e9 9.5e9 10e9 11e
     let t0 = 3e-9
     let t1 = 3e-9 + 40/$f
     let tstop = t1 + 1/$f
-    let tmax = 0.02/$f
+    let tmax = 0.0193/$f
     tran $&tmax $&tstop 0 $&tmax
     let in_d = v(in_p) - v(in_n)
     let out_d = v(out_p) - v(out_n)

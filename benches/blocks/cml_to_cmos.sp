@@ -27,11 +27,11 @@ xdiv16 clk 0 fb fb_b q0 q1 q2 vddb 0 tspc_div16
 xcount clk 0 0 c0 c1 c2 c3 vddb 0 tspc_count16
 
 .control
-tran 2p 14n 0 2p
-meas tran t_rise when v(clk)=0.6 rise=1 td=10n
-meas tran t_fall when v(clk)=0.6 fall=1 td=t_rise
-meas tran t_next when v(clk)=0.6 rise=1 td=t_fall
-meas tran t_in when v(div_p)=v(div_n) rise=1 td=9.5n
+tran 1.93p 14n 0 1.93p
+meas tran t_rise when v(clk)=0.6 rise=1 td=10n >> measures.log
+meas tran t_fall when v(clk)=0.6 fall=1 td=t_rise >> measures.log
+meas tran t_next when v(clk)=0.6 rise=1 td=t_fall >> measures.log
+meas tran t_in when v(div_p)=v(div_n) rise=1 td=9.5n >> measures.log
 let period = t_next - t_rise
 let duty_pct = 100*(t_fall - t_rise)/period
 let delay = t_rise - t_in
@@ -40,15 +40,15 @@ let period_ps = period*1e12
 echo "period_ps = $&period_ps"
 echo "duty_pct = $&duty_pct"
 echo "delay_ps = $&delay_ps"
-meas tran t10r when v(clk)=0.12 rise=1 td=10n
-meas tran t90r when v(clk)=1.08 rise=1 td=t10r
-meas tran t90f when v(clk)=1.08 fall=1 td=10n
-meas tran t10f when v(clk)=0.12 fall=1 td=t90f
+meas tran t10r when v(clk)=0.12 rise=1 td=10n >> measures.log
+meas tran t90r when v(clk)=1.08 rise=1 td=t10r >> measures.log
+meas tran t90f when v(clk)=1.08 fall=1 td=10n >> measures.log
+meas tran t10f when v(clk)=0.12 fall=1 td=t90f >> measures.log
 let rise_ps = 1e12*(t90r - t10r)
 let fall_ps = 1e12*(t10f - t90f)
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
-meas tran i_dut avg i(vdut) from=t_rise to=t_next
+meas tran i_dut avg i(vdut) from=t_rise to=t_next >> measures.log
 let i_ua = -i_dut*1e6
 echo "i_ua = $&i_ua"
 .endc

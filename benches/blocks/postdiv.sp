@@ -2,6 +2,7 @@ postdiv output at each ratio
 .include header.spice
 .include spice/postdiv.sp
 .include spice/bias_rppd.sp
+.include spice/out_driver.sp
 
 .param fin=4e9 vcm=0.8 vamp=0.15
 
@@ -26,12 +27,21 @@ xb1 sel1 s1 vdd 0 sg13g2_buf_1
 
 xdut in_p in_n sel0 sel1 out_p out_n vbn vdut 0 postdiv
 
-* out_driver stand-in: the w=8u input pair of the interface, rppd loads, 4 mA tail
-xrl1 vdd dp 0 rppd w=10u l=3.5u b=0
-xrl2 vdd dn 0 rppd w=10u l=3.5u b=0
-xl1 dn out_p ls 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xl2 dp out_n ls 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xl3 ls vbn 0 0 sg13_lv_nmos w=2u l=0.5u m=40 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* real next stage into the standard output load
+xdrv out_p out_n clk_out_p clk_out_n vbn vdd 0 out_driver
+xload clk_out_p clk_out_n vbn vdd 0 out_driver_load
+
+* standard output load, copied from benches/blocks/out_driver.sp
+* 50 fF of wiring a side and the cml-to-cmos receiver's w=4u l=0.13u input pair
+.subckt out_driver_load p n vbn vdd vss
+cwire1 p vss 50f
+cwire2 n vss 50f
+xrx1 rx_n p rx_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrx2 rx_p n rx_tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrxtail rx_tail vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xrxload1 vdd rx_p vss rppd w=1u l=3.5u b=0
+xrxload2 vdd rx_n vss rppd w=1u l=3.5u b=0
+.ends
 
 * the noiseless dividers need a nudge out of their balanced start
 .ic v(xdut.c2_p)=1.2 v(xdut.c2_n)=0.8 v(xdut.c4_p)=1.2 v(xdut.c4_n)=0.8

@@ -42,15 +42,15 @@ compose when values 30 39 55 75 97 107 135
 compose expect values 7 7 13 0 13 0 3
 
 * counts, hold and clear at 2 GHz, then 100 ns gated off
-tran 5p 170n 0 5p
+tran 4.93p 170n 0 4.93p
 let per = 0.5e-9
 let i = 0
 while i lt length(when)
   let t = when[i]*per
-  meas tran b0 find v(q0) at=$&t
-  meas tran b1 find v(q1) at=$&t
-  meas tran b2 find v(q2) at=$&t
-  meas tran b3 find v(q3) at=$&t
+  meas tran b0 find v(q0) at=$&t >> measures.log
+  meas tran b1 find v(q1) at=$&t >> measures.log
+  meas tran b2 find v(q2) at=$&t >> measures.log
+  meas tran b3 find v(q3) at=$&t >> measures.log
   let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
   let want = expect[i]
   echo "read at $&t s: $&count, expected $&want"
@@ -60,18 +60,18 @@ while i lt length(when)
   end
   let i = i + 1
 end
-meas tran b0 find v(q0) at=169n
-meas tran b1 find v(q1) at=169n
-meas tran b2 find v(q2) at=169n
-meas tran b3 find v(q3) at=169n
+meas tran b0 find v(q0) at=169n >> measures.log
+meas tran b1 find v(q1) at=169n >> measures.log
+meas tran b2 find v(q2) at=169n >> measures.log
+meas tran b3 find v(q3) at=169n >> measures.log
 let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
 echo "read after 100 ns gated off: $&count, expected 3"
 if count ne 3
   let acc = $misses + 1
   set misses = "$&acc"
 end
-meas tran i_count avg i(vdut) from=55.5n to=64n
-meas tran i_gated avg i(vdut) from=70n to=170n
+meas tran i_count avg i(vdut) from=55.5n to=64n >> measures.log
+meas tran i_gated avg i(vdut) from=70n to=170n >> measures.log
 let count_ua = -i_count*1e6
 let gated_ua = -i_gated*1e6
 echo "count_errors = $misses"
@@ -89,16 +89,16 @@ foreach f 2.6e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9
     alterparam fclk = $f
     reset
     let tstop = 140/$f
-    tran 2p $&tstop 0 2p
+    tran 1.93p $&tstop 0 1.93p
     let per = 1/$f
     let wrong = 0
     let i = 0
     while i lt length(when)
       let t = when[i]*per
-      meas tran b0 find v(q0) at=$&t
-      meas tran b1 find v(q1) at=$&t
-      meas tran b2 find v(q2) at=$&t
-      meas tran b3 find v(q3) at=$&t
+      meas tran b0 find v(q0) at=$&t >> measures.log
+      meas tran b1 find v(q1) at=$&t >> measures.log
+      meas tran b2 find v(q2) at=$&t >> measures.log
+      meas tran b3 find v(q3) at=$&t >> measures.log
       let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
       if count ne expect[i]
         let wrong = wrong + 1

@@ -52,11 +52,11 @@ set passing = 1
 foreach ph 0 62.5e-12 125e-12 187.5e-12 250e-12 312.5e-12 375e-12 437.5e-12
   alterparam tph = $ph
   reset
-  tran 2p 21.7n 0 2p
-  meas tran t_rel when v(ref)=0.6 rise=2
-  meas tran t_next when v(ref)=0.6 rise=3
-  meas tran t_hold when v(hold)=0.6 fall=1 td=5n
-  meas tran t_fb when v(fb)=0.6 rise=1 td=t_hold
+  tran 1.93p 21.7n 0 1.93p
+  meas tran t_rel when v(ref)=0.6 rise=2 >> measures.log
+  meas tran t_next when v(ref)=0.6 rise=3 >> measures.log
+  meas tran t_hold when v(hold)=0.6 fall=1 td=5n >> measures.log
+  meas tran t_fb when v(fb)=0.6 rise=1 td=t_hold >> measures.log
   let offset = t_fb - t_next
   let lag = t_hold - t_rel
 
@@ -69,9 +69,9 @@ foreach ph 0 62.5e-12 125e-12 187.5e-12 250e-12 312.5e-12 375e-12 437.5e-12
   echo "phase $ph s: hold falls $&lag s after the reference edge, fb $&offset s from the next one, $&nclk clk rising edges"
 
   * fb against fb_b at both edges
-  meas tran fb_fall when v(fb)=0.6 fall=1 td=t_hold
-  meas tran fbb_rise when v(fb_b)=0.6 rise=1 td=t_hold
-  meas tran fbb_fall when v(fb_b)=0.6 fall=1 td=t_hold
+  meas tran fb_fall when v(fb)=0.6 fall=1 td=t_hold >> measures.log
+  meas tran fbb_rise when v(fb_b)=0.6 rise=1 td=t_hold >> measures.log
+  meas tran fbb_fall when v(fb_b)=0.6 fall=1 td=t_hold >> measures.log
   let skew_run = max(abs(t_fb - fbb_fall), abs(fb_fall - fbb_rise))
 
   let acc = max(abs(offset), $worst)
@@ -106,7 +106,7 @@ foreach f 2e9 2.6e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9
     alterparam fclk = $f
     reset
     let tstop = 3e-9 + 70/$f
-    tran 2p $&tstop 0 2p
+    tran 1.93p $&tstop 0 1.93p
     let s = v(fb) gt 0.6
     let len = length(s)
     let late = time gt 3e-9
@@ -114,14 +114,14 @@ foreach f 2e9 2.6e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9
     let nfb = floor(mean(rising) * (len - 1) + 0.5)
     let nclk = 0
     if nfb ge 4
-      meas tran fb1 when v(fb)=0.6 rise=1 td=3n
-      meas tran fb4 when v(fb)=0.6 rise=4 td=3n
+      meas tran fb1 when v(fb)=0.6 rise=1 td=3n >> measures.log
+      meas tran fb4 when v(fb)=0.6 rise=4 td=3n >> measures.log
       let c = v(clk) gt 0.6
       let inside = (time gt fb1) * (time le fb4)
       let crising = c[1,len-1] * (1 - c[0,len-2]) * inside[1,len-1]
       let nclk = floor(mean(crising) * (len - 1) + 0.5)
       if $f eq 2e9
-        meas tran i_run avg i(vdut) from=fb1 to=fb4
+        meas tran i_run avg i(vdut) from=fb1 to=fb4 >> measures.log
         let i_ua = -i_run*1e6
         echo "i_ua = $&i_ua"
       end
