@@ -62,3 +62,6 @@ Closed transistor loop
 
 Time step too small
    A search run of the loop deck at coarse 28 stopped at 55 ns with a time step too small on the supply source's branch current, and the same deck with the KLU solver stopped at 1.3 ns. The supply source sat straight across the whole circuit. It now feeds the circuit through 0.1 ohm of grid resistance, and the deck runs with KLU.
+
+Start-up from an initial condition
+   With the tank started by an ``.ic`` of 0.1 V across it, the loop deck stopped with a time step too small at 0.19 ns at ff_1p26v_m40c, and another run stopped in the sparse solver at 8.3 ns. The initial condition forced a step on a node held by the tank's inductors and the amplitude limiter. The tank is now started by a current pulse of 2 mA for 40 ps between its two sides at 20 ps, which the circuit's own elements absorb.

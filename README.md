@@ -21,7 +21,23 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (transistor netlists of the blocks, no extraction); no block is drawn yet and the real-number model is not built. Each figure names the run that made it. `signoff run signoff/hohlok.toml` is the judge, and its last line in CI is SIGNOFF OPEN while the items in `signoff/pending` stay open.
+
+| Row | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | Run |
+|---|---|---|---|---|---|
+LOOP_ROWS
+| `band_low`, `f_low_ghz` | at most 3.90 GHz | 3.636 to 3.639 | met | met | `banks`, 8 samples a corner |
+| `band_high`, `f_high_ghz` | at least 4.10 GHz | 4.384 to 4.389 | met | met | `banks`, 8 samples a corner |
+| `band_overlap`, `overlap_pct` | at least 30 % | 62.8 to 64.5 | met | met | `banks`, 8 samples a corner |
+| `dco_startup`, `startup_gain` | at least 2 | 3.10 to 3.21 | 2.24 | met | `banks`, 8 samples a corner |
+| `gate_stress`, `vgs_peak_v` | at most 1.65 V | 1.475 to 1.495 | met | 1.585 | `banks`, 8 samples a corner |
+| fine step | | 253 to 264 kHz | | | `banks` |
+| proportional step | | 1011 to 1084 kHz | | | `banks` |
+| overlap, all 64 codes | | 63.19 % (composed 63.82 %) | | | `make banks-sweep` |
+| `supply_pushing` (stretch) | at most 50 MHz/V | 28.07 | | | `pushing` deck |
+| `postdiv_min_phase` | at least 112 ps | 122.5 | 119.5 | 122.7 | `postdiv` deck |
+| `realign_ps` of `tspc_div16` | within 700 ps | 224 | 427 | 349 | `make bench-tspc_div16 CORNER=...` |
+
 
 ## Tools
 
@@ -43,7 +59,8 @@ Further targets: `make banks` (the banks bench by hand at `CORNER`), `make banks
 | `spice/` | one subcircuit a block, and the upper levels `dco_osc` and `hohlok_analog` |
 | `benches/` | the signoff benches (`banks.py`, `loop.py`, `postdiv.sp`, `pushing.sp`), the smoke loop, the measurement code `measure.py`, and `blocks/` with each block's own bench |
 | `rtl/` | the loop filter and its co-simulation wrapper |
-| `tests/` | tests of the measurement code, the loop filter's testbench (`rtl/`), inputs written here (`cases/`) |
+| `tests/` | tests of the measurement code, the loop filter's testbench (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and planted faults (`faults/`, none yet) |
+| `model/` | the real-number models (not built yet) |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | design review, design failures and plots |
 | `scripts/` | the block-bench runner and the plot generator |
