@@ -3,16 +3,13 @@ PYTHON ?= python3
 BLOCKS := dco_core cml_div2 cml_to_cmos tspc_div16 tspc_count16 ref_buffer bbpd_saff \
 	bbpd_retime bias_rppd postdiv out_driver
 
-.PHONY: all loop loop-tracking test test-python test-rtl smoke banks banks-sweep blocks signoff plots clean
+.PHONY: all loop test test-python test-rtl smoke banks banks-sweep blocks signoff plots clean
 
 all: loop
 
 # main job: the closed transistor loop at one corner
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER)
-
-loop-tracking:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --gear tracking --out build/loop_tracking/$(CORNER)
 
 test: test-python test-rtl smoke
 

@@ -3,10 +3,14 @@
 
 Run by signoff as a command bench (SIGNOFF_* environment), or by hand with
 --corner.  An open-loop run of the same deck finds the preset codes, then the
-loop is closed from them with the feedback edge 48 ps early.
+loop is closed from them with the feedback edge 48 ps early, twice at once: in
+the acquisition gear (kick of 8 fine steps, the figures without a prefix) and in
+the tracking gear with no kick, where the proportional varactor is the only
+damping (figures prefixed tracking_).
 """
 
 import argparse
+import concurrent.futures
 import os
 import resource
 import shutil
@@ -160,7 +164,9 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "* start kick, 120 fC across the tank",
         "* An .ic on the tank nodes stopped runs at start-up with a time step too small.",
         "ikick xtop.tank_n xtop.tank_p pulse(0 2m 20p 20p 20p 40p 1)",
-        ".options method=trap klu",
+        "* Gear integration: with the trapezoidal rule the closed run at ff_1p26v_m40c stopped",
+        "* with a time step too small on a fine-bank varactor's gate.",
+        ".options method=gear klu",
         "",
         ".control",
         "set num_threads=1",
@@ -178,10 +184,7 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
 def simulate(run_dir, text, name):
     path = run_dir / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngrun.run(path, run_dir, timeout=4 * 3600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    _, cpu = ngrun.run_timed(path, run_dir, timeout=4 * 3600)
     data = np.loadtxt(run_dir / f"{name}.txt")
     if data.ndim != 2 or data.shape[1] != 12 or not np.all(np.isfinite(data)):
         raise RuntimeError(f"{name}: unreadable waveform file")
@@ -238,8 +241,9 @@ def main():
     parser.add_argument("--out")
     parser.add_argument("--coarse", type=int, help="coarse code of the first open-loop run")
     parser.add_argument("--open-only", action="store_true")
-    parser.add_argument("--gear", choices=["acquisition", "tracking"], default="acquisition",
-                        help="gear the closed loop starts in; tracking has no kick")
+    parser.add_argument("--gear", choices=["both", "acquisition", "tracking"], default="both",
+                        help="gear the closed loop starts in (tracking has no kick); both runs "
+                             "the two at once from one open-loop run")
     args = parser.parse_args()
 
     run_dir, header, netlist, vdd = context(args)
@@ -276,30 +280,63 @@ def main():
         return
 
     # first feedback edge after the settling time, the reference placed behind it;
-    # up to that edge the closed-loop run repeats the open-loop run
+    # up to that edge the closed-loop runs repeat the open-loop run
     fb_edges = found["fb_edges"]
     first_fb = fb_edges[fb_edges > SETTLE_TIME][0]
     if first_fb > found["probe"] - 0.5e-9:
         raise RuntimeError("open loop: the probe edge came before the first compared edge")
     ref_first = first_fb - START_ERROR - found["buffer_delay"]
+
+    # both gears from the same preset, one ngspice process and one folder each
+    gears = ["acquisition", "tracking"] if args.gear == "both" else [args.gear]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(gears)) as pool:
+        jobs = {g: pool.submit(closed_loop, run_dir, header, netlist, vdd, coarse, preset,
+                               ref_first, g) for g in gears}
+        results = {g: job.result() for g, job in jobs.items()}
+
+    print(f"coarse = {coarse}")
+    print(f"preset_fine = {preset}")
+    print(f"open_loop_ghz = {found['f_dco'] / 1e9:.6f}")
+    print(f"open_cpu_minutes = {cpu_total / 60:.2f}")
+    for gear in gears:
+        result = results[gear]
+        prefix = "" if gear == "acquisition" else "tracking_"
+        print(f"{prefix}start_error_ps = {result['start_error'] * 1e12:.2f}")
+        print(f"{prefix}final_offset_ps = {result['final_offset'] * 1e12:.2f}")
+        print(f"{prefix}hold_cycles = {result['held']}")
+        print(f"{prefix}settle_ns = {result['settle'] * 1e9:.2f}")
+        print(f"{prefix}power_mw = {result['power'] * 1e3:.3f}")
+        print(f"{prefix}preset_error_mhz = {result['preset_error'] / 1e6:.3f}")
+        # CPU of the open-loop run and this gear's closed run: one corner's loop run
+        print(f"{prefix}cpu_minutes = {(cpu_total + result['cpu']) / 60:.2f}")
+    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+
+
+def closed_loop(run_dir, header, netlist, vdd, coarse, preset, ref_first, gear):
+    """One closed run in its own folder; gives the loop's figures."""
+    folder = run_dir / gear
+    folder.mkdir(exist_ok=True)
+    for name in (".spiceinit", "loop_cosim.vvp"):
+        if (run_dir / name).exists():
+            shutil.copy(run_dir / name, folder / name)
     stop = ref_first + (CYCLES + 1) * PERIOD + 1e-9
-    text = deck(header, netlist, vdd, coarse, preset, ref_first, CYCLES + 2, ref_first, stop, "closed",
-                args.gear)
-    wave, cpu = simulate(run_dir, text, "closed")
-    cpu_total += cpu
+    text = deck(header, netlist, vdd, coarse, preset, ref_first, CYCLES + 2, ref_first, stop,
+                "closed", gear)
+    wave, cpu = simulate(folder, text, "closed")
 
     t = wave["t"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     ref = ref[:CYCLES]
     if len(ref) < CYCLES:
-        raise RuntimeError(f"closed loop: {len(ref)} reference edges, {CYCLES} needed")
+        raise RuntimeError(f"closed loop, {gear}: {len(ref)} reference edges, {CYCLES} needed")
     offsets = measure.phase_offsets(ref, fb, PERIOD)
     held = measure.hold_cycles(offsets, WINDOW)
     try:
         settle = measure.settle_time(ref, offsets, WINDOW, ref[0])
     except ValueError:
-        settle = (ref[-1] - ref[0])
+        # never settled: the whole run
+        settle = ref[-1] - ref[0]
     tail = ref[-max(held, 1):]
     codes = fine_codes(wave, tail + PERIOD / 2, vdd)
     preset_error = (np.mean(codes) - preset) * FINE_STEP
@@ -307,20 +344,11 @@ def main():
     last = (t >= ref[-32]) & (t <= ref[-1])
     power = -vdd * np.trapezoid(wave["isup"][last], t[last]) / (t[last][-1] - t[last][0])
 
-    np.savetxt(run_dir / "offsets.txt", np.column_stack([ref, offsets, fine_codes(wave, ref + PERIOD / 2, vdd)]),
-               header="reference edge (s), feedback minus reference (s), fine code")
-    print(f"gear: {args.gear}")
-    print(f"coarse = {coarse}")
-    print(f"preset_fine = {preset}")
-    print(f"open_loop_ghz = {found['f_dco'] / 1e9:.6f}")
-    print(f"start_error_ps = {offsets[0] * 1e12:.2f}")
-    print(f"final_offset_ps = {np.mean(offsets[-16:]) * 1e12:.2f}")
-    print(f"hold_cycles = {held}")
-    print(f"settle_ns = {settle * 1e9:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"preset_error_mhz = {preset_error / 1e6:.3f}")
-    print(f"cpu_minutes = {cpu_total / 60:.2f}")
-    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    np.savetxt(run_dir / f"offsets_{gear}.txt",
+               np.column_stack([ref, offsets, fine_codes(wave, ref + PERIOD / 2, vdd)]),
+               header=f"{gear} gear: reference edge (s), feedback minus reference (s), fine code")
+    return {"start_error": offsets[0], "final_offset": np.mean(offsets[-16:]), "held": held,
+            "settle": settle, "power": power, "preset_error": preset_error, "cpu": cpu}
 
 
 if __name__ == "__main__":

@@ -88,5 +88,5 @@ These cases were found by reading the plan, and each was checked against the des
    * - S3
      - The transistor loop ran only in the acquisition gear, where the kick of 4 ps a cycle does most of the settling. A dead proportional path changed the settling of a 48 ps start by one cycle and passed ``hold_cycles``, while the tracking gear, the normal operating state, has no damping without it.
      - medium
-     - The loop bench also runs the same start in the tracking gear with no kick (bench ``loop_tracking``), where the proportional varactor is the only damping.
-     - Row ``lock_tracking_typical`` of the project's configuration (``loop_tracking.hold_cycles`` at typical). The model's counterpart is not built yet.
+     - The loop bench closes the loop twice from the same open-loop run and preset, at once: in the acquisition gear and in the tracking gear with no kick, where the proportional varactor is the only damping.
+     - Row ``lock_tracking_typical`` of the project's configuration (``loop.tracking_hold_cycles`` at typical). The model's counterpart is not built yet.

@@ -15,6 +15,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import sys
 import tomllib
 from pathlib import Path
@@ -104,24 +105,41 @@ def figures(text):
 
 def run(deck, run_dir, timeout=3600):
     """Run ngspice in batch mode in run_dir; fail on any error."""
+    return run_timed(deck, run_dir, timeout)[0]
+
+
+def run_timed(deck, run_dir, timeout=3600):
+    """As run, and also give the CPU seconds of this ngspice process alone.
+
+    The child is reaped with wait4, so two runs at once from two threads
+    each get their own CPU time.
+    """
     deck = Path(deck)
     target = Path(run_dir) / deck.name
     if deck.resolve() != target.resolve():
         shutil.copy(deck, target)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", target.name],
-        cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout,
-    )
-    log = result.stdout + result.stderr
-    (Path(run_dir) / "run.log").write_text(log)
+    log_path = Path(run_dir) / "run.log"
+    with open(log_path, "w") as log_file:
+        proc = subprocess.Popen(["ngspice", "-b", target.name], cwd=run_dir, env=env,
+                                stdout=log_file, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|fatal|no such|could not|timestep too small",
                         l, re.IGNORECASE)]
-    if result.returncode != 0 or bad:
+    if proc.returncode != 0 or bad:
         sys.stderr.write(log[-4000:])
-        raise RuntimeError(f"ngspice failed in {run_dir}: " + "; ".join(bad[:3]))
-    return log
+        reason = "; ".join(bad[:3]) or f"exit status {proc.returncode}"
+        raise RuntimeError(f"ngspice failed in {run_dir}: {reason}")
+    return log, cpu
 
 
 def main():

@@ -47,7 +47,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the closed transistor loop at tt_1p20v_25c with its figures (about an hour of CPU) |
+| `make loop` | the main job: the closed transistor loop at tt_1p20v_25c in both gears with its figures (two ngspice runs at once after an open-loop run, each over an hour of CPU) |
 | `make test` | the tests: measurement code, the loop filter's testbench and the behavioural smoke loop |
 
 Further targets: `make banks` (the banks bench by hand at `CORNER`), `make banks-sweep` (all 64 coarse codes at typical), `make bench-BLOCK` (a block's own bench at `CORNER`, default tt_1p20v_25c), `make blocks`, `make smoke`, `make signoff` and `make plots`.
