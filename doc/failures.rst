@@ -67,4 +67,4 @@ Start-up from an initial condition
    With the tank started by an ``.ic`` of 0.1 V across it, the loop deck stopped with a time step too small at 0.19 ns at ff_1p26v_m40c, and another run stopped in the sparse solver at 8.3 ns. The initial condition forced a step on a node held by the tank's inductors and the amplitude limiter. The tank is now started by a current pulse of 2 mA for 40 ps between its two sides at 20 ps, which the circuit's own elements absorb.
 
 Time step too small on a varactor gate
-   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle. The same deck with Gear integration ran through (checked to 80 ns on a copy of that run's deck); with the rshunt option it did not even find its operating point. The loop deck, open and closed runs alike, now integrates with Gear.
+   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors used the kit's RF mode, which is the non-quasi-static PSP model with gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck); with the rshunt option it did not even find its operating point. The varactors now use the quasi-static model, since a 0.13 um channel settles in picoseconds and 22 ohm of gate resistance on a 0.2 fF unit gives a Q far above the coil's, and the loop deck, open and closed runs alike, integrates with Gear.
