@@ -47,7 +47,7 @@ MAX_STEP = 5e-12
 SETTLE_TIME = 24e-9        # oscillator and dividers settle before the open-loop window
 KICK = 8
 # coarse codes that the open-loop search found at each corner
-COARSE_GUESS = {"tt_1p20v_25c": 33, "ss_1p14v_125c": 24, "ff_1p26v_m40c": 44}
+COARSE_GUESS = {"tt_1p20v_25c": 28, "ss_1p14v_125c": 18, "ff_1p26v_m40c": 38}
 EDGE = 100e-12             # reference 10-90 edge
 
 
@@ -89,7 +89,7 @@ def bits(value, width):
 
 
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
-         gear="acquisition", nodeset=(), op_only=False):
+         gear="acquisition"):
     """The loop deck; before the first reference edge both runs are the same circuit."""
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
     lines = [f"hohlok {name}", f".include {header}"]
@@ -166,24 +166,16 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "ikick xtop.tank_n xtop.tank_p pulse(0 2m 20p 20p 20p 40p 1)",
         "* Gear integration: with the trapezoidal rule the closed run at ff_1p26v_m40c stopped",
         "* with a time step too small on a fine-bank varactor's gate.",
-        "* KLU: the default solver spent a third of each run factoring the matrix.",
-        "* The default solver finds the operating point, which KLU lost at typical (NaN after",
-        "* gmin and source stepping). The KLU runs start from its node voltages with uic, since",
-        "* KLU takes no nodeset.",
-        ".options method=gear" + ("" if op_only else " klu"),
-        *nodeset,
+        ".options method=gear klu",
         "",
         ".control",
         "set num_threads=1",
         "* every step at the 5 ps limit, as in the banks bench, so that open and closed runs step alike",
         "set xtrtol=100",
-        *(["op", f"print all > {name}_values.txt"] if op_only else [
-            "save v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) "
-            "v(fine5) v(fine6)",
-            f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.1e} uic",
-            "set wr_singlescale",
-            f"wrdata {name}.txt v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) "
-            "v(fine4) v(fine5) v(fine6)"]),
+        "save v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)",
+        f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.1e}",
+        "set wr_singlescale",
+        f"wrdata {name}.txt v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)",
         ".endc",
         ".end"]
     return "\n".join(lines) + "\n"
@@ -200,39 +192,12 @@ def simulate(run_dir, text, name):
     return {k: data[:, i] for i, k in enumerate(columns)}, cpu
 
 
-def operating_point(run_dir, header, netlist, vdd, coarse):
-    """Node voltages at the start, from the default solver, as initial-condition lines."""
-    text = deck(header, netlist, vdd, coarse, 64, 1e-6, 1, None, 1e-9, "op", op_only=True)
-    (run_dir / "op.sp").write_text(text)
-    _, cpu = ngrun.run_timed(run_dir / "op.sp", run_dir, timeout=3600)
-    lines = []
-    for row in (run_dir / "op_values.txt").read_text().splitlines():
-        name, sep, value = row.partition(" = ")
-        name, value = name.strip(), value.strip()
-        if not sep:
-            continue
-        number = float(value)
-        if not np.isfinite(number):
-            raise RuntimeError(f"operating point: {name} = {value}")
-        # internal device nodes and branch currents take no initial condition, nor do the
-        # nodes that a source alone holds (KLU has no matrix element for them)
-        held = name in ("supply", "refsrc") or name.endswith("_a")
-        if "#" not in name and name != "time" and not held:
-            lines.append(f".ic v({name})={number:.9g}")
-    if len(lines) < 100:
-        raise RuntimeError(f"operating point: only {len(lines)} node voltages read")
-    return lines, cpu
-
-
 def open_loop(run_dir, header, netlist, vdd, coarse, cycles=OPEN_CYCLES):
     """Codes forced and no reference edge before the probe, so prop holds its state."""
     window_end = SETTLE_TIME + (cycles + 1) * PERIOD
     probe = window_end + 6e-9
-    nodeset, cpu_op = operating_point(run_dir, header, netlist, vdd, coarse)
-    text = deck(header, netlist, vdd, coarse, 64, probe, 1, None, probe + 1.5e-9, "open",
-                nodeset=nodeset)
+    text = deck(header, netlist, vdd, coarse, 64, probe, 1, None, probe + 1.5e-9, "open")
     wave, cpu = simulate(run_dir, text, "open")
-    cpu += cpu_op
     t = wave["t"]
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     inside = fb[(fb > SETTLE_TIME) & (fb < window_end)]
@@ -246,7 +211,7 @@ def open_loop(run_dir, header, netlist, vdd, coarse, cycles=OPEN_CYCLES):
     if len(ref_in) != 1 or len(ref) != 1:
         raise RuntimeError("open loop: the probe edge did not pass the reference buffer")
     return {"f_dco": 32 / fb_period, "fb_edges": fb, "buffer_delay": ref[0] - probe,
-            "window_end": window_end, "probe": probe, "cpu": cpu, "nodeset": nodeset}
+            "window_end": window_end, "probe": probe, "cpu": cpu}
 
 
 def next_coarse(coarse, f_dco):
@@ -326,7 +291,7 @@ def main():
     gears = ["acquisition", "tracking"] if args.gear == "both" else [args.gear]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(gears)) as pool:
         jobs = {g: pool.submit(closed_loop, run_dir, header, netlist, vdd, coarse, preset,
-                               ref_first, g, found["nodeset"]) for g in gears}
+                               ref_first, g) for g in gears}
         results = {g: job.result() for g, job in jobs.items()}
 
     print(f"coarse = {coarse}")
@@ -347,7 +312,7 @@ def main():
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
 
 
-def closed_loop(run_dir, header, netlist, vdd, coarse, preset, ref_first, gear, nodeset):
+def closed_loop(run_dir, header, netlist, vdd, coarse, preset, ref_first, gear):
     """One closed run in its own folder; gives the loop's figures."""
     folder = run_dir / gear
     folder.mkdir(exist_ok=True)
@@ -356,7 +321,7 @@ def closed_loop(run_dir, header, netlist, vdd, coarse, preset, ref_first, gear, 
             shutil.copy(run_dir / name, folder / name)
     stop = ref_first + (CYCLES + 1) * PERIOD + 1e-9
     text = deck(header, netlist, vdd, coarse, preset, ref_first, CYCLES + 2, ref_first, stop,
-                "closed", gear, nodeset=nodeset)
+                "closed", gear)
     wave, cpu = simulate(folder, text, "closed")
 
     t = wave["t"]

@@ -54,7 +54,7 @@ First review
      - The trapezoidal rule shifts an LC oscillator by (omega h)^2/12, 5 MHz at 5 ps steps, so presets taken from a smooth tuning run are 3 to 4 MHz off in the loop run.
      - medium
      - Presets come from an open-loop run of the loop's own deck with the same options and step limit, and the loop starts in the acquisition gear.
-     - ``loop.preset_error_mhz`` printed beside ``loop.hold_cycles``. Built.
+     - ``loop.preset_error_mhz`` printed beside ``loop.hold_cycles``. Built. The loop deck now integrates with Gear, which also moves the oscillator's frequency a little, and the same open-loop run takes that out.
    * - R9
      - Full bank sweeps and three long loop runs take 75 to 80 minutes on 8 cores, and a 16 ps start settles in 4 to 5 cycles, so one cycle is a fifth of the figure that the agreement row judges.
      - medium

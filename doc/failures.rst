@@ -67,7 +67,7 @@ Start-up from an initial condition
    With the tank started by an ``.ic`` of 0.1 V across it, the loop deck stopped with a time step too small at 0.19 ns at ff_1p26v_m40c, and another run stopped in the sparse solver at 8.3 ns. The initial condition forced a step on a node held by the tank's inductors and the amplitude limiter. The tank is now started by a current pulse of 2 mA for 40 ps between its two sides at 20 ps, which the circuit's own elements absorb.
 
 Time step too small on a varactor gate
-   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors used the kit's RF mode, which is the non-quasi-static PSP model with gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck); with the rshunt option it did not even find its operating point. The varactors now use the quasi-static model, since a 0.13 um channel settles in picoseconds and 22 ohm of gate resistance on a 0.2 fF unit gives a Q far above the coil's, and the loop deck, open and closed runs alike, integrates with Gear. The oscillator came out about 61 MHz higher at fine 64 (4.0607 GHz at coarse 28, typical, in a two-cycle open-loop run on a copy of the bench, against 3.9993 GHz before), so the loop bench's first coarse codes moved from 28, 18 and 38 to 33, 24 and 44 at tt, ss and ff.
+   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors use the kit's RF mode, whose model has gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck), and with the rshunt option it did not even find its operating point. The loop deck, open and closed runs alike, now integrates with Gear.
 
-Operating point lost under KLU
-   With the quasi-static varactors, the KLU solver lost the operating point of the whole loop deck at tt_1p20v_25c (node voltages went to NaN after gmin and source stepping), while the default solver found it at all three corners, at ss only by source stepping. The default solver is too slow for the runs, though: a closed run took 11 CPU minutes for 80 ns at typical, about two hours for 100 cycles, and a third of its time went into factoring the matrix. A start with uic from a supply ramp left fb stuck for 40 ns while the bias capacitors charged, and KLU takes no nodeset. The loop bench now finds the operating point with the default solver in a run of its own, and starts the KLU runs from its node voltages as initial conditions with uic; nodes that a source alone holds are left out, since KLU has no matrix element for them.
+Quasi-static varactors, tried and dropped
+   The varactors were moved to the kit's quasi-static model to remove the gate node. The closed decks then ran with the trapezoidal rule, but the fine bank's range fell from about 32 MHz to 8.6 MHz at coarse 0 (``make banks-sweep`` at typical: 4.4869 to 4.4783 GHz), and the overlap of the bands went to -103 %. The KLU solver also lost the operating point of the loop deck at typical under that model. The varactors went back to the RF mode, the fine bank as sized and characterized, and the Gear integration stays. Which of the kit's two models gives the true capacitance step of so small a varactor is not settled here; the step printed by the banks bench is the RF mode's.

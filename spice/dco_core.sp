@@ -94,35 +94,31 @@ xg5 gate5 bias5 vdd vss sg13g2_inv_8
 xb5 bias5 coarse5 vdd vss sg13g2_inv_1
 
 * fine bank, from vvar, with each bit's two varactors on one driven node
-* Varactors use the quasi-static model (no rfmode): the RF model is the non-quasi-static
-* PSP with a gate resistance node, and the closed loop stopped with a time step too small
-* on that node when a bit switched. A 0.13 um channel settles in picoseconds against the
-* 250 ps period, and 22 ohm of gate resistance on a 0.2 fF unit is a Q far above the coil's.
-xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf0 drive0 fine0 vvar vss sg13g2_buf_1
-xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf1 drive1 fine1 vvar vss sg13g2_buf_1
-xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf2 drive2 fine2 vvar vss sg13g2_buf_1
-xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf3 drive3 fine3 vvar vss sg13g2_buf_1
-xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf4 drive4 fine4 vvar vss sg13g2_buf_1
-xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf5 drive5 fine5 vvar vss sg13g2_buf_1
-xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 xf6 drive6 fine6 vvar vss sg13g2_buf_1
 
 * proportional varactor, four fine units
-xpp prop tank_p prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpn prop tank_n prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpp prop tank_p prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xpn prop tank_n prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
 
 * estimated wiring
 cw1 tank_p vss 30f
