@@ -164,9 +164,9 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "* start kick, 120 fC across the tank",
         "* An .ic on the tank nodes stopped runs at start-up with a time step too small.",
         "ikick xtop.tank_n xtop.tank_p pulse(0 2m 20p 20p 20p 40p 1)",
-        "* Gear integration: with the trapezoidal rule the closed run at ff_1p26v_m40c stopped",
-        "* with a time step too small on a fine-bank varactor's gate.",
-        ".options method=gear klu",
+        "* Trapezoidal rule: Gear ran the ff run past the varactor gate node where this one",
+        "* stops (see the design failures), but took a third longer, too long for CI.",
+        ".options method=trap klu",
         "",
         ".control",
         "set num_threads=1",
@@ -292,13 +292,24 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(gears)) as pool:
         jobs = {g: pool.submit(closed_loop, run_dir, header, netlist, vdd, coarse, preset,
                                ref_first, g) for g in gears}
-        results = {g: job.result() for g, job in jobs.items()}
+        results, failed = {}, {}
+        for gear, job in jobs.items():
+            try:
+                results[gear] = job.result()
+            except (RuntimeError, ValueError, OSError, IndexError) as error:
+                failed[gear] = error
+    # The acquisition run makes the bench's own figures, so its failure fails the bench.
+    # A failed tracking run is printed and prints no figures, so every row on them fails.
+    if "acquisition" in failed or not results:
+        raise RuntimeError("; ".join(f"{g} gear: {e}" for g, e in failed.items()))
+    for gear, error in failed.items():
+        print(f"{gear} gear: closed run failed, no figures: {error}")
 
     print(f"coarse = {coarse}")
     print(f"preset_fine = {preset}")
     print(f"open_loop_ghz = {found['f_dco'] / 1e9:.6f}")
     print(f"open_cpu_minutes = {cpu_total / 60:.2f}")
-    for gear in gears:
+    for gear in results:
         result = results[gear]
         prefix = "" if gear == "acquisition" else "tracking_"
         print(f"{prefix}start_error_ps = {result['start_error'] * 1e12:.2f}")

@@ -71,3 +71,6 @@ Time step too small on a varactor gate
 
 Quasi-static varactors, tried and dropped
    The varactors were moved to the kit's quasi-static model to remove the gate node. The closed decks then ran with the trapezoidal rule, but the fine bank's range fell from about 32 MHz to 8.6 MHz at coarse 0 (``make banks-sweep`` at typical: 4.4869 to 4.4783 GHz), and the overlap of the bands went to -103 %. The KLU solver also lost the operating point of the loop deck at typical under that model. The varactors went back to the RF mode, the fine bank as sized and characterized, and the Gear integration stays. Which of the kit's two models gives the true capacitance step of so small a varactor is not settled here; the step printed by the banks bench is the RF mode's.
+
+Banks bench at ff_1p26v_m40c
+   In the banks bench at ff_1p26v_m40c, seven of the eight mismatch samples (2 to 8) stop in ngspice with a time step too small within the first 100 ps of the first run, first on the supply source's branch current and, once the supplies have grid resistance, at the internal gate node of a fine-bank varactor in the kit's RF model. Sample 1 runs through. On a copy of sample 2's deck, Gear integration, a slower start kick, 0.1 ohm of grid resistance on each supply, and gmin of 1e-10 and 1e-9 were each tried, and none ran through. With the quasi-static varactors every sample ran, but that model gives a fine bank a fifth as wide (see above). Not fixed: the rows of the banks bench stay open at ff, listed in ``signoff/pending``.
