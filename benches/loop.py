@@ -6,7 +6,9 @@ Run by signoff as a command bench (SIGNOFF_* environment), or by hand with
 loop is closed from them with the feedback edge 48 ps early, twice at once: in
 the acquisition gear (kick of 8 fine steps, the figures without a prefix) and in
 the tracking gear with no kick, where the proportional varactor is the only
-damping (figures prefixed tracking_).
+damping (figures prefixed tracking_). signoff runs the two gears as two benches
+(--gear acquisition, --gear tracking), since it voids a command's run when any
+ngspice error is in its output; by hand, --gear both runs them side by side.
 """
 
 import argparse

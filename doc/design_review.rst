@@ -54,7 +54,7 @@ First review
      - The trapezoidal rule shifts an LC oscillator by (omega h)^2/12, 5 MHz at 5 ps steps, so presets taken from a smooth tuning run are 3 to 4 MHz off in the loop run.
      - medium
      - Presets come from an open-loop run of the loop's own deck with the same options and step limit, and the loop starts in the acquisition gear.
-     - ``loop.preset_error_mhz`` printed beside ``loop.hold_cycles``. Built. The loop deck now integrates with Gear, which also moves the oscillator's frequency a little, and the same open-loop run takes that out.
+     - ``loop.preset_error_mhz`` printed beside ``loop.hold_cycles``. Built.
    * - R9
      - Full bank sweeps and three long loop runs take 75 to 80 minutes on 8 cores, and a 16 ps start settles in 4 to 5 cycles, so one cycle is a fifth of the figure that the agreement row judges.
      - medium
@@ -88,5 +88,5 @@ These cases were found by reading the plan, and each was checked against the des
    * - S3
      - The transistor loop ran only in the acquisition gear, where the kick of 4 ps a cycle does most of the settling. A dead proportional path changed the settling of a 48 ps start by one cycle and passed ``hold_cycles``, while the tracking gear, the normal operating state, has no damping without it.
      - medium
-     - The loop bench closes the loop twice from the same open-loop run and preset, at once: in the acquisition gear and in the tracking gear with no kick, where the proportional varactor is the only damping.
-     - Row ``lock_tracking_typical`` of the project's configuration (``loop.tracking_hold_cycles`` at typical). The model's counterpart is not built yet.
+     - The ``loop_tracking`` bench closes the loop from the same kind of open-loop run and preset in the tracking gear with no kick, where the proportional varactor is the only damping, beside the acquisition-gear ``loop`` bench.
+     - Row ``lock_tracking_typical`` of the project's configuration (``loop_tracking.tracking_hold_cycles`` at typical). Built, and still open: at typical the tracking run stops in ngspice at 490.7 ns with a time step too small at a varactor's gate node (see the design failures), so the row has no figure yet; at ss_1p14v_125c it ran and held only 23 cycles. The model's counterpart is not built yet.

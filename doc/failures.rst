@@ -67,10 +67,16 @@ Start-up from an initial condition
    With the tank started by an ``.ic`` of 0.1 V across it, the loop deck stopped with a time step too small at 0.19 ns at ff_1p26v_m40c, and another run stopped in the sparse solver at 8.3 ns. The initial condition forced a step on a node held by the tank's inductors and the amplitude limiter. The tank is now started by a current pulse of 2 mA for 40 ps between its two sides at 20 ps, which the circuit's own elements absorb.
 
 Time step too small on a varactor gate
-   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors use the kit's RF mode, whose model has gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck), and with the rshunt option it did not even find its operating point. The loop deck, open and closed runs alike, now integrates with Gear.
+   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors use the kit's RF mode, whose model has gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck), with the rshunt option it did not even find its operating point, and 100 Newton iterations a time point (itl4) did not help. Gear made every run about a third slower, and the open-loop run at typical alone took over 20 CPU minutes, so the 100-cycle runs no longer fit the CI time; the deck stays with the trapezoidal rule. Not fixed: the ff acquisition run and the tt tracking run stay open, listed in ``signoff/pending``.
 
 Quasi-static varactors, tried and dropped
-   The varactors were moved to the kit's quasi-static model to remove the gate node. The closed decks then ran with the trapezoidal rule, but the fine bank's range fell from about 32 MHz to 8.6 MHz at coarse 0 (``make banks-sweep`` at typical: 4.4869 to 4.4783 GHz), and the overlap of the bands went to -103 %. The KLU solver also lost the operating point of the loop deck at typical under that model. The varactors went back to the RF mode, the fine bank as sized and characterized, and the Gear integration stays. Which of the kit's two models gives the true capacitance step of so small a varactor is not settled here; the step printed by the banks bench is the RF mode's.
+   The varactors were moved to the kit's quasi-static model to remove the gate node. The closed decks then ran with the trapezoidal rule, but the fine bank's range fell from about 32 MHz to 8.6 MHz at coarse 0 (``make banks-sweep`` at typical: 4.4869 to 4.4783 GHz), and the overlap of the bands went to -103 %. The KLU solver also lost the operating point of the loop deck at typical under that model. The varactors went back to the RF mode, the fine bank as sized and characterized. Which of the kit's two models gives the true capacitance step of so small a varactor is not settled here; the step printed by the banks bench is the RF mode's.
 
 Banks bench at ff_1p26v_m40c
    In the banks bench at ff_1p26v_m40c, seven of the eight mismatch samples (2 to 8) stop in ngspice with a time step too small within the first 100 ps of the first run, first on the supply source's branch current and, once the supplies have grid resistance, at the internal gate node of a fine-bank varactor in the kit's RF model. Sample 1 runs through. On a copy of sample 2's deck, Gear integration, a slower start kick, 0.1 ohm of grid resistance on each supply, and gmin of 1e-10 and 1e-9 were each tried, and none ran through. With the quasi-static varactors every sample ran, but that model gives a fine bank a fifth as wide (see above). Not fixed: the rows of the banks bench stay open at ff, listed in ``signoff/pending``.
+
+One command for both gears
+   The loop bench closed the acquisition and the tracking gear in one command. At typical the tracking run stopped in ngspice, and signoff voided the whole run of that command, acquisition figures included, because an ngspice error stood in its output: ``lock_transistors_typical`` and ``power`` had no value although the acquisition run had held 61 cycles. The gears are now two benches, ``loop`` and ``loop_tracking``.
+
+Tracking gear at ss_1p14v_125c
+   The tracking-gear run at ss_1p14v_125c ran through but held only 23 cycles: from the 48 ps start it settled in 616 ns, 77 of the 100 cycles, against the estimate of about 30 cycles. Not fixed; no row judges the tracking gear at ss yet, and the typical row is open.
