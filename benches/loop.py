@@ -9,6 +9,9 @@ the tracking gear with no kick, where the proportional varactor is the only
 damping (figures prefixed tracking_). signoff runs the two gears as two benches
 (--gear acquisition, --gear tracking), since it voids a command's run when any
 ngspice error is in its output; by hand, --gear both runs them side by side.
+
+Each 100-cycle run takes over an hour of CPU, so signoff runs it only at the
+corners given with --corners, and the bench fails at the others with the reason.
 """
 
 import argparse
@@ -246,7 +249,16 @@ def main():
     parser.add_argument("--gear", choices=["both", "acquisition", "tracking"], default="both",
                         help="gear the closed loop starts in (tracking has no kick); both runs "
                              "the two at once from one open-loop run")
+    parser.add_argument("--corners", nargs="+",
+                        help="the only corners at which the 100-cycle runs are made")
     args = parser.parse_args()
+
+    # The two-run form of the specification stands in at the other corners, once built.
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if args.corners and corner not in args.corners:
+        sys.exit(f"loop: not run at {corner}: the 100-cycle transistor loop takes over an hour "
+                 f"of CPU a corner, so it is run at {', '.join(args.corners)} alone, and the "
+                 "two-run form that stands in at the other corners is not built yet")
 
     run_dir, header, netlist, vdd = context(args)
     compile_logic(run_dir)
@@ -254,7 +266,6 @@ def main():
 
     # preset from a full open-loop run at the expected coarse code; short runs
     # search for another code only when that one is out of the fine bank's reach
-    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     coarse = args.coarse if args.coarse is not None else COARSE_GUESS.get(corner, 32)
     cpu_total = 0.0
     found = open_loop(run_dir, header, netlist, vdd, coarse)
