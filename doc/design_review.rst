@@ -59,7 +59,7 @@ First review
      - Full bank sweeps and three long loop runs take 75 to 80 minutes on 8 cores, and a 16 ps start settles in 4 to 5 cycles, so one cycle is a fifth of the figure that the agreement row judges.
      - medium
      - The banks bench runs 14 transients a sample, composed from per-bit capacitances, in one ngspice process. Full sweeps are a make target. The loop starts 48 ps off.
-     - ``loop.cpu_minutes`` at each corner, and ``make banks-sweep`` against the composed ``overlap_pct`` at typical (built). ``loop.settle_mismatch_pct`` needs the model and is not built yet.
+     - ``loop.cpu_minutes`` at typical in CI (the other corners by ``make loop``), and ``make banks-sweep`` against the composed ``overlap_pct`` at typical (built). ``loop.settle_mismatch_pct`` needs the model and is not built yet.
 
 Second review
 -------------

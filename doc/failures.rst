@@ -79,7 +79,7 @@ One command for both gears
    The loop bench closed the acquisition and the tracking gear in one command. At typical the tracking run stopped in ngspice, and signoff voided the whole run of that command, acquisition figures included, because an ngspice error stood in its output: ``lock_transistors_typical`` and ``power`` had no value although the acquisition run had held 61 cycles. The gears are now two benches, ``loop`` and ``loop_tracking``.
 
 CI time on two cores
-   With both gears as benches at every corner, CI ran six 100-cycle transistor runs of up to 85 CPU minutes each. A machine with two cores runs the banks bench first (24 runs), then those six runs two at a time, which comes to over four hours against CI's two. Each run costs about 4.6 s of CPU a nanosecond (10 ns of the loop deck at typical: 2034 time points at the 5 ps limit, 3.5 Newton iterations each, 89 % of it in loading about 900 PSP devices). Device bypass left that unchanged, and a reltol of 2e-3 cut the iterations by 3 %. Both loop benches now make their runs at typical alone and fail at ss and ff with that reason, listed in ``signoff/pending``. The two-run form of the specification is what will stand in at those corners.
+   With both gears as benches at every corner, CI ran six 100-cycle transistor runs of up to 85 CPU minutes each. A machine with two cores runs the banks bench first (24 runs), then those six runs two at a time, which comes to over four hours against CI's two. Each run costs about 4 s of CPU a nanosecond (10 ns of the loop deck at typical: 2034 time points at the 5 ps limit, 3.5 Newton iterations each, 89 % of it in loading about 900 PSP devices). Device bypass left that unchanged, and a reltol of 2e-3 cut the iterations by 3 %. Both loop benches now make their runs at typical alone and fail at ss and ff with that reason, listed in ``signoff/pending``. The two-run form of the specification is what will stand in at those corners.
 
 Tracking gear at ss_1p14v_125c
    The tracking-gear run at ss_1p14v_125c ran through but held only 23 cycles: from the 48 ps start it settled in 616 ns, 77 of the 100 cycles, against the estimate of about 30 cycles. Not fixed; no row judges the tracking gear at ss yet, and the typical row is open.

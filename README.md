@@ -21,17 +21,17 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Figures come from the schematic (transistor netlists of the blocks, no extraction); no block is drawn yet and the real-number model is not built. `signoff run signoff/hohlok.toml` is the judge, and its last line in CI is SIGNOFF OPEN while the items in `signoff/pending` stay open. Unless a row says otherwise, a figure comes from the CI run of commit 4f1c0f4 on 2026-12-22 (`.ci/run` on a clean clone, `signoff run` whole); a range is the spread over the 8 mismatch samples of a corner.
+Figures come from the schematic (transistor netlists of the blocks, no extraction); no block is drawn yet and the real-number model is not built. `signoff run signoff/hohlok.toml` is the judge, and its last line in CI is SIGNOFF OPEN while the items in `signoff/pending` stay open. Unless a cell says otherwise, a figure comes from the CI run of commit b255d44 on 2026-12-22 (`.ci/run` on a clean clone, `signoff run` whole, SIGNOFF OPEN, 70 minutes on 8 cores); a range is the spread over the 8 mismatch samples of a corner. CI makes the 100-cycle loop runs at typical alone, so the ss and ff cells of the loop rows come from the CI run of commit 4f1c0f4, as printed by its loop command, which made them at every corner with the same circuits and deck.
 
 | Row | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | Run |
 |---|---|---|---|---|---|
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear | at least 32 cycles | 61 | 61 | no figure: ngspice stopped at 70.5 ns | `loop` |
-| `settle_ns`, acquisition gear, from a 48 ps start | | 312 ns | 312 ns | no figure: ngspice stopped at 70.5 ns | `loop` |
-| final offset, acquisition gear (mean of the last 16 cycles) | | 9.2 ps | 14.1 ps | no figure: ngspice stopped at 70.5 ns | `loop` |
-| `lock_tracking_typical` (project row, tt), `tracking_hold_cycles`, tracking gear with no kick | at least 32 cycles at tt | no figure: ngspice stopped at 490.7 ns | 23 | no figure: ngspice stopped at 97.9 ns | `loop` |
-| `power`, `power_mw` (whole supply, output at 4.0 GHz) | at most 60 mW at tt | 33.5 | 26.5 | no figure: ngspice stopped at 70.5 ns | `loop` |
-| `preset_error_mhz` | | 0.52 | -0.47 | no figure: ngspice stopped at 70.5 ns | `loop` |
-| `cpu_minutes` (open-loop run and the acquisition closed run) | 30 for the one-run form | 83 | 78 | no figure: ngspice stopped at 70.5 ns | `loop` |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear | at least 32 cycles | 61 | 61 (4f1c0f4) | no figure: ngspice stopped at 70.5 ns (4f1c0f4) | `loop` |
+| `settle_ns`, acquisition gear, from a 48 ps start | | 312 ns | 312 ns (4f1c0f4) | no figure (4f1c0f4) | `loop` |
+| final offset, acquisition gear (mean of the last 16 cycles) | | 9.2 ps | 14.1 ps (4f1c0f4) | no figure (4f1c0f4) | `loop` |
+| `lock_tracking_typical` (project row, tt), `tracking_hold_cycles`, tracking gear with no kick | at least 32 cycles at tt | no figure: ngspice stopped at 490.7 ns | 23 (4f1c0f4) | no figure: ngspice stopped at 97.9 ns (4f1c0f4) | `loop_tracking` |
+| `power`, `power_mw` (whole supply, output at 4.0 GHz) | at most 60 mW at tt | 33.5 | 26.5 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
+| `preset_error_mhz` | | 0.52 | -0.47 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
+| `cpu_minutes` (open-loop run and the acquisition closed run) | 30 for the one-run form | 65 | 78 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
 | `band_low`, `f_low_ghz` | at most 3.90 GHz | 3.636 to 3.639 | 3.518 to 3.520 | 3.759 (sample 1 only) | `banks` |
 | `band_high`, `f_high_ghz` | at least 4.10 GHz | 4.384 to 4.389 | 4.272 to 4.276 | 4.492 (sample 1 only) | `banks` |
 | `band_overlap`, `overlap_pct` | at least 30 % | 62.8 to 64.5 | 53.2 to 55.5 | 70.7 (sample 1 only) | `banks` |
@@ -47,7 +47,9 @@ Figures come from the schematic (transistor netlists of the blocks, no extractio
 
 At ff_1p26v_m40c, mismatch samples 2 to 8 of the banks bench stop in ngspice with a time step too small at a varactor's gate node, so the five rows of that bench are open at ff (see `doc/failures.rst` and `signoff/pending`).
 
-Each corner's loop run takes over 30 minutes of CPU (row `cpu_minutes`). For that case the specification gives a two-run form: the settling run on the behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone, started in lock. That form needs the real-number model and is not built yet (`loop_two_run_form` in `signoff/pending`), so the 100-cycle transistor runs stand in CI, within a limit of 100 minutes a corner. The closed runs stop in ngspice with a time step too small at a fine-bank varactor's gate node in the kit's RF model in three places: the tracking-gear run at 490.7 ns at typical and at 97.9 ns at ff_1p26v_m40c, and the acquisition run at 70.5 ns at ff. Those cells have no figure, and row `lock_tracking_typical` is open (see `doc/failures.rst`). The loop figures are as printed by the loop command in that CI run, which then closed both gears in one command: signoff voided that command's run at typical because the failed tracking run's ngspice error was in its output, so the verdict of that run was SIGNOFF FAIL on `lock_transistors_typical` and `power`. The two gears are now two benches, `loop` and `loop_tracking`; the whole CI has not been run again since that change.
+Each corner's loop run takes about an hour of CPU (row `cpu_minutes`, 65 minutes at typical, of which 10 are the open-loop run). For that case the specification gives a two-run form: the settling run on the behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone, started in lock. That form needs the real-number model and is not built yet (`loop_two_run_form` in `signoff/pending`). Six 100-cycle runs do not fit CI's two hours on a machine with two cores, so CI makes them at typical alone, where row `lock_transistors_typical` needs them, and at ss and ff both loop benches fail with that reason (row `lock_transistors` is open). `make loop CORNER=...` makes them at any corner by hand.
+
+The closed runs stop in ngspice with a time step too small at a fine-bank varactor's gate node in the kit's RF model in three places: the tracking-gear run at 490.7 ns at typical (again in the CI run of b255d44) and at 97.9 ns at ff_1p26v_m40c, and the acquisition run at 70.5 ns at ff. Those cells have no figure, and row `lock_tracking_typical` is open (see `doc/failures.rst`).
 
 Plots (generated by `scripts/plots.py` from the runs named in their titles): `doc/lock_transient.png` (phase offset and fine code of both closed runs at typical) and `doc/tuning_curves.png` (every coarse band at typical).
 
@@ -59,7 +61,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the closed transistor loop at tt_1p20v_25c in both gears with its figures (two ngspice runs at once after an open-loop run, each over an hour of CPU) |
+| `make loop` | the main job: the closed transistor loop at tt_1p20v_25c (or `CORNER=...`) in both gears with its figures (two ngspice runs at once after an open-loop run, each about an hour of CPU) |
 | `make test` | the tests: measurement code, the loop filter's testbench and the behavioural smoke loop |
 
 Further targets: `make banks` (the banks bench by hand at `CORNER`), `make banks-sweep` (all 64 coarse codes at typical), `make bench-BLOCK` (a block's own bench at `CORNER`, default tt_1p20v_25c), `make blocks`, `make smoke`, `make signoff` and `make plots`.
