@@ -253,7 +253,6 @@ def main():
                         help="the only corners at which the 100-cycle runs are made")
     args = parser.parse_args()
 
-    # The two-run form of the specification stands in at the other corners, once built.
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     if args.corners and corner not in args.corners:
         sys.exit(f"loop: not run at {corner}: the 100-cycle transistor loop takes over an hour "

@@ -45,7 +45,7 @@ Figures come from the schematic (transistor netlists of the blocks, no extractio
 | `postdiv_min_phase` | at least 112 ps | 122.5 | 119.5 | 122.7 | `postdiv` deck |
 | `realign_ps` of `tspc_div16` | within 700 ps | 224 | 427 | 349 | `make bench-tspc_div16 CORNER=...`, run by hand |
 
-At ff_1p26v_m40c, mismatch samples 2 to 8 of the banks bench stop in ngspice with a time step too small at a varactor's gate node, so the five rows of that bench are open at ff (see `doc/failures.rst` and `signoff/pending`).
+At ff_1p26v_m40c, mismatch samples 2 to 8 of the banks bench stop in ngspice with a time step too small within the first 40 ps (on the supply branch, on `prop`, or at a fine-bank varactor's gate node), so the five rows of that bench are open at ff (see `doc/failures.rst` and `signoff/pending`).
 
 Each corner's loop run takes about an hour of CPU (row `cpu_minutes`, 65 minutes at typical, of which 10 are the open-loop run). For that case the specification gives a two-run form: the settling run on the behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone, started in lock. That form needs the real-number model and is not built yet (`loop_two_run_form` in `signoff/pending`). Six 100-cycle runs do not fit CI's two hours on a machine with two cores, so CI makes them at typical alone, where row `lock_transistors_typical` needs them, and at ss and ff both loop benches fail with that reason (row `lock_transistors` is open). `make loop CORNER=...` makes them at any corner by hand.
 
