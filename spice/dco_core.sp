@@ -94,31 +94,33 @@ xg5 gate5 bias5 vdd vss sg13g2_inv_8
 xb5 bias5 coarse5 vdd vss sg13g2_inv_1
 
 * fine bank, from vvar, with each bit's two varactors on one driven node
-xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+* Units are 0.68 um in the standard model, 0.34 fF of step over a 0.5 V swing, for 250 kHz at
+* 4.0 GHz. The rf mode's internal gate node stopped transients with a time step too small.
+xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf0 drive0 fine0 vvar vss sg13g2_buf_1
-xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=2 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=2 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf1 drive1 fine1 vvar vss sg13g2_buf_1
-xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=4 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=4 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf2 drive2 fine2 vvar vss sg13g2_buf_1
-xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=8 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=8 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf3 drive3 fine3 vvar vss sg13g2_buf_1
-xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=16 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=16 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=16 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf4 drive4 fine4 vvar vss sg13g2_buf_1
-xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=32 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=32 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=32 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf5 drive5 fine5 vvar vss sg13g2_buf_1
-xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=0.15u l=0.13u ng=1 m=64 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=64 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=0.68u l=0.13u ng=1 m=64 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 xf6 drive6 fine6 vvar vss sg13g2_buf_1
 
-* proportional varactor, four fine units
-xpp prop tank_p prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
-xpn prop tank_n prop prop sg13_lv_pmos w=0.15u l=0.13u ng=1 m=4 as=0.051p ad=0.051p ps=0.98u pd=0.98u rfmode=1
+* proportional varactor, four fine units for the 1 MHz step
+xpp prop tank_p prop prop sg13_lv_pmos w=0.68u l=0.13u ng=1 m=4 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+xpn prop tank_n prop prop sg13_lv_pmos w=0.68u l=0.13u ng=1 m=4 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
 
 * estimated wiring
 cw1 tank_p vss 30f

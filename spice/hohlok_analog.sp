@@ -64,7 +64,11 @@ xrefbuf ref_in ref vdd vss ref_buffer
 xsaff ref fb fb_b decide decide_b vdd vss bbpd_saff
 xretime ref decide early prop vvar vdd vss bbpd_retime
 cwref ref vss 15f
+* fb and fb_b run side by side to the detector, so they carry equal wiring
+* With 10 fF on fb alone the detector balanced with fb 9 ps late. The logic's fb clock must
+* be taken through its own buffer at the port, so that its load stays off the detector.
 cwfb fb vss 10f
+cwfbb fb_b vss 10f
 cwprop prop vss 15f
 
 * output path

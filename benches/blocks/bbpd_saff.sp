@@ -1,4 +1,4 @@
-bbpd_saff: sign, clock-to-q, resolution and threshold against the fb edge
+bbpd_saff: sign, clock-to-q, resolution, regeneration and threshold against the fb edge
 
 .include header.spice
 .include spice/ref_buffer.sp
@@ -23,7 +23,7 @@ cwroute ref 0 10f
 cwlogic ref 0 20f
 
 * fb and fb_b from two matched kit inverter chains
-* inv_2 with 10 fF gives edges close to those of the divider's output stage
+* inv_2 gives edges close to those of the divider's output stage
 vfb fb_src 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+4n} {vdd} {first+4n+edge} 0
 + {second} 0 {second+edge} {vdd} {second+4n} {vdd} {second+4n+edge} 0)
 vfbb fbb_src 0 pwl(0 {vdd} {first} {vdd} {first+edge} 0 {first+4n} 0 {first+4n+edge} {vdd}
@@ -32,8 +32,9 @@ xfb1 fb_n fb_src vdd 0 sg13g2_inv_1
 xfb2 fb fb_n vdd 0 sg13g2_inv_2
 xfbb1 fbb_n fbb_src vdd 0 sg13g2_inv_1
 xfbb2 fb_b fbb_n vdd 0 sg13g2_inv_2
-cwfb fb 0 10f
-cwfbb fb_b 0 10f
+* hohlok_analog's loads, 5 fF inside tspc_div16 and 10 fF of wiring on each
+cwfb fb 0 15f
+cwfbb fb_b 0 15f
 
 xsaff ref fb fb_b q q_b vdd_saff 0 bbpd_saff
 
@@ -46,7 +47,7 @@ xprop prop 0 cap_cmim w=6.3u l=6.3u
 
 .control
 set num_threads=1
-save v(ref) v(fb) v(fb_b) v(q) v(q_b) v(vdd) i(vdetector)
+save v(ref) v(fb) v(fb_b) v(q) v(q_b) v(vdd) i(vdetector) v(xsaff.set_b) v(xsaff.reset_b)
 set tstop = 11n
 set tstep = 1p
 set tmax = 1p
@@ -61,9 +62,13 @@ tran $tstep $tstop 0 $tmax
 let half = v(vdd)[0]/2
 meas tran tclk when v(ref)=$&half rise=2 > /dev/null
 meas tran tfb when v(fb)=v(fb_b) rise=2 > /dev/null
+meas tran tfbhalf when v(fb)=$&half rise=2 > /dev/null
 meas tran icycle avg i(vdetector) from=2n to=10n > /dev/null
 let base = 8.3e-9 + tclk - tfb
 set base = "$&base"
+* the loop measures fb at half the supply, this long after the crossing with fb_b
+let fb_lag = tfbhalf - tfb
+set fb_lag = "$&fb_lag"
 let current = -icycle*1e6
 echo "current_ua = $&current"
 destroy all
@@ -135,37 +140,60 @@ foreach precedent -100e-12 100e-12
 end
 let offset = ($after_early + $after_late)/2*1e12
 let hysteresis = abs($after_early - $after_late)*1e12
+let offset_fb = ($after_early + $after_late)/2*1e12 + $fb_lag*1e12
 echo "offset_ps = $&offset"
+echo "offset_fb_ps = $&offset_fb"
 echo "hysteresis_ps = $&hysteresis"
 
-* resolution one picosecond either side of the threshold
+* resolution one picosecond either side of the threshold, and the latch's regeneration
+* time constant from its decision times at 1 and 10 ps
 foreach side -1 1
-  let second = $base + $after_late - 1e-12
-  let first = $base - 8e-9 + 100e-12
-  if $side gt 0
-    let second = $base + $after_early + 1e-12
-    let first = $base - 8e-9 - 100e-12
+  foreach gap 1e-12 10e-12
+    let second = $base + $after_late - $gap
+    let first = $base - 8e-9 + 100e-12
+    if $side gt 0
+      let second = $base + $after_early + $gap
+      let first = $base - 8e-9 - 100e-12
+    end
+    alterparam first = $&first
+    alterparam second = $&second
+    reset
+    tran $tstep $tstop 0 $tmax
+    let half = v(vdd)[0]/2
+    let low = (v(xsaff.set_b) + v(xsaff.reset_b) - abs(v(xsaff.set_b) - v(xsaff.reset_b)))/2
+    meas tran tclk when v(ref)=$&half rise=2 > /dev/null
+    meas tran tlatch when low=$&half fall=1 td=8.5n > /dev/null
+    let latch = tlatch - tclk
+    if $gap lt 5e-12
+      meas tran tq when v(q)=$&half cross=1 td=8.5n > /dev/null
+      let delay = (tq - tclk)*1e12
+      set latch_near = "$&latch"
+      if $side lt 0
+        set resolve_early = "$&delay"
+      else
+        set resolve_late = "$&delay"
+      end
+    else
+      let tau = ($latch_near - latch)/ln(10)*1e12
+      if $side lt 0
+        set tau_early = "$&tau"
+      else
+        set tau_late = "$&tau"
+      end
+    end
+    destroy all
   end
-  alterparam first = $&first
-  alterparam second = $&second
-  reset
-  tran $tstep $tstop 0 $tmax
-  let half = v(vdd)[0]/2
-  meas tran tclk when v(ref)=$&half rise=2 > /dev/null
-  meas tran tq when v(q)=$&half cross=1 td=8.5n > /dev/null
-  let delay = (tq - tclk)*1e12
-  if $side lt 0
-    set resolve_early = "$&delay"
-  else
-    set resolve_late = "$&delay"
-  end
-  destroy all
 end
 let worst = $resolve_early
 if $resolve_late gt $resolve_early
   let worst = $resolve_late
 end
 echo "resolve_ps = $&worst"
+let tau = $tau_early
+if $tau_late gt $tau_early
+  let tau = $tau_late
+end
+echo "tau_ps = $&tau"
 .endc
 
 .end

@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Real-number model of hohlok at one corner, fitted to the corner's block benches.
+
+With --loop it is the second bench, which sets the model's settling against the
+ten-cycle transistor runs. --params skips the fit for hand runs; its figures do not
+come from the corner, and signoff never runs the bench that way.
+"""
+
+import argparse
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+import run as model_run  # noqa: E402
+
+CELLS = ["dco_core", "coil_tank", "coil_feed", "dco_buffer", "cml_div2", "cml_to_cmos",
+         "tspc_div16", "tspc_count16", "bbpd_saff", "bbpd_retime", "bias_rppd", "postdiv",
+         "out_driver", "ref_buffer"]
+SETTLE_START = -48e-12       # the transistor loop bench's start
+SETTLE_CYCLES = 100
+HALF_STEP = 0.5              # share of the ten-cycle run's step whose correction time is compared
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def context(args):
+    """Run folder, header, netlist, corner supply and corner name, from signoff or from --corner."""
+    if os.environ.get("SIGNOFF_DIR"):
+        if args.params:
+            raise BenchError("--params is for hand runs; under signoff the model is fitted")
+        try:
+            run_dir = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set") from None
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / ".spiceinit").write_text(ngrun.spiceinit())
+    else:
+        corner = args.corner
+        run_dir = Path(args.out) if args.out else ROOT / "build" / "model" / corner
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        ngrun.prepare(run_dir, corner, args.seed)
+        header = run_dir / "header.spice"
+        netlist = run_dir / "cells.spice"
+        netlist.write_text("".join((ROOT / "spice" / f"{c}.sp").read_text() for c in CELLS))
+        vdd = float(ngrun.corner(corner)["vdd"])
+    return run_dir, header.resolve(), netlist.resolve(), vdd, corner
+
+
+def fitted(run_dir, header, netlist, vdd, corner, given=None):
+    """Parameters of the corner from model/fit.py, which writes run_dir/params.txt."""
+    if given:
+        params = model_run.read_params(given)
+        model_run.write_params(run_dir / "params.txt", params)
+        print(f"parameters from {given}, not fitted at {corner}")
+        return params
+    try:
+        import fit
+    except ImportError as error:
+        raise BenchError(f"model/fit.py cannot be imported: {error}") from None
+    try:
+        params = fit.fit(run_dir, header, netlist, vdd, corner)
+    except fit.FitError as error:
+        raise BenchError(f"fit: {error}") from None
+    if not (run_dir / "params.txt").exists():
+        raise BenchError("the fit wrote no params.txt")
+    model_run.read_params(run_dir / "params.txt")
+    detail = getattr(fit.fit, "detail", {})
+    if "cpu" in detail:
+        print(f"fit_cpu_s = {detail['cpu']:.1f}")
+    return params
+
+
+def budget(run_dir, header, netlist, vdd, corner, params):
+    """Random jitter, phase noise and power from model/jitter_budget.py."""
+    try:
+        import jitter_budget
+    except ImportError as error:
+        raise BenchError(f"model/jitter_budget.py cannot be imported: {error}") from None
+    if not hasattr(jitter_budget, "budget"):
+        raise BenchError("model/jitter_budget.py has no budget()")
+    result = jitter_budget.budget(run_dir, header, netlist, vdd, corner, params)
+    for name in ("rj_ps", "dco_pn_1mhz_dbc"):
+        if name not in result or not np.isfinite(result[name]):
+            raise BenchError(f"the jitter budget gave no {name}")
+    return result
+
+
+def model_bench(args):
+    run_dir, header, netlist, vdd, corner = context(args)
+    wall = time.time()
+    cpu = {}
+    failures = []
+
+    params = fitted(run_dir, header, netlist, vdd, corner, args.params)
+    path = (run_dir / "params.txt").resolve()
+    coarse, preset = model_run.preset_codes(params)
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {preset}")
+
+    pp, cpu["limit_cycle"] = model_run.limit_cycle(run_dir, path)
+    print(f"limit_cycle_pp_ps = {pp * 1e12:.3f}")
+
+    try:
+        cold = model_run.cold_start(run_dir, path, args.seeds)
+    except model_run.ModelError as error:
+        failures.append(f"cold start: {error}")
+    else:
+        cpu["cold_start"] = cold["cpu"]
+        print(f"lock_time_us = {cold['lock_time_s'] * 1e6:.3f}")
+        print(f"lock_time_seed = {cold['lock_seed']}")
+        print(f"search_residual_mhz = {cold['residual_hz'] / 1e6:.3f}")
+        print(f"search_residual_seed = {cold['residual_seed']}")
+
+    try:
+        noise = budget(run_dir, header, netlist, vdd, corner, params)
+    except BenchError as error:
+        failures.append(str(error))
+    else:
+        print(f"rj_ps = {noise['rj_ps']:.4f}")
+        print(f"dco_pn_1mhz_dbc = {noise['dco_pn_1mhz_dbc']:.2f}")
+        power = noise.get("dco_power_mw", params["dco_power_w"] * 1e3)
+        print(f"dco_power_mw = {power:.3f}")
+        jitter = model_run.jitter_from_phase_noise(noise["dco_pn_1mhz_dbc"])
+        tie, cpu["noise"] = model_run.noise_run(run_dir, path, jitter, noise.get("bbpd_noise_s", 0.0))
+        print(f"model_noise_dco_period_jitter_fs = {jitter * 1e15:.2f}")
+        print(f"model_noise_fb_tie_ps = {tie * 1e12:.3f}")
+
+    for name, value in cpu.items():
+        print(f"cpu_{name}_s = {value:.2f}")
+    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def compare_settling(model, transistor, balance, share=HALF_STEP):
+    """Model against transistors on one gear's ten-cycle run from the same start.
+
+    Both are per-cycle fb-minus-ref offsets from the same first offset. The settling
+    compared is the time the offset takes to correct the given share of its step to
+    the balance point; a ten-cycle run need not reach the balance point itself. The
+    phase moved over the run is given beside it.
+    """
+    measured = np.asarray(transistor, dtype=float)
+    simulated = np.asarray(model, dtype=float)[:measured.size]
+    if measured.size < 3 or simulated.size < measured.size:
+        raise BenchError(f"{simulated.size} model cycles against {measured.size} on transistors")
+    if not 0 < share <= 1:
+        raise BenchError(f"share {share} of the step")
+    level = measured[0] + share * (balance - measured[0])
+    times = np.arange(measured.size) * model_run.PERIOD
+    try:
+        crossing_transistor = measure.crossing_time(times, measured, level)
+    except ValueError:
+        raise BenchError(f"the transistor run does not correct {share:.0%} of its step within "
+                         "its cycles") from None
+    try:
+        crossing_model = measure.crossing_time(times, simulated, level)
+    except ValueError:
+        raise BenchError(f"the model does not correct {share:.0%} of its step within the "
+                         "transistor run's cycles") from None
+    if crossing_transistor <= 0:
+        raise BenchError("the transistor run starts at the balance point, no step to compare")
+    return {"crossing_model": crossing_model, "crossing_transistor": crossing_transistor,
+            "mismatch_pct": 100.0 * abs(crossing_model - crossing_transistor) / crossing_transistor,
+            "moved_model": simulated[-1] - simulated[0],
+            "moved_transistor": measured[-1] - measured[0]}
+
+
+def loop_bench(args):
+    run_dir, header, netlist, vdd, corner = context(args)
+    wall = time.time()
+    params = fitted(run_dir, header, netlist, vdd, corner, args.params)
+    path = (run_dir / "params.txt").resolve()
+
+    # model settling from the transistor loop bench's start
+    for gear in ("acquisition", "tracking"):
+        offsets = model_run.settle(run_dir, path, gear, SETTLE_START, SETTLE_CYCLES)
+        prefix = "" if gear == "acquisition" else "tracking_"
+        try:
+            print(f"model_{prefix}settle_ns = {model_run.settle_time(offsets) * 1e9:.2f}")
+        except ValueError:
+            print(f"model {gear} gear: no settling within {SETTLE_CYCLES} cycles")
+        print(f"model_{prefix}final_offset_ps = {np.mean(offsets[-16:]) * 1e12:.2f}")
+
+    # ten cycles on transistors in each gear, and the model from the same start and codes
+    try:
+        import loop
+    except ImportError as error:
+        raise BenchError(f"benches/loop.py cannot be imported: {error}") from None
+    if not hasattr(loop, "ten_cycle"):
+        raise BenchError("benches/loop.py has no ten_cycle(), so the transistor side is missing")
+    results, failed = loop.ten_cycle(run_dir, header, netlist, vdd, corner,
+                                     model_run.preset_codes(params)[0], params=params)
+    loop.print_ten(results, failed, wall)
+    if failed:
+        raise BenchError("; ".join(f"{g} gear on transistors: {e}" for g, e in failed.items()))
+    # The acquisition gear's 48 ps step makes the figure. The tracking run starts 6 ps
+    # from balance and is compared where it corrects half of that within its cycles.
+    for gear in ("acquisition", "tracking"):
+        if gear not in results or results[gear]["offsets"] is None:
+            raise BenchError(f"the {gear} transistor run gave no offsets")
+        result = results[gear]
+        measured = np.asarray(result["offsets"], dtype=float)
+        preset = result["preset"]
+        simulated = model_run.settle(run_dir / f"against_{gear}", path, gear, float(measured[0]),
+                                     measured.size, coarse=preset["coarse"], preset=preset["fine"],
+                                     prop_start=preset["prop_high"])
+        prefix = "" if gear == "acquisition" else "tracking_"
+        print(f"{prefix}model_moved_ps = {(simulated[-1] - simulated[0]) * 1e12:.2f}")
+        print(f"{prefix}transistor_moved_ps = {(measured[-1] - measured[0]) * 1e12:.2f}")
+        try:
+            compared = compare_settling(simulated, measured, result["balance"])
+        except BenchError as error:
+            if gear == "acquisition":
+                raise
+            print(f"tracking gear: no settling comparison: {error}")
+            continue
+        print(f"{prefix}model_half_step_ns = {compared['crossing_model'] * 1e9:.3f}")
+        print(f"{prefix}transistor_half_step_ns = {compared['crossing_transistor'] * 1e9:.3f}")
+        print(f"{prefix}settle_mismatch_pct = {compared['mismatch_pct']:.1f}")
+    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt_1p20v_25c")
+    parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--out")
+    parser.add_argument("--seeds", type=int, default=model_run.COLD_SEEDS,
+                        help="cold-start seeds (at least 32)")
+    parser.add_argument("--params", help="hand runs only: a params.txt in place of the fit")
+    parser.add_argument("--loop", action="store_true",
+                        help="the second bench: model settling against the transistor runs")
+    args = parser.parse_args()
+    if args.seeds < 32:
+        raise BenchError("the cold start needs at least 32 seeds")
+    if args.loop:
+        loop_bench(args)
+    else:
+        model_bench(args)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_run.ModelError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")

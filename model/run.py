@@ -1,0 +1,426 @@
+#!/usr/bin/env python3
+"""Icarus runs of the hohlok real-number model: settling, limit cycle, cold start, noise."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+MODEL = ["model_params.sv", "dco_model.sv", "div_model.sv", "count_model.sv", "bbpd_model.sv",
+         "ref_buffer_model.sv", "hohlok_model.sv"]
+NAMES = (["dco_f0_hz"] + [f"dco_coarse_share_{k}" for k in range(6)]
+         + [f"dco_fine_share_{k}" for k in range(7)]
+         + ["dco_prop_share", "dco_amp_v", "dco_start_s", "dco_power_w", "div_delay_s",
+            "div_realign_s", "cnt_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_window_s",
+            "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s"])
+
+F_TARGET = 4.0e9
+PERIOD = 8e-9
+WINDOW = 10e-12            # settling window, as in the transistor loop bench
+LIMIT_CYCLES = 1000        # tracking cycles measured for the limit cycle
+LIMIT_SETTLE = 400         # cycles before them, acquisition and gear shift included
+COLD_SEEDS = 64
+COLD_LIMIT_S = 30e-6       # cold-start runs stop here, locked or not
+NOISE_CYCLES = 4000
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# parameters
+
+def write_params(path, params):
+    """Write params.txt from a dict, every name once."""
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise ModelError(f"parameters missing: {missing}")
+    lines = []
+    for name in NAMES:
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is {value}")
+        lines.append(f"{name} = {value:.9g}\n")
+    Path(path).write_text("".join(lines))
+
+
+def read_params(path):
+    """Parameters from a params.txt, refusing a garbled line, an unknown or a missing name."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in NAMES or match.group(1) in found:
+            raise ModelError(f"{path}:{number}: bad line {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise ModelError(f"{path}: parameters missing: {missing}")
+    return found
+
+
+def params_file(run_dir, params):
+    """params.txt in run_dir from a dict, or the given file itself."""
+    if isinstance(params, (str, Path)):
+        read_params(params)
+        return Path(params).resolve()
+    path = Path(run_dir) / "params.txt"
+    write_params(path, params)
+    return path.resolve()
+
+
+def frequency(params, coarse, fine, prop=0, f0_offset=0.0):
+    share = sum(params[f"dco_coarse_share_{k}"] for k in range(6) if coarse >> k & 1)
+    share += sum(params[f"dco_fine_share_{k}"] for k in range(7) if fine >> k & 1)
+    share += params["dco_prop_share"] * prop
+    return (params["dco_f0_hz"] + f0_offset) / math.sqrt(1.0 + share)
+
+
+def preset_codes(params):
+    """Coarse code nearest the target at fine 64, and the fine code nearest it there.
+
+    As in the transistor loop bench, the frequency is taken half-way between the states
+    of the proportional varactor.
+    """
+    def middle(coarse, fine):
+        return (frequency(params, coarse, fine, 0) + frequency(params, coarse, fine, 1)) / 2
+
+    coarse = min(range(64), key=lambda c: abs(middle(c, 64) - F_TARGET))
+    fine = min(range(128), key=lambda f: abs(middle(coarse, f) - F_TARGET))
+    return coarse, fine
+
+
+def coarse_step(params):
+    """Mean coarse step near the target, in Hz."""
+    base = (params["dco_f0_hz"] / F_TARGET) ** 2
+    lsb = sum(params[f"dco_coarse_share_{k}"] for k in range(6)) / 63
+    return F_TARGET * 0.5 * lsb / base
+
+
+# compile and run
+
+def compile_bench(run_dir, bench, rtl):
+    """Compile one testbench with the model and the named RTL files; gives the vvp path."""
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    out = Path(run_dir) / f"{bench}.vvp"
+    sources = [ROOT / "model" / name for name in MODEL + [f"{bench}.sv"]]
+    sources += [ROOT / "rtl" / name for name in rtl]
+    missing = [str(s) for s in sources if not s.exists()]
+    if missing:
+        raise ModelError(f"sources missing: {missing}")
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(out)]
+                            + [str(s) for s in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+    return out
+
+
+def logic_sources():
+    """The whole logic: every RTL file except the cosimulation wrapper of the transistor bench."""
+    files = sorted(p.name for p in (ROOT / "rtl").glob("*.sv") if p.name != "loop_cosim.sv")
+    if "hohlok_logic.sv" not in files:
+        raise ModelError("rtl/hohlok_logic.sv is missing")
+    return files
+
+
+def simulate(vvp, folder, plusargs, name):
+    """One vvp run in folder; gives its log and CPU seconds, and raises on a failure or an error line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["vvp", "-n", str(vvp)]
+                                   + [f"+{k}={v}" for k, v in plusargs.items()],
+                                   cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text()
+    bad = [line for line in log.splitlines() if line.startswith(("ERROR", "FATAL"))]
+    if process.returncode != 0 or bad:
+        raise ModelError(f"{name}: vvp failed ({process.returncode}): "
+                         + ("; ".join(bad[:3]) or log[-500:]))
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def workers():
+    return max(1, min(2, os.cpu_count() or 1))
+
+
+# edge logs
+
+def read_edges(path):
+    """Reference and feedback rising edges of a testbench log, with the logic's state per cycle."""
+    ref, fb, fine, early, acquiring, tracking = [], [], [], [], [], []
+    with open(path, encoding="ascii") as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            try:
+                if fields and fields[0] == "R" and len(fields) == 6:
+                    ref.append(float(fields[1]))
+                    fine.append(int(fields[2]))
+                    early.append(int(fields[3]))
+                    acquiring.append(int(fields[4]))
+                    tracking.append(int(fields[5]))
+                    continue
+                if fields and fields[0] == "F" and len(fields) == 2:
+                    fb.append(float(fields[1]))
+                    continue
+            except ValueError:
+                pass
+            raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}")
+    if not ref or not fb:
+        raise ValueError(f"{path}: no reference or no feedback edges")
+    return {"ref": np.array(ref), "fb": np.array(fb), "fine": np.array(fine),
+            "early": np.array(early), "acquiring": np.array(acquiring, dtype=bool),
+            "tracking": np.array(tracking, dtype=bool)}
+
+
+def cycle_offsets(edges, cycles):
+    """fb-minus-ref offsets at the first `cycles` reference edges."""
+    ref = edges["ref"][:cycles]
+    if ref.size < cycles:
+        raise ValueError(f"{ref.size} reference edges, {cycles} needed")
+    return measure.phase_offsets(ref, edges["fb"], PERIOD)
+
+
+# measurements
+
+def limit_cycle_pp(offsets, tracking, count=LIMIT_CYCLES):
+    """Peak-to-peak offset over the last count cycles, all of which must be in the tracking gear."""
+    offsets = np.asarray(offsets, dtype=float)
+    tracking = np.asarray(tracking, dtype=bool)
+    if offsets.shape != tracking.shape:
+        raise ValueError(f"{offsets.size} offsets against {tracking.size} gear flags")
+    if offsets.size < count:
+        raise ValueError(f"{offsets.size} cycles, {count} needed")
+    tail = offsets[-count:]
+    if not np.all(tracking[-count:]):
+        raise ValueError("the loop left the tracking gear within the measured cycles")
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("an offset is not finite")
+    return float(np.max(tail) - np.min(tail))
+
+
+def settle_time(offsets, window=WINDOW):
+    """Time from the first reference edge to the start of the trailing held run, as on transistors."""
+    offsets = np.asarray(offsets, dtype=float)
+    ref = np.arange(offsets.size) * PERIOD
+    return measure.settle_time(ref, offsets, window, 0.0)
+
+
+def read_events(path):
+    """Event lines of a cold-start log: name, time (s) and integer values."""
+    events = []
+    with open(path, encoding="ascii") as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            try:
+                if len(fields) < 2 or not re.fullmatch(r"[a-z_]+", fields[0]):
+                    raise ValueError
+                events.append((fields[0], float(fields[1]), [float(f) for f in fields[2:]]))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+    if not events or events[-1][0] != "end":
+        raise ValueError(f"{path}: the run did not reach its end line")
+    return events
+
+
+def lock_time(events):
+    """Time from start to the last rise of locked, which must then hold to the end of the run."""
+    starts = [t for name, t, _ in events if name == "start"]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} start events, one needed")
+    locked = [(t, values[0]) for name, t, values in events if name == "locked"]
+    end = [t for name, t, _ in events if name == "end"][-1]
+    if not locked or locked[-1][1] != 1:
+        raise ValueError("locked is low at the end of the run")
+    rise = locked[-1][0]
+    if rise < starts[0] or rise > end:
+        raise ValueError("the last rise of locked lies outside the run")
+    return rise - starts[0]
+
+
+def search_residual(events):
+    """Frequency error when the loop first closes, after the search's final correction (Hz)."""
+    closes = [values for name, _, values in events if name == "search_done"]
+    if not closes:
+        raise ValueError("the band search never finished")
+    return closes[0][0] - closes[0][1]
+
+
+def realign_offsets(events):
+    """fb-minus-ref offset of the first feedback edge after each realignment (s)."""
+    return [values[0] for name, _, values in events if name == "realign"]
+
+
+# runs
+
+def settle(run_dir, params, gear, start_error_s, cycles, coarse=None, preset=None, prop_start=0):
+    """Per-cycle fb-minus-ref offsets (s) at the detector inputs from the transistor bench's start."""
+    if gear not in ("acquisition", "tracking"):
+        raise ValueError(f"gear {gear!r}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = params_file(run_dir, params)
+    values = read_params(path)
+    found = preset_codes(values)
+    coarse = found[0] if coarse is None else coarse
+    preset = found[1] if preset is None else preset
+    vvp = compile_bench(run_dir, "tb_loop", ["loop_filter.sv"])
+    folder = run_dir / f"settle_{gear}"
+    simulate(vvp, folder, {"params": path, "gear": gear, "start_error_s": f"{start_error_s:.6e}",
+                           "cycles": cycles, "coarse": coarse, "preset": preset,
+                           "prop_start": int(bool(prop_start)), "out": "edges.txt"}, "settle")
+    edges = read_edges(folder / "edges.txt")
+    offsets = cycle_offsets(edges, cycles)
+    np.savetxt(folder / "offsets.txt", np.column_stack([edges["ref"][:cycles], offsets]),
+               header=f"{gear} gear: reference edge (s), feedback minus reference (s)")
+    return offsets
+
+
+def limit_cycle(run_dir, params):
+    """Tracking-gear limit cycle in lock, noiseless; peak to peak (s) and the run's CPU time."""
+    run_dir = Path(run_dir)
+    path = params_file(run_dir, params)
+    coarse, preset = preset_codes(read_params(path))
+    vvp = compile_bench(run_dir, "tb_loop", ["loop_filter.sv"])
+    folder = run_dir / "limit_cycle"
+    cycles = LIMIT_SETTLE + LIMIT_CYCLES
+    _, cpu = simulate(vvp, folder, {"params": path, "gear": "acquisition", "start_error_s": "0",
+                                    "cycles": cycles, "coarse": coarse, "preset": preset,
+                                    "out": "edges.txt"}, "limit_cycle")
+    edges = read_edges(folder / "edges.txt")
+    offsets = cycle_offsets(edges, cycles)
+    return limit_cycle_pp(offsets, edges["tracking"][:cycles]), cpu
+
+
+def seed_plusargs(params, seed):
+    """Start phase of the reference against oscillator and dividers, and the band offset, of one seed."""
+    rng = np.random.default_rng(1000 + seed)
+    step = coarse_step(params)
+    return {"ref_phase_s": f"{rng.uniform(0.0, PERIOD):.6e}",
+            "div_phase": f"{2 * rng.integers(0, 16)}",
+            "dco_phase": f"{rng.uniform(0.0, 1.0):.6f}",
+            "dco_f0_offset_hz": f"{rng.uniform(-0.5, 0.5) * step:.6e}",
+            "bbpd_seed": f"{seed + 1}",
+            "dco_seed": f"{seed + 101}"}
+
+
+def cold_run(vvp, folder, path, plusargs):
+    args = {"params": path, "out": "events.txt", "limit_s": f"{COLD_LIMIT_S:.3e}"}
+    args.update(plusargs)
+    _, cpu = simulate(vvp, folder, args, "cold")
+    events = read_events(Path(folder) / "events.txt")
+    realigned = realign_offsets(events)
+    if not realigned:
+        raise ModelError(f"{folder}: no realignment after the search")
+    return lock_time(events), search_residual(events), cpu, realigned[0]
+
+
+def cold_start(run_dir, params, seeds=COLD_SEEDS):
+    """Cold start over seeds: worst lock time (s), worst search residual (Hz), CPU time (s)."""
+    run_dir = Path(run_dir)
+    path = params_file(run_dir, params)
+    values = read_params(path)
+    vvp = compile_bench(run_dir, "tb_cold", logic_sources())
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        jobs = {seed: pool.submit(cold_run, vvp, run_dir / f"cold_{seed:02d}", path,
+                                  seed_plusargs(values, seed)) for seed in range(seeds)}
+        for seed, job in jobs.items():
+            results[seed] = job.result()
+    worst_lock = max(results, key=lambda s: results[s][0])
+    worst_residual = max(results, key=lambda s: abs(results[s][1]))
+    return {"lock_time_s": results[worst_lock][0], "lock_seed": worst_lock,
+            "residual_hz": abs(results[worst_residual][1]), "residual_seed": worst_residual,
+            "cpu": sum(r[2] for r in results.values()),
+            "realign_worst_s": max(abs(r[3]) for r in results.values()),
+            "by_seed": results}
+
+
+def noise_run(run_dir, params, dco_jitter_s, bbpd_noise_s, cycles=NOISE_CYCLES):
+    """Tracking-gear run with both noise sources on; rms time interval error of fb (s).
+
+    This is a model estimate from the given noise sources and says nothing when they are zero.
+    """
+    if not (dco_jitter_s > 0 or bbpd_noise_s > 0):
+        raise ValueError("a noise run needs at least one noise source on")
+    run_dir = Path(run_dir)
+    path = params_file(run_dir, params)
+    coarse, preset = preset_codes(read_params(path))
+    vvp = compile_bench(run_dir, "tb_loop", ["loop_filter.sv"])
+    folder = run_dir / "noise"
+    total = LIMIT_SETTLE + cycles
+    _, cpu = simulate(vvp, folder, {"params": path, "gear": "acquisition", "start_error_s": "0",
+                                    "cycles": total, "coarse": coarse, "preset": preset,
+                                    "dco_jitter_s": f"{dco_jitter_s:.6e}",
+                                    "bbpd_noise_s": f"{bbpd_noise_s:.6e}",
+                                    "out": "edges.txt"}, "noise")
+    edges = read_edges(folder / "edges.txt")
+    offsets = cycle_offsets(edges, total)[-cycles:]
+    if not np.all(edges["tracking"][total - cycles:total]):
+        raise ModelError("noise run: the loop left the tracking gear")
+    return float(np.std(offsets)), cpu
+
+
+def jitter_from_phase_noise(dbc, offset_hz=1e6, carrier_hz=F_TARGET):
+    """Period jitter (s rms) of white frequency noise with the given phase noise at an offset."""
+    level = 10 ** (dbc / 10)
+    return math.sqrt(level * offset_hz**2 / carrier_hz**3)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model runs on a params.txt.")
+    parser.add_argument("params", help="params.txt")
+    parser.add_argument("--out", default=str(ROOT / "build" / "model_run"))
+    parser.add_argument("--run", choices=["settle", "limit", "cold"], default="limit")
+    parser.add_argument("--gear", default="acquisition")
+    parser.add_argument("--start-error", type=float, default=-48e-12)
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--seeds", type=int, default=COLD_SEEDS)
+    args = parser.parse_args()
+    out = Path(args.out)
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    params = Path(args.params).resolve()
+    if args.run == "settle":
+        offsets = settle(out, params, args.gear, args.start_error, args.cycles)
+        for n, value in enumerate(offsets):
+            print(f"{n:4d} {value * 1e12:8.2f} ps")
+        print(f"settle_ns = {settle_time(offsets) * 1e9:.2f}")
+    elif args.run == "limit":
+        pp, cpu = limit_cycle(out, params)
+        print(f"limit_cycle_pp_ps = {pp * 1e12:.3f}")
+        print(f"cpu_s = {cpu:.2f}")
+    else:
+        result = cold_start(out, params, args.seeds)
+        for seed, (lock, residual, _, realigned) in sorted(result["by_seed"].items()):
+            print(f"seed {seed:2d}: lock {lock * 1e6:.3f} us, residual {residual / 1e6:+.3f} MHz, "
+                  f"first edge after realignment {realigned * 1e12:+.1f} ps")
+        print(f"realign_worst_ps = {result['realign_worst_s'] * 1e12:.1f}")
+        print(f"lock_time_us = {result['lock_time_s'] * 1e6:.3f}")
+        print(f"search_residual_mhz = {result['residual_hz'] / 1e6:.3f}")
+        print(f"cpu_s = {result['cpu']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, ValueError, OSError) as error:
+        sys.exit(f"model run: {error}")

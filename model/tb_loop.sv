@@ -1,0 +1,144 @@
+`timescale 1ps / 1fs
+
+// The model around rtl/loop_filter.sv, started as the transistor loop bench starts:
+// codes forced at coarse and fine 64, the first reference edge placed so that the
+// feedback edge is start_error_s from it at the detector, and the filter loaded
+// with the preset on that edge in the chosen gear.
+module tb_loop;
+
+  localparam real PERIOD_PS = 8000.0;
+  localparam real SETTLE_PS = 24000.0;
+
+  logic       ref_in = 1'b0;
+  logic       en = 1'b0;
+  logic       hold = 1'b0;
+  logic       cnt_en = 1'b0;
+  logic       cnt_clr = 1'b1;
+  logic [5:0] coarse = 6'd32;
+  logic       rst_n = 1'b1;
+  logic       start = 1'b0;
+  logic       start_tracking = 1'b0;
+  logic [6:0] preset = 7'd64;
+  logic [3:0] kick = 4'd8;
+
+  logic       ref_clk, fb, early, prop;
+  logic [3:0] cnt_q;
+  logic [6:0] fine;
+  logic       tracking, acquiring, at_rail, rail_high;
+  logic [5:0] rail_cycles;
+  real        ref_rise_s, fb_rise_s, f_dco_hz;
+
+  hohlok_model analog (
+    .ref_in     (ref_in),
+    .en         (en),
+    .hold       (hold),
+    .cnt_en     (cnt_en),
+    .cnt_clr    (cnt_clr),
+    .coarse     (coarse),
+    .fine       (fine),
+    .ref_clk    (ref_clk),
+    .fb         (fb),
+    .cnt_q      (cnt_q),
+    .early      (early),
+    .prop       (prop),
+    .ref_rise_s (ref_rise_s),
+    .fb_rise_s  (fb_rise_s),
+    .f_dco_hz   (f_dco_hz)
+  );
+
+  loop_filter filter (
+    .clk            (ref_clk),
+    .rst_n          (rst_n),
+    .early          (early),
+    .start          (start),
+    .start_tracking (start_tracking),
+    .preset         (preset),
+    .kick           (kick),
+    .fine           (fine),
+    .tracking       (tracking),
+    .acquiring      (acquiring),
+    .at_rail        (at_rail),
+    .rail_high      (rail_high),
+    .rail_cycles    (rail_cycles)
+  );
+
+  int    fd;
+  int    cycles = 100;
+  int    ref_edges = 0;
+  real   start_error_s = -48e-12;
+  string gear = "acquisition";
+  string out = "edges.txt";
+
+  // edge log: R for ref and F for fb at the detector inputs, in seconds
+  always @(posedge ref_clk)
+    if (fd != 0)
+      $fwrite(fd, "R %.15e %0d %0d %0d %0d\n", $realtime * 1e-12, fine, early, acquiring, tracking);
+
+  always @(posedge fb)
+    if (fd != 0)
+      $fwrite(fd, "F %.15e\n", $realtime * 1e-12);
+
+  initial begin
+    int  value;
+    real first_fb_s, ref_first_ps;
+
+    void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("start_error_s=%f", start_error_s));
+    void'($value$plusargs("gear=%s", gear));
+    void'($value$plusargs("out=%s", out));
+    if ($value$plusargs("coarse=%d", value))
+      coarse = 6'(value);
+    if ($value$plusargs("preset=%d", value))
+      preset = 7'(value);
+    if (gear != "acquisition" && gear != "tracking")
+      $fatal(1, "tb_loop: gear %s is neither acquisition nor tracking", gear);
+    kick = gear == "acquisition" ? 4'd8 : 4'd0;
+
+    fd = $fopen(out, "w");
+    if (fd == 0)
+      $fatal(1, "tb_loop: cannot write %s", out);
+
+    #1 rst_n = 1'b0;
+    #3999 rst_n = 1'b1;
+    en = 1'b1;
+
+    // the feedback edge after start-up and the settling time, predicted from the phase at fine 64
+    #(analog.params.dco_start_s * 1e12 + SETTLE_PS - $realtime);
+    if (!analog.dco.running)
+      $fatal(1, "tb_loop: oscillator not running at %0t", $realtime);
+    first_fb_s = analog.div.predicted();
+    if (!analog.div.predicted_rising())
+      first_fb_s += 16.0 / analog.dco.f_hz;
+    ref_first_ps = (first_fb_s - start_error_s - analog.params.ref_delay_s) * 1e12;
+    while (ref_first_ps - 4000.0 < $realtime)
+      ref_first_ps += 32.0 / analog.dco.f_hz * 1e12;
+
+    // the start pulse spans the first reference edge, as in the transistor deck
+    #(ref_first_ps - 4000.0 - $realtime);
+    start = gear == "acquisition";
+    start_tracking = gear == "tracking";
+    fork
+      begin
+        #(4000.0 + 3000.0);
+        start = 1'b0;
+        start_tracking = 1'b0;
+      end
+    join_none
+    #4000.0;
+    repeat (cycles + 2) begin
+      ref_in = 1'b1;
+      #(PERIOD_PS / 2.0);
+      ref_in = 1'b0;
+      #(PERIOD_PS / 2.0);
+    end
+    #1000.0;
+    $fclose(fd);
+    fd = 0;
+    if (analog.errors() != 0)
+      $fatal(1, "tb_loop: %0d assertion failures in the model", analog.errors());
+    $display("unsettled_decisions = %0d", analog.bbpd.unsettled);
+    $display("tb_loop: done");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,31 @@
+  // APB transfers, driven on the rising pclk edge
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  logic apb_error;
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    #1 data = prdata;
+    apb_error = pslverr;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask

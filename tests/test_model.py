@@ -1,0 +1,278 @@
+import importlib.util
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+EXAMPLE = CASES / "model_params_tt.txt"
+
+spec = importlib.util.spec_from_file_location("model_run", ROOT / "model" / "run.py")
+run = importlib.util.module_from_spec(spec)
+sys.modules["model_run"] = run
+spec.loader.exec_module(run)
+
+PS = 1e-12
+NS = 1e-9
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus Verilog is not installed")
+
+
+# parameters
+
+def test_example_params_read_and_round_trip(tmp_path):
+    params = run.read_params(EXAMPLE)
+    assert set(params) == set(run.NAMES)
+    assert params["bbpd_offset_s"] == pytest.approx(9e-12)
+    run.write_params(tmp_path / "params.txt", params)
+    assert run.read_params(tmp_path / "params.txt") == pytest.approx(params, rel=1e-8)
+
+
+@pytest.mark.parametrize("name", ["model_params_garbled.txt", "model_params_missing.txt",
+                                  "model_params_misspelt.txt"])
+def test_bad_params_fail(name):
+    with pytest.raises(run.ModelError):
+        run.read_params(CASES / name)
+
+
+def test_write_params_refuses_missing_and_nan(tmp_path):
+    params = run.read_params(EXAMPLE)
+    del params["cnt_delay_s"]
+    with pytest.raises(run.ModelError):
+        run.write_params(tmp_path / "p.txt", params)
+    params = run.read_params(EXAMPLE)
+    params["dco_amp_v"] = float("nan")
+    with pytest.raises(run.ModelError):
+        run.write_params(tmp_path / "p.txt", params)
+
+
+def test_frequency_and_preset():
+    params = run.read_params(EXAMPLE)
+    assert run.frequency(params, 0, 0) == pytest.approx(4.4e9)
+    # codes count capacitance: each bank lowers the frequency
+    assert run.frequency(params, 1, 0) < run.frequency(params, 0, 0)
+    assert run.frequency(params, 0, 1) < run.frequency(params, 0, 0)
+    assert run.frequency(params, 0, 0, 1) < run.frequency(params, 0, 0)
+    coarse, fine = run.preset_codes(params)
+    middle = (run.frequency(params, coarse, fine) + run.frequency(params, coarse, fine, 1)) / 2
+    assert abs(middle - 4e9) <= 130e3
+    assert run.frequency(params, coarse, fine, 0) - middle == pytest.approx(0.5e6, rel=0.05)
+    assert abs(run.frequency(params, coarse, 64) - 4e9) <= 8e6
+    # the example's steps are 12 MHz coarse and 250 kHz fine near 4 GHz
+    assert run.coarse_step(params) == pytest.approx(11.8e6, rel=0.03)
+    step = run.frequency(params, coarse, 64) - run.frequency(params, coarse, 65)
+    assert step == pytest.approx(250e3, rel=0.05)
+
+
+def test_jitter_from_phase_noise():
+    # white frequency noise: L = f0^3 sigma^2 / offset^2
+    sigma = run.jitter_from_phase_noise(-112.0)
+    assert sigma == pytest.approx(9.92e-15, rel=0.01)
+    assert run.jitter_from_phase_noise(-118.0) == pytest.approx(sigma / 2, rel=0.01)
+
+
+# edge logs and offsets
+
+def write_edges(path, ref, fb, tracking=None):
+    tracking = [0] * len(ref) if tracking is None else tracking
+    lines = [f"R {t:.15e} 64 0 {1 - g} {g}" for t, g in zip(ref, tracking)]
+    lines += [f"F {t:.15e}" for t in fb]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_offsets_from_edges(tmp_path):
+    ref = 100 * NS + np.arange(6) * 8 * NS
+    wanted = np.array([-48, -30, -12, 3, 12, 9]) * PS
+    write_edges(tmp_path / "e.txt", ref, ref + wanted)
+    edges = run.read_edges(tmp_path / "e.txt")
+    offsets = run.cycle_offsets(edges, 6)
+    assert np.allclose(offsets, wanted, rtol=0, atol=1e-18)
+    # swapping ref and fb swaps the sign
+    write_edges(tmp_path / "s.txt", ref + wanted, ref)
+    swapped = run.cycle_offsets(run.read_edges(tmp_path / "s.txt"), 6)
+    assert np.allclose(swapped, -wanted, rtol=0, atol=1e-18)
+    with pytest.raises(ValueError):
+        run.cycle_offsets(edges, 7)
+
+
+def test_garbled_edges_fail(tmp_path):
+    with pytest.raises(ValueError):
+        run.read_edges(CASES / "model_edges_garbled.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ValueError):
+        run.read_edges(tmp_path / "empty.txt")
+
+
+# limit cycle
+
+def test_limit_cycle_peak_to_peak():
+    pattern = np.array([8.0, 9.5, 10.1, 9.0, 7.9, 8.6]) * PS
+    offsets = np.concatenate([np.full(50, -40 * PS), np.resize(pattern, 1000)])
+    tracking = np.concatenate([np.zeros(50, bool), np.ones(1000, bool)])
+    assert run.limit_cycle_pp(offsets, tracking) == pytest.approx(2.2 * PS, abs=1e-16)
+    # the start is left out, and a larger swing inside the window is caught in both orders
+    for spike in (14.0 * PS, 3.0 * PS):
+        changed = offsets.copy()
+        changed[600] = spike
+        wanted = max(10.1 * PS, spike) - min(7.9 * PS, spike)
+        assert run.limit_cycle_pp(changed, tracking) == pytest.approx(wanted, abs=1e-16)
+
+
+def test_limit_cycle_refuses_short_runs_and_other_gears():
+    offsets = np.zeros(1200)
+    tracking = np.ones(1200, bool)
+    with pytest.raises(ValueError):
+        run.limit_cycle_pp(offsets[:999], tracking[:999])
+    tracking[700] = False
+    with pytest.raises(ValueError):
+        run.limit_cycle_pp(offsets, tracking)
+    with pytest.raises(ValueError):
+        run.limit_cycle_pp(offsets, tracking[:10])
+
+
+# settling
+
+def test_settle_time_from_offsets():
+    offsets = np.concatenate([np.linspace(-48, 20, 12), np.full(40, 9.0)]) * PS
+    offsets[30] = 12 * PS
+    # the last cycle outside 10 ps of the final mean is 11 (20 ps), so it settles at cycle 12
+    assert run.settle_time(offsets) == pytest.approx(12 * 8 * NS)
+    late = offsets.copy()
+    late[45] = 25 * PS
+    assert run.settle_time(late) == pytest.approx(46 * 8 * NS)
+    with pytest.raises(ValueError):
+        run.settle_time([np.nan, 0.0])
+
+
+# cold start events
+
+def test_lock_time_takes_the_last_rise():
+    events = run.read_events(CASES / "model_events_relock.txt")
+    assert run.lock_time(events) == pytest.approx(12.1e-6 - 0.1e-6)
+    assert run.search_residual(events) == pytest.approx(300e3)
+
+
+def test_lock_time_fails_without_lock(tmp_path):
+    path = tmp_path / "ev.txt"
+    path.write_text("start 1e-7 0\nlocked 5e-6 1\nlocked 6e-6 0\nend 3e-5 0\n")
+    with pytest.raises(ValueError):
+        run.lock_time(run.read_events(path))
+    path.write_text("start 1e-7 0\nlocked 5e-6 1\n")
+    with pytest.raises(ValueError):
+        run.read_events(path)
+    path.write_text("start 1e-7 0\nstart 2e-7 0\nlocked 5e-6 1\nend 3e-5 0\n")
+    with pytest.raises(ValueError):
+        run.lock_time(run.read_events(path))
+    path.write_text("start 1e-7 0\nlocked 5e-6 one\nend 3e-5 0\n")
+    with pytest.raises(ValueError):
+        run.read_events(path)
+    path.write_text("start 1e-7 0\nlocked 5e-6 1\nend 3e-5 0\n")
+    with pytest.raises(ValueError):
+        run.search_residual(run.read_events(path))
+
+
+def test_residual_sign_kept(tmp_path):
+    path = tmp_path / "ev.txt"
+    path.write_text("start 0 0\nsearch_done 8e-6 3999100000 4000000000\nlocked 9e-6 1\nend 2e-5 0\n")
+    assert run.search_residual(run.read_events(path)) == pytest.approx(-900e3)
+
+
+# the model itself
+
+@needs_icarus
+def test_model_settles_toward_the_detector_offset(tmp_path):
+    offsets = run.settle(tmp_path, EXAMPLE, "acquisition", -48 * PS, 100)
+    assert offsets[0] == pytest.approx(-48 * PS, abs=0.01 * PS)
+    # fb early slows the oscillator, so the offset first grows
+    assert offsets[5] > offsets[0] + 10 * PS
+    assert np.mean(offsets[-16:]) == pytest.approx(9 * PS, abs=2 * PS)
+    assert run.settle_time(offsets) < 400 * NS
+
+
+@needs_icarus
+def test_model_fb_period_follows_the_codes(tmp_path):
+    params = run.read_params(EXAMPLE)
+    run.settle(tmp_path, EXAMPLE, "tracking", 0.0, 20, coarse=30, preset=64)
+    edges = run.read_edges(tmp_path / "settle_tracking" / "edges.txt")
+    before = edges["fb"][edges["fb"] < edges["ref"][0] - 1 * NS]
+    period = np.diff(before)
+    assert np.allclose(period, 32 / run.frequency(params, 30, 64), rtol=0, atol=2e-15)
+
+
+@needs_icarus
+def test_model_refuses_a_garbled_params_file(tmp_path):
+    with pytest.raises(run.ModelError):
+        run.settle(tmp_path, CASES / "model_params_garbled.txt", "tracking", 0.0, 10)
+    vvp = run.compile_bench(tmp_path, "tb_loop", ["loop_filter.sv"])
+    for name in ("model_params_garbled.txt", "model_params_missing.txt", "model_params_misspelt.txt"):
+        with pytest.raises(run.ModelError):
+            run.simulate(vvp, tmp_path / name, {"params": CASES / name, "cycles": 10}, "bad")
+
+
+@needs_icarus
+@pytest.mark.skipif(not (ROOT / "rtl" / "hohlok_logic.sv").exists(), reason="no hohlok_logic yet")
+def test_cold_start_one_seed(tmp_path):
+    params = run.read_params(EXAMPLE)
+    vvp = run.compile_bench(tmp_path, "tb_cold", run.logic_sources())
+    lock, residual, _, realigned = run.cold_run(vvp, tmp_path / "seed", EXAMPLE.resolve(),
+                                                run.seed_plusargs(params, 3))
+    events = run.read_events(tmp_path / "seed" / "events.txt")
+    start = [t for name, t, _ in events if name == "start"][0]
+    assert 8e-6 < lock < 15e-6
+    assert abs(residual) < 2e6
+    assert abs(realigned) < 0.7e-9
+    # the search ends before the loop locks
+    done = [t for name, t, _ in events if name == "search_done"][0]
+    assert start < done < start + lock
+
+
+# comparison with the ten-cycle transistor runs
+
+def load_bench():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    sys.path.insert(0, str(ROOT / "benches"))
+    sys.path.insert(0, str(ROOT / "model"))
+    bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(bench_spec)
+    bench_spec.loader.exec_module(bench)
+    return bench
+
+
+def test_compare_settling_crossings():
+    bench = load_bench()
+    balance = 9 * PS
+    transistor = (-39 + 6.0 * np.arange(11)) * PS     # half the step (-15 ps) at 4 cycles
+    model = (-39 + 4.8 * np.arange(11)) * PS          # at 5 cycles
+    result = bench.compare_settling(model, transistor, balance)
+    assert result["crossing_transistor"] == pytest.approx(4 * 8 * NS)
+    assert result["crossing_model"] == pytest.approx(5 * 8 * NS)
+    assert result["mismatch_pct"] == pytest.approx(25.0)
+    assert result["moved_transistor"] == pytest.approx(60 * PS)
+    # swapped, the same difference over the other time
+    swapped = bench.compare_settling(transistor, model, balance)
+    assert swapped["mismatch_pct"] == pytest.approx(20.0)
+    # a step from above the balance point
+    falling = bench.compare_settling(-model + 18 * PS, -transistor + 18 * PS, balance)
+    assert falling["mismatch_pct"] == pytest.approx(25.0)
+    # three quarters of the step, -3 ps
+    three = bench.compare_settling(model, transistor, balance, share=0.75)
+    assert three["crossing_transistor"] == pytest.approx(6 * 8 * NS)
+    assert three["crossing_model"] == pytest.approx(7.5 * 8 * NS)
+
+
+def test_compare_settling_failures():
+    bench = load_bench()
+    balance = 9 * PS
+    never = (-39 + 1.0 * np.arange(11)) * PS
+    crossing = (-39 + 6.0 * np.arange(11)) * PS
+    with pytest.raises(bench.BenchError):
+        bench.compare_settling(crossing, never, balance)
+    with pytest.raises(bench.BenchError):
+        bench.compare_settling(never, crossing, balance)
+    with pytest.raises(bench.BenchError):
+        bench.compare_settling(crossing[:5], crossing, balance)
+    with pytest.raises(bench.BenchError):
+        bench.compare_settling(crossing, crossing, balance, share=0.0)
