@@ -12,6 +12,8 @@ ngspice error is in its output; by hand, --gear both runs them side by side.
 
 Each 100-cycle run takes over an hour of CPU, so signoff runs it only at the
 corners given with --corners, and the bench fails at the others with the reason.
+With --ten-cycle the bench makes the transistor half of the two-run form instead:
+ten reference cycles in each gear, started in lock from a short preset run.
 """
 
 import argparse
@@ -51,9 +53,27 @@ BANK_SHARE = 0.0069        # one coarse step of capacitance over the tank's at c
 MAX_STEP = 5e-12
 SETTLE_TIME = 24e-9        # oscillator and dividers settle before the open-loop window
 KICK = 8
-# coarse codes that the open-loop search found at each corner
-COARSE_GUESS = {"tt_1p20v_25c": 28, "ss_1p14v_125c": 18, "ff_1p26v_m40c": 38}
+# coarse codes nearest 4.0 GHz at fine 64, from the preset runs and the fitted bank shares
+COARSE_GUESS = {"tt_1p20v_25c": 29, "ss_1p14v_125c": 19, "ff_1p26v_m40c": 40}
 EDGE = 100e-12             # reference 10-90 edge
+SAVED = ["v(ref_in)", "v(ref)", "v(fb)", "i(vsup)"] + [f"v(fine{n})" for n in range(7)]
+
+# ten-cycle form
+TEN_CYCLES = 10
+# vvar and the oscillator's amplitude settle for about 100 ns after the start, and
+# the fb period still shrinks by 40 kHz a cycle at 70 ns; from 80 ns on the ten-cycle
+# window stays within 0.2 ps a cycle of the preset window's mean
+PRESET_SETTLE = 80e-9
+PRESET_PERIODS = 5.2       # window length, four feedback cycles and some room
+PRELOAD = 10e-9            # clock edge that loads the preset codes, after the reset
+PROP_STEP = 1e6            # design step of the proportional varactor, high minus low
+PROP_SHIFT = 1e-12         # design feedback-edge shift a cycle, half the prop step at 4.0 GHz
+GEAR_START = {"acquisition": -48e-12, "tracking": -6e-12}
+SIGN_TOLERANCE = 3e-12     # offsets this close to the balance point are not judged
+POWER_CYCLES = 8
+PROBES = ["early", "xtop.prop", "xtop.tank_p", "xtop.tank_n"]
+BALANCE = 0.0              # design fb-minus-ref offset at which the decision is balanced
+TEN_REACH = 10e6           # preset fine within 64 +- 40, so that the kick of 8 never clamps
 
 
 def context(args):
@@ -66,7 +86,8 @@ def context(args):
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / ".spiceinit").write_text(ngrun.spiceinit())
     else:
-        run_dir = Path(args.out) if args.out else ROOT / "build" / "loop" / args.corner
+        form = "loop_ten" if args.ten_cycle else "loop"
+        run_dir = Path(args.out) if args.out else ROOT / "build" / form / args.corner
         if run_dir.exists():
             shutil.rmtree(run_dir)
         ngrun.prepare(run_dir, args.corner, args.seed)
@@ -94,9 +115,10 @@ def bits(value, width):
 
 
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
-         gear="acquisition"):
+         gear="acquisition", probes=(), preload=None):
     """The loop deck; before the first reference edge both runs are the same circuit."""
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
+    saved = " ".join(SAVED + [f"v({p})" for p in probes])
     lines = [f"hohlok {name}", f".include {header}"]
     if "sg13g2_stdcell" not in Path(header).read_text():
         lines.append(f".include {stdcells()}")
@@ -146,10 +168,12 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
               "",
               "* loop filter in the logic, through bridges",
               f"vrst rst_a 0 pwl(0 0 4n 0 4.1n {vdd})"]
+    windows = [at for at in (preload, start_at) if at is not None]
     pulse = "0"
-    if start_at is not None:
-        pulse = (f"pwl(0 0 {start_at - 4e-9:.6e} 0 {start_at - 3.9e-9:.6e} {vdd} "
-                 f"{start_at + 3e-9:.6e} {vdd} {start_at + 3.1e-9:.6e} 0)")
+    if windows:
+        pulse = "pwl(0 0 " + " ".join(
+            f"{at - 4e-9:.6e} 0 {at - 3.9e-9:.6e} {vdd} {at + 3e-9:.6e} {vdd} {at + 3.1e-9:.6e} 0"
+            for at in windows) + ")"
     lines.append(f"vstart start_a 0 {pulse if gear == 'acquisition' else 0}")
     lines.append(f"vtrack track_a 0 {pulse if gear == 'tracking' else 0}")
     for n, bit in enumerate(bits(preset, 7)):
@@ -160,9 +184,22 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "ain [ref early rst_a start_a track_a p6_a p5_a p4_a p3_a p2_a p1_a p0_a k3_a k2_a k1_a k0_a]",
         "+ [clk_d early_d rst_d start_d track_d p6 p5 p4 p3 p2 p1 p0 k3 k2 k1 k0] adc",
         f".model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        "afilter [clk_d rst_d early_d start_d track_d p6 p5 p4 p3 p2 p1 p0 k3 k2 k1 k0]",
+        f"afilter [{'clk_f' if preload is not None else 'clk_d'} rst_d early_d start_d track_d "
+        "p6 p5 p4 p3 p2 p1 p0 k3 k2 k1 k0]",
         "+ [d6 d5 d4 d3 d2 d1 d0 tracking acquiring at_rail rail_high rc5 rc4 rc3 rc2 rc1 rc0] filter",
         '.model filter d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=250e-12',
+    ]
+    if preload is not None:
+        # One clock edge long before the compared window loads the preset codes, as the
+        # logic's forced codes would. A jump of 36 fine codes at the start edge left a
+        # frequency error that decayed over 30 ns at ss, which hid the prop path.
+        lines += [
+            f"vpre pre_a 0 pwl(0 0 {preload:.6e} 0 {preload + 50e-12:.6e} {vdd} "
+            f"{preload + 4e-9:.6e} {vdd} {preload + 4.05e-9:.6e} 0)",
+            "apre [pre_a] [pre_d] adc",
+            "aclock [clk_d pre_d] clk_f preload",
+            ".model preload d_or rise_delay=1e-12 fall_delay=1e-12"]
+    lines += [
         "aout [d6 d5 d4 d3 d2 d1 d0] [fine6 fine5 fine4 fine3 fine2 fine1 fine0] dac",
         f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40e-12 t_fall=40e-12",
         "",
@@ -177,23 +214,23 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "set num_threads=1",
         "* every step at the 5 ps limit, as in the banks bench, so that open and closed runs step alike",
         "set xtrtol=100",
-        "save v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)",
+        f"save {saved}",
         f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.1e}",
         "set wr_singlescale",
-        f"wrdata {name}.txt v(ref_in) v(ref) v(fb) i(vsup) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)",
+        f"wrdata {name}.txt {saved}",
         ".endc",
         ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(run_dir, text, name):
+def simulate(run_dir, text, name, probes=()):
     path = run_dir / f"{name}.sp"
     path.write_text(text)
     _, cpu = ngrun.run_timed(path, run_dir, timeout=4 * 3600)
+    columns = ["t", "ref_in", "ref", "fb", "isup"] + [f"fine{n}" for n in range(7)] + list(probes)
     data = np.loadtxt(run_dir / f"{name}.txt")
-    if data.ndim != 2 or data.shape[1] != 12 or not np.all(np.isfinite(data)):
+    if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
         raise RuntimeError(f"{name}: unreadable waveform file")
-    columns = ["t", "ref_in", "ref", "fb", "isup"] + [f"fine{n}" for n in range(7)]
     return {k: data[:, i] for i, k in enumerate(columns)}, cpu
 
 
@@ -251,13 +288,29 @@ def main():
                              "the two at once from one open-loop run")
     parser.add_argument("--corners", nargs="+",
                         help="the only corners at which the 100-cycle runs are made")
+    parser.add_argument("--ten-cycle", action="store_true",
+                        help="the transistor half of the two-run form: ten reference cycles "
+                             "in each gear, started in lock")
+    parser.add_argument("--params", help="fitted parameters (params.txt) for the ten-cycle runs")
     args = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    if args.ten_cycle:
+        params = read_params(args.params) if args.params else None
+        run_dir, header, netlist, vdd = context(args)
+        wall = time.time()
+        coarse = args.coarse if args.coarse is not None else COARSE_GUESS.get(corner, 32)
+        gears = ["acquisition", "tracking"] if args.gear == "both" else [args.gear]
+        results, failed = ten_cycle(run_dir, header, netlist, vdd, corner, coarse, params, gears)
+        print_ten(results, failed, wall)
+        if failed:
+            raise RuntimeError("; ".join(f"{g} gear: {e}" for g, e in failed.items()))
+        return
+
     if args.corners and corner not in args.corners:
         sys.exit(f"loop: not run at {corner}: the 100-cycle transistor loop takes over an hour "
-                 f"of CPU a corner, so it is run at {', '.join(args.corners)} alone, and the "
-                 "two-run form that stands in at the other corners is not built yet")
+                 f"of CPU a corner, so it is run at {', '.join(args.corners)} alone; the "
+                 "ten-cycle runs (--ten-cycle) stand in at the other corners")
 
     run_dir, header, netlist, vdd = context(args)
     compile_logic(run_dir)
@@ -372,6 +425,263 @@ def closed_loop(run_dir, header, netlist, vdd, coarse, preset, ref_first, gear):
                header=f"{gear} gear: reference edge (s), feedback minus reference (s), fine code")
     return {"start_error": offsets[0], "final_offset": np.mean(offsets[-16:]), "held": held,
             "settle": settle, "power": power, "preset_error": preset_error, "cpu": cpu}
+
+
+def read_params(path):
+    """name = value lines of a fitted parameter file; any other line is an error."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, value = text.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            params[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+    return params
+
+
+def loop_steps(params, f_dco):
+    """Fine step, prop step (Hz) and the prop path's edge shift a cycle at f_dco."""
+    if params is None:
+        return FINE_STEP, PROP_STEP, PROP_SHIFT
+
+    # df = f^3 / (2 f0^2) times a share of the tank capacitance at coarse 0, fine 0
+    try:
+        slope = f_dco**3 / (2 * params["dco_f0_hz"] ** 2)
+        fine_step = slope * sum(params[f"dco_fine_share_{k}"] for k in range(7)) / 127
+        prop_step = slope * params["dco_prop_share"]
+    except KeyError as missing:
+        raise RuntimeError(f"fitted parameters: no {missing}") from None
+    return fine_step, prop_step, prop_step / 2 / f_dco * PERIOD
+
+
+def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, name="preset"):
+    """Short open-loop run: frequency, fb edges, buffer delay and prop level."""
+    window_end = PRESET_SETTLE + PRESET_PERIODS * PERIOD
+    probe = window_end + 0.5e-9
+    text = deck(header, netlist, vdd, coarse, fine, probe, 1, None, probe + 1.5e-9, name,
+                probes=["xtop.prop"], preload=preload)
+    wave, cpu = simulate(run_dir, text, name, ["prop"])
+    t = wave["t"]
+    fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
+    inside = fb[(fb > PRESET_SETTLE) & (fb < window_end)]
+    if len(inside) < 4:
+        raise RuntimeError(f"preset run at coarse {coarse}: {len(inside)} feedback edges "
+                           "in the window, 4 needed")
+    ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
+    if len(ref) != 1:
+        raise RuntimeError("preset run: the probe edge did not pass the reference buffer")
+    prop = float(np.interp(inside[-1], t, wave["prop"]))
+    return {"f_dco": 32 * (len(inside) - 1) / (inside[-1] - inside[0]), "edges": len(inside),
+            "first_fb": inside[0], "buffer_delay": ref[0] - probe, "probe": probe,
+            "prop_high": prop > 0.375 * vdd, "cpu": cpu}
+
+
+def find_preset(run_dir, header, netlist, vdd, corner, coarse, params):
+    """Coarse and fine codes that put the oscillator at the target with prop half-way."""
+    cpu = 0.0
+    found = preset_run(run_dir, header, netlist, vdd, coarse)
+    cpu += found["cpu"]
+    print(f"preset run at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
+    attempts = 0
+    while abs(found["f_dco"] - F_TARGET) > TEN_REACH or found["edges"] < 5:
+        attempts += 1
+        if attempts > 4:
+            raise RuntimeError(f"no coarse code puts the oscillator within {TEN_REACH / 1e6:.0f} MHz "
+                               f"of the target at {corner}")
+        coarse = next_coarse(coarse, found["f_dco"])
+        found = preset_run(run_dir, header, netlist, vdd, coarse)
+        cpu += found["cpu"]
+        print(f"preset run at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
+
+    # The preset run holds prop in whatever state it came up in, and the loop
+    # needs the frequency half-way between its states.
+    fine_step, prop_step, prop_shift = loop_steps(params, found["f_dco"])
+    half = prop_step / 2 if found["prop_high"] else -prop_step / 2
+    fine = min(127, max(0, int(round(64 + (found["f_dco"] + half - F_TARGET) / fine_step))))
+
+    # the closed runs repeat this run up to their first reference edge
+    loaded = preset_run(run_dir, header, netlist, vdd, coarse, fine, PRELOAD, "loaded")
+    cpu += loaded["cpu"]
+    print(f"preset run at coarse {coarse} fine {fine}: {loaded['f_dco'] / 1e9:.6f} GHz")
+
+    return dict(loaded, coarse=coarse, fine=fine, f_search=found["f_dco"],
+                residual=loaded["f_dco"] + half - F_TARGET, fine_step=fine_step,
+                prop_step=prop_step, prop_shift=prop_shift, cpu=cpu)
+
+
+def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
+    """Ten reference cycles closed in one gear, started from the preset codes near balance."""
+    folder = run_dir / gear
+    folder.mkdir(exist_ok=True)
+    for name in (".spiceinit", "loop_cosim.vvp"):
+        shutil.copy(run_dir / name, folder / name)
+
+    # fb edge 0 lands where the preset run put it, since both runs are the
+    # same circuit until the first reference edge
+    start = balance + GEAR_START[gear]
+    ref_first = preset["first_fb"] - start - preset["buffer_delay"]
+    stop = ref_first + TEN_CYCLES * PERIOD + 1e-9
+    text = deck(header, netlist, vdd, preset["coarse"], preset["fine"], ref_first,
+                TEN_CYCLES + 1, ref_first, stop, "ten", gear, probes=PROBES, preload=PRELOAD)
+    wave, cpu = simulate(folder, text, "ten", ["early", "prop", "tank_p", "tank_n"])
+    # The acquisition gear's integral winds up on the way in, so after the crossing
+    # its correction is only held to the right sign.
+    least = preset["prop_shift"] / 2 if gear == "tracking" else 0.0
+    result = analyse_ten(wave, vdd, balance, least)
+    result["cpu"] = cpu
+
+    offsets = result["offsets"] if result["offsets"] is not None else np.full(len(result["ref"]), np.nan)
+    table = np.column_stack([result["ref"][:-1], offsets[:-1], result["decisions"],
+                             result["prop"], result["fine"], result["fb_counts"]])
+    np.savetxt(folder / "cycles.txt", table, fmt="%.6e %.4e %d %.4f %d %d",
+               header=f"{gear} gear, balance {balance:.4e} s: reference edge (s), "
+                      "fb minus ref (s), early, prop (V), fine code, fb edges in the period")
+    return result
+
+
+def analyse_ten(wave, vdd, balance, least):
+    """Per-cycle table and the count, sign and correction checks of one ten-cycle run."""
+    t = wave["t"]
+    ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
+    if len(ref) != TEN_CYCLES + 1:
+        raise RuntimeError(f"{len(ref)} reference edges, {TEN_CYCLES + 1} expected")
+
+    # count: one fb edge within half a period of each reference edge, 32 oscillator
+    # cycles a fb period
+    fb_counts = measure.edges_per_period(fb, np.append(ref[:-1], ref[-2] + PERIOD) - PERIOD / 2)
+    tank = measure.crossings(t, wave["tank_p"] - wave["tank_n"], 0.0, "rise")
+    fb_inside = fb[(fb > ref[0] - PERIOD / 2) & (fb < ref[-1] + PERIOD / 2)]
+    dco_counts = measure.edges_per_period(tank, fb_inside) if len(fb_inside) > 1 else np.array([])
+    count_errors = int(np.sum(fb_counts != 1) + np.sum(dco_counts != 32)
+                       + max(0, TEN_CYCLES - len(dco_counts)))
+    result = {"ref": ref, "fb_counts": fb_counts, "dco_counts": dco_counts,
+              "count_errors": count_errors}
+
+    # decision on edge k, retimed on the falling edge, read before edge k + 1
+    middle = ref[:-1] + 0.875 * PERIOD
+    result["decisions"] = (np.interp(middle, t, wave["early"]) > vdd / 2).astype(int)
+    result["prop"] = np.interp(middle, t, wave["prop"])
+    result["fine"] = fine_codes(wave, ref[:-1] + PERIOD / 2, vdd).astype(int)
+    try:
+        result["offsets"] = measure.phase_offsets(ref, fb, PERIOD)
+    except ValueError as error:
+        # a wrong count can leave a reference edge without its fb edge
+        if not count_errors:
+            raise
+        result["offsets"] = None
+        result["failures"] = [f"{count_errors} periods with a wrong count", f"no offsets: {error}"]
+        return result
+
+    offsets, decisions = result["offsets"], result["decisions"]
+    result["sign_errors"] = measure.sign_errors(offsets[:-1], decisions, balance, SIGN_TOLERANCE)
+    correction = measure.correction_per_cycle(offsets, decisions)
+    result["correction"] = correction["worst"]
+    result["correction_by_decision"] = correction
+    try:
+        result["crossing"] = measure.crossing_time(ref, offsets, balance) - ref[0]
+    except ValueError:
+        result["crossing"] = None
+
+    last = (t >= ref[-1 - POWER_CYCLES]) & (t <= ref[-1])
+    result["power"] = -vdd * np.trapezoid(wave["isup"][last], t[last]) / (t[last][-1] - t[last][0])
+
+    failures = []
+    if count_errors:
+        failures.append(f"{count_errors} periods with a wrong count")
+    if result["sign_errors"]:
+        failures.append(f"{result['sign_errors']} decisions of the wrong sign")
+    # A preset that misses by a fraction of a fine step adds the same drift to both
+    # decisions' moves, so the mean of the two is the prop path's own shift.
+    worst = correction["worst"] * 1e12
+    shift = correction["shift"] * 1e12
+    if correction["worst"] <= 0:
+        failures.append(f"correction {worst:.2f} ps a cycle, not toward the balance point")
+    elif least > 0 and correction["shift"] < least:
+        failures.append(f"correction {shift:.2f} ps a cycle, less than {least * 1e12:.2f} ps, "
+                        "half of the prop path's shift")
+    result["failures"] = failures
+    return result
+
+
+def ten_cycle(run_dir, header, netlist, vdd, corner, coarse_hint, params=None,
+              gears=("acquisition", "tracking")):
+    """Preset run, then ten closed reference cycles in each gear at once.
+
+    params is the fitted parameter dict, or None for the design steps and balance point.
+    """
+    run_dir = Path(run_dir)
+    compile_logic(run_dir)
+    preset = find_preset(run_dir, header, netlist, vdd, corner, coarse_hint, params)
+    balance = BALANCE
+    if params is not None:
+        if "bbpd_offset_s" not in params:
+            raise RuntimeError("fitted parameters: no bbpd_offset_s")
+        balance = params["bbpd_offset_s"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(gears)) as pool:
+        jobs = {g: pool.submit(closed_ten, run_dir, header, netlist, vdd, preset, balance, g)
+                for g in gears}
+        results, failed = {}, {}
+        for gear, job in jobs.items():
+            try:
+                results[gear] = job.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                failed[gear] = error
+    for gear in results:
+        results[gear]["preset"] = preset
+        results[gear]["balance"] = balance
+    return results, failed
+
+
+def print_ten(results, failed, wall):
+    """Figures of the ten-cycle runs; the acquisition gear's have no prefix."""
+    preset = next(iter(results.values()))["preset"] if results else None
+    if preset is not None:
+        print(f"coarse = {preset['coarse']}")
+        print(f"preset_fine = {preset['fine']}")
+        print(f"open_loop_ghz = {preset['f_search'] / 1e9:.6f}")
+        print(f"preset_ghz = {preset['f_dco'] / 1e9:.6f}")
+        print(f"open_prop_high = {int(preset['prop_high'])}")
+        print(f"preset_residual_mhz = {preset['residual'] / 1e6:.3f}")
+        print(f"balance_ps = {next(iter(results.values()))['balance'] * 1e12:.2f}")
+        print(f"open_cpu_minutes = {preset['cpu'] / 60:.2f}")
+    for gear, error in failed.items():
+        print(f"{gear} gear: ten-cycle run failed, no figures: {error}")
+    for gear, result in results.items():
+        prefix = "" if gear == "acquisition" else "tracking_"
+        print(f"{prefix}count_errors = {result['count_errors']}")
+        if result["offsets"] is None:
+            print(f"{prefix}check_failures = {len(result['failures'])}")
+            for reason in result["failures"]:
+                print(f"{gear} gear: check failed: {reason}")
+            continue
+        print(f"{prefix}start_error_ps = {(result['offsets'][0] - result['balance']) * 1e12:.2f}")
+        print(f"{prefix}sign_errors = {result['sign_errors']}")
+        print(f"{prefix}correction_ps_per_cycle = {result['correction'] * 1e12:.3f}")
+        shift = result["correction_by_decision"]["shift"]
+        print(f"{prefix}correction_shift_ps_per_cycle = {shift * 1e12:.3f}")
+        print(f"{prefix}correction_share = {shift / result['preset']['prop_shift']:.3f}")
+        for decision in ("early", "late"):
+            value = result["correction_by_decision"][decision]
+            if value is not None:
+                print(f"{prefix}correction_{decision}_ps_per_cycle = {value * 1e12:.3f}")
+        if gear == "acquisition":
+            if result["crossing"] is not None:
+                print(f"crossing_ns = {result['crossing'] * 1e9:.3f}")
+            else:
+                print("acquisition gear: the offset did not reach the balance point in ten cycles")
+            print(f"power_mw = {result['power'] * 1e3:.3f}")
+        print(f"{prefix}check_failures = {len(result['failures'])}")
+        print(f"{prefix}cpu_minutes = {(result['cpu'] + result['preset']['cpu']) / 60:.2f}")
+        for reason in result["failures"]:
+            print(f"{gear} gear: check failed: {reason}")
+    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
 
 
 if __name__ == "__main__":

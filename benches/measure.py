@@ -148,6 +148,110 @@ def settle_time(ref_edges, offsets, window, start):
     return max(0.0, float(ref[ref.size - held]) - start)
 
 
+
+def edges_per_period(edges, bounds):
+    """Number of edges in each period [bounds[k], bounds[k + 1])."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError("edges must be a one-dimensional list of times")
+    if edges.size:
+        edges = _edges(edges, "edges")
+    bounds = _edges(bounds, "period bounds")
+    if bounds.size < 2:
+        raise ValueError("a period needs two bounds")
+    return np.searchsorted(edges, bounds[1:]) - np.searchsorted(edges, bounds[:-1])
+
+
+def _decisions(decisions, size):
+    """Return decisions as a checked int array of 0 (late) and 1 (early)."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size != size:
+        raise ValueError(f"{decisions.size} decisions where {size} are needed")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 (late) or 1 (early)")
+    return decisions.astype(int)
+
+
+def _offsets(offsets, least=1):
+    """Return offsets as a checked float array of at least least entries."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < least:
+        raise ValueError(f"at least {least} offsets needed")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets hold a value that is not finite")
+    return offsets
+
+
+def sign_errors(offsets, decisions, balance, tolerance):
+    """Decisions on the wrong side of the balance point, offsets within tolerance of it not judged.
+
+    A decision of 1 (early) is right when the feedback edge is early, below the balance
+    point; offsets and decisions pair one to one.
+    """
+    offsets = _offsets(offsets)
+    decisions = _decisions(decisions, offsets.size)
+    balance = float(balance)
+    if not math.isfinite(balance):
+        raise ValueError("balance must be finite")
+    tolerance = float(tolerance)
+    if not (math.isfinite(tolerance) and tolerance >= 0):
+        raise ValueError(f"tolerance must be zero or positive, got {tolerance}")
+
+    early = offsets < balance - tolerance
+    late = offsets > balance + tolerance
+    return int(np.sum(early & (decisions == 0)) + np.sum(late & (decisions == 1)))
+
+
+def correction_per_cycle(offsets, decisions):
+    """Mean move of the offset a cycle in the direction the decision asks, for each decision.
+
+    decisions[k] is the decision on offsets[k], and offsets has one more entry. The move
+    from offsets[k] to offsets[k + 1] counts only when decisions[k - 1] and decisions[k]
+    agree, because the proportional path switches half a cycle after its decision and the
+    first half of that cycle still runs on the one before. An early decision asks for a
+    later feedback edge, so its moves count positive when the offset grows.
+    """
+    offsets = _offsets(offsets, least=3)
+    decisions = _decisions(decisions, offsets.size - 1)
+
+    moves = np.diff(offsets)[1:]
+    held = decisions[1:] == decisions[:-1]
+    toward = np.where(decisions[1:] == 1, moves, -moves)
+    result = {"early": None, "late": None, "cycles": int(np.sum(held))}
+    for name, value in (("early", 1), ("late", 0)):
+        chosen = held & (decisions[1:] == value)
+        if np.any(chosen):
+            result[name] = float(np.mean(toward[chosen]))
+    if result["cycles"] == 0:
+        raise ValueError("no cycle with the same decision on both sides")
+    found = [v for v in (result["early"], result["late"]) if v is not None]
+    result["worst"] = min(found)
+    # mean of both decisions' moves, free of a frequency offset that adds to one and takes
+    # from the other; the worse one alone where only one decision occurs
+    result["shift"] = sum(found) / 2 if len(found) == 2 else found[0]
+    return result
+
+
+def crossing_time(times, offsets, balance):
+    """Interpolated time at which the offset first reaches the balance point from its start."""
+    times = _edges(times, "times")
+    offsets = _offsets(offsets)
+    if offsets.size != times.size:
+        raise ValueError(f"{times.size} times against {offsets.size} offsets")
+    balance = float(balance)
+    if not math.isfinite(balance):
+        raise ValueError("balance must be finite")
+
+    distance = offsets - balance
+    if distance[0] == 0:
+        return float(times[0])
+    reached = np.flatnonzero(np.sign(distance) != np.sign(distance[0]))
+    if reached.size == 0:
+        raise ValueError("the offset never reaches the balance point")
+    k = reached[0]
+    share = distance[k - 1] / (distance[k - 1] - distance[k])
+    return float(times[k - 1] + share * (times[k] - times[k - 1]))
+
 def _code(key):
     """Return a band point key as a checked (coarse, fine) pair of ints."""
     try:

@@ -28,6 +28,7 @@ CELLS = ["dco_core", "coil_tank", "coil_feed", "dco_buffer", "cml_div2", "cml_to
          "out_driver", "ref_buffer"]
 SETTLE_START = -48e-12       # the transistor loop bench's start
 SETTLE_CYCLES = 100
+HOLD_WINDOW = 10e-12       # the transistor loop bench's window around the final mean
 HALF_STEP = 0.5              # share of the ten-cycle run's step whose correction time is compared
 
 
@@ -189,10 +190,13 @@ def loop_bench(args):
     params = fitted(run_dir, header, netlist, vdd, corner, args.params)
     path = (run_dir / "params.txt").resolve()
 
-    # model settling from the transistor loop bench's start
+    # model settling from the transistor loop bench's start, 100 cycles in each gear
+    held = {}
     for gear in ("acquisition", "tracking"):
         offsets = model_run.settle(run_dir, path, gear, SETTLE_START, SETTLE_CYCLES)
         prefix = "" if gear == "acquisition" else "tracking_"
+        held[gear] = measure.hold_cycles(offsets, HOLD_WINDOW)
+        print(f"model_{prefix}hold_cycles = {held[gear]}")
         try:
             print(f"model_{prefix}settle_ns = {model_run.settle_time(offsets) * 1e9:.2f}")
         except ValueError:
@@ -211,29 +215,38 @@ def loop_bench(args):
     loop.print_ten(results, failed, wall)
     if failed:
         raise BenchError("; ".join(f"{g} gear on transistors: {e}" for g, e in failed.items()))
-    # The acquisition gear's 48 ps step makes the figure. The tracking run starts 6 ps
-    # from balance and is compared where it corrects half of that within its cycles.
-    for gear in ("acquisition", "tracking"):
-        if gear not in results or results[gear]["offsets"] is None:
+
+    # The two-run form: the cycles held come from the model's 100-cycle run, and stand
+    # only where the ten transistor cycles of that gear pass their count, sign and
+    # correction checks; otherwise the figure is 0.
+    for gear, result in results.items():
+        prefix = "" if gear == "acquisition" else "tracking_"
+        passed = result["offsets"] is not None and not result["failures"]
+        figure = held[gear] if passed else 0
+        print(f"{prefix}hold_cycles = {figure}")
+        print(f"{gear} gear: hold_cycles from the model's 100-cycle settling run at {corner}; "
+              f"ten transistor cycles {'passed' if passed else 'failed'} their checks")
+
+    for gear, result in results.items():
+        if result["offsets"] is None:
             raise BenchError(f"the {gear} transistor run gave no offsets")
-        result = results[gear]
         measured = np.asarray(result["offsets"], dtype=float)
         preset = result["preset"]
         simulated = model_run.settle(run_dir / f"against_{gear}", path, gear, float(measured[0]),
-                                     measured.size, coarse=preset["coarse"], preset=preset["fine"],
-                                     prop_start=preset["prop_high"])
+                                     measured.size, coarse=preset["coarse"], preset=preset["fine"])
         prefix = "" if gear == "acquisition" else "tracking_"
-        print(f"{prefix}model_moved_ps = {(simulated[-1] - simulated[0]) * 1e12:.2f}")
-        print(f"{prefix}transistor_moved_ps = {(measured[-1] - measured[0]) * 1e12:.2f}")
         try:
             compared = compare_settling(simulated, measured, result["balance"])
         except BenchError as error:
+            # only the acquisition gear's step makes the agreement figure
             if gear == "acquisition":
                 raise
             print(f"tracking gear: no settling comparison: {error}")
             continue
-        print(f"{prefix}model_half_step_ns = {compared['crossing_model'] * 1e9:.3f}")
-        print(f"{prefix}transistor_half_step_ns = {compared['crossing_transistor'] * 1e9:.3f}")
+        print(f"{prefix}model_crossing_ns = {compared['crossing_model'] * 1e9:.3f}")
+        print(f"{prefix}transistor_crossing_ns = {compared['crossing_transistor'] * 1e9:.3f}")
+        print(f"{prefix}model_moved_ps = {compared['moved_model'] * 1e12:.2f}")
+        print(f"{prefix}transistor_moved_ps = {compared['moved_transistor'] * 1e12:.2f}")
         print(f"{prefix}settle_mismatch_pct = {compared['mismatch_pct']:.1f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
 

@@ -588,7 +588,7 @@ def bias_deck(header, netlist, vdd):
              "xben en en_src vdd 0 sg13g2_buf_2",
              "xbias en vbn vbp vb vvar vdd 0 bias_rppd",
              "* loads: oscillator gate bias, buffer and divider tails, the fine bank's drivers",
-             "rvbp vbp 0 10meg",
+             "* vbp feeds only gates through the core's resistors, so its load is capacitive",
              "cvbp vbp 0 1p",
              "cvbn vbn 0 200f",
              "cvb vb 0 200f",

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Run one ngspice deck at one corner of the locked limits, outside signoff.
+"""Run one ngspice deck at one corner of the locked limits or of a corners file, outside signoff.
 
-usage: ngrun.py DECK --corner NAME [--seed N] [--out DIR] [--param NAME=VALUE ...]
+usage: ngrun.py DECK --corner NAME [--corners-file TOML] [--seed N] [--out DIR]
+                 [--param NAME=VALUE ...]
 
 The run folder gets header.spice (kit models, standard cells and corner
 parameters, in the same form that signoff writes for its own runs) and a
@@ -41,6 +42,18 @@ def corner(name):
         if entry["name"] == name:
             return entry
     sys.exit(f"ngrun: no corner {name} in {LIMITS}")
+
+
+def corner_in(path, name):
+    """The [[corner]] entry NAME of a corners file such as benches/crossings.toml."""
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"ngrun: no corners file {path}")
+    entries = tomllib.loads(path.read_text()).get("corner", [])
+    for entry in entries:
+        if entry.get("name") == name:
+            return entry
+    sys.exit(f"ngrun: no corner {name} in {path}")
 
 
 def header(entry, seed):
@@ -90,6 +103,15 @@ def prepare(run_dir, corner_name, seed=0):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "header.spice").write_text(header(corner(corner_name), seed))
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    return run_dir
+
+
+def prepare_entry(run_dir, entry, seed=0):
+    """As prepare, for a corner entry read from any corners file."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "header.spice").write_text(header(entry, seed))
     (run_dir / ".spiceinit").write_text(spiceinit())
     return run_dir
 
@@ -146,6 +168,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt_1p20v_25c")
+    parser.add_argument("--corners-file",
+                        help="take --corner from this file, not from the locked limits")
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--out")
     parser.add_argument("--param", action="append", default=[])
@@ -155,7 +179,10 @@ def main():
     out = Path(args.out) if args.out else ROOT / "build" / "bench" / deck.stem / args.corner
     if out.exists():
         shutil.rmtree(out)
-    prepare(out, args.corner, args.seed)
+    if args.corners_file:
+        prepare_entry(out, corner_in(args.corners_file, args.corner), args.seed)
+    else:
+        prepare(out, args.corner, args.seed)
     if args.param:
         with open(out / "header.spice", "a") as handle:
             for item in args.param:

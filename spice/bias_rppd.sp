@@ -24,10 +24,13 @@ xoff1 pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xoff2 drive en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoff3 vbn en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff4 vb en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoff5 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff5 replica en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff6 pass_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoff7 vvar en_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xoff8 divider en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* long, to keep its leakage into the 330 kohm filter low at 125 C
+xoff9 vbp en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff10 timer en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * nmos mirror references, 100 uA each
 xbn1 vbn pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u m=10
@@ -39,9 +42,27 @@ xcb vb vss cap_cmim w=50u l=50u
 
 * oscillator pair replica
 * one pair unit (4u/0.13u, two fingers) at 200 uA, vsg near 0.79 V at tt_1p20v_25c
-xbp1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xbp2 vbp ref vss vss sg13_lv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=11
-xcbp vdd vbp cap_cmim w=36u l=36u
+xbp1 replica replica vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xbp2 replica ref vss vss sg13_lv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=11
+xcbp vdd replica cap_cmim w=36u l=36u
+
+* vbp low-pass
+* 330 kohm and 10 pF to vdd put the corner near 50 kHz, 26 dB under the flicker noise of the
+* replica and the core at 1 MHz. The resistor carries no dc current and so adds no flicker noise.
+xrf1 replica filter1 vss rppd w=0.5u l=160u b=0
+xrf2 filter1 filter2 vss rppd w=0.5u l=160u b=0
+xrf3 filter2 filter3 vss rppd w=0.5u l=160u b=0
+xrf4 filter3 vbp vss rppd w=0.5u l=160u b=0
+xcf vdd vbp cap_cmim w=81.5u l=81.5u
+
+* filter bypass at start-up
+* A 1 uA mirror of the core charges 0.5 pF, so the switch shorts the filter until about 0.3 us
+* after the core starts. The 3 us time constant of the filter would hold the oscillator off.
+xtimer1 timer pgate vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xctimer timer vss cap_cmim w=18u l=18u
+xtimer2 bypass timer vdd vss sg13g2_inv_1
+* wide enough to pass the replica's 200 uA while vbp slews, and near 200 ohm once it has settled
+xbypass replica bypass vbp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * vvar reference
 * vref sits 0.31 of the way from a diode to vdd, so the diode's shift over the corners cancels that of vdd

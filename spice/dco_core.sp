@@ -7,9 +7,11 @@ xm2 tank_n gate_n cs cs sg13_lv_pmos w=4u l=0.13u ng=2 m=30 as=1.36p ad=0.76p ps
 * 1.8 pF coupling, large against the gate capacitance
 xc1 tank_n gate_p cap_cmim w=34.588u l=34.588u
 xc2 tank_p gate_n cap_cmim w=34.588u l=34.588u
-* 20 kohm gate bias
-xr1 vbp gate_p vss rppd w=0.5u l=40u b=0
-xr2 vbp gate_n vss rppd w=0.5u l=40u b=0
+* 10 kohm gate bias
+* Below the 8 MHz corner their thermal noise moves the pair's current, so they sit at the 10 kohm
+* floor that keeps their loading of the tank under 1 %.
+xr1 vbp gate_p vss rppd w=0.5u l=20u b=0
+xr2 vbp gate_n vss rppd w=0.5u l=20u b=0
 * with the feed coil this node resonates near 8 GHz
 xc3 cs vss cap_cmim w=9.947u l=9.947u
 

@@ -159,6 +159,142 @@ def test_settle_time_refuses_unsettled_run():
         measure.settle_time(edges[:-1], offsets, 10 * PS, 0.0)
 
 
+
+# ten-cycle loop checks
+
+def test_edges_per_period_counts_each_period():
+    bounds = 1 * NS + 8 * NS * np.arange(6)
+    edges = np.array([1.2, 9.1, 17.4, 17.9, 33.5, 41.0]) * NS
+    assert list(measure.edges_per_period(edges, bounds)) == [1, 1, 2, 0, 1]
+    assert list(measure.edges_per_period([], bounds)) == [0, 0, 0, 0, 0]
+    # an edge on a bound belongs to the period that it starts
+    assert list(measure.edges_per_period([9 * NS], [1 * NS, 9 * NS, 17 * NS])) == [0, 1]
+
+
+def test_edges_per_period_gives_thirty_two_cycles():
+    dco = 0.3 * NS + np.arange(200) / 4e9
+    fb = dco[::32]
+    assert list(measure.edges_per_period(dco, fb)) == [32] * (fb.size - 1)
+
+
+@pytest.mark.parametrize(
+    "edges, bounds",
+    [
+        ([1.0, 0.5], [0.0, 2.0]),
+        ([1.0, math.nan], [0.0, 2.0]),
+        ([1.0], [0.0]),
+        ([1.0], [2.0, 0.0]),
+        ([[1.0]], [0.0, 2.0]),
+    ],
+    ids=["edges_backwards", "nan", "one_bound", "bounds_backwards", "two_dimensional"],
+)
+def test_edges_per_period_refuses_bad_input(edges, bounds):
+    with pytest.raises(ValueError):
+        measure.edges_per_period(edges, bounds)
+
+
+# start 6 ps early, the proportional path moves it 1 ps a cycle, the decision flips at the balance
+TRACK_OFFSETS = np.array([-6.0, -5.1, -4.1, -3.1, -2.1, -1.1, -0.1, 0.9, 0.9, -0.1, -0.1]) * PS
+TRACK_DECISIONS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 1]
+
+
+def test_correction_per_cycle_known_answer():
+    result = measure.correction_per_cycle(TRACK_OFFSETS, TRACK_DECISIONS)
+    assert result["early"] == pytest.approx(1.0 * PS, abs=1e-18)
+    assert result["late"] == pytest.approx(1.0 * PS, abs=1e-18)
+    assert result["cycles"] == 7
+    assert result["worst"] == pytest.approx(1.0 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["early_first", "late_first"])
+def test_correction_per_cycle_takes_worse_decision(flip):
+    # the move toward the balance is 1.5 ps a cycle on one side and 0.25 ps on the other
+    decisions = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0])
+    moves = np.array([0.0, 1.5, 1.5, 1.5, 0.0, -0.25, -0.25, -0.25, -0.25]) * PS
+    if flip:
+        decisions, moves = 1 - decisions, -moves
+    offsets = np.concatenate(([-5 * PS], -5 * PS + np.cumsum(moves)))
+    result = measure.correction_per_cycle(offsets, decisions)
+    first, second = ("late", "early") if flip else ("early", "late")
+    assert result[first] == pytest.approx(1.5 * PS, abs=1e-18)
+    assert result[second] == pytest.approx(0.25 * PS, abs=1e-18)
+    assert result["worst"] == pytest.approx(0.25 * PS, abs=1e-18)
+    # a drift of 0.625 ps a cycle adds to one side and takes from the other
+    assert result["shift"] == pytest.approx(0.875 * PS, abs=1e-18)
+
+
+def test_correction_per_cycle_is_negative_when_phase_runs_away():
+    offsets = -6 * PS - 0.4 * PS * np.arange(11)
+    result = measure.correction_per_cycle(offsets, [1] * 10)
+    assert result["late"] is None
+    assert result["worst"] == pytest.approx(-0.4 * PS, abs=1e-18)
+    assert result["shift"] == pytest.approx(-0.4 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize(
+    "offsets, decisions",
+    [
+        (TRACK_OFFSETS, TRACK_DECISIONS[:-1]),
+        (TRACK_OFFSETS, TRACK_DECISIONS + [1]),
+        (TRACK_OFFSETS, [1, 1, 1, 1, 1, 2, 1, 0, 0, 1]),
+        (np.where(np.arange(11) == 4, math.nan, TRACK_OFFSETS), TRACK_DECISIONS),
+        (TRACK_OFFSETS, [1, 0, 1, 0, 1, 0, 1, 0, 1, 0]),
+        (TRACK_OFFSETS[:2], TRACK_DECISIONS[:1]),
+    ],
+    ids=["too_few_decisions", "too_many_decisions", "not_binary", "nan", "no_held_cycle", "too_short"],
+)
+def test_correction_per_cycle_refuses_bad_input(offsets, decisions):
+    with pytest.raises(ValueError):
+        measure.correction_per_cycle(offsets, decisions)
+
+
+def test_sign_errors_with_detector_offset():
+    balance = 9 * PS
+    offsets = np.array([-39.0, 2.0, 7.0, 10.0, 13.0, 20.0]) * PS
+    # 7 and 10 ps lie within 3 ps of the balance point and are not judged
+    assert measure.sign_errors(offsets, [1, 1, 0, 1, 0, 0], balance, 3 * PS) == 0
+    assert measure.sign_errors(offsets, [1, 0, 0, 1, 1, 0], balance, 3 * PS) == 2
+    # a detector taken as balanced at 0 ps finds the 2 and 10 ps decisions wrong
+    assert measure.sign_errors(offsets, [1, 1, 0, 1, 0, 0], 0.0, 1 * PS) == 2
+    assert measure.sign_errors(offsets, [0, 0, 0, 1, 1, 1], balance, 0.0) == 6
+
+
+def test_sign_errors_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.sign_errors([1 * PS, 2 * PS], [1], 0.0, 1 * PS)
+    with pytest.raises(ValueError):
+        measure.sign_errors([1 * PS, 2 * PS], [1, 0.5], 0.0, 1 * PS)
+    with pytest.raises(ValueError):
+        measure.sign_errors([1 * PS, 2 * PS], [1, 0], math.nan, 1 * PS)
+    with pytest.raises(ValueError):
+        measure.sign_errors([1 * PS, 2 * PS], [1, 0], 0.0, -1 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["from_early", "from_late"])
+def test_crossing_time_interpolates(sign):
+    times = 20 * NS + 8 * NS * np.arange(6)
+    offsets = 9 * PS + sign * np.array([-48.0, -30.0, -12.0, -3.0, 6.0, -1.0]) * PS
+    # 3 ps short of the balance at 44 ns, 6 ps past it at 52 ns
+    assert measure.crossing_time(times, offsets, 9 * PS) == pytest.approx(20 * NS + 26.6667 * NS, rel=1e-5)
+
+
+def test_crossing_time_on_a_sample_and_at_start():
+    times = 8 * NS * np.arange(4)
+    assert measure.crossing_time(times, np.array([-4.0, -2.0, 0.0, 3.0]) * PS, 0.0) == 16 * NS
+    assert measure.crossing_time(times, np.array([0.0, -2.0, 0.0, 3.0]) * PS, 0.0) == 0.0
+
+
+def test_crossing_time_refuses_bad_input():
+    times = 8 * NS * np.arange(4)
+    with pytest.raises(ValueError):
+        measure.crossing_time(times, np.array([-4.0, -3.0, -2.0, -1.0]) * PS, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossing_time(times[:3], np.array([-4.0, -3.0, -2.0, 1.0]) * PS, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossing_time(times[::-1], np.array([-4.0, -3.0, -2.0, 1.0]) * PS, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossing_time(times, np.array([-4.0, math.nan, -2.0, 1.0]) * PS, 0.0)
+
 # band composition
 
 Y_BASE = 4.2e9**-2

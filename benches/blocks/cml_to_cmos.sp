@@ -26,6 +26,10 @@ xdut div_p div_n clk vdd 0 cml_to_cmos
 xdiv16 clk 0 fb fb_b q0 q1 q2 vddb 0 tspc_div16
 xcount clk 0 0 c0 c1 c2 c3 vddb 0 tspc_count16
 
+* The dynamic nodes of the tspc stages have no dc path at ss and -40 C, where the
+* operating point then fails; a 1e12 ohm shunt on every node gives them one.
+.options rshunt=1e12
+
 .control
 tran 1.93p 14n 0 1.93p
 meas tran t_rise when v(clk)=0.6 rise=1 td=10n >> measures.log

@@ -37,6 +37,10 @@ xq0 q0_l q0 vddb 0 sg13g2_inv_1
 xq1 q1_l q1 vddb 0 sg13g2_inv_1
 xq2 q2_l q2 vddb 0 sg13g2_inv_1
 
+* The dynamic nodes of the tspc stages have no dc path at ss and -40 C, where the
+* operating point then fails; a 1e12 ohm shunt on every node gives them one.
+.options rshunt=1e12
+
 .control
 * state kept across runs sits in shell variables, because each run opens a new plot
 set worst = 0
