@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification twice. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
+The plan was read against the specification twice, and the first transistor loop once as built. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
 
 First review
 ------------
@@ -24,32 +24,32 @@ First review
      - After the band search the feedback edge lies anywhere within 4 ns of the reference. A sign-only loop orbits for 1400 to 4000 cycles and cold start takes 21 to 35 us.
      - high
      - ``tspc_div16`` has a ``hold`` port that realigns the feedback edge when the loop closes. The acquisition gear adds a kick of 8 fine steps, stepped down over 64 cycles, and the tracking accumulator is loaded from the mean of its last 32 values.
-     - ``realign_ps`` from the ``tspc_div16`` block bench (built, one corner at a time by make target). The loop filter's own testbench checks the kick, the step-down, the mean load and lock with one extra cycle of latency (built). ``model.lock_time_us`` over 64 seeds is not built yet.
+     - ``realign_ps`` from the ``tspc_div16`` block bench (built, one corner at a time by make target). The loop filter's own testbench checks the kick, the step-down, the mean load and lock with one extra cycle of latency (built). ``model.lock_time_us``, the worst of 64 seeds of start phase and band at each corner, row ``lock_time``. Built.
    * - R3
      - Counting the 125 MHz feedback gives one count of 250 MHz in the 16-cycle window, and a binary search can't undo a wrong bit, so 40 to 80 % of starts end more than 16 MHz off.
      - high
      - ``tspc_count16`` counts the 2 GHz clock during each window, so one count is 250 MHz over the window. After the last window coarse is corrected by the remaining error and fine is preset.
-     - The ``tspc_count16`` block and its bench are built. ``model.search_residual_mhz`` and the logic bench's sweep of target bands with count slips are not built yet.
+     - The ``tspc_count16`` block and its bench are built. ``model.search_residual_mhz`` at each corner (project row ``search_residual``) and the logic bench's sweep of 127 half-band targets with count slips of -1, 0 and +1. Built.
    * - R4
      - NMOS varactors with gates at the tank's 0 V invert only at the crest, so the steps scale with the 4th to 5th power of the amplitude and the fine range collapses at ss.
      - high
      - sg13_lv_pmos inversion varactors with source, drain and well driven between vss and the 0.9 V ``vvar`` rail.
-     - ``banks.fine_step_khz``, ``banks.prop_step_khz`` and ``banks.amp_v`` at coarse 0, 32 and 63 at every corner, and row ``band_overlap``. Built. The rows ``limit_cycle`` and ``random_jitter`` from fitted steps are not built yet.
+     - ``banks.fine_step_khz``, ``banks.prop_step_khz`` and ``banks.amp_v`` at coarse 0, 32 and 63 at every corner, and row ``band_overlap``. Built. The rows ``limit_cycle`` and ``random_jitter`` take the steps fitted at each corner. Built.
    * - R5
      - With a beat of 20 to 30 cycles the decisions average to zero, so the lock rule declares lock 168 MHz off, and a wrong reference never sets ``cal_fail``.
      - high
      - Lock also needs no run of 17 equal decisions and a feedback count of 128 plus or minus 1. ``cal_fail`` on a search ending at a rail, a fourth walk, or no lock 15 us after start.
-     - Logic bench cases at 100 and 150 MHz reference, forced coarse offsets and a held-off oscillator model. Not built yet.
+     - Logic bench cases at 100 and 150 MHz reference, coarse forced 3, 6 and 20 codes off, the oscillator held off and held 76 MHz off. Built.
    * - R6
      - A toggle, two-flop synchronizer and edge detector on the rising feedback edge flag a lost reference 4.02 periods after the first missing edge, against 4.
      - high
      - A two-bit Gray count of reference edges is sampled on the falling feedback edge, and the flag rises after two edges without a change (3.5 periods).
-     - Logic bench with the reference stopped at 16 skews, rows ``ref_loss_flag`` and ``ref_loss_freeze``. Not built yet.
+     - Logic bench with the reference stopped high and low at 16 skews, rows ``ref_loss_flag`` and ``ref_loss_freeze``, and the fault ``watchdog_rising_fb``. Built.
    * - R7
      - A reference lost during the band search resumed in the acquisition gear with an unfinished coarse code, 180 to 264 MHz off, and the count handshake stayed half open.
      - high
      - A ``calibrated`` flag set at the first lock. A loss before it restarts the search and a loss after it keeps the codes and realigns. ``ref_lost`` clears the counter and its handshake.
-     - Logic bench cases with the reference removed in each phase of the sequence. Not built yet.
+     - Logic bench cases with the reference removed for 20 us in the wait, each search window, realignment, acquisition, the gear shift and tracking. Built.
    * - R8
      - The trapezoidal rule shifts an LC oscillator by (omega h)^2/12, 5 MHz at 5 ps steps, so presets taken from a smooth tuning run are 3 to 4 MHz off in the loop run.
      - medium
@@ -59,7 +59,7 @@ First review
      - Full bank sweeps and three long loop runs take 75 to 80 minutes on 8 cores, and a 16 ps start settles in 4 to 5 cycles, so one cycle is a fifth of the figure that the agreement row judges.
      - medium
      - The banks bench runs 14 transients a sample, composed from per-bit capacitances, in one ngspice process. Full sweeps are a make target. The loop starts 48 ps off.
-     - ``loop.cpu_minutes`` at typical in CI (the other corners by ``make loop``), and ``make banks-sweep`` against the composed ``overlap_pct`` at typical (built). ``loop.settle_mismatch_pct`` needs the model and is not built yet.
+     - ``make banks-sweep`` against the composed ``overlap_pct`` at typical, and ``loop.settle_mismatch_pct`` from the two-run form (row ``settling_agreement``). Built.
 
 Second review
 -------------
@@ -79,14 +79,49 @@ These cases were found by reading the plan, and each was checked against the des
      - The band search joins the low four bits of ``tspc_count16`` to an upper count of ``fb`` edges, and ``fb`` runs at an arbitrary phase to the window. At 3.80 GHz the 16-cycle window holds 15 or 16 ``fb`` edges, so the count reads 243 or 259 and the search keeps a coarse bit it should clear, ending about 200 MHz low.
      - high
      - The upper count is clocked from ``tspc_count16`` q3 and cleared with it, and every bit is read after the gate closes.
-     - The band search is not built yet. The rule stands in the description of its open item, and the logic bench must sweep the ``fb`` phase.
+     - The band search's unit bench and the logic bench sweep 16 ``fb`` phases and give the same codes at each. Built, fixed.
    * - S2
      - A reference lost while ``hold`` stops ``tspc_div16`` stops ``fb`` too, so neither the sequencer nor the watchdog has a clock, ``ref_lost`` is never set and the loop is neither locked nor failed.
      - high
      - ``hold`` is timed on the 2 GHz clock, which ``tspc_count16`` leaves idle at that time. After two reference periods it is released and ``ref_lost`` is set.
-     - The sequencer and the watchdog are not built yet. The rule stands in the description of their open items, and the logic bench must remove the reference during realignment.
+     - The hold timer's unit bench and the logic bench's gap during realignment: ``hold`` released and the loss flagged 1.97 periods after the missing edge. Built, fixed.
    * - S3
      - The transistor loop ran only in the acquisition gear, where the kick of 4 ps a cycle does most of the settling. A dead proportional path changed the settling of a 48 ps start by one cycle and passed ``hold_cycles``, while the tracking gear, the normal operating state, has no damping without it.
      - medium
-     - The ``loop_tracking`` bench closes the loop from the same kind of open-loop run and preset in the tracking gear with no kick, where the proportional varactor is the only damping, beside the acquisition-gear ``loop`` bench.
-     - Row ``lock_tracking_typical`` of the project's configuration (``loop_tracking.tracking_hold_cycles`` at typical). Built, and still open: at typical the tracking run stops in ngspice at 490.7 ns with a time step too small at a varactor's gate node (see the design failures), so the row has no figure yet; at ss_1p14v_125c it ran and held only 23 cycles. The model's counterpart is not built yet.
+     - The loop bench runs ten transistor cycles in the tracking gear with no kick, started 6 ps early, where the proportional path must move the feedback edge by at least half its shift a cycle. The model's tracking-gear run stands beside it.
+     - Project row ``lock_tracking`` (``loop.tracking_hold_cycles``) at every corner. With ``tests/faults/dead_prop.patch`` applied to a copy, the tracking run at typical moved the edge -0.89 ps a cycle and failed its check (run by hand). Built, fixed.
+
+Review of the first transistor loop
+-----------------------------------
+
+These cases were found by reading the first transistor loop as built, with a C-V run of one varactor unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - F1
+     - The fine and proportional varactors used the kit's RF mode, which adds 0.476 um to each finger's charge width and an internal gate node. The 250 kHz step rested on that offset (0.86 fF against 0.16 fF at 0 V for a w=0.15u unit), and every time step too small of the first loop stopped at that node.
+     - high
+     - Standard model, unit resized to w=0.68u from a C-V bench of one unit.
+     - ``benches/blocks/varactor_cv.sp`` at three corners, and the banks rows at every corner on all 8 samples. Built, fixed.
+   * - F2
+     - Each corner's 100-cycle transistor loop took about 80 CPU minutes, so CI ran far past its aim.
+     - high
+     - The two-run form: the model fitted at the corner settles from the 48 ps start over 100 cycles, and ten transistor cycles in each gear, started in lock, check the count and the sign and size of the correction. The 100-cycle runs are the make target ``loop``.
+     - Rows ``lock_transistors_typical``, ``lock_transistors`` and ``lock_tracking`` on the ``loop`` bench. Built.
+   * - F3
+     - The loop settled about 9 ps late, so the model without that offset would settle elsewhere than the transistors.
+     - medium
+     - The cause was 10 fF of routing on ``fb`` and none on ``fb_b``. Both now carry it, and the fit carries the remaining offset into the model (``bbpd_offset_s``).
+     - ``benches/blocks/bbpd_saff.sp`` at three corners, the fit at each corner, row ``settling_agreement``. Built, fixed.
+   * - F4
+     - The limiter diodes conduct at every crest and load the tank with their noise and capacitance.
+     - medium
+     - Their share is listed in the jitter budget: 0.3 to 1.2 % of the phase noise at 1 MHz, so they do not dominate and stay. The budget found flicker on ``vbp`` at 92 to 97 %, now filtered.
+     - ``model/jitter_budget.py`` at each corner in the model bench, rows ``dco_phase_noise`` and ``random_jitter``, and ``doc/phase_noise.png``. Built.

@@ -12,6 +12,12 @@ Start-up against the power budget
 Gate stress
    With no tail the swing grew to about 1 V single-ended, and the gates, varactors and switches saw more than 1.65 V. PMOS diodes across the tank now conduct once the differential swing passes a threshold and hold the single-ended amplitude near 0.5 V, which gives a peak gate voltage of 1.59 V at ff_1p26v_m40c.
 
+Varactors in the kit's RF mode
+   The fine and proportional varactors were w=0.15u units of sg13_lv_pmos in the kit's RF mode. That mode adds 0.48 um to each finger's charge width and uses the non-quasi-static model with internal gate and bulk nodes. The banks bench at ff_1p26v_m40c (samples 2 to 8, within 40 ps) and the closed transistor loop at ff and at typical stopped at those nodes with a time step too small, and the 250 kHz step rested on the extra width: a unit shows 0.86 fF at 0 V in the RF mode and 0.16 fF in the standard model. The varactors are now in the standard model at w=0.68u, a width set from the C-V bench of one unit (``benches/blocks/varactor_cv.sp``) for 0.34 fF of large-signal step over a 0.5 V swing at typical. The banks bench then gives a fine step of 251 kHz and a proportional step of 1.02 MHz at 4.0 GHz, and all eight mismatch samples run at every corner. The earlier trial of the quasi-static model (below, under the closed loop) kept the 0.15u unit, which is why its fine range fell to a fifth.
+
+Bias flicker at the pair's gates
+   The jitter budget put the oscillator at -102.6 dBc/Hz at 1 MHz at typical, 95 % of it flicker noise of ``bias_rppd``'s replica and mirror on ``vbp``, which the 20 kohm gate resistors and 1.8 pF coupling capacitors pass below 4.4 MHz. The resistors' own thermal noise (-117.5 dBc/Hz together) also sat below that corner, where no filter upstream can reach it. ``vbp`` now comes through a 330 kohm rppd and 10 pF cmim low-pass (near 50 kHz), shorted by a switch for about 0.3 us after ``en`` so the oscillator still starts in under 0.2 us, and the gate resistors are 10 kohm. The bias term fell by 20 dB and the oscillator to -115.3, -116.2 and -114.1 dBc/Hz at tt, ss and ff (budget runs by hand). A first attempt with 5 kohm gate resistors did as well but went below the plan's 10 kohm. In a sizing step a w=2u bypass switch passed only 50 uA through its body effect and left ``vbp`` 0.17 V off when it opened, which a 10 pF capacitor and a w=10u switch fixed.
+
 bias_rppd
 ---------
 
@@ -36,17 +42,56 @@ postdiv
 Short phase into the real out_driver
    With the 48u input pair of out_driver on the mux's 1 kohm loads, the mux output could not settle at 4 GHz, and the first high phase after a change from /4 to /1 came out at 97.6 ps at typical. A CML output buffer (8u pair, 280 ohm rppd loads, about 1 mA) now isolates the mux. One more buffer stage on the mux's select moves the select change well inside the c1 low phase, so the last 4 GHz phase before a change to /4 is no longer cut. The shortest phase is 122.5, 119.5 and 122.7 ps at tt, ss and ff (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and the block takes 4.8 mA at typical.
 
+Leaking latches at fast, hot and low supply
+   At ff devices, 1.14 V, 125 C and bcs passives (a crossing of the ranges, ``benches/crossings.toml``) the shortest output phase around a change between /1 and /4 is 106.8 ps against 112, and 30.9 ps with typical passives. Waveforms show the select a half c4 cycle early. The c2 and c4 clocks swing only about 0.21 V there (0.34 V at typical), because ``vbn`` gives a CML swing spread of about 2.4 to 1 over the crossings, and the closed side of the retiming latches then passes data. An extra latch clocked by c2 between the two c4 latches gave 111.4 ps. Larger divider loads gave 116.5 ps there but 67.3 ps at ss_1p14v_125c, wider clock pairs 90.4 ps, and CML clock buffers 99.2 ps or a 42.5 ps glitch at ss. Not fixed: the case stays as row ``postdiv_fast_hot_low_supply`` of the project's configuration, listed in ``signoff/pending``. The next step is a swing held by a replica bias for the retiming latches, or full-swing clocks with static latches.
+
 out_driver
 ----------
 
 Tail in triode
    A w=20u input pair left the tail node at 0.28 V, so the tail gave 3.4 mA and the swing was 0.29 V. A w=48u pair with a tail of 42 units fixed it.
 
+bbpd_saff
+---------
+
+Unequal loads on fb and fb_b
+   The closed loop at typical settled with the feedback edge about 9 ps late. The detector's own offset against the crossing of ``fb`` and ``fb_b`` was under 0.5 ps at every corner, but the 10 fF route capacitor in ``hohlok_analog`` sat on ``fb`` alone, so ``fb`` crossed mid-rail 10 ps after the crossing. ``fb_b`` now carries the same 10 fF, and the fitted balance point moved from +8.8 ps to -1.0 ps at typical. The logic's ``fb`` clock must be taken through its own buffer, so that its load stays off the detector.
+
+Offset at fast and hot
+   At ff devices, 1.14 V and 125 C the block bench's threshold is -4.5 ps, so one decision of its sign test at 1 ps is wrong. The input inverters' delay matches the latch's aperture at typical and drifts at that crossing. The offset is a static phase offset of a few picoseconds and is carried in the model through ``bbpd_offset_s``, fitted at each corner.
+
+tspc_div16
+----------
+
+No operating point at slow and cold
+   At ss devices, 1.14 V and -40 C the block benches of ``tspc_div16`` and ``cml_to_cmos`` found no operating point, by gmin or source stepping. The dynamic nodes of the TSPC stages have no DC path at that leakage. Both benches set ``rshunt=1e12``, with which the divider realigns in 359 ps and runs to 4 GHz there.
+
 loop_filter
 -----------
 
 Kick stepped down from the start
    With the kick stepped down from the moment of the start, a 48 ps start settled, but a 300 ps start took 400 cycles and a 700 ps start, the most that realignment leaves, slipped cycles and never locked. The integral winds up during the long slew, and the kick halves before the swings around the lock point have died down. The full kick is now held until the decision has reversed four times, and only then steps down over 64 cycles.
+
+Logic
+-----
+
+Reference lost before enable
+   A reference that stopped before ``CTRL.enable`` was flagged 4.57 periods after the oscillator started, because the watchdog took the reference as alive once its domain had left reset. It now takes it as alive only once the reference domain has seen the enable, and such a loss is flagged 2.55 periods after the oscillator starts.
+
+Band walk into the rails
+   With parameters fitted at ss, coarse forced three codes off walked 17 to 20 and back and ended in ``cal_fail``, because a walk went straight back to the acquisition gear with the phase error of the orbit at the rail. A walk now goes through the realignment with fine reset to 64, and the case locks in 5.1 us.
+
+Lock on a slipping detector
+   With coarse forced three bands off, the detector slipped cycles and its decisions averaged out, so the accumulator orbited at fine 45 to 49, never reached a rail and never walked. Until the first lock the tracking gear now runs the search's 512-cycle count, and a mean error over half a band walks coarse by the rounded error, each step counting as a walk.
+
+Model
+-----
+
+Loop model hung
+   The model's loop filter never left reset, because ``rst_n`` started low with no edge. The fine code stayed unknown, the oscillator at 0 Hz, and the next feedback edge was predicted a second later. The reset is now a pulse, and an unknown code while the oscillator runs ends the run with ``$fatal``.
+
+Detector fit that never toggled
+   In the detector fit the first compared decision could equal the latch's state at the operating point, so ``q`` never moved. An extra reference edge while ``fb`` still stands high now sets the decision first. The prescaler also hangs gated on the 2 GHz clock in every detector run, since counting in one run alone moved ``fb`` by about 9 ps.
 
 Smoke loop
 ----------
@@ -66,14 +111,14 @@ Time step too small
 Start-up from an initial condition
    With the tank started by an ``.ic`` of 0.1 V across it, the loop deck stopped with a time step too small at 0.19 ns at ff_1p26v_m40c, and another run stopped in the sparse solver at 8.3 ns. The initial condition forced a step on a node held by the tank's inductors and the amplitude limiter. The tank is now started by a current pulse of 2 mA for 40 ps between its two sides at 20 ps, which the circuit's own elements absorb.
 
-Time step too small on a varactor gate
-   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors use the kit's RF mode, whose model has gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck), with the rshunt option it did not even find its operating point, and 100 Newton iterations a time point (itl4) did not help. Gear made every run about a third slower, and the open-loop run at typical alone took over 20 CPU minutes, so the 100-cycle runs no longer fit the CI time; the deck stays with the trapezoidal rule. Not fixed: the ff acquisition run and the tt tracking run stay open, listed in ``signoff/pending``.
+Time step too small on a varactor gate (fixed by the standard-model varactors, see dco_core)
+   The closed acquisition run at ff_1p26v_m40c stopped at 70.5 ns with a time step too small at the internal gate node of fine-bank varactor 0, while the loop filter was stepping that bit every cycle, and the closed tracking run at tt_1p20v_25c stopped the same way at 491 ns on varactor 2. The varactors use the kit's RF mode, whose model has gate and bulk resistance nodes. The ff deck ran through with Gear integration (checked to 80 ns on a copy of that run's deck), with the rshunt option it did not even find its operating point, and 100 Newton iterations a time point (itl4) did not help. Gear made every run about a third slower, and the open-loop run at typical alone took over 20 CPU minutes, so the 100-cycle runs no longer fit the CI time; the deck stays with the trapezoidal rule. The varactors have since moved to the standard model, which has no such node.
 
 Quasi-static varactors, tried and dropped
    The varactors were moved to the kit's quasi-static model to remove the gate node. The closed decks then ran with the trapezoidal rule, but the fine bank's range fell from about 32 MHz to 8.6 MHz at coarse 0 (``make banks-sweep`` at typical: 4.4869 to 4.4783 GHz), and the overlap of the bands went to -103 %. The KLU solver also lost the operating point of the loop deck at typical under that model. The varactors went back to the RF mode, the fine bank as sized and characterized. Which of the kit's two models gives the true capacitance step of so small a varactor is not settled here; the step printed by the banks bench is the RF mode's.
 
 Banks bench at ff_1p26v_m40c
-   In the banks bench at ff_1p26v_m40c, seven of the eight mismatch samples (2 to 8) stop in ngspice with a time step too small within the first 100 ps of the first run, first on the supply source's branch current and, once the supplies have grid resistance, at the internal gate node of a fine-bank varactor in the kit's RF model. Sample 1 runs through. On a copy of sample 2's deck, Gear integration, a slower start kick, 0.1 ohm of grid resistance on each supply, and gmin of 1e-10 and 1e-9 were each tried, and none ran through. With the quasi-static varactors every sample ran, but that model gives a fine bank a fifth as wide (see above). Not fixed: the rows of the banks bench stay open at ff, listed in ``signoff/pending``.
+   In the banks bench at ff_1p26v_m40c, seven of the eight mismatch samples (2 to 8) stop in ngspice with a time step too small within the first 100 ps of the first run, first on the supply source's branch current and, once the supplies have grid resistance, at the internal gate node of a fine-bank varactor in the kit's RF model. Sample 1 runs through. On a copy of sample 2's deck, Gear integration, a slower start kick, 0.1 ohm of grid resistance on each supply, and gmin of 1e-10 and 1e-9 were each tried, and none ran through. With the quasi-static varactors every sample ran, but that model gives a fine bank a fifth as wide (see above). Fixed by the standard-model varactors: all eight samples now run at ff.
 
 One command for both gears
    The loop bench closed the acquisition and the tracking gear in one command. At typical the tracking run stopped in ngspice, and signoff voided the whole run of that command, acquisition figures included, because an ngspice error stood in its output: ``lock_transistors_typical`` and ``power`` had no value although the acquisition run had held 61 cycles. The gears are now two benches, ``loop`` and ``loop_tracking``.
@@ -83,3 +128,9 @@ CI time on two cores
 
 Tracking gear at ss_1p14v_125c
    The tracking-gear run at ss_1p14v_125c ran through but held only 23 cycles: from the 48 ps start it settled in 616 ns, 77 of the 100 cycles, against the estimate of about 30 cycles. Not fixed; no row judges the tracking gear at ss yet, and the typical row is open.
+
+Slow settling of the ten-cycle runs
+   ``vvar`` and the feedback period keep settling for about 100 ns after the start, and at 70 ns the period still moved by 40 kHz a cycle, so each ten-cycle run waits 80 ns before its first reference edge and costs 15 to 31 CPU minutes rather than about 10. Jumping the fine code from 64 to its preset at the first edge left a frequency error that took 30 ns to die out, so the preset is now loaded at 10 ns.
+
+Preset miss in the tracking check
+   At ss the preset came from the 250 kHz design step where the fine step near the preset is 236 kHz, and missed by 0.23 MHz. That drift added 0.46 ps a cycle to one decision's correction and took it from the other (1.44 and 0.45 ps), and the check on the worse side failed. The check now takes the mean of both decisions' corrections, which is the proportional path's own shift (0.94 ps), and still fails when either side moves away from the balance point.
