@@ -238,10 +238,9 @@ def loop_bench(args):
         try:
             compared = compare_settling(simulated, measured, result["balance"])
         except BenchError as error:
-            # only the acquisition gear's step makes the agreement figure
-            if gear == "acquisition":
-                raise
-            print(f"tracking gear: no settling comparison: {error}")
+            # No agreement figure then, so its row fails; the hold figures above still
+            # stand, since they rest on the model run and the transistor checks alone.
+            print(f"{gear} gear: no settling comparison: {error}")
             continue
         print(f"{prefix}model_crossing_ns = {compared['crossing_model'] * 1e9:.3f}")
         print(f"{prefix}transistor_crossing_ns = {compared['crossing_transistor'] * 1e9:.3f}")

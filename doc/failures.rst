@@ -134,3 +134,9 @@ Slow settling of the ten-cycle runs
 
 Preset miss in the tracking check
    At ss the preset came from the 250 kHz design step where the fine step near the preset is 236 kHz, and missed by 0.23 MHz. That drift added 0.46 ps a cycle to one decision's correction and took it from the other (1.44 and 0.45 ps), and the check on the worse side failed. The check now takes the mean of both decisions' corrections, which is the proportional path's own shift (0.94 ps), and still fails when either side moves away from the balance point.
+
+Settling agreement at ss and ff
+   In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model starts from the same first offset and codes as the transistor run, but its frequency at those codes comes from the DCO's own fit, which is about 0.7 MHz from the loop deck's open-loop run at typical, and that drift is a large share of the acquisition gear's first cycles. Not fixed: the row is listed in ``signoff/pending``. At ff the failed comparison ended the whole bench and voided the hold figures, so the bench now prints the comparison's failure and keeps them.
+
+CI time of the two-run form
+   Each corner's loop bench takes two open-loop runs of about 9 CPU minutes and two ten-cycle runs of 20 to 30, all waiting 80 ns for the bias and ``vvar`` to settle, so CI took about an hour on 8 cores and would take an estimated 145 minutes on 2. Not fixed.

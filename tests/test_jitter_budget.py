@@ -122,7 +122,7 @@ def test_low_frequency_noise_through_the_isf_mean():
 
 
 def test_noise_file_by_device():
-    frequencies, columns = jb.read_raw(CASES / "jitter_noise_two_devices.raw")
+    frequencies, columns = jb.read_raw(CASES / "jitter_noise_two_devices.txt")
     assert list(frequencies) == [1e6, 1e7]
     totals = jb.device_densities(columns)
     assert sorted(totals) == ["xcore.xm1", "xtank.r1"]
@@ -135,7 +135,7 @@ def test_noise_file_by_device():
 
 def test_garbled_or_missing_noise_file_fails():
     with pytest.raises(RuntimeError):
-        jb.read_raw(CASES / "jitter_noise_garbled.raw")
+        jb.read_raw(CASES / "jitter_noise_garbled.txt")
     with pytest.raises(RuntimeError):
         jb.read_raw(CASES / "no_such_file.raw")
 

@@ -1,80 +1,141 @@
 # hohlok
 
-hohlok is a 4.0 GHz bang-bang digital PLL for the clock generator of a system on chip, in IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by 32, and a glitch-free post-divider gives 4.0, 2.0 or 1.0 GHz. The oscillator is a PMOS-only cross-coupled LC DCO fed through a coil instead of a tail source, tuned by a 6-bit cap_cmim coarse bank, a 7-bit PMOS inversion-varactor fine bank and one proportional varactor. A sense-amplifier flip-flop compares the divided clock with the reference, and its decision, retimed on the falling reference edge, drives the proportional varactor directly and feeds the integral loop filter in SystemVerilog.
+hohlok is a 4.0 GHz bang-bang digital PLL for the clock generator of a system on chip, in IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by 32, and a glitch-free post-divider gives 4.0, 2.0 or 1.0 GHz. The oscillator is a PMOS-only cross-coupled LC DCO fed through a coil instead of a tail source, tuned by a 6-bit cap_cmim coarse bank, a 7-bit PMOS inversion-varactor fine bank and one proportional varactor. A sense-amplifier flip-flop compares the divided clock with the reference, and its decision, retimed on the falling reference edge, drives the proportional varactor directly and feeds the integral loop filter of the logic. The logic also holds the start-up sequencer, the band search, the lock detector, the reference watchdog and the APB registers.
 
 ```
  ref_in --[ref_buffer]--+------------------------------------------+
                         v                                          v
  fb (125 MHz) --> [bbpd_saff] --> [bbpd_retime] --prop (0.9 V)--> [dco_core]==[coil_tank]
        ^             (ref rise)     (ref fall)  |                 |  cs ==[coil_feed]== vdd
-       |                                        early              | tank_p/n
-       |  hold                                  v                  |
+       |  hold                                  early              | tank_p/n
+       |                                        v                  |
  [tspc_div16] <--+-- [cml_to_cmos] <-- [cml_div2] <-- [dco_buffer fb] <--+
                  |                                                       |
-                 +--> [tspc_count16]          [loop_filter] -- fine[6:0] |
-                                                                         |
- clk_out_p/n <-- [out_driver] <-- [postdiv /1 /2 /4] <-- [dco_buffer out] <--+
-                      ^ vbn, vbp, vb, vvar from [bias_rppd]
+                 +--> [tspc_count16] -- q0..q3 --> [hohlok_logic] -- coarse[5:0], fine[6:0], hold
+                                                       ^ APB                              |
+ clk_out_p/n <-- [out_driver] <-- [postdiv /1 /2 /4] <-- [dco_buffer out] <--------------+
+                      ^ vbn, vbp (filtered), vb, vvar from [bias_rppd]
 ```
 
 A higher coarse or fine code adds capacitance and lowers the frequency. `early` is high when the feedback edge comes before the reference edge.
 
 ## Results
 
-Figures come from the schematic (transistor netlists of the blocks, no extraction); no block is drawn yet and the real-number model is not built. `signoff run signoff/hohlok.toml` is the judge, and its last line in CI is SIGNOFF OPEN while the items in `signoff/pending` stay open. Unless a cell says otherwise, a figure comes from the CI run of commit b255d44 on 2026-12-22 (`.ci/run` on a clean clone, `signoff run` whole, SIGNOFF OPEN, 70 minutes on 8 cores); a range is the spread over the 8 mismatch samples of a corner. CI makes the 100-cycle loop runs at typical alone, so the ss and ff cells of the loop rows come from the CI run of commit 4f1c0f4, as printed by its loop command, which made them at every corner with the same circuits and deck.
+Figures come from the schematic: transistor netlists of the blocks with estimated wire loads, no extraction, since no block is drawn yet. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 5a0b23d on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole, 8 cores), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner.
 
-| Row | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | Run |
+| Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c |
 |---|---|---|---|---|---|
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear | at least 32 cycles | 61 | 61 (4f1c0f4) | no figure: ngspice stopped at 70.5 ns (4f1c0f4) | `loop` |
-| `settle_ns`, acquisition gear, from a 48 ps start | | 312 ns | 312 ns (4f1c0f4) | no figure (4f1c0f4) | `loop` |
-| final offset, acquisition gear (mean of the last 16 cycles) | | 9.2 ps | 14.1 ps (4f1c0f4) | no figure (4f1c0f4) | `loop` |
-| `lock_tracking_typical` (project row, tt), `tracking_hold_cycles`, tracking gear with no kick | at least 32 cycles at tt | no figure: ngspice stopped at 490.7 ns | 23 (4f1c0f4) | no figure: ngspice stopped at 97.9 ns (4f1c0f4) | `loop_tracking` |
-| `power`, `power_mw` (whole supply, output at 4.0 GHz) | at most 60 mW at tt | 33.5 | 26.5 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
-| `preset_error_mhz` | | 0.52 | -0.47 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
-| `cpu_minutes` (open-loop run and the acquisition closed run) | 30 for the one-run form | 65 | 78 (4f1c0f4) | no figure (4f1c0f4) | `loop` |
-| `band_low`, `f_low_ghz` | at most 3.90 GHz | 3.636 to 3.639 | 3.518 to 3.520 | 3.759 (sample 1 only) | `banks` |
-| `band_high`, `f_high_ghz` | at least 4.10 GHz | 4.384 to 4.389 | 4.272 to 4.276 | 4.492 (sample 1 only) | `banks` |
-| `band_overlap`, `overlap_pct` | at least 30 % | 62.8 to 64.5 | 53.2 to 55.5 | 70.7 (sample 1 only) | `banks` |
-| `dco_startup`, `startup_gain` | at least 2 | 3.10 to 3.21 | 2.21 to 2.28 | 4.35 (sample 1 only) | `banks` |
-| `gate_stress`, `vgs_peak_v` | at most 1.65 V | 1.475 to 1.495 | 1.445 to 1.456 | 1.589 (sample 1 only) | `banks` |
-| fine step | | 253 to 264 kHz | 207 to 215 kHz | 312 kHz | `banks` |
-| proportional step | | 1011 to 1084 kHz | 796 to 882 kHz | 1245 kHz | `banks` |
-| tank amplitude, single-ended | | 0.529 to 0.536 V | 0.496 to 0.504 V | 0.545 V | `banks` |
-| overlap, all 64 codes | | 63.19 % (composed from 14 points: 63.82 %) | | | `make banks-sweep`, run by hand on commit b756a77 (the same circuits) |
-| `supply_pushing` (stretch) | at most 50 MHz/V | 28.07 | | | `pushing` deck |
-| `postdiv_min_phase` | at least 112 ps | 122.5 | 119.5 | 122.7 | `postdiv` deck |
-| `realign_ps` of `tspc_div16` | within 700 ps | 224 | 427 | 349 | `make bench-tspc_div16 CORNER=...`, run by hand |
+| `band_low`, `f_low_ghz` | schematic | at most 3.90 GHz | 3.648 to 3.652 | 3.529 to 3.532 | 3.774 to 3.779 |
+| `band_high`, `f_high_ghz` | schematic | at least 4.10 GHz | 4.404 to 4.409 | 4.290 to 4.295 | 4.513 to 4.519 |
+| `band_overlap`, `overlap_pct` | schematic | at least 30 % | 58.3 to 62.4 | 49.9 to 54.6 | 66.0 to 69.2 |
+| `dco_startup`, `startup_gain` | schematic | at least 2 | 3.11 to 3.22 | 2.22 to 2.29 | 4.19 to 4.37 |
+| `gate_stress`, `vgs_peak_v` | schematic | at most 1.65 V | 1.477 to 1.497 | 1.447 to 1.458 | 1.576 to 1.598 |
+| fine step at coarse 32 | schematic | | 237 to 249 kHz | 201 to 211 kHz | 279 to 293 kHz |
+| proportional step at coarse 32 | schematic | | 970 to 1069 kHz | 818 to 878 kHz | 1117 to 1214 kHz |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.169 | 12.337 | 12.281 |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 1.023 | 1.769 | 3.018 |
+| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.209 | 2.741 | 2.755 |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.449 | 0.555 | 0.429 |
+| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | schematic | at most -112 dBc/Hz | -115.3 | -116.2 | -112.7 |
+| `dco_power` (stretch), `dco_power_mw` | schematic | at least 8 mW | 17.7 | 13.8 | 22.4 |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 75 | 87 | 79 (see below) |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 74 | 67 | 75 (see below) |
+| ten transistor cycles, acquisition gear: count errors, sign errors, correction a cycle | schematic | 0, 0, toward balance | 0, 0, 3.48 ps | 0, 0, 6.39 ps | 0, 0, 4.01 ps |
+| ten transistor cycles, tracking gear: count errors, sign errors, proportional correction a cycle | schematic | 0, 0, at least half the shift | 0, 0, 1.006 ps | 0, 0, 0.942 ps | 0, 0, 1.087 ps |
+| `settling_agreement`, `settle_mismatch_pct` | model and schematic | at most 20 % | 12.8 | 51.1 (not met, listed) | no figure (listed) |
+| CPU of one gear's transistor runs (open-loop runs included) | | | 29.5 min | 28.2 min | 31.0 min |
+| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | schematic | at most 60 mW at tt | 33.5 | 26.5 | 40.9 |
+| `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.5 | 122.7 |
+| `postdiv_fast_hot_low_supply` (project row), ff devices, 1.14 V, 125 C | schematic | at least 112 ps | 106.8 (not met, listed) | | |
+| `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 334.7 | 457.0 | 243.7 |
+| `supply_pushing` (stretch), `mhz_per_v` | schematic | at most 50 MHz/V | 29.07 | | |
+| `logic_bench`, `failures` (509 runs) | model at tt | 0 | 0 | | |
+| `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896 and 3.896 | | |
+| `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 | | |
 
-At ff_1p26v_m40c, mismatch samples 2 to 8 of the banks bench stop in ngspice with a time step too small within the first 40 ps (on the supply branch, on `prop`, or at a fine-bank varactor's gate node), so the five rows of that bench are open at ff (see `doc/failures.rst` and `signoff/pending`).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset and codes. At ff the model does not correct half its step within the ten cycles, so the row has no figure there; at ss the model corrects it in 21.0 ns against 42.9 ns. The model's frequency at the preset codes is not yet calibrated to the transistor deck's open-loop run, which is the first suspect. At ff the loop bench of that CI run then failed as a whole, which voided its hold figures too; the bench now prints the comparison's failure and keeps the hold figures, a change made after that run and not run again in CI. With `tests/faults/dead_prop.patch` applied to a copy, the ten-cycle tracking run at typical moved the edge -0.89 ps a cycle and failed its check (a run by hand on the bench as it stood before the preset load, 18.9 CPU minutes).
 
-Each corner's loop run takes about an hour of CPU (row `cpu_minutes`, 65 minutes at typical, of which 10 are the open-loop run). For that case the specification gives a two-run form: the settling run on the behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone, started in lock. That form needs the real-number model and is not built yet (`loop_two_run_form` in `signoff/pending`). Six 100-cycle runs do not fit CI's two hours on a machine with two cores, so CI makes them at typical alone, where row `lock_transistors_typical` needs them, and at ss and ff both loop benches fail with that reason (row `lock_transistors` is open). `make loop CORNER=...` makes them at any corner by hand.
+The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The closed runs stop in ngspice with a time step too small at a fine-bank varactor's gate node in the kit's RF model in three places: the tracking-gear run at 490.7 ns at typical (again in the CI run of b255d44) and at 97.9 ns at ff_1p26v_m40c, and the acquisition run at 70.5 ns at ff. Those cells have no figure, and row `lock_tracking_typical` is open (see `doc/failures.rst`).
+The crossings of the ranges were each run once by hand with `make crossings` (`benches/crossings.py`, on commit 2274ef8 with the varactor change, before the bias filter): at ss devices, 1.14 V, -40 C; ff devices, 1.14 V, 125 C; and tt devices with wcs and with bcs passives. Every block bench and the banks rows worked there, except the post-divider at ff, 1.14 V, 125 C (106.8 ps, kept as a project row and listed in `signoff/pending`), the TSPC benches at ss and -40 C, which found no operating point until they got an `rshunt` of 1e12 ohm, and the detector's 1 ps sign test at ff, 1.14 V, 125 C, whose threshold sits at -4.5 ps.
 
-Plots (generated by `scripts/plots.py` from the runs named in their titles): `doc/lock_transient.png` (phase offset and fine code of both closed runs at typical) and `doc/tuning_curves.png` (every coarse band at typical).
+Random jitter and phase noise are estimates from simulated sensitivities and device noise (`model/jitter_budget.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges, with an assumed reference floor of -150 dBc/Hz. The noiseless limit cycle is listed apart and is not random jitter. `doc/phase_noise.png` shows phase noise by source at typical, from a hand run on 958c4d9 with the working tree of that time, before the bias filter; the filter cut the bias term by about 20 dB.
+
+The plots `doc/lock_transient.png` and `doc/tuning_curves.png` come from the runs named in their titles, made before the varactors moved to the standard model.
+
+CI on 8 cores took about an hour, against an aim of 30 minutes: each corner's loop bench ran 33 minutes of wall time and about 60 CPU minutes (two open-loop runs of 18 CPU minutes, then both gears' ten-cycle runs at once), because the bias and `vvar` settle for 80 ns before the first reference edge. All of CI comes to roughly 290 CPU minutes, so a 2-core machine is estimated at about 145 minutes, over CI's 120; a faster-settling start for the ten-cycle runs is the open remedy.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Python 3 with NumPy and pytest, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Python 3 with NumPy and pytest, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing. The plots in `doc/` were made by hand with matplotlib, which CI does not need.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make loop` | the main job: the closed transistor loop at tt_1p20v_25c (or `CORNER=...`) in both gears with its figures (two ngspice runs at once after an open-loop run, each about an hour of CPU) |
-| `make test` | the tests: measurement code, the loop filter's testbench and the behavioural smoke loop |
+| `make loop-ten` | the main job: the loop in its two-run form at tt_1p20v_25c (or `CORNER=...`): the model fitted to the corner's block runs, its 100-cycle settling runs, and ten reference cycles on transistors in each gear (about 45 CPU minutes) |
+| `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench and the behavioural smoke loop |
 
-Further targets: `make banks` (the banks bench by hand at `CORNER`), `make banks-sweep` (all 64 coarse codes at typical), `make bench-BLOCK` (a block's own bench at `CORNER`, default tt_1p20v_25c), `make blocks`, `make smoke`, `make signoff` and `make plots`.
+Further targets: `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep`, `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make signoff` and `make plots`.
+
+## Registers
+
+APB, 32-bit registers at byte offsets. Writes take effect on the APB clock and cross into the reference domain through the synchronizers listed below. The sticky bits of STATUS clear on a write of one.
+
+| Register | Offset | Bits | Field |
+|---|---|---|---|
+| CTRL | 0x00 | 0 | `enable`: bias and oscillator on |
+| | | 1 | `start`: starts the sequence, only when written with `enable` |
+| | | 3:2 | `postdiv_sel`: 0 gives 4.0 GHz, 1 gives 2.0 GHz, 2 and 3 give 1.0 GHz |
+| | | 4 | `force_codes`: start from FORCE and skip the search |
+| STATUS | 0x04 | 0 | `locked` |
+| | | 1 | `lock_lost`, sticky |
+| | | 2 | `ref_lost`, sticky |
+| | | 3 | `cal_fail` |
+| | | 4 | `calibrated`, set at the first lock |
+| | | 11:8 | `state`: 0 idle, 1 wait, 2 flush, 3 search, 4 realign, 5 acquire, 6 track, 7 frozen, 8 fail |
+| CODES | 0x08 | 5:0, 14:8 | coarse and fine codes in use, read only |
+| FORCE | 0x0C | 5:0, 14:8 | coarse (reset 32) and fine (reset 64) presets |
+| GAIN | 0x10 | 3:0 | acquisition kick in fine steps (reset 8) |
+| | | 13:8 | lock rule, decision sum limit (reset 16) |
+| | | 20:16 | lock rule, longest run of equal decisions (reset 17) |
+| | | 25:24 | lock rule, feedback count tolerance (reset 1) |
+| COUNT | 0x14 | 14:0 | last band-search count, read only |
+| ID | 0x18 | 31:0 | 0x484B0100 |
+
+## Clock-domain crossings
+
+The logic runs in four domains: `ref` (the buffered reference), `fb` (the divided oscillator), `q3` (`tspc_count16`'s q3, the 2 GHz clock over 16) and `pclk` (APB). Each domain's reset is asserted asynchronously and released through two flip-flops.
+
+| From | To | Signal | Scheme | Instance |
+|---|---|---|---|---|
+| pclk | ref | CTRL.enable, CTRL.force_codes | two flip-flops | `sync_enable_to_ref`, `sync_force_to_ref` |
+| pclk | ref | CTRL.start | toggle | `sync_start_to_ref` |
+| pclk | ref | FORCE and GAIN fields | two flip-flops a bit, taken after two equal samples | `sync_force_codes_to_ref`, `sync_gain_to_ref` |
+| pclk | fb | run, CTRL.start | two flip-flops, toggle | `sync_run_to_fb`, `sync_start_to_fb` |
+| pclk | fb, q3 | reset with CTRL.enable | asynchronous assertion, two-flop release | `reset_fb`, `reset_q3` |
+| ref | fb | Gray count of reference edges | two flip-flops on the falling `fb` edge | `watchdog.sync_gray_to_fb` |
+| ref | fb | reference domain alive | two flip-flops on the falling `fb` edge | `watchdog.sync_alive_to_fb` |
+| ref | fb | locked, resume pulse | two flip-flops, toggle | `sync_locked_to_fb`, `sync_resume_to_fb` |
+| fb | ref | `fb` edge count of the lock detector | request and acknowledge | `sync_fb_count_to_ref` |
+| fb, q3 | ref | `ref_lost` | asynchronous set of the freeze flop, two-flop copy for its release | `control.frozen`, `sync_lost_to_ref` |
+| fb | ref | 15 us timer expired | two flip-flops | `sync_timer_fail_to_ref` |
+| q3 | ref | q3 domain out of reset | two flip-flops | `sync_q3_ready_to_ref` |
+| prescaler, q3 | ref | count bits | read two reference cycles after the gate closes, static then | `search` |
+| ref | q3 | `cnt_clr`, hold request | asynchronous clears, released while q3 stands still | `extend` |
+| q3 | analog | hold time-out | gates `hold` | top level |
+| ref | pclk | state, codes, count | handshake, requested continuously | `sync_status_to_pclk` |
+| ref, fb, q3 | pclk | status flags | two flip-flops each | `sync_*_to_pclk` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the upper levels `dco_osc` and `hohlok_analog` |
-| `benches/` | the signoff benches (`banks.py`, `loop.py`, `postdiv.sp`, `pushing.sp`), the smoke loop, the measurement code `measure.py`, and `blocks/` with each block's own bench |
-| `rtl/` | the loop filter and its co-simulation wrapper |
-| `tests/` | tests of the measurement code, the loop filter's testbench (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and planted faults (`faults/`, none yet) |
-| `model/` | the real-number models (not built yet) |
+| `rtl/` | the logic, `hohlok_logic` and its blocks, and the loop filter's co-simulation wrapper |
+| `model/` | the real-number models, their fit (`fit.py`), runs (`run.py`), the jitter budget (`jitter_budget.py`) and the logic bench's typical parameters (`params/`, generated) |
+| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `postdiv_crossing.py`, `pushing.sp`), the transistor loop (`loop.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
+| `tests/` | tests of the measurement code, fit, model and budget, the logic's unit benches (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and deliberate test bugs (`faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | design review, design failures and plots |
-| `scripts/` | the block-bench runner and the plot generator |
+| `scripts/` | the block-bench runner, the parameter generator and the plot generator |
