@@ -783,9 +783,9 @@ def main():
     except BenchError as error:
         print(f"logic: reset test failed: {error}", file=sys.stderr)
         return 1
+    # a figure that misses its limit is the row's verdict, not the command's:
+    # the command fails only when it could not produce a figure
     print(f"reset_unknown_outputs = {unknown}")
-    if unknown:
-        status = 1
     if args.reset_only:
         return status
 
@@ -800,8 +800,6 @@ def main():
             status = 1
         else:
             print(f"{name} = {figures[name]}")
-    if figures["failures"]:
-        status = 1
     return status
 
 

@@ -60,11 +60,13 @@ SAVED = ["v(ref_in)", "v(ref)", "v(fb)", "i(vsup)"] + [f"v(fine{n})" for n in ra
 
 # ten-cycle form
 TEN_CYCLES = 10
-# vvar and the oscillator's amplitude settle for about 100 ns after the start, and
-# the fb period still shrinks by 40 kHz a cycle at 70 ns; from 80 ns on the ten-cycle
-# window stays within 0.2 ps a cycle of the preset window's mean
-PRESET_SETTLE = 80e-9
-PRESET_PERIODS = 5.2       # window length, four feedback cycles and some room
+# With the codes loaded at PRELOAD the fb period is within 0.3 ps of its final value
+# from 40 ns on at every corner (preset runs of the CI run of 5a0b23d: 8.0009 against
+# 8.0012 ns at tt, 8.0009 against 8.0010 at ss, 7.9989 against 7.9991 at ff), a drift of
+# under 0.1 MHz, which the two decisions' mean move cancels in the tracking check.
+PRESET_SETTLE = 40e-9
+PRESET_PERIODS = 3.2       # window length: at least two feedback cycles, 0.01 MHz of resolution
+PRESET_EDGES = 3           # feedback edges a window holds near 4.0 GHz
 PRELOAD = 10e-9            # clock edge that loads the preset codes, after the reset
 PROP_STEP = 1e6            # design step of the proportional varactor, high minus low
 PROP_SHIFT = 1e-12         # design feedback-edge shift a cycle, half the prop step at 4.0 GHz
@@ -469,9 +471,9 @@ def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, nam
     t = wave["t"]
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     inside = fb[(fb > PRESET_SETTLE) & (fb < window_end)]
-    if len(inside) < 4:
+    if len(inside) < PRESET_EDGES:
         raise RuntimeError(f"preset run at coarse {coarse}: {len(inside)} feedback edges "
-                           "in the window, 4 needed")
+                           f"in the window, {PRESET_EDGES} needed")
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     if len(ref) != 1:
         raise RuntimeError("preset run: the probe edge did not pass the reference buffer")
@@ -488,7 +490,7 @@ def find_preset(run_dir, header, netlist, vdd, corner, coarse, params):
     cpu += found["cpu"]
     print(f"preset run at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
     attempts = 0
-    while abs(found["f_dco"] - F_TARGET) > TEN_REACH or found["edges"] < 5:
+    while abs(found["f_dco"] - F_TARGET) > TEN_REACH:
         attempts += 1
         if attempts > 4:
             raise RuntimeError(f"no coarse code puts the oscillator within {TEN_REACH / 1e6:.0f} MHz "

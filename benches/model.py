@@ -184,6 +184,14 @@ def compare_settling(model, transistor, balance, share=HALF_STEP):
             "moved_transistor": measured[-1] - measured[0]}
 
 
+def calibrate_f0(params, coarse, fine, prop, f_measured):
+    """Parameters whose model frequency at (coarse, fine, prop) is f_measured (Hz)."""
+    if not (np.isfinite(f_measured) and f_measured > 0):
+        raise BenchError(f"measured open-loop frequency {f_measured}")
+    f_model = model_run.frequency(params, coarse, fine, prop)
+    return dict(params, dco_f0_hz=params["dco_f0_hz"] * f_measured / f_model)
+
+
 def loop_bench(args):
     run_dir, header, netlist, vdd, corner = context(args)
     wall = time.time()
@@ -227,14 +235,25 @@ def loop_bench(args):
         print(f"{gear} gear: hold_cycles from the model's 100-cycle settling run at {corner}; "
               f"ten transistor cycles {'passed' if passed else 'failed'} their checks")
 
+    # The compared model run starts from the transistor run's codes, prop state and first
+    # offset, with its frequency at those codes set to the open-loop frequency measured on
+    # transistors: the fit's bank shares add up to a frequency that can be a few MHz off at
+    # one code (2.9 MHz at ss, 4.2 MHz at ff in the CI run of 5a0b23d), which drifts the
+    # phase by several ps a cycle and is a static error, not the loop's dynamics.
+    values = model_run.read_params(path)
     for gear, result in results.items():
         if result["offsets"] is None:
             raise BenchError(f"the {gear} transistor run gave no offsets")
         measured = np.asarray(result["offsets"], dtype=float)
         preset = result["preset"]
-        simulated = model_run.settle(run_dir / f"against_{gear}", path, gear, float(measured[0]),
-                                     measured.size, coarse=preset["coarse"], preset=preset["fine"])
         prefix = "" if gear == "acquisition" else "tracking_"
+        prop = int(bool(preset["prop_high"]))
+        calibrated = calibrate_f0(values, preset["coarse"], preset["fine"], prop, preset["f_dco"])
+        print(f"{prefix}model_f0_correction_mhz = "
+              f"{(calibrated['dco_f0_hz'] - values['dco_f0_hz']) / 1e6:.3f}")
+        simulated = model_run.settle(run_dir / f"against_{gear}", calibrated, gear,
+                                     float(measured[0]), measured.size, coarse=preset["coarse"],
+                                     preset=preset["fine"], prop_start=prop)
         try:
             compared = compare_settling(simulated, measured, result["balance"])
         except BenchError as error:

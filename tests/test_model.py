@@ -276,3 +276,27 @@ def test_compare_settling_failures():
         bench.compare_settling(crossing[:5], crossing, balance)
     with pytest.raises(bench.BenchError):
         bench.compare_settling(crossing, crossing, balance, share=0.0)
+
+
+def test_calibrate_f0_moves_the_frequency_at_the_codes():
+    bench = load_bench()
+    params = run.read_params(EXAMPLE)
+    coarse, fine = 29, 82
+    before = run.frequency(params, coarse, fine, 1)
+    calibrated = bench.calibrate_f0(params, coarse, fine, 1, before + 4.2e6)
+    assert run.frequency(calibrated, coarse, fine, 1) == pytest.approx(before + 4.2e6, abs=1.0)
+    # the prop state is part of the codes: calibrated with prop low, prop high sits a prop step lower
+    low = bench.calibrate_f0(params, coarse, fine, 0, 4.0e9)
+    assert run.frequency(low, coarse, fine, 0) == pytest.approx(4.0e9, abs=1.0)
+    assert run.frequency(low, coarse, fine, 1) < 4.0e9 - 0.5e6
+    # every other parameter is left alone
+    assert {k: v for k, v in calibrated.items() if k != "dco_f0_hz"} == \
+        {k: v for k, v in params.items() if k != "dco_f0_hz"}
+
+
+@pytest.mark.parametrize("measured", [0.0, -4e9, float("nan")])
+def test_calibrate_f0_refuses_a_bad_measurement(measured):
+    bench = load_bench()
+    params = run.read_params(EXAMPLE)
+    with pytest.raises(bench.BenchError):
+        bench.calibrate_f0(params, 29, 82, 0, measured)
