@@ -114,12 +114,12 @@ These cases were found by reading the first transistor loop as built, with a C-V
      - Each corner's 100-cycle transistor loop took about 80 CPU minutes, so CI ran far past its aim.
      - high
      - The two-run form: the model fitted at the corner settles from the 48 ps start over 100 cycles, and ten transistor cycles in each gear, started in lock, check the count and the sign and size of the correction. The 100-cycle runs are the make target ``loop``.
-     - Rows ``lock_transistors_typical``, ``lock_transistors`` and ``lock_tracking`` on the ``loop`` bench, met at every corner in the CI run of 5a0b23d where that bench ran through. Built. CI still takes about an hour on 8 cores (see the design failures).
+     - Rows ``lock_transistors_typical``, ``lock_transistors`` and ``lock_tracking`` on the ``loop`` bench, met at every corner in the CI run of 91e3797. Built. Each corner's loop bench takes about 33 CPU minutes (see the design failures for CI's time).
    * - F3
      - The loop settled about 9 ps late, so the model without that offset would settle elsewhere than the transistors.
      - medium
      - The cause was 10 fF of routing on ``fb`` and none on ``fb_b``. Both now carry it, and the fit carries the remaining offset into the model (``bbpd_offset_s``).
-     - ``benches/blocks/bbpd_saff.sp`` at three corners and the fit at each corner. Built, fixed. Row ``settling_agreement`` is met at typical and still open at ss and ff (listed).
+     - ``benches/blocks/bbpd_saff.sp`` at three corners and the fit at each corner. Built, fixed. Row ``settling_agreement`` is met at every corner in the CI run of 91e3797 (1.4, 8.2 and 4.2 %), once the compared model run takes the open-loop frequency measured on transistors.
    * - F4
      - The limiter diodes conduct at every crest and load the tank with their noise and capacitance.
      - medium

@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Figures come from the schematic: transistor netlists of the blocks with estimated wire loads, no extraction, since no block is drawn yet. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 5a0b23d on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole, 8 cores), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner.
+Figures come from the schematic: transistor netlists of the blocks with estimated wire loads, no extraction, since no block is drawn yet. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 91e3797 on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole, held to 6 of the machine's 8 cores by `taskset`), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c |
 |---|---|---|---|---|---|
@@ -38,12 +38,13 @@ Figures come from the schematic: transistor netlists of the blocks with estimate
 | `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.449 | 0.555 | 0.429 |
 | `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | schematic | at most -112 dBc/Hz | -115.3 | -116.2 | -112.7 |
 | `dco_power` (stretch), `dco_power_mw` | schematic | at least 8 mW | 17.7 | 13.8 | 22.4 |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 75 | 87 | 79 (see below) |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 74 | 67 | 75 (see below) |
-| ten transistor cycles, acquisition gear: count errors, sign errors, correction a cycle | schematic | 0, 0, toward balance | 0, 0, 3.48 ps | 0, 0, 6.39 ps | 0, 0, 4.01 ps |
-| ten transistor cycles, tracking gear: count errors, sign errors, proportional correction a cycle | schematic | 0, 0, at least half the shift | 0, 0, 1.006 ps | 0, 0, 0.942 ps | 0, 0, 1.087 ps |
-| `settling_agreement`, `settle_mismatch_pct` | model and schematic | at most 20 % | 12.8 | 51.1 (not met, listed) | no figure (listed) |
-| CPU of one gear's transistor runs (open-loop runs included) | | | 29.5 min | 28.2 min | 31.0 min |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 75 | 87 | 79 |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 74 | 67 | 75 |
+| ten transistor cycles, acquisition gear: count errors, sign errors, correction a cycle | schematic | 0, 0, toward balance | 0, 0, 3.48 ps | 0, 0, 6.34 ps | 0, 0, 4.01 ps |
+| ten transistor cycles, tracking gear: count errors, sign errors, proportional correction a cycle | schematic | 0, 0, at least half the shift | 0, 0, 1.000 ps | 0, 0, 0.922 ps | 0, 0, 1.079 ps |
+| `settling_agreement`, `settle_mismatch_pct` | model and schematic | at most 20 % | 1.4 | 8.2 | 4.2 |
+| tracking gear, the same comparison (no row) | model and schematic | | 15.3 | 15.5 | 21.8 |
+| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run | | | 8.8, 9.9 and 9.6 min | 8.8, 8.4 and 8.9 min | 9.9, 10.2 and 9.7 min |
 | `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | schematic | at most 60 mW at tt | 33.5 | 26.5 | 40.9 |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.5 | 122.7 |
 | `postdiv_fast_hot_low_supply` (project row), ff devices, 1.14 V, 125 C | schematic | at least 112 ps | 106.8 (not met, listed) | | |
@@ -53,7 +54,7 @@ Figures come from the schematic: transistor netlists of the blocks with estimate
 | `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896 and 3.896 | | |
 | `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 | | |
 
-The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset and codes. At ff the model does not correct half its step within the ten cycles, so the row has no figure there; at ss the model corrects it in 21.0 ns against 42.9 ns. The model's frequency at the preset codes is not yet calibrated to the transistor deck's open-loop run, which is the first suspect. At ff the loop bench of that CI run then failed as a whole, which voided its hold figures too; the bench now prints the comparison's failure and keeps the hold figures, a change made after that run and not run again in CI. With `tests/faults/dead_prop.patch` applied to a copy, the ten-cycle tracking run at typical moved the edge -0.89 ps a cycle and failed its check (a run by hand on the bench as it stood before the preset load, 18.9 CPU minutes).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes (a correction of -0.26, +3.19 and -5.86 MHz to the fitted `dco_f0_hz` at tt, ss and ff), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
@@ -63,7 +64,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 The plots `doc/lock_transient.png` and `doc/tuning_curves.png` come from the runs named in their titles, made before the varactors moved to the standard model.
 
-CI on 8 cores took about an hour, against an aim of 30 minutes: each corner's loop bench ran 33 minutes of wall time and about 60 CPU minutes (two open-loop runs of 18 CPU minutes, then both gears' ten-cycle runs at once), because the bias and `vvar` settle for 80 ns before the first reference edge. All of CI comes to roughly 290 CPU minutes, so a 2-core machine is estimated at about 145 minutes, over CI's 120; a faster-settling start for the ten-cycle runs is the open remedy.
+CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, run side by side on this 8-core machine): 50 minutes held to 6 cores by `taskset` (tests, then the spec stage in 31 minutes and the faults in 19), and 105 minutes held to 2 cores (spec 83, faults 22), within CI's 120. The spec stage is led by the loop bench, about 33 CPU minutes a corner: the fit (4 minutes), two open-loop runs of about 4.5 minutes, then both gears' ten-cycle runs of about 9.5 minutes side by side. The faults stage is led by the planted varactor fault, whose model bench at three corners signoff ran two at a time, about 9.5 minutes each. On 8 cores CI is thus over its 30-minute aim; the fit's stages, which are independent up to the detector's bisection, are where the next cut lies.
 
 ## Tools
 
@@ -73,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make loop-ten` | the main job: the loop in its two-run form at tt_1p20v_25c (or `CORNER=...`): the model fitted to the corner's block runs, its 100-cycle settling runs, and ten reference cycles on transistors in each gear (about 45 CPU minutes) |
+| `make loop-ten` | the main job: the loop in its two-run form at tt_1p20v_25c (or `CORNER=...`): the model fitted to the corner's block runs, its 100-cycle settling runs, and ten reference cycles on transistors in each gear (about 33 CPU minutes) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench and the behavioural smoke loop |
 
 Further targets: `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep`, `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make signoff` and `make plots`.
