@@ -139,7 +139,7 @@ Settling agreement at ss and ff
    In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model started from the transistor run's codes and first offset, but at those codes its frequency was 0.3 MHz high at tt, 2.9 MHz low at ss and 5.2 MHz high at ff against the transistor deck's open-loop run, a phase drift of up to 10 ps a cycle that swamps the acquisition gear's first cycles. The error is hardly in the bank shares: the fit's DCO deck (the banks bench's deck), run by hand at the first preset run's codes, was 0.2 MHz low, 2.9 MHz low and 4.5 MHz high against the loop deck at tt, ss and ff, and with ``vbp`` and ``vvar`` set to the values that ``bias_rppd`` gives at each corner the three offsets become a common 1.6 to 2.5 MHz, the rest being the stand-in loads of that deck. The fit's DCO points use an ideal 200 uA replica and a 0.9 V ``vvar``, and the loop deck the real bias. Fixed in the comparison: the compared model run takes the open-loop frequency measured on transistors at its codes (``model_f0_correction_mhz``) and the transistor run's starting ``prop`` state. On the CI run's own ten-cycle data the mismatch became 0.9, 8.6 and 4.6 % at tt, ss and ff, and a run of the bench at ss after the change gave 8.6 %. The fit's DCO points still use the ideal bias, so the model's own band sits 2 to 5 MHz off the loop deck's; the band search and lock time figures are the model's, in its own band.
 
 CI time of the two-run form
-   Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120 but over the 30-minute aim on 8.
+   Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.
 
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0.

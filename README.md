@@ -64,7 +64,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 The plots `doc/lock_transient.png` and `doc/tuning_curves.png` come from the runs named in their titles, made before the varactors moved to the standard model.
 
-CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, run side by side on this 8-core machine): 50 minutes held to 6 cores by `taskset` (tests, then the spec stage in 31 minutes and the faults in 19), and 105 minutes held to 2 cores (spec 83, faults 22), within CI's 120. The spec stage is led by the loop bench, about 33 CPU minutes a corner: the fit (4 minutes), two open-loop runs of about 4.5 minutes, then both gears' ten-cycle runs of about 9.5 minutes side by side. The faults stage is led by the planted varactor fault, whose model bench at three corners signoff ran two at a time, about 9.5 minutes each. On 8 cores CI is thus over its 30-minute aim; the fit's stages, which are independent up to the detector's bisection, are where the next cut lies.
+CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, run side by side on this 8-core machine): 50 minutes held to 6 cores by `taskset` (tests, then the spec stage in 31 minutes and the faults in 19), and 105 minutes held to 2 cores (spec 83, faults 22), within CI's 120. On all 8 cores the CI run of f924d6a (text changes on 91e3797, the same figures) took 36 minutes: spec 21, faults 14. The spec stage is led by the loop bench, about 33 CPU minutes a corner: the fit (4 minutes), two open-loop runs of about 4.5 minutes, then both gears' ten-cycle runs of about 9.5 minutes side by side. The faults stage is led by the planted varactor fault, whose model bench at three corners signoff ran two at a time, about 9.5 minutes each. CI on 8 cores is thus 6 minutes over its 30-minute aim; the fit's stages, which are independent up to the detector's bisection, are where the next cut lies.
 
 ## Tools
 
