@@ -142,4 +142,4 @@ CI time of the two-run form
    Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.
 
 Logic bench under a planted fault
-   The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0.
+   The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
