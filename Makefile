@@ -3,7 +3,9 @@ PYTHON ?= python3
 BLOCKS := dco_core cml_div2 cml_to_cmos tspc_div16 tspc_count16 ref_buffer bbpd_saff \
 	bbpd_retime bias_rppd postdiv out_driver varactor_cv
 
-.PHONY: all loop loop-ten model logic crossings params test test-python test-rtl smoke banks banks-sweep blocks signoff plots clean
+LAYOUT := build/gds/dco_core.gds
+
+.PHONY: layout extract banks-extracted all loop loop-ten model logic crossings params test test-python test-rtl smoke banks banks-sweep blocks signoff plots clean
 
 # main job: the loop in its two-run form at one corner (model fitted to the corner's
 # block runs, then ten reference cycles on transistors in each gear)
@@ -46,6 +48,19 @@ smoke:
 banks:
 	$(PYTHON) benches/banks.py --corner $(CORNER)
 
+# the drawn DCO core (GDS in build/, never committed), and its extracted netlist with the
+# parallel fingers merged, which both configurations simulate
+layout:
+	$(PYTHON) layout/dco_core.py $(LAYOUT)
+
+extract: layout
+	signoff extract signoff/dco_core.toml dco_core
+	$(PYTHON) scripts/merge_extracted.py build/extracted/dco_core.spice build/extracted/dco_core_merged.spice
+
+# the banks bench at one corner on the extracted core
+banks-extracted: extract
+	$(PYTHON) benches/banks.py --corner $(CORNER) --extracted build/extracted/dco_core_merged.spice
+
 banks-sweep:
 	$(PYTHON) benches/banks_sweep.py --corner tt_1p20v_25c
 
@@ -54,8 +69,9 @@ bench-%:
 
 blocks: $(addprefix bench-,$(BLOCKS))
 
-signoff:
+signoff: extract
 	signoff run signoff/hohlok.toml
+	signoff run signoff/dco_core.toml
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -266,14 +266,17 @@ def figures(points, gain):
     return out
 
 
-def by_hand(corner, seed, out, folder):
-    """Header, netlist and run folder for a run outside signoff."""
-    name = corner + (f"_seed{seed}" if seed else "")
+def by_hand(corner, seed, out, folder, extracted=None):
+    """Header, netlist and run folder for a run outside signoff; extracted names a netlist
+    of dco_core (signoff extract writes build/extracted/dco_core.spice) for the schematic's."""
+    name = corner + (f"_seed{seed}" if seed else "") + ("_extracted" if extracted else "")
     run_dir = Path(out) if out else ROOT / "build" / folder / name
     prepare(run_dir, corner, seed)
     header = run_dir / "header.spice"
     netlist = run_dir / "netlist.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    sources = [Path(extracted) if extracted and cell == "dco_core" else
+               ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
+    netlist.write_text("".join(path.read_text() for path in sources))
     text = header.read_text()
     vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.MULTILINE).group(1))
     return run_dir, header, netlist, text, vdd
@@ -293,10 +296,14 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--out")
+    parser.add_argument("--extracted", help="by hand: this netlist of dco_core for its schematic")
+    parser.add_argument("--band-top", action="store_true",
+                        help="only the top of the band (coarse and fine banks empty): f_high_ghz")
     args = parser.parse_args()
 
     if args.corner:
-        run_dir, header, netlist, text, vdd = by_hand(args.corner, args.seed, args.out, "banks")
+        run_dir, header, netlist, text, vdd = by_hand(args.corner, args.seed, args.out, "banks",
+                                                      args.extracted)
     else:
         try:
             header = Path(os.environ["SIGNOFF_HEADER"])
@@ -322,6 +329,13 @@ def main():
             header = local
 
     stdcells = stdcell_include(text, netlist.read_text())
+    if args.band_top:
+        points, _ = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd,
+                             runs=[(0, 0, 0)], startup=False)
+        freq, amp, _ = points[(0, 0, 0)]
+        print(f"f_high_ghz = {freq / 1e9:.6g}")
+        print(f"amp_v = {amp:.6g}")
+        return
     points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd)
     for key, value in figures(points, gain).items():
         print(f"{key} = {value:.6g}")
