@@ -54,7 +54,7 @@ layout:
 	$(PYTHON) layout/dco_core.py $(LAYOUT)
 
 extract: layout
-	signoff extract signoff/dco_core.toml dco_core
+	signoff extract signoff/dco_core.toml -D merged= dco_core
 	$(PYTHON) scripts/merge_extracted.py build/extracted/dco_core.spice build/extracted/dco_core_merged.spice
 
 # the banks bench at one corner on the extracted core
