@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification twice, and the first transistor loop once as built. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
+The plan was read against the specification twice, the first transistor loop once as built, and the drawn core once with its extracted netlist. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
 
 First review
 ------------
@@ -125,3 +125,43 @@ These cases were found by reading the first transistor loop as built, with a C-V
      - medium
      - Their share is listed in the jitter budget: 0.3 to 1.2 % of the phase noise at 1 MHz, so they do not dominate and stay. The budget found flicker on ``vbp`` at 92 to 97 %, now filtered.
      - ``model/jitter_budget.py`` at each corner in the model bench, rows ``dco_phase_noise`` and ``random_jitter``, and ``doc/phase_noise.png``. Built.
+
+Review of the drawn core
+------------------------
+
+These cases were found by reading the drawn core as built, with its extracted netlist (``make extract``) and the banks bench at three corners on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - D1
+     - The first drawing's wiring put 217 fF on each tank node against the 30 fF estimate, and the band top at ss_1p14v_125c fell to 4.050 GHz against 4.10.
+     - high
+     - Shorter drain straps under a widened rail, thinner switch straps, and half the fixed tank capacitance (2 x 35 fF). The design moved, not the limit.
+     - Row ``core_band_top`` of ``signoff/dco_core.toml`` on the extracted core, and ``band_high`` in ``signoff/hohlok.toml``, which now simulates it. Built.
+   * - D2
+     - The kit's post-layout model (``pre_layout=0`` in the extracted netlist) halves a 0.13 um varactor's step, and with 0.68 um units the bands no longer overlapped at the bit-5 carry at ss (-10.9 %).
+     - high
+     - Fine and proportional units of 1.5 um. On the schematic, whose model is the pre-layout one, the steps are now about twice the design's.
+     - Row ``band_overlap`` and the printed fine and proportional steps on the extracted core. Built.
+   * - D3
+     - Coarse bit 5's switch carries 138 fF between its two switch nodes in the drawing (its 256 fingers' strips and straps), which adds to the capacitance of the bit when it is off and shrinks its step against the lower bits.
+     - medium
+     - Straps of the long rows 1 um wide on a pitch of 3 um or more; the strips themselves are the device's. The bank's overlap is judged on the extracted core.
+     - Rows ``band_overlap`` and ``band_low`` on the extracted core. Built.
+   * - D4
+     - The tank is mirrored about the axis, but a crossing pair of straps can't be: in the pair's right column and in the limiters each tank_n strap has its tank_p partner one strap pitch over.
+     - low
+     - None; the extracted tank nodes carry 214.9 fF each, equal to 0.1 fF.
+     - The extracted netlist of ``make extract``, read by hand. No row.
+   * - D5
+     - A drawing slip that swaps coarse inputs 4 and 5 at the bank drivers makes code 16 switch in bit 5's capacitors and code 32 bit 4's, so the band is no longer monotonic in the code, and every deck still runs.
+     - medium
+     - LVS against the schematic.
+     - ``[[fault]]`` ``layout_swapped_coarse`` of ``signoff/dco_core.toml`` (``tests/faults/layout_swapped_coarse.patch``), whose LVS must fail. Built; caught in the CI run.

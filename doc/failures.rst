@@ -18,6 +18,24 @@ Varactors in the kit's RF mode
 Bias flicker at the pair's gates
    The jitter budget put the oscillator at -102.6 dBc/Hz at 1 MHz at typical, 95 % of it flicker noise of ``bias_rppd``'s replica and mirror on ``vbp``, which the 20 kohm gate resistors and 1.8 pF coupling capacitors pass below 4.4 MHz. The resistors' own thermal noise (-117.5 dBc/Hz together) also sat below that corner, where no filter upstream can reach it. ``vbp`` now comes through a 330 kohm rppd and 10 pF cmim low-pass (near 50 kHz), shorted by a switch for about 0.3 us after ``en`` so the oscillator still starts in under 0.2 us, and the gate resistors are 10 kohm. The bias term fell by 20 dB and the oscillator to -115.3, -116.2 and -114.1 dBc/Hz at tt, ss and ff (budget runs by hand). A first attempt with 5 kohm gate resistors did as well but went below the plan's 10 kohm. In a sizing step a w=2u bypass switch passed only 50 uA through its body effect and left ``vbp`` 0.17 V off when it opened, which a 10 pF capacitor and a w=10u switch fixed.
 
+dco_core, drawn
+---------------
+
+Wiring of the drawn core against the estimate
+   The schematic carried 30 fF of estimated wiring on each tank node and 20 fF on ``cs``. Magic's extraction of the first drawing gave 217 fF on each tank node: 98 fF to vss, 38 fF across the tank and 29 fF to ``cs``, most of it the interleaved source and drain strips of the pair and the limiters and the 40 um drain straps up to the rails, and 165 fF between the two switch nodes of coarse bit 5 (the strips of its 256 fingers and the interleaved straps), which adds to the capacitance of a bit that is off. On that netlist the band top at ss_1p14v_125c was 4.050 GHz against 4.10 (``signoff run signoff/dco_core.toml`` by hand on the first drawing). Fixed by the design, not the limit: the fixed tank capacitors went from two of 71 fF to two of 35 fF, the rails widen over the pair and limiters so that the drain straps are 7 um long, and the switch straps of the long rows are 1 um wide on a pitch of 3 um or more. The band top at ss then came to 4.199 GHz (banks bench by hand on the merged netlist of that drawing), and to 4.123 GHz after the varactor change below. The tank nodes now carry 214.9 fF each, equal on both sides.
+
+Fine step halved on the extracted core
+   Magic's netlist sets ``pre_layout=0`` on every device, and the kit's post-layout PMOS model has a charge length 30 nm shorter than the pre-layout one, which about halves the step of a 0.13 um varactor. With 0.68 um units the extracted core gave a fine step of 119 kHz at typical against 251 kHz on the schematic, and the overlap at the bit-5 carry came to 8.6, -10.9 and 25.7 % at tt, ss and ff against the 30 % of ``band_overlap`` (banks bench by hand on the merged netlist). The units are now 1.5 um: 252, 216 and 293 kHz of fine step, 1.03, 0.87 and 1.15 MHz of proportional step and 60.4, 52.3 and 67.6 % of overlap on the extracted core (the same runs), while the schematic with its pre-layout model now gives 564 kHz. The steps of the schematic are therefore no longer the design's; the rows judge the extracted core.
+
+Transient of the extracted core finger by finger
+   Magic writes each of the core's 994 mos fingers as its own device, and a run of the banks deck took about 45 s against about 4 s on the schematic, which would have taken the loop bench far past CI's time. ``scripts/merge_extracted.py`` merges fingers with the same model, size and nets into one device with ``m`` (78 devices) and keeps every capacitor; both configurations simulate that netlist (``extracted`` of the ``dco_core`` cell). At typical the band top was 4.15256 GHz finger by finger and 4.15223 GHz merged, on the first drawing, and the whole banks bench took 67 s.
+
+Rules met while drawing
+   The schematic's capacitor sizes were off the 5 nm grid (4.637 um and others) and are rounded to it. Contacts at the ends of a gate bar stood wider than the poly (Cnt.g), and rows placed at computed origins put vias and contacts off the grid (V1.c, CntB.a1); the bars now reach 0.15 um past the last contact and every row's origin is snapped. The PCell's TopMetal1 top plate is inset by 0.01 to 0.43 um depending on the capacitor's size, which brought a unit's and a divider's plates 1.23 um apart (TM1.b): they are now 2.2 um apart. TopVia2 arrays of two shapes overlapped (TV2.b), and the rail's widening over the pair was wider than 30 um without slits (Slt.c.TM2); it is four strips of 10 um.
+
+The band-top row judged on the schematic
+   The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.
+
 bias_rppd
 ---------
 

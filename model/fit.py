@@ -233,11 +233,13 @@ def stdcell_line(header):
 def varactor_load(netlist):
     """The proportional varactors of dco_core, as the load on prop with the tank at its 0 V common mode."""
     text = Path(netlist).read_text()
-    found = re.findall(r"^\s*xp([pn])\s+prop\s+tank_[pn]\s+prop\s+prop\s+(.+)$", text,
+    # by their nets, as the schematic (xpp, xpn) and the extracted netlist (X...) name them
+    found = re.findall(r"^\s*x\S*\s+prop\s+(tank_[pn])\s+prop\s+prop\s+(.+)$", text,
                        re.MULTILINE | re.IGNORECASE)
-    if len(found) != 2:
-        raise FitError(f"{len(found)} proportional varactors found in dco_core, 2 expected")
-    return [f"xvar{side} prop 0 prop prop {rest.strip()}" for side, rest in found]
+    if sorted(tank for tank, _ in found) != ["tank_n", "tank_p"]:
+        raise FitError(f"{len(found)} proportional varactors found in dco_core, "
+                       "one on each tank node expected")
+    return [f"xvar{tank[-1]} prop 0 prop prop {rest.strip()}" for tank, rest in found]
 
 
 def detector_deck(header, netlist, vdd, ref_edges, stop, fbb_load=0.0,

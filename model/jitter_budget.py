@@ -474,7 +474,43 @@ def device_densities(columns):
     return totals
 
 
-def group_of(device):
+def core_groups(text):
+    """Groups of the devices of an extracted dco_core, whose names carry no meaning, by the
+    nets that they touch: {noise device name: group}. Empty for the schematic."""
+    block = subckt_block(text, "dco_core")
+    out = {}
+    for line in block[1:]:
+        fields = line.split()
+        if not fields or not re.match(r"^X\d+$", fields[0]):
+            continue
+        name = "xcore." + fields[0].lower()
+        model = next((f.lower() for f in fields[1:] if f.lower().startswith(("sg13_", "rppd",
+                                                                          "cap_cmim"))), "")
+        nets = set(fields[1:fields.index(next(f for f in fields if f.lower() == model))])
+        if model == "cap_cmim":
+            name += ".r1"
+        tanks = {"tank_p", "tank_n"}
+        if any(re.match(r"^(drive\d|prop|xf\d_)", n) for n in nets):
+            group = "varactor_drive"
+        elif any(re.match(r"^(sp\d|sn\d|gate\d|bias\d|x[gb]\d_)", n) for n in nets):
+            group = "coarse"
+        elif model == "rppd" and "vbp" in nets:
+            group = "bias"
+        elif model == "cap_cmim":
+            group = "capacitor_loss"
+        elif model.startswith("sg13_") and (nets & {"gate_p", "gate_n"}) and "cs" in nets:
+            group = "pair"
+        elif model.startswith("sg13_") and nets <= tanks | {"cs"}:
+            group = "limiter"
+        else:
+            continue
+        out[name] = group
+    return out
+
+
+def group_of(device, core=None):
+    if core and device in core:
+        return core[device]
     for group, pattern in GROUPS:
         if re.search(pattern, device):
             return group
@@ -1091,7 +1127,7 @@ def phase_noise(gamma_p, gamma_n, densities, offsets, frequencies):
     return (varying + upconverted) / (2 * omega ** 2), varying, upconverted
 
 
-def source_noise(coefficients, point_phases, found, offsets, frequencies):
+def source_noise(coefficients, point_phases, found, offsets, frequencies, core=None):
     """Phase noise of every group of generators at the offsets."""
     gamma_p = isf_at(coefficients, point_phases)
     # tank_n sees the same circuit half a cycle later
@@ -1102,7 +1138,7 @@ def source_noise(coefficients, point_phases, found, offsets, frequencies):
         densities = {key: found[key][device] for key in found}
         noise, varying, upconverted = phase_noise(gamma_p, gamma_n, densities, offsets,
                                                   frequencies)
-        group = group_of(device)
+        group = group_of(device, core)
         groups[group] = groups.get(group, 0) + noise
         corner["varying"] += varying
         corner["upconverted"] += upconverted
@@ -1268,7 +1304,8 @@ def budget(run_dir, header, netlist, vdd, corner, params):
                                               f_carrier)
     offsets = np.geomspace(BAND[0], BAND[1], 61)
     groups, corner_parts = source_noise(isf["coefficients"], isf["point_phases"], found,
-                                        offsets, frequencies)
+                                        offsets, frequencies,
+                                        core_groups(Path(netlist).read_text()))
     total = sum(groups.values())
     at_1mhz = {g: float(np.interp(math.log(1e6), np.log(offsets), v)) for g, v in groups.items()}
     pn_1mhz = sum(at_1mhz.values())

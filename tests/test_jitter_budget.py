@@ -253,3 +253,21 @@ def test_slow_divider_noise_raises_the_jitter():
     assert np.all(noisy["divider"] >= quiet["divider"])
     assert jb.integrate(f, noisy["divider"], 1e4, 4e7) > 1.5 * jb.integrate(
         f, quiet["divider"], 1e4, 4e7)
+
+
+def test_extracted_core_devices_are_grouped_by_their_nets():
+    text = (CASES / "jitter_core_groups.spice").read_text()
+    groups = jb.core_groups(text)
+    assert groups == {
+        "xcore.x0": "pair", "xcore.x1": "limiter", "xcore.x2": "coarse",
+        "xcore.x3": "varactor_drive", "xcore.x4": "varactor_drive", "xcore.x5": "bias",
+        "xcore.x6.r1": "capacitor_loss", "xcore.x7.r1": "coarse",
+        "xcore.x8": "varactor_drive"}
+    assert jb.group_of("xcore.x0", groups) == "pair"
+    assert jb.group_of("xcore.xm1") == "pair"
+    assert jb.group_of("xcore.x9", groups) == "other"
+
+
+def test_core_groups_of_a_netlist_without_dco_core_fails():
+    with pytest.raises(RuntimeError):
+        jb.core_groups(".subckt other a b\n.ends\n")
