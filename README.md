@@ -66,9 +66,26 @@ The plots `doc/lock_transient.png` and `doc/tuning_curves.png` come from the run
 
 CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, run side by side on this 8-core machine): 50 minutes held to 6 cores by `taskset` (tests, then the spec stage in 31 minutes and the faults in 19), and 105 minutes held to 2 cores (spec 83, faults 22), within CI's 120. On all 8 cores the CI run of f924d6a (text changes on 91e3797, the same figures) took 36 minutes: spec 21, faults 14. The spec stage is led by the loop bench, about 33 CPU minutes a corner: the fit (4 minutes), two open-loop runs of about 4.5 minutes, then both gears' ten-cycle runs of about 9.5 minutes side by side. The faults stage is led by the planted varactor fault, whose model bench at three corners signoff ran two at a time, about 9.5 minutes each. CI on 8 cores is thus 6 minutes over its 30-minute aim; the fit's stages, which are independent up to the detector's bisection, are where the next cut lies.
 
+## Drawn DCO core
+
+`dco_core` is drawn by `layout/dco_core.py` (klayout.db with the kit's PCells and standard cells; `make layout` writes `build/gds/dco_core.gds`, never committed): a strip of 436.03 x 95.00 um (41,423 um2), mirrored about its axis with `tank_p` above and `tank_n` below, a cross-quad pair, two 6 um TopMetal2 rails on the tank nodes, and the coil ports `tank_p`, `tank_n` and `cs` as TopMetal2 pins at the left edge (`doc/layout.png`, made by `scripts/layout_png.py`). `make extract` writes Magic's netlist and merges each device's parallel fingers (`scripts/merge_extracted.py`), and both configurations simulate that netlist. `signoff run signoff/dco_core.toml` by hand on commit 81873c2 and in the first CI run of that commit: DRC without a violation, LVS match, `core_band_top` 4.216, 4.123 and 4.304 GHz at tt, ss and ff (extracted layout), the layout fault caught, SIGNOFF PASS.
+
+The banks bench at typical, run by hand on 81873c2 (`benches/banks.py --corner tt_1p20v_25c`, with `--extracted build/extracted/dco_core_merged.spice` for the second column):
+
+| Figure | schematic | extracted layout |
+|---|---|---|
+| band edges `f_low_ghz`, `f_high_ghz` | 3.649, 4.460 GHz | 3.605, 4.216 GHz |
+| fine step at coarse 32 | 564 kHz | 252 kHz |
+| proportional step at coarse 32 | 2294 kHz | 1026 kHz |
+| start-up gain | 3.15 | 3.09 |
+| amplitude, smallest over the runs | 0.533 V | 0.531 V |
+| overlap of the bands | 83.4 % | 60.4 % |
+
+The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were resized for the extracted core and the schematic's steps are now about twice the design's; the wiring adds 214.9 fF to each tank node (see the design failures and review). The table of results above still comes from the schematic (CI run of 91e3797); the CI run of 81873c2 failed in the model and loop benches on the extracted core (the fit looked for the proportional varactors by their schematic names) and in the planted varactor fault (its patch no longer applied), both mended in the commit after it, whose CI run had not finished when this was written.
+
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Python 3 with NumPy and pytest, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing. The plots in `doc/` were made by hand with matplotlib, which CI does not need.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The drawn core needs KLayout's Python module (`klayout`, installed by `.ci/run` from PyPI) and the Magic and Netgen that `signoff` runs. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Python 3 with NumPy and pytest, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing. The plots in `doc/` were made by hand with matplotlib, which CI does not need.
 
 ## Commands
 
@@ -77,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make loop-ten` | the main job: the loop in its two-run form at tt_1p20v_25c (or `CORNER=...`): the model fitted to the corner's block runs, its 100-cycle settling runs, and ten reference cycles on transistors in each gear (about 33 CPU minutes) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench and the behavioural smoke loop |
 
-Further targets: `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep`, `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make signoff` and `make plots`.
+Further targets: `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep`, `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make signoff`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist) and `make banks-extracted` (the banks bench on it).
 
 ## Registers
 
@@ -139,4 +156,5 @@ The logic runs in four domains: `ref` (the buffered reference), `fb` (the divide
 | `tests/` | tests of the measurement code, fit, model and budget, the logic's unit benches (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and deliberate test bugs (`faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `doc/` | design review, design failures and plots |
-| `scripts/` | the block-bench runner, the parameter generator and the plot generator |
+| `layout/` | `dco_core.py`, the drawing of the DCO core |
+| `scripts/` | the block-bench runner, the parameter generator, the plot generators and the merge of the extracted netlist |
