@@ -268,7 +268,7 @@ def figures(points, gain):
 
 def by_hand(corner, seed, out, folder, extracted=None):
     """Header, netlist and run folder for a run outside signoff; extracted names a netlist
-    of dco_core (signoff extract writes build/extracted/dco_core.spice) for the schematic's."""
+    of dco_core (make extract writes build/extracted/dco_core_merged.spice) for the schematic's."""
     name = corner + (f"_seed{seed}" if seed else "") + ("_extracted" if extracted else "")
     run_dir = Path(out) if out else ROOT / "build" / folder / name
     prepare(run_dir, corner, seed)

@@ -484,9 +484,11 @@ def core_groups(text):
         if not fields or not re.match(r"^X\d+$", fields[0]):
             continue
         name = "xcore." + fields[0].lower()
-        model = next((f.lower() for f in fields[1:] if f.lower().startswith(("sg13_", "rppd",
-                                                                          "cap_cmim"))), "")
-        nets = set(fields[1:fields.index(next(f for f in fields if f.lower() == model))])
+        at = next((i for i, f in enumerate(fields) if i > 0 and
+                   f.lower().startswith(("sg13_", "rppd", "cap_cmim"))), None)
+        if at is None:
+            continue
+        model, nets = fields[at].lower(), set(fields[1:at])
         if model == "cap_cmim":
             name += ".r1"
         tanks = {"tank_p", "tank_n"}
