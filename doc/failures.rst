@@ -33,6 +33,9 @@ Transient of the extracted core finger by finger
 Rules met while drawing
    The schematic's capacitor sizes were off the 5 nm grid (4.637 um and others) and are rounded to it. Contacts at the ends of a gate bar stood wider than the poly (Cnt.g), and rows placed at computed origins put vias and contacts off the grid (V1.c, CntB.a1); the bars now reach 0.15 um past the last contact and every row's origin is snapped. The PCell's TopMetal1 top plate is inset by 0.01 to 0.43 um depending on the capacitor's size, which brought a unit's and a divider's plates 1.23 um apart (TM1.b): they are now 2.2 um apart. TopVia2 arrays of two shapes overlapped (TV2.b), and the rail's widening over the pair was wider than 30 um without slits (Slt.c.TM2); it is four strips of 10 um.
 
+No operating point for the loop deck at ss on the extracted core
+   In the first CI run with the extracted core in the loop, the loop bench stopped at ss_1p14v_125c before its first open-loop run: the transient's operating point failed in gmin and source stepping, with singular-matrix warnings at the divider's clock node. The same deck with the schematic core found its operating point, and the extracted core has no node without a DC path other than the resistor bodies that Magic ties off with 1e15 ohm (tying those with 1 Gohm did not help). The CML divider ring and the cross-coupled pair each have a singular balance point, and the extracted capacitances moved Newton's path onto it. The loop deck now sets ``rshunt=1e12`` (1 pA a volt on every node, far below every bias current), and the operating point was found at once (a run by hand of the loop bench at ss_1p14v_125c on the extracted core).
+
 The band-top row judged on the schematic
    The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.
 
