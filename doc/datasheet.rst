@@ -15,7 +15,7 @@ Drawn DCO core
      - Value
      - Source
    * - Size
-     - 436.03 um x 95.00 um, 41,423 um2 (``dco_core.area_um2``)
+     - 452.83 um x 95.00 um, 43,019 um2 (``dco_core.area_um2``)
      - extracted layout, CI run of the commit that the README names
    * - DRC (kit's KLayout deck, antennas and density not run), LVS
      - no violation, match

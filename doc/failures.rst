@@ -36,6 +36,9 @@ Rules met while drawing
 No operating point for the loop deck at ss on the extracted core
    In the first CI run with the extracted core in the loop, the loop bench stopped at ss_1p14v_125c before its first open-loop run: the transient's operating point failed in gmin and source stepping, with singular-matrix warnings at the divider's clock node. The same deck with the schematic core found its operating point, and the extracted core has no node without a DC path other than the resistor bodies that Magic ties off with 1e15 ohm (tying those with 1 Gohm did not help). The CML divider ring and the cross-coupled pair each have a singular balance point, and the extracted capacitances moved Newton's path onto it. The loop deck now sets ``rshunt=1e12`` (1 pA a volt on every node, far below every bias current), and the operating point was found at once (a run by hand of the loop bench at ss_1p14v_125c on the extracted core).
 
+Fine bits switching 2 ns apart
+   In the CI run of 6d2de2a the ten-cycle acquisition run at ff_1p26v_m40c moved the feedback edge 2.4 ps further late after two late decisions, so its correction check failed and ``lock_transistors`` read 0 cycles there. Every fine bit had a ``sg13g2_buf_1`` from ``vvar``, and bit 6 carries 64 times the well and varactor load of bit 0. On the code change from 72 to 55 after the crossing, bit 6's drive node took 957 ps to its midpoint and 1.9 ns to 90 %, while the bits that turn on took 120 to 520 ps, so the frequency first fell for about 2 ns before it rose to its new value (a transient by hand of the extracted core at ff with the coils and an ideal ``vvar``). The drivers are now sized with the bit's load (``buf_1`` for bits 0 to 2, then ``buf_2``, ``buf_4``, ``buf_8`` and ``buf_16``), which widens the strip by 16.8 um. The same ten-cycle run at ff then moved the edge 2.07 ps a cycle back toward balance after its late decisions and passed its checks (the loop bench by hand at ff_1p26v_m40c on the extracted core of the new drawing).
+
 The band-top row judged on the schematic
    The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.
 

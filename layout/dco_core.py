@@ -53,6 +53,12 @@ COARSE = [(4.635, 4.265, 40), (6.58, 6.055, 40), (9.33, 8.59, 40), (13.215, 12.1
           (18.71, 17.23, 20), (26.48, 24.385, 10)]
 COARSE_INV = ["sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_2", "sg13g2_inv_4",
               "sg13g2_inv_8"]
+# fine drivers sized with the bit's well and varactor load, so that the bits of a carry
+# switch together; a buf_1 on bit 6 took 2 ns and pulled the frequency the wrong way
+FINE_BUF = ["sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4",
+            "sg13g2_buf_8", "sg13g2_buf_16"]
+BUF_WIDTH = {"sg13g2_buf_1": 1.92, "sg13g2_buf_2": 2.4, "sg13g2_buf_4": 3.84,
+             "sg13g2_buf_8": 6.24, "sg13g2_buf_16": 12.0}
 
 
 def snap(v):
@@ -498,9 +504,9 @@ def draw():
     xbuf = x
     drive = {}
     for k in range(7):
-        pins = d.stdcell("sg13g2_buf_1", x, 0.0)
+        pins = d.stdcell(FINE_BUF[k], x, 0.0)
         jogs += [(pins["A"], None, f"fine{k}"), (pins["X"], f"drive{k}", None)]
-        x += 1.92
+        x += BUF_WIDTH[FINE_BUF[k]]
     d.label("Metal1", "vvar", xbuf, 3.56, xbuf + 1.0, 4.0)
     for (x0, y0, x1, y1), line, port in jogs:
         cx = (x0 + x1) / 2

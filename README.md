@@ -68,20 +68,20 @@ CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, 
 
 ## Drawn DCO core
 
-`dco_core` is drawn by `layout/dco_core.py` (klayout.db with the kit's PCells and standard cells; `make layout` writes `build/gds/dco_core.gds`, never committed): a strip of 436.03 x 95.00 um (41,423 um2), mirrored about its axis with `tank_p` above and `tank_n` below, a cross-quad pair, two 6 um TopMetal2 rails on the tank nodes, and the coil ports `tank_p`, `tank_n` and `cs` as TopMetal2 pins at the left edge (`doc/layout.png`, made by `scripts/layout_png.py`). `make extract` writes Magic's netlist and merges each device's parallel fingers (`scripts/merge_extracted.py`), and both configurations simulate that netlist. `signoff run signoff/dco_core.toml` by hand on the working tree of 81873c2 and in the CI run of 74e8eee: DRC without a violation, LVS match, `core_band_top` 4.216, 4.123 and 4.304 GHz at tt, ss and ff (extracted layout), the layout fault caught, SIGNOFF PASS.
+`dco_core` is drawn by `layout/dco_core.py` (klayout.db with the kit's PCells and standard cells; `make layout` writes `build/gds/dco_core.gds`, never committed): a strip of 452.83 x 95.00 um (43,019 um2), mirrored about its axis with `tank_p` above and `tank_n` below, a cross-quad pair, two 6 um TopMetal2 rails on the tank nodes, and the coil ports `tank_p`, `tank_n` and `cs` as TopMetal2 pins at the left edge (`doc/layout.png`, made by `scripts/layout_png.py`). `make extract` writes Magic's netlist and merges each device's parallel fingers (`scripts/merge_extracted.py`), and both configurations simulate that netlist. `signoff run signoff/dco_core.toml` by hand on the working tree of the commit that sized the fine drivers: DRC without a violation, LVS match, `core_band_top` 4.122 GHz at the worst corner (ss, extracted layout), the layout fault caught, SIGNOFF PASS.
 
-The banks bench at typical, run by hand on 81873c2 (`benches/banks.py --corner tt_1p20v_25c`, with `--extracted build/extracted/dco_core_merged.spice` for the second column):
+The banks bench at typical, run by hand on the same working tree (`benches/banks.py --corner tt_1p20v_25c`, with `--extracted build/extracted/dco_core_merged.spice` for the second column):
 
 | Figure | schematic | extracted layout |
 |---|---|---|
-| band edges `f_low_ghz`, `f_high_ghz` | 3.649, 4.460 GHz | 3.605, 4.216 GHz |
+| band edges `f_low_ghz`, `f_high_ghz` | 3.651, 4.460 GHz | 3.605, 4.215 GHz |
 | fine step at coarse 32 | 564 kHz | 252 kHz |
-| proportional step at coarse 32 | 2294 kHz | 1026 kHz |
+| proportional step at coarse 32 | 2290 kHz | 1004 kHz |
 | start-up gain | 3.15 | 3.09 |
 | amplitude, smallest over the runs | 0.533 V | 0.531 V |
-| overlap of the bands | 83.4 % | 60.4 % |
+| overlap of the bands | 83.4 % | 60.6 % |
 
-The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were resized for the extracted core and the schematic's steps are now about twice the design's; the wiring adds 214.9 fF to each tank node (see the design failures and review). The table of results above still comes from the schematic (CI run of 91e3797); the CI run of 74e8eee failed in the model and loop benches on the extracted core (the fit looked for the proportional varactors by their schematic names) and in the planted varactor fault (its patch no longer applied), both mended in the commit after it, whose CI run had not finished when this was written.
+The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were resized for the extracted core and the schematic's steps are now about twice the design's; the wiring adds 214.9 fF to each tank node (see the design failures and review). The table of results above still comes from the schematic (CI run of 91e3797). In the CI run of 6d2de2a with the extracted core in every bench, the ten-cycle acquisition run at ff failed its correction check, because the fine bits' equal drivers switched up to 2 ns apart (see the design failures); the drivers are now sized with the bit's load.
 
 ## Tools
 
