@@ -5,7 +5,7 @@ BLOCKS := dco_core cml_div2 cml_to_cmos tspc_div16 tspc_count16 ref_buffer bbpd_
 
 LAYOUT := build/gds/dco_core.gds
 
-.PHONY: layout extract banks-extracted all loop loop-ten model logic crossings params test test-python test-rtl smoke banks banks-sweep blocks signoff plots clean
+.PHONY: layout extract banks-extracted flow all loop loop-ten model logic crossings params test test-python test-rtl test-sw smoke banks banks-sweep power blocks signoff release plots clean
 
 # main job: the loop in its two-run form at one corner (model fitted to the corner's
 # block runs, then ten reference cycles on transistors in each gear)
@@ -32,7 +32,7 @@ crossings:
 params:
 	$(PYTHON) scripts/typical_params.py
 
-test: test-python test-rtl smoke
+test: test-python test-rtl smoke test-sw
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,10 @@ test-rtl:
 	sh tests/rtl/run_loop_filter.sh
 	sh tests/rtl/run_reset.sh
 	sh tests/rtl/run_logic.sh
+
+# the C bring-up code over DPI against the model and the logic, under Verilator
+test-sw:
+	sh sw/sim/run.sh
 
 smoke:
 	$(PYTHON) scripts/ngrun.py benches/smoke_loop.sp --corner $(CORNER)
@@ -61,8 +65,19 @@ extract: layout
 banks-extracted: extract
 	$(PYTHON) benches/banks.py --corner $(CORNER) --extracted build/extracted/dco_core_merged.spice
 
+# the logic through OpenROAD-flow-scripts, in build/flow
+flow:
+	sh flow/run.sh
+
+# every coarse code at fine 0 and 127; EXTRACTED=build/extracted/dco_core_merged.spice
+# sweeps the extracted core (make extract) in place of the schematic
 banks-sweep:
-	$(PYTHON) benches/banks_sweep.py --corner tt_1p20v_25c
+	$(PYTHON) benches/banks_sweep.py --corner $(CORNER)$(if $(EXTRACTED), --extracted $(EXTRACTED))
+
+# supply power of each analog block, open loop at 4.0 GHz; EXTRACTED=build/extracted/dco_core_merged.spice
+# runs it on the extracted core (make extract)
+power:
+	$(PYTHON) benches/power_blocks.py --corner $(CORNER)$(if $(EXTRACTED), --extracted $(EXTRACTED))
 
 bench-%:
 	$(PYTHON) scripts/ngrun.py benches/blocks/$*.sp --corner $(CORNER)
@@ -73,8 +88,19 @@ signoff: extract
 	signoff run signoff/hohlok.toml
 	signoff run signoff/dco_core.toml
 
+# the release bars, where nothing may be open; both configurations run even if the first fails
+release: extract
+	rc=0; \
+	signoff run signoff/dco_core.toml --release || rc=1; \
+	signoff run signoff/hohlok.toml --release || rc=1; \
+	exit $$rc
+
+# tuning curves from the extracted sweeps of make banks-sweep at the three corners, and the
+# lock transient from a loop bench folder (LOOP); SWEEP_RUN and LOOP_RUN name the runs in the titles
+SWEEP_CORNERS := tt_1p20v_25c ss_1p14v_125c ff_1p26v_m40c
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py $(foreach corner,$(SWEEP_CORNERS),--sweep $(corner) build/banks_sweep/$(corner)_extracted) \
+		$(if $(SWEEP_RUN),--sweep-run "$(SWEEP_RUN)") $(if $(LOOP),--loop $(LOOP)) $(if $(LOOP_RUN),--loop-run "$(LOOP_RUN)")
 
 clean:
 	rm -rf build

@@ -14,10 +14,11 @@ def main():
     parser.add_argument("--corner", default="tt_1p20v_25c")
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--out")
+    parser.add_argument("--extracted", help="this netlist of dco_core for its schematic")
     args = parser.parse_args()
 
     run_dir, header, netlist, text, vdd = banks.by_hand(args.corner, args.seed, args.out,
-                                                        "banks_sweep")
+                                                        "banks_sweep", args.extracted)
     runs = [(coarse, fine, 0) for coarse in range(64) for fine in (0, 127)]
     points, _ = banks.simulate(run_dir, header.resolve(), netlist.resolve(),
                                banks.stdcell_include(text, netlist.read_text()), vdd, runs, startup=False)

@@ -117,15 +117,22 @@ def bits(value, width):
 
 
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
-         gear="acquisition", probes=(), preload=None):
-    """The loop deck; before the first reference edge both runs are the same circuit."""
+         gear="acquisition", probes=(), preload=None, analog_top=None, saves=()):
+    """The loop deck; before the first reference edge both runs are the same circuit.
+
+    analog_top names a file that replaces spice/hohlok_analog.sp, and saves adds vectors
+    to the waveform file after the probes.
+    """
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
-    saved = " ".join(SAVED + [f"v({p})" for p in probes])
+    saved = " ".join(SAVED + [f"v({p})" for p in probes] + list(saves))
     lines = [f"hohlok {name}", f".include {header}"]
     if "sg13g2_stdcell" not in Path(header).read_text():
         lines.append(f".include {stdcells()}")
     lines.append(f".include {netlist}")
-    lines += [f".include {ROOT / 'spice' / (u + '.sp')}" for u in UPPER]
+    upper = {u: ROOT / "spice" / f"{u}.sp" for u in UPPER}
+    if analog_top is not None:
+        upper["hohlok_analog"] = Path(analog_top)
+    lines += [f".include {path}" for path in upper.values()]
     lines += ["",
               "* supply through the grid's resistance",
               "* An ideal source straight onto the circuit stopped runs with a time step too small",

@@ -1,36 +1,460 @@
-hohlok datasheet (draft)
-========================
+hohlok datasheet
+================
 
-This draft holds the drawn DCO core alone. The description, ports, register map, operating conditions, every row of the specification with its source, the power by block and the routed logic follow with the rest of the IP.
+hohlok is a 4.0 GHz bang-bang digital PLL for the clock generator of a system on chip, in IHP SG13G2 at 1.2 V. It multiplies a 125 MHz reference by 32, and a glitch-free post-divider gives 4.0, 2.0 or 1.0 GHz at a differential CML output. The IP is an analog macro (SPICE subcircuits, with the DCO core drawn) and a block of synthesisable SystemVerilog logic that is placed with the rest of the chip's logic, together with a real-number model of the analog part and C bring-up code.
 
-Drawn DCO core
---------------
+Description
+-----------
 
-``dco_core`` is drawn by ``layout/dco_core.py`` (klayout.db and the kit's PCells, ``make layout``), checked and extracted for capacitance through ``signoff run signoff/dco_core.toml``, and simulated from its extracted netlist in every bench of ``signoff/hohlok.toml``.
+The oscillator is a PMOS-only cross-coupled LC DCO whose tail source is replaced by a feed coil. Its tank is tuned by a 6-bit binary ``cap_cmim`` coarse bank switched by ``sg13_lv_nmos`` devices, a 7-bit binary MOS-varactor fine bank, and one proportional varactor. A capacitive-feedback buffer drives a CML divide-by-2 and a TSPC divide-by-16 to the 125 MHz feedback clock, and a second buffer drives the post-divider and the output driver.
+
+A sense-amplifier flip-flop compares the feedback edge with the buffered reference. Its decision is retimed on the falling reference edge and drives the proportional varactor directly, and the logic integrates it into the fine code. After enable, the sequencer flushes the dividers, a binary band search by frequency count sets the coarse code over windows doubling from 16 to 512 reference cycles, and the integral filter acquires in a fast gear and shifts without a phase kick into a tracking gear. A lock detector reports lock and loss of lock. A watchdog clocked from the divided oscillator flags a lost reference within four reference periods and freezes the codes, and the loop relocks from the held codes when the reference returns.
+
+::
+
+   ref_in --[ref_buffer]--+--------------------------------------------+
+                          v                                            v
+   fb (125 MHz) --> [bbpd_saff] --> [bbpd_retime] --prop--> [dco_core]==[coil_tank]
+         ^                          |                         |  cs ==[coil_feed]== vdd
+         |  hold                  early                        | tank_p/n
+         |                          v                          |
+   [tspc_div16] <--+-- [cml_to_cmos] <-- [cml_div2] <-- [dco_buffer] <--+
+                   |                                                    |
+                   +--> [tspc_count16] --> [hohlok_logic] -- coarse, fine, hold
+                                               ^ APB                    |
+   clk_out_p/n <-- [out_driver] <-- [postdiv /1 /2 /4] <-- [dco_buffer] <--+
+                        bias: vbn, vbp, vb, vvar from [bias_rppd]
+
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
+   * - Parameter
      - Value
+   * - Supply ``vdd``
+     - 1.2 V +-5 % (1.14 to 1.26 V)
+   * - Junction temperature
+     - -40 to 125 C
+   * - Reference
+     - 125 MHz, CMOS levels, at ``ref_in``
+   * - Output
+     - 4.0, 2.0 or 1.0 GHz, differential CML at ``clk_out_p`` and ``clk_out_n``
+   * - APB clock
+     - 50 MHz or less (the logic is timed at 20 ns)
+
+The specification's three corners are tt_1p20v_25c (typical devices and passives, 1.20 V, 25 C), ss_1p14v_125c (slow devices, 1.14 V, 125 C) and ff_1p26v_m40c (fast devices, 1.26 V, -40 C).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Block
+     - Description
+   * - ``ref_in``
+     - in
+     - analog
+     - 125 MHz reference
+   * - ``clk_out_p``, ``clk_out_n``
+     - out
+     - analog
+     - PLL output, CML
+   * - ``vdd``, ``vss``
+     - supply
+     - analog
+     - 1.2 V supply and ground
+   * - ``pclk``, ``presetn``
+     - in
+     - logic
+     - APB clock and active-low reset
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - logic
+     - APB request
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - logic
+     - APB response; ``pready`` is always high
+   * - ``locked``, ``ref_lost``, ``cal_fail``, ``calibrated``
+     - out
+     - logic
+     - status, also in STATUS
+   * - ``ref_clk``, ``early``, ``fb_clk``, ``cnt_q[3:0]``
+     - logic in, analog out
+     - both
+     - buffered reference, retimed decision, feedback clock and the counter's bits
+   * - ``en``, ``hold``, ``cnt_en``, ``cnt_clr``, ``coarse[5:0]``, ``fine[6:0]``, ``postdiv_sel[1:0]``
+     - logic out, analog in
+     - both
+     - bias enable, divider hold, counter controls, bank codes and output select
+
+The logic's ``fb_clk`` must be taken through its own buffer at the macro's port, so that its load stays off the detector.
+
+Register map
+------------
+
+APB, 32-bit registers at byte offsets. Writes take effect on the APB clock and cross into the reference domain through synchronizers. The sticky bits of STATUS are cleared by writing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Offset
+     - Bits
+     - Field
+   * - CTRL
+     - 0x00
+     - 0
+     - ``enable``: bias and oscillator on
+   * -
+     -
+     - 1
+     - ``start``: starts the sequence, only when written together with ``enable``
+   * -
+     -
+     - 3:2
+     - ``postdiv_sel``: 0 gives 4.0 GHz, 1 gives 2.0 GHz, 2 and 3 give 1.0 GHz
+   * -
+     -
+     - 4
+     - ``force_codes``: start from FORCE and skip the search
+   * - STATUS
+     - 0x04
+     - 0
+     - ``locked``
+   * -
+     -
+     - 1
+     - ``lock_lost``, sticky
+   * -
+     -
+     - 2
+     - ``ref_lost``, sticky
+   * -
+     -
+     - 3
+     - ``cal_fail``
+   * -
+     -
+     - 4
+     - ``calibrated``, set at the first lock
+   * -
+     -
+     - 11:8
+     - ``state``: 0 idle, 1 wait, 2 flush, 3 search, 4 realign, 5 acquire, 6 track, 7 frozen, 8 fail
+   * - CODES
+     - 0x08
+     - 5:0, 14:8
+     - coarse and fine codes in use, read only
+   * - FORCE
+     - 0x0C
+     - 5:0, 14:8
+     - coarse (reset 32) and fine (reset 64) presets
+   * - GAIN
+     - 0x10
+     - 3:0
+     - acquisition kick in fine steps (reset 8)
+   * -
+     -
+     - 13:8
+     - lock rule, decision sum limit (reset 16)
+   * -
+     -
+     - 20:16
+     - lock rule, longest run of equal decisions (reset 17)
+   * -
+     -
+     - 25:24
+     - lock rule, feedback count tolerance (reset 1)
+   * - COUNT
+     - 0x14
+     - 14:0
+     - last band-search count, read only
+   * - ID
+     - 0x18
+     - 31:0
+     - 0x484B0100
+
+Bring-up
+--------
+
+After reset, software writes CTRL with ``enable`` and ``start`` set and polls STATUS until ``locked`` or ``cal_fail`` is set. Lock takes about 12 us from the start. CODES then holds the band and fine codes. ``postdiv_sel`` can be changed at any time without a glitch at the output and without disturbing the loop. During a reference loss STATUS shows ``ref_lost``, the codes stay frozen, and the loop relocks by itself when the reference returns. A reference that never arrives ends the sequence with ``cal_fail``. ``sw/hohlok_bringup.c`` implements these steps against a two-function register access layer.
+
+Results
+-------
+
+Every figure below comes from the CI run of commit 74a693f (``.ci/run`` on a clean clone, ``signoff run`` whole on both configurations), except the routed logic's, which come from ``sh flow/run.sh`` by hand on the working tree after it. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
      - Source
-   * - Size
-     - 452.83 um x 95.00 um, 43,019 um2 (``dco_core.area_um2``)
-     - extracted layout, CI run of the commit that the README names
-   * - DRC (kit's KLayout deck, antennas and density not run), LVS
-     - no violation, match
-     - the same run
-   * - Coil ports
-     - ``tank_p``, ``tank_n`` and ``cs`` as TopMetal2 pins at the left edge; the coils are outside the cell
-     - layout
-   * - Other ports
-     - labelled in place: ``vbp`` (Metal3), ``vdd`` and ``vvar`` (Metal1 rails of the driver rows), ``vss`` (Metal2), ``coarse0`` to ``coarse5`` and ``fine0`` to ``fine6`` (Metal2 at the driver inputs), ``prop`` (Metal3)
-     - layout
-   * - Band top, coarse and fine banks empty (``core_band_top``)
-     - at least 4.10 GHz; the figures at each corner are in the README
-     - extracted layout
+     - Limit
+     - tt_1p20v_25c
+     - ss_1p14v_125c
+     - ff_1p26v_m40c
+   * - ``band_low``, lowest band top edge
+     - extracted
+     - at most 3.90 GHz
+     - 3.602 to 3.606
+     - 3.494 to 3.497
+     - 3.714 to 3.720
+   * - ``band_high``, highest band bottom edge
+     - extracted
+     - at least 4.10 GHz
+     - 4.213 to 4.217
+     - 4.121 to 4.124
+     - 4.296 to 4.305
+   * - ``core_band_top``, the drawn core alone
+     - extracted
+     - at least 4.10 GHz
+     - 4.215
+     - 4.122
+     - 4.303
+   * - ``band_overlap``, adjacent bands, share of the fine range
+     - extracted
+     - at least 30 %
+     - 59.9 to 61.9
+     - 51.5 to 54.0
+     - 67.1 to 68.9
+   * - ``dco_startup``, small-signal loop gain
+     - extracted
+     - at least 2
+     - 3.04 to 3.28
+     - 2.19 to 2.32
+     - 4.08 to 4.44
+   * - ``gate_stress``, peak gate-source voltage
+     - extracted
+     - at most 1.65 V
+     - 1.476 to 1.506
+     - 1.442 to 1.458
+     - 1.579 to 1.612
+   * - ``lock_time``, cold start, worst of 64 seeds
+     - model
+     - at most 15 us
+     - 12.46
+     - 12.31
+     - 12.43
+   * - ``search_residual``, frequency error after the band search
+     - model
+     - at most 8 MHz
+     - 4.22
+     - 0.96
+     - 1.58
+   * - ``ref_loss_flag`` and ``ref_loss_freeze``
+     - model at tt
+     - at most 4 periods
+     - 3.896 and 3.896
+     -
+     -
+   * - ``postdiv_min_phase``, shortest output phase on a change between 4.0 and 1.0 GHz
+     - schematic
+     - at least 112 ps
+     - 122.5
+     - 119.5
+     - 122.7
+   * - ``postdiv_fast_hot_low_supply``, the same at ff devices, 1.14 V, 125 C, bcs passives
+     - schematic
+     - at least 112 ps
+     - 106.8, not met
+     -
+     -
+   * - ``random_jitter``, 10 kHz to 40 MHz (estimate)
+     - model, extracted core
+     - at most 1.5 ps rms
+     - 0.451
+     - 0.565
+     - 0.436
+   * - ``limit_cycle``, tracking gear, peak to peak
+     - model
+     - at most 5 ps
+     - 2.97
+     - 3.02
+     - 3.31
+   * - ``power``, output at 4.0 GHz
+     - extracted
+     - at most 60 mW at tt
+     - 33.59
+     - 26.58
+     - 41.16
+   * - ``lock_transistors_typical`` and ``lock_transistors``, cycles held within 10 ps (two-run form)
+     - model run, extracted transistor check
+     - at least 32
+     - 75
+     - 71
+     - 64
+   * - ``lock_tracking``, the same in the tracking gear
+     - model run, extracted transistor check
+     - at least 32
+     - 74
+     - 69
+     - 75
+   * - ``settling_agreement``, time to correct half of a 48 ps step
+     - model and extracted
+     - at most 20 %
+     - 1.0
+     - 2.0
+     - 1.7
+   * - ``retime_edge``, decision to proportional varactor
+     - schematic
+     - at most 1000 ps
+     - 347.5
+     - 473.1
+     - 253.4
+   * - ``logic_bench``, failed cases of 509
+     - model at tt
+     - 0
+     - 0
+     -
+     -
+   * - ``logic_reset``, unknown outputs after reset (Icarus)
+     - logic
+     - 0
+     - 0
+     -
+     -
+   * - ``logic_setup_slack`` and ``logic_hold_slack``, slow and fast Liberty, 5 % derate
+     - routed logic
+     - at least 0 ns
+     - 0.746 and 0.098
+     -
+     -
+   * - ``logic_route``, router violations
+     - routed logic
+     - 0
+     - 0
+     -
+     -
+   * - ``dco_phase_noise`` at 1 MHz (stretch, estimate)
+     - extracted
+     - at most -112 dBc/Hz
+     - -115.68
+     - -116.73
+     - -113.43
+   * - ``dco_power`` (stretch)
+     - extracted
+     - at least 8 mW
+     - 17.78
+     - 13.79
+     - 22.49
+   * - ``supply_pushing`` (stretch)
+     - extracted
+     - at most 50 MHz/V
+     - 8.90
+     -
+     -
+
+The loop rows use the specification's two-run form. At each corner the model, fitted in the same run, settles from a 48 ps phase step for 100 reference cycles in each gear, and ten reference cycles on transistors alone, started near lock, must show one feedback edge and 32 oscillator cycles a period, decisions of the right sign, and a correction toward the balance point. In this run every ten-cycle run had no count or sign error.
+
+Not met
+-------
+
+``postdiv_fast_hot_low_supply`` is not met: at ff devices, 1.14 V, 125 C and bcs passives, a crossing of the specification's ranges outside its three corners, the shortest output phase around a change between 4.0 and 1.0 GHz is 106.8 ps against 112 ps. The CML clocks of the post-divider swing only about 0.21 V there, and the closed retiming latches pass data. Five variants were tried and recorded (the best, an extra select latch, gave 111.4 ps); the row stays listed in ``signoff/pending``.
+
+Power by block
+--------------
+
+Each block's power is its own supply pin's current times the corner's supply, averaged over four reference periods after 20 ns, with the loop open near 4.0 GHz, the output at 4.0 GHz and the reference running (``make power CORNER=... EXTRACTED=build/extracted/dco_core_merged.spice``, ``benches/power_blocks.py``, run by hand on the working tree after 74a693f, on the extracted core). The supply also feeds the test bench's 0.22 mW output receiver, which is why the blocks add up to 0.7 % less than the supply. The total agrees with the ``power`` row of the closed loop within 0.6 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt_1p20v_25c (mW)
+     - ss_1p14v_125c (mW)
+     - ff_1p26v_m40c (mW)
+   * - ``dco_osc`` (pair, banks, coils)
+     - 17.96
+     - 14.03
+     - 22.62
+   * - ``postdiv``
+     - 5.76
+     - 4.47
+     - 6.84
+   * - ``out_driver``
+     - 4.60
+     - 3.75
+     - 5.34
+   * - ``dco_buffer``, feedback side
+     - 1.42
+     - 1.21
+     - 1.63
+   * - ``dco_buffer``, output side
+     - 1.42
+     - 1.21
+     - 1.63
+   * - ``cml_div2``
+     - 0.85
+     - 0.57
+     - 1.23
+   * - ``bias_rppd``, with what it delivers on ``vvar``
+     - 0.60
+     - 0.52
+     - 0.69
+   * - ``cml_to_cmos``
+     - 0.36
+     - 0.29
+     - 0.42
+   * - ``tspc_div16``
+     - 0.34
+     - 0.30
+     - 0.39
+   * - ``ref_buffer``, ``bbpd_saff``, ``bbpd_retime``
+     - 0.05
+     - 0.05
+     - 0.06
+   * - code buffers, ``tspc_count16`` (disabled in lock)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - sum of the blocks
+     - 33.35
+     - 26.38
+     - 40.85
+   * - supply
+     - 33.57
+     - 26.56
+     - 41.12
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - Drawn DCO core (``dco_core``), coils outside
+     - 452.83 um x 95.00 um, 43,019 um2
+     - layout, ``signoff run signoff/dco_core.toml`` (DRC clean in the kit's KLayout deck without antenna and density rules, LVS match)
+   * - Routed logic (``hohlok_logic``), standard cells
+     - 72,779 um2 of cells (4,364 cells, 594 flip-flops) on a 397 um x 397 um core at 46 % utilisation
+     - ``sh flow/run.sh``, OpenROAD-flow-scripts for ihp-sg13g2
+
+The coils, buffers, dividers, detector, bias, post-divider and output driver are not drawn; their area is not given.
 
 .. image:: layout.png
    :alt: the drawn DCO core
 
-The picture is made by ``scripts/layout_png.py`` from the GDS of ``make layout``.
+The coil ports ``tank_p``, ``tank_n`` and ``cs`` are TopMetal2 pins at the left edge of the core; the other ports are labelled in place (``vbp`` on Metal3, ``vdd`` and ``vvar`` on the Metal1 rails of the driver row, ``vss`` on Metal2, ``coarse0`` to ``coarse5`` and ``fine0`` to ``fine6`` on Metal2 at the driver inputs, ``prop`` on Metal3).
+
+Plots
+-----
+
+.. image:: tuning_curves.png
+   :alt: oscillator bands at the three corners
+
+.. image:: lock_transient.png
+   :alt: settling after a phase step, model and transistors
+
+.. image:: phase_noise.png
+   :alt: phase noise by source at typical
+
+Each plot's title names the run that made it. ``doc/tuning_curves.png`` and ``doc/lock_transient.png`` are made by ``scripts/plots.py`` (``make plots``), ``doc/phase_noise.png`` by ``model/jitter_budget.py --plot`` and ``doc/layout.png`` by ``scripts/layout_png.py``.

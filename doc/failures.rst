@@ -39,6 +39,9 @@ No operating point for the loop deck at ss on the extracted core
 Fine bits switching 2 ns apart
    In the CI run of 6d2de2a the ten-cycle acquisition run at ff_1p26v_m40c moved the feedback edge 2.4 ps further late after two late decisions, so its correction check failed and ``lock_transistors`` read 0 cycles there. Every fine bit had a ``sg13g2_buf_1`` from ``vvar``, and bit 6 carries 64 times the well and varactor load of bit 0. On the code change from 72 to 55 after the crossing, bit 6's drive node took 957 ps to its midpoint and 1.9 ns to 90 %, while the bits that turn on took 120 to 520 ps, so the frequency first fell for about 2 ns before it rose to its new value (a transient by hand of the extracted core at ff with the coils and an ideal ``vvar``). The drivers are now sized with the bit's load (``buf_1`` for bits 0 to 2, then ``buf_2``, ``buf_4``, ``buf_8`` and ``buf_16``), which widens the strip by 16.8 um. The same ten-cycle run at ff then moved the edge 2.07 ps a cycle back toward balance after its late decisions and passed its checks (the loop bench by hand at ff_1p26v_m40c on the extracted core of the new drawing).
 
+The loop deck on the schematic core at typical
+   While the power bench was built, the loop deck's open-loop preset run at tt_1p20v_25c with the schematic core (coarse 29, fine 64) did not find its operating point, with the 1 Tohm shunt in place. The extracted core, which every configuration simulates, converges at all three corners. Not fixed, and not investigated further: ``make loop-ten`` and ``make power`` by hand on the schematic core stop there, so the power bench is run with ``EXTRACTED=``, and it also starts each measured run from the operating point of the same deck without its current probes (``.nodeset``), because the probes alone stopped gmin and source stepping at ss.
+
 The band-top row judged on the schematic
    The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.
 
@@ -167,3 +170,18 @@ CI time of the two-run form
 
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
+
+hohlok_logic, routed
+--------------------
+
+Setup at the slow corner through ``early``
+   The first routed logic had -0.785 ns of setup slack at the slow corner with the 5 % derate, on the path from ``early`` to the fine code. ``early`` comes from the retiming flop on the falling reference edge, so it has half a period, and in the loop filter it fed the accumulator's adder and clamp and then the kick's adder and clamp in series. Timing repair stayed near -1.05 ns, and tighter synthesis settings changed nothing. The filter now works out its next values for both decisions and lets ``early`` select between them at the end. A Yosys equivalence check of the old and new filter proved all 101 matched signals and registers equal, and the filter, reset and logic testbenches gave logs identical to the old RTL's. Setup slack is now +0.746 ns (``sh flow/run.sh`` by hand).
+
+Routing time on the platform's tracks
+   The platform's routing tracks miss the standard cells' grid, and the whole flow took 16 minutes. ``flow/make_tracks.tcl`` sets pitches of 0.48 um across and 0.42 um along the rows on Metal1 to Metal5, and the flow then took about 6 minutes on two cores.
+
+Bring-up code
+-------------
+
+The model under Verilator
+   Verilator rejected ``$abs`` in ``div_model.sv``, a Verilog-AMS function that Icarus accepts; the model now has its own. Verilator 5.046 truncates ``$realtime * 1e-12`` to whole picoseconds, and its ``$sscanf`` gives -1 when a line ends before the last conversion, so every line of the parameter file read as garbled. The testbench's runner builds the model from a copy patched for these two, and stops if the model no longer matches the patches. Debian 13's Verilator 5.032 builds the testbench, but every run crashed with a use of freed memory in the coroutine of a fork that the model ends with ``disable fork``, so the runner refuses versions older than 5.036.

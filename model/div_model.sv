@@ -61,14 +61,19 @@ module div_model (
     return value;
   endfunction
 
+  // $abs is Verilog-AMS, which Icarus accepts and Verilator does not
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // distance from t to the nearest fb edge
   function automatic real nearest_edge(input real t);
     real distance = 1.0;
     for (int n = 0; n < HISTORY; n++)
-      if ($abs(edge_time[n] - t) < distance)
-        distance = $abs(edge_time[n] - t);
-    if ($abs(predicted() - t) < distance)
-      distance = $abs(predicted() - t);
+      if (magnitude(edge_time[n] - t) < distance)
+        distance = magnitude(edge_time[n] - t);
+    if (magnitude(predicted() - t) < distance)
+      distance = magnitude(predicted() - t);
     return distance;
   endfunction
 

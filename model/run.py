@@ -123,7 +123,7 @@ def compile_bench(run_dir, bench, rtl):
     missing = [str(s) for s in sources if not s.exists()]
     if missing:
         raise ModelError(f"sources missing: {missing}")
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(out)]
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-s", bench, "-o", str(out)]
                             + [str(s) for s in sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")

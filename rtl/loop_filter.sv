@@ -29,49 +29,79 @@ module loop_filter #(
   logic [3:0]  reversals;
   logic        stepping;
 
-  // accumulator step and clamp
-  logic signed [12:0] acc_step;
-  logic signed [12:0] acc_sum;
-  logic [10:0]        acc_next;
+  function automatic logic [6:0] rounded(input logic [10:0] value);
+    return 7'((value + 11'd8) >> 4);
+  endfunction
 
-  assign acc_step = acquiring ? (early ? 13'sd16 : -13'sd16)
-                              : (early ? 13'sd1 : -13'sd1);
-  assign acc_sum  = $signed({2'b00, acc}) + acc_step;
-  assign acc_next = (acc_sum < 0) ? '0
-                  : (acc_sum > $signed({2'b00, ACC_MAX})) ? ACC_MAX
-                  : acc_sum[10:0];
+  // next values for either decision
+  // early comes from the retiming flop on the falling reference edge, so it
+  // only selects between results worked out for both of its values.
+  logic [3:0]  kick_now;
+  logic [10:0] acc_next_for [2];
+  logic [6:0]  fine_kicked_for [2];
+  logic [6:0]  fine_rounded_for [2];
+  logic [11:0] sum_total_for [2];
+  logic [6:0]  fine_mean_for [2];
+  logic [10:0] acc_mean_for [2];
 
-  // acquisition code with the kick
-  logic [6:0]        acc_code;
-  logic [3:0]        kick_now;
-  logic signed [8:0] kicked;
-  logic [6:0]        fine_kicked;
+  assign kick_now = kick_start >> cycle[5:4];
 
-  assign acc_code    = acc_next[10:4];
-  assign kick_now    = kick_start >> cycle[5:4];
-  assign kicked      = early ? $signed({2'b00, acc_code}) + $signed({5'b0, kick_now})
-                             : $signed({2'b00, acc_code}) - $signed({5'b0, kick_now});
-  assign fine_kicked = (kicked < 0) ? '0
-                     : (kicked > 9'sd127) ? 7'd127
-                     : kicked[6:0];
+  for (genvar decision = 0; decision < 2; decision++) begin : g_decision
+    logic signed [12:0] acc_step;
+    logic signed [12:0] acc_sum;
+    logic [10:0]        acc_next;
+    logic [6:0]         acc_code;
+    logic signed [8:0]  kicked;
+    logic [11:0]        sum_total;
+    logic [10:0]        acc_mean;
+
+    // accumulator step and clamp
+    assign acc_step = acquiring ? (decision ? 13'sd16 : -13'sd16)
+                                : (decision ? 13'sd1 : -13'sd1);
+    assign acc_sum  = $signed({2'b00, acc}) + acc_step;
+    assign acc_next = (acc_sum < 0) ? '0
+                    : (acc_sum > $signed({2'b00, ACC_MAX})) ? ACC_MAX
+                    : acc_sum[10:0];
+
+    // acquisition code with the kick
+    assign acc_code = acc_next[10:4];
+    assign kicked   = decision ? $signed({2'b00, acc_code}) + $signed({5'b0, kick_now})
+                               : $signed({2'b00, acc_code}) - $signed({5'b0, kick_now});
+
+    // mean of the last 32 accumulator values, in sixteenths
+    // The gear always lasts 64 updates, so the window is updates 33 to 64 and
+    // a running sum replaces a history buffer.
+    assign sum_total = sum + {5'b0, acc_code};
+    assign acc_mean  = 11'((sum_total + 12'd1) >> 1);
+
+    assign acc_next_for[decision]     = acc_next;
+    assign fine_kicked_for[decision]  = (kicked < 0) ? '0
+                                      : (kicked > 9'sd127) ? 7'd127
+                                      : kicked[6:0];
+    assign fine_rounded_for[decision] = rounded(acc_next);
+    assign sum_total_for[decision]    = sum_total;
+    assign acc_mean_for[decision]     = acc_mean;
+    assign fine_mean_for[decision]    = rounded(acc_mean);
+  end
+
+  logic [10:0] acc_next;
+  logic [6:0]  fine_kicked;
+  logic [6:0]  fine_rounded;
+  logic [11:0] sum_total;
+  logic [10:0] acc_mean;
+  logic [6:0]  fine_mean;
+
+  assign acc_next     = acc_next_for[early];
+  assign fine_kicked  = fine_kicked_for[early];
+  assign fine_rounded = fine_rounded_for[early];
+  assign sum_total    = sum_total_for[early];
+  assign acc_mean     = acc_mean_for[early];
+  assign fine_mean    = fine_mean_for[early];
 
   // The kick stays full until the decision has reversed REVERSALS times, and
   // only then steps down. A start far off winds the integral up, and the full
   // kick is what damps the orbits around the lock point that follow.
   assign stepping = (reversals >= 4'(REVERSALS));
-
-  // mean of the last 32 accumulator values, in sixteenths
-  // The gear always lasts 64 updates, so the window is updates 33 to 64 and
-  // a running sum replaces a history buffer.
-  logic [11:0] sum_total;
-  logic [10:0] acc_mean;
-
-  assign sum_total = sum + {5'b0, acc_code};
-  assign acc_mean = 11'((sum_total + 12'd1) >> 1);
-
-  function automatic logic [6:0] rounded(input logic [10:0] value);
-    return 7'((value + 11'd8) >> 4);
-  endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -104,7 +134,7 @@ module loop_filter #(
         sum <= sum_total;
       if (cycle == 6'd63) begin
         acc       <= acc_mean;
-        fine      <= rounded(acc_mean);
+        fine      <= fine_mean;
         acquiring <= 1'b0;
         tracking  <= 1'b1;
       end else begin
@@ -113,7 +143,7 @@ module loop_filter #(
       end
     end else if (tracking) begin
       acc  <= acc_next;
-      fine <= rounded(acc_next);
+      fine <= fine_rounded;
     end
   end
 

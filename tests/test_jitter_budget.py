@@ -271,3 +271,14 @@ def test_extracted_core_devices_are_grouped_by_their_nets():
 def test_core_groups_of_a_netlist_without_dco_core_fails():
     with pytest.raises(RuntimeError):
         jb.core_groups(".subckt other a b\n.ends\n")
+
+
+def test_extracted_core_takes_the_place_of_the_schematic(tmp_path):
+    extracted = CASES / "jitter_core_groups.spice"
+    _, _, netlist, _ = jb.context("tt_1p20v_25c", tmp_path / "run", extracted)
+    text = netlist.read_text()
+    assert extracted.read_text() in text
+    assert (ROOT / "spice" / "dco_core.sp").read_text() not in text
+    assert (ROOT / "spice" / "coil_tank.sp").read_text() in text
+    with pytest.raises(RuntimeError, match="no extracted netlist"):
+        jb.context("tt_1p20v_25c", tmp_path / "other", tmp_path / "missing.spice")

@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import sys
 from pathlib import Path
 
@@ -17,8 +16,6 @@ spec.loader.exec_module(run)
 
 PS = 1e-12
 NS = 1e-9
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
 
 
 # parameters
@@ -182,7 +179,6 @@ def test_residual_sign_kept(tmp_path):
 
 # the model itself
 
-@needs_icarus
 def test_model_settles_toward_the_detector_offset(tmp_path):
     offsets = run.settle(tmp_path, EXAMPLE, "acquisition", -48 * PS, 100)
     assert offsets[0] == pytest.approx(-48 * PS, abs=0.01 * PS)
@@ -192,7 +188,6 @@ def test_model_settles_toward_the_detector_offset(tmp_path):
     assert run.settle_time(offsets) < 400 * NS
 
 
-@needs_icarus
 def test_model_fb_period_follows_the_codes(tmp_path):
     params = run.read_params(EXAMPLE)
     run.settle(tmp_path, EXAMPLE, "tracking", 0.0, 20, coarse=30, preset=64)
@@ -202,7 +197,6 @@ def test_model_fb_period_follows_the_codes(tmp_path):
     assert np.allclose(period, 32 / run.frequency(params, 30, 64), rtol=0, atol=2e-15)
 
 
-@needs_icarus
 def test_model_refuses_a_garbled_params_file(tmp_path):
     with pytest.raises(run.ModelError):
         run.settle(tmp_path, CASES / "model_params_garbled.txt", "tracking", 0.0, 10)
@@ -212,8 +206,6 @@ def test_model_refuses_a_garbled_params_file(tmp_path):
             run.simulate(vvp, tmp_path / name, {"params": CASES / name, "cycles": 10}, "bad")
 
 
-@needs_icarus
-@pytest.mark.skipif(not (ROOT / "rtl" / "hohlok_logic.sv").exists(), reason="no hohlok_logic yet")
 def test_cold_start_one_seed(tmp_path):
     params = run.read_params(EXAMPLE)
     vvp = run.compile_bench(tmp_path, "tb_cold", run.logic_sources())
