@@ -188,7 +188,7 @@ After reset, software writes CTRL with ``enable`` and ``start`` set and polls ST
 Results
 -------
 
-Every figure below comes from the CI run of commit 74a693f (``.ci/run`` on a clean clone, ``signoff run`` whole on both configurations), except the routed logic's, which come from ``sh flow/run.sh`` by hand on the working tree after it. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 546766f (``.ci/run`` on a clean clone, ``signoff run`` whole on both configurations). "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1

@@ -165,3 +165,8 @@ These cases were found by reading the drawn core as built, with its extracted ne
      - medium
      - LVS against the schematic.
      - ``[[fault]]`` ``layout_swapped_coarse`` of ``signoff/dco_core.toml`` (``tests/faults/layout_swapped_coarse.patch``), whose LVS must fail. Built; caught in the CI run.
+   * - D6
+     - Every fine bit had a ``sg13g2_buf_1`` from ``vvar``, while bit 6 drives 64 times bit 0's well and varactor load. On the carry from 72 to 55 at ff_1p26v_m40c bit 6 took 1.9 ns to 90 %, the frequency first moved the wrong way for about 2 ns, and the ten-cycle acquisition run's edge kept moving 2.4 ps late after two late decisions.
+     - high
+     - Fine drivers sized with the bit's load: ``buf_1`` for bits 0 to 2, then ``buf_2``, ``buf_4``, ``buf_8`` and ``buf_16``.
+     - Row ``lock_transistors`` at ff (ten-cycle acquisition check on the extracted core). Built; met in the CI run of 74a693f.

@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 74a693f on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. The rows of the logic's flow come from `sh flow/run.sh` by hand on the working tree after 74a693f.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 546766f on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. The CI run of 74a693f, before the routed logic and the bring-up code, gave the same figures for every other row.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.102 ps | 0, 0, 1.012 ps | 0, 0, 1.193 ps |
 | `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.0 | 2.0 | 1.7 |
 | tracking gear, the same comparison (no row) | model and extracted | | 6.6 | 12.3 | 10.8 |
-| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run | | | 11.6, 21.9 and 21.5 min | 10.8, 19.8 and 19.5 min | 12.4, 22.3 and 22.2 min |
+| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run | | | 9.1, 8.1 and 8.6 min | 8.6, 7.6 and 7.5 min | 9.7, 8.6 and 8.9 min |
 | `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 33.59 | 26.58 | 41.16 |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.5 | 122.7 |
 | `postdiv_fast_hot_low_supply` (project row), ff devices, 1.14 V, 125 C | schematic | at least 112 ps | 106.8 (not met, listed) | | |
@@ -57,19 +57,19 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.746 and 0.098 ns | | |
 | `logic_route`, `route_violations` | routed logic | 0 | 0 | | |
 
-The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on for a cycle; that is why it is small at ss, where the crossing falls in the last cycle. In this CI run the ten-cycle runs took about twice the CPU of the schematic's in the CI run of 91e3797, while other simulations shared the machine.
+The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on for a cycle; that is why it is small at ss, where the crossing falls in the last cycle.
 
 The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes (a correction of +0.27, +2.55 and -4.33 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of 74a693f), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The crossings of the ranges were each run once by hand with `make crossings` (`benches/crossings.py`, on commit 2274ef8 with the varactor change, before the bias filter): at ss devices, 1.14 V, -40 C; ff devices, 1.14 V, 125 C; and tt devices with wcs and with bcs passives. Every block bench and the banks rows worked there, except the post-divider at ff, 1.14 V, 125 C (106.8 ps, kept as a project row and listed in `signoff/pending`), the TSPC benches at ss and -40 C, which found no operating point until they got an `rshunt` of 1e12 ohm, and the detector's 1 ps sign test at ff, 1.14 V, 125 C, whose threshold sits at -4.5 ps.
+The crossings of the ranges were each run once by hand with `make crossings` (`benches/crossings.py`, on commit 2274ef8 with the varactor change, before the bias filter): at ss devices, 1.14 V, -40 C; ff devices, 1.14 V, 125 C; and tt devices with wcs and with bcs passives. Every block bench and the banks rows worked there, except the post-divider at ff, 1.14 V, 125 C (106.8 ps, kept as a project row and listed in `signoff/pending`), the TSPC benches at ss and -40 C, which found no operating point until they got an `rshunt` of 1e12 ohm, and the detector's 1 ps sign test at ff, 1.14 V, 125 C, whose threshold sits at -4.5 ps. They have not been run again since the core was drawn: `make crossings` simulates the schematic core, and the extracted core has been run only at the three corners of the specification.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (`model/jitter_budget.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges, with an assumed reference floor of -150 dBc/Hz. The noiseless limit cycle is listed apart and is not random jitter. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
 The plots are made by `make plots` (`scripts/plots.py`) from the runs named in their titles: `doc/tuning_curves.png` from `make banks-sweep` on the extracted core at the three corners (by hand on 74a693f), and `doc/lock_transient.png` from the loop bench's folder of the CI run of 74a693f at typical, where the model and the transistors correct half of the 48 ps step in 35.58 and 35.95 ns.
 
-CI time, measured on 91e3797 (`.ci/run` on two clean clones with an empty HOME, run side by side on this 8-core machine): 50 minutes held to 6 cores by `taskset` (tests, then the spec stage in 31 minutes and the faults in 19), and 105 minutes held to 2 cores (spec 83, faults 22), within CI's 120. On all 8 cores the CI run of f924d6a (text changes on 91e3797, the same figures) took 36 minutes: spec 21, faults 14. The spec stage is led by the loop bench, about 33 CPU minutes a corner: the fit (4 minutes), two open-loop runs of about 4.5 minutes, then both gears' ten-cycle runs of about 9.5 minutes side by side. The faults stage is led by the planted varactor fault, whose model bench at three corners signoff ran two at a time, about 9.5 minutes each. CI on 8 cores is thus 6 minutes over its 30-minute aim; the fit's stages, which are independent up to the detector's bisection, are where the next cut lies.
+CI time: the CI run of 546766f took 47 minutes on all 8 cores of this machine (tests, drawing and extraction and `signoff/dco_core.toml` in about 2 minutes, the spec stage of `signoff/hohlok.toml` in 27 and its faults in 19), 17 minutes over the 30-minute aim. The spec stage is led by the loop bench, about 30 CPU minutes a corner (the fit 4, two open-loop runs 9, then both gears' ten-cycle runs of about 8 side by side), and the routed logic's flow takes 11.5 minutes on one core. The time on a 2-core machine was not measured for this state. Its runs, taken one at a time, add up to about 153 minutes of wall time in this CI run, and the loop bench's second thread adds about 25 CPU minutes, so the spec stage on two cores comes to about 90 minutes; with the faults stage (22 minutes on two cores for 91e3797, whose faults were the same) and the rest, about 115 minutes against CI's 120. The CI run of 91e3797, with the schematic core, measured 105 minutes held to 2 cores.
 
 ## Drawn DCO core
 
