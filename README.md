@@ -57,7 +57,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.746 and 0.098 ns | | |
 | `logic_route`, `route_violations` | routed logic | 0 | 0 | | |
 
-The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on for a cycle; that is why it is small at ss, where the crossing falls in the last cycle.
+The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
 
 The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes (a correction of +0.27, +2.55 and -4.33 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of 74a693f), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
@@ -86,7 +86,7 @@ The banks bench at typical, run by hand on the same working tree (`benches/banks
 | amplitude, smallest over the runs | 0.533 V | 0.532 V |
 | overlap of the bands | 83.4 % | 60.6 % |
 
-The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were resized for the extracted core and the schematic's steps are now about twice the design's; the wiring adds 214.9 fF to each tank node (see the design failures and review). The table of results above still comes from the schematic (CI run of 91e3797). In the CI run of 6d2de2a with the extracted core in every bench, the ten-cycle acquisition run at ff failed its correction check, because the fine bits' equal drivers switched up to 2 ns apart (see the design failures); the drivers are now sized with the bit's load.
+The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were resized for the extracted core and the schematic's steps are now about twice the design's; the wiring adds 214.9 fF to each tank node (see the design failures and review). The table of results above comes from the extracted core. In the CI run of 6d2de2a with the extracted core in every bench, the ten-cycle acquisition run at ff failed its correction check, because the fine bits' equal drivers switched up to 2 ns apart (see the design failures); the drivers are now sized with the bit's load.
 
 ## Tools
 
