@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ngrun import prepare, spiceinit  # noqa: E402
+from ngrun import cells_netlist, prepare, spiceinit  # noqa: E402
 from measure import compose_bands  # noqa: E402
 
 CELLS = ["dco_core", "coil_tank", "coil_feed", "dco_buffer"]
@@ -274,9 +274,7 @@ def by_hand(corner, seed, out, folder, extracted=None):
     prepare(run_dir, corner, seed)
     header = run_dir / "header.spice"
     netlist = run_dir / "netlist.spice"
-    sources = [Path(extracted) if extracted and cell == "dco_core" else
-               ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
-    netlist.write_text("".join(path.read_text() for path in sources))
+    netlist.write_text(cells_netlist(CELLS, extracted))
     text = header.read_text()
     vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.MULTILINE).group(1))
     return run_dir, header, netlist, text, vdd

@@ -145,17 +145,8 @@ def context(args):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     ngrun.prepare(run_dir, args.corner, args.seed)
-    sources = []
-    for cell in loop.CELLS:
-        if cell == "dco_core" and args.extracted:
-            sources.append(Path(args.extracted))
-        else:
-            sources.append(ROOT / "spice" / f"{cell}.sp")
-    missing = [str(path) for path in sources if not path.is_file()]
-    if missing:
-        raise RuntimeError(f"no netlist {', '.join(missing)}")
     netlist = run_dir / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sources))
+    netlist.write_text(ngrun.cells_netlist(loop.CELLS, args.extracted))
     vdd = float(ngrun.corner(args.corner)["vdd"])
     return run_dir, (run_dir / "header.spice").resolve(), netlist.resolve(), vdd
 

@@ -1495,9 +1495,7 @@ def context(corner, out=None, extracted=None):
         shutil.rmtree(run_dir)
     ngrun.prepare(run_dir, corner)
     netlist = run_dir / "cells.spice"
-    sources = [Path(extracted) if extracted and cell == "dco_core" else
-               ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
-    netlist.write_text("".join(path.read_text() for path in sources))
+    netlist.write_text(ngrun.cells_netlist(CELLS, extracted))
     vdd = float(ngrun.corner(corner)["vdd"])
     return run_dir, run_dir / "header.spice", netlist, vdd
 

@@ -116,6 +116,17 @@ def prepare_entry(run_dir, entry, seed=0):
     return run_dir
 
 
+def cells_netlist(cells, extracted=None):
+    """The cells' schematics as one text; extracted names a netlist of dco_core (make
+    extract writes build/extracted/dco_core_merged.spice) that takes the schematic's place."""
+    sources = [Path(extracted) if extracted and cell == "dco_core" else
+               ROOT / "spice" / f"{cell}.sp" for cell in cells]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"no netlist {', '.join(missing)}")
+    return "".join(path.read_text() for path in sources)
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
