@@ -623,14 +623,18 @@ def analyse_ten(wave, vdd, balance, least):
 
 
 def ten_cycle(run_dir, header, netlist, vdd, corner, coarse_hint, params=None,
-              gears=("acquisition", "tracking")):
+              gears=("acquisition", "tracking"), complete=None):
     """Preset run, then ten closed reference cycles in each gear at once.
 
     params is the fitted parameter dict, or None for the design steps and balance point.
+    complete, where given, returns the whole fitted dict once the preset is found, for a
+    fit whose DCO part alone was ready when the preset search began.
     """
     run_dir = Path(run_dir)
     compile_logic(run_dir)
     preset = find_preset(run_dir, header, netlist, vdd, corner, coarse_hint, params)
+    if complete is not None:
+        params = complete()
     balance = BALANCE
     if params is not None:
         if "bbpd_offset_s" not in params:

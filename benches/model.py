@@ -7,6 +7,7 @@ come from the corner, and signoff never runs the bench that way.
 """
 
 import argparse
+import concurrent.futures
 import os
 import shutil
 import sys
@@ -88,6 +89,35 @@ def fitted(run_dir, header, netlist, vdd, corner, given=None):
     return params
 
 
+def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
+    """The DCO's part of the fit now, and a call that waits for the rest and joins them."""
+    try:
+        import fit
+    except ImportError as error:
+        raise BenchError(f"model/fit.py cannot be imported: {error}") from None
+    start = time.time()
+    run_dir, header, netlist = fit.prepared(run_dir, header, netlist)
+    try:
+        early, points, dco_cpu = fit.fit_dco(run_dir, header, netlist, vdd)
+    except fit.FitError as error:
+        raise BenchError(f"fit: {error}") from None
+    rest_job = pool.submit(fit.fit_rest, run_dir, header, netlist, vdd)
+    joined = {}
+
+    def complete():
+        if "params" not in joined:
+            try:
+                rest = rest_job.result()
+            except fit.FitError as error:
+                raise BenchError(f"fit: {error}") from None
+            joined["params"] = fit.finish(run_dir, corner, early, points, dco_cpu, rest, start)
+            model_run.read_params(run_dir / "params.txt")
+            print(f"fit_cpu_s = {fit.fit.detail['cpu']:.1f}")
+        return joined["params"]
+
+    return early, complete
+
+
 def budget(run_dir, header, netlist, vdd, corner, params):
     """Random jitter, phase noise and power from model/jitter_budget.py."""
     try:
@@ -118,22 +148,26 @@ def model_bench(args):
     pp, cpu["limit_cycle"] = model_run.limit_cycle(run_dir, path)
     print(f"limit_cycle_pp_ps = {pp * 1e12:.3f}")
 
-    try:
-        cold = model_run.cold_start(run_dir, path, args.seeds)
-    except model_run.ModelError as error:
-        failures.append(f"cold start: {error}")
-    else:
-        cpu["cold_start"] = cold["cpu"]
-        print(f"lock_time_us = {cold['lock_time_s'] * 1e6:.3f}")
-        print(f"lock_time_seed = {cold['lock_seed']}")
-        print(f"search_residual_mhz = {cold['residual_hz'] / 1e6:.3f}")
-        print(f"search_residual_seed = {cold['residual_seed']}")
+    # the cold starts run beside the jitter budget's simulations
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        cold_job = pool.submit(model_run.cold_start, run_dir, path, args.seeds)
+        try:
+            noise = budget(run_dir, header, netlist, vdd, corner, params)
+        except BenchError as error:
+            failures.append(str(error))
+            noise = None
+        try:
+            cold = cold_job.result()
+        except model_run.ModelError as error:
+            failures.append(f"cold start: {error}")
+        else:
+            cpu["cold_start"] = cold["cpu"]
+            print(f"lock_time_us = {cold['lock_time_s'] * 1e6:.3f}")
+            print(f"lock_time_seed = {cold['lock_seed']}")
+            print(f"search_residual_mhz = {cold['residual_hz'] / 1e6:.3f}")
+            print(f"search_residual_seed = {cold['residual_seed']}")
 
-    try:
-        noise = budget(run_dir, header, netlist, vdd, corner, params)
-    except BenchError as error:
-        failures.append(str(error))
-    else:
+    if noise is not None:
         print(f"rj_ps = {noise['rj_ps']:.4f}")
         print(f"dco_pn_1mhz_dbc = {noise['dco_pn_1mhz_dbc']:.2f}")
         power = noise.get("dco_power_mw", params["dco_power_w"] * 1e3)
@@ -195,7 +229,25 @@ def calibrate_f0(params, coarse, fine, prop, f_measured):
 def loop_bench(args):
     run_dir, header, netlist, vdd, corner = context(args)
     wall = time.time()
-    params = fitted(run_dir, header, netlist, vdd, corner, args.params)
+    try:
+        import loop
+    except ImportError as error:
+        raise BenchError(f"benches/loop.py cannot be imported: {error}") from None
+    if not hasattr(loop, "ten_cycle"):
+        raise BenchError("benches/loop.py has no ten_cycle(), so the transistor side is missing")
+
+    # The preset search needs the DCO's part of the fit alone, so it starts once that part is
+    # done, and the chain, bias and detector runs go on beside it.
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        if args.params:
+            params = fitted(run_dir, header, netlist, vdd, corner, args.params)
+            early, complete = params, None
+        else:
+            early, complete = fit_in_parts(pool, run_dir, header, netlist, vdd, corner)
+        results, failed = loop.ten_cycle(run_dir, header, netlist, vdd, corner,
+                                         model_run.preset_codes(early)[0], params=early,
+                                         complete=complete)
+        params = complete() if complete else params
     path = (run_dir / "params.txt").resolve()
 
     # model settling from the transistor loop bench's start, 100 cycles in each gear
@@ -212,14 +264,6 @@ def loop_bench(args):
         print(f"model_{prefix}final_offset_ps = {np.mean(offsets[-16:]) * 1e12:.2f}")
 
     # ten cycles on transistors in each gear, and the model from the same start and codes
-    try:
-        import loop
-    except ImportError as error:
-        raise BenchError(f"benches/loop.py cannot be imported: {error}") from None
-    if not hasattr(loop, "ten_cycle"):
-        raise BenchError("benches/loop.py has no ten_cycle(), so the transistor side is missing")
-    results, failed = loop.ten_cycle(run_dir, header, netlist, vdd, corner,
-                                     model_run.preset_codes(params)[0], params=params)
     loop.print_ten(results, failed, wall)
     if failed:
         raise BenchError("; ".join(f"{g} gear on transistors: {e}" for g, e in failed.items()))

@@ -7,6 +7,7 @@ Writes params.txt into the run folder and prints every parameter as a figure.
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -608,7 +609,10 @@ def bias_deck(header, netlist, vdd):
 def fit_bias(run_dir, header, netlist, vdd):
     """Time from en until every bias rail stays within 1 % of its final value."""
     text, columns = bias_deck(header, netlist, vdd)
-    wave, cpu = simulate(run_dir, "bias", text, columns)
+    folder = Path(run_dir) / "bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(ngrun.spiceinit())
+    wave, cpu = simulate(folder, "bias", text, columns)
     t = wave["t"]
     settled = 0.0
     for name in columns:
@@ -622,30 +626,69 @@ def fit_bias(run_dir, header, netlist, vdd):
     return settled - 10e-9, cpu
 
 
-def fit(run_dir, header, netlist, vdd, corner, log=print):
-    """Fit every model parameter at one corner; writes run_dir/params.txt."""
+def workers():
+    """Simulations run side by side: the cores this process may use, at most four."""
+    return max(1, min(4, len(os.sched_getaffinity(0))))
+
+
+def fit_dco(run_dir, header, netlist, vdd):
+    """The DCO's shares from its frequency points: (params, points, CPU seconds).
+
+    It runs alone, since its CPU time is read from every child process reaped meanwhile.
+    """
+    points, cpu = dco_points(run_dir, header, netlist, vdd)
+    params = shares_from_frequencies({key: value[0] for key, value in points.items()})
+    return params, points, cpu
+
+
+def fit_rest(run_dir, header, netlist, vdd, log=print):
+    """Chain, bias and detector parameters, side by side: (params, detail, CPU by run)."""
+    # each run has its own folder, as each writes run.log there
+    detector_dir = Path(run_dir) / "detector"
+    detector_dir.mkdir(parents=True, exist_ok=True)
+    (detector_dir / ".spiceinit").write_text(ngrun.spiceinit())
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        detector_job = pool.submit(fit_detector, detector_dir, header, netlist, vdd, log=log)
+        chain_job = pool.submit(fit_chain, run_dir, header, netlist, vdd)
+        bias_job = pool.submit(fit_bias, run_dir, header, netlist, vdd)
+        jobs = [chain_job, bias_job, detector_job]
+    for job in jobs:
+        if job.exception() is not None:
+            raise job.exception()
+    (chain, chain_cpu), (bias_time, bias_cpu) = chain_job.result(), bias_job.result()
+    detector, detail = detector_job.result()
+    chain["dco_start_s"] += bias_time
+    params = dict(chain, **detector)
+    detail["bias_start_s"] = bias_time
+    return params, detail, {"chain": chain_cpu, "bias": bias_cpu, "detector": detail["cpu"]}
+
+
+def prepared(run_dir, header, netlist):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(ngrun.spiceinit())
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    start = time.time()
-    cpu = {}
+    return run_dir, Path(header).resolve(), Path(netlist).resolve()
 
-    points, cpu["dco"] = dco_points(run_dir, header, netlist, vdd)
-    params = shares_from_frequencies({key: value[0] for key, value in points.items()})
-    chain, cpu["chain"] = fit_chain(run_dir, header, netlist, vdd)
-    bias_time, cpu["bias"] = fit_bias(run_dir, header, netlist, vdd)
-    chain["dco_start_s"] += bias_time
-    params.update(chain)
-    detector, detail = fit_detector(run_dir, header, netlist, vdd, log=log)
-    cpu["detector"] = detail["cpu"]
-    params.update(detector)
 
-    write_params(run_dir / "params.txt", params)
+def finish(run_dir, corner, params, points, dco_cpu, rest, start):
+    """Joins the two parts, writes run_dir/params.txt and keeps the detail on fit.detail."""
+    more, detail, cpu = rest
+    params = dict(params, **more)
+    cpu = dict({"dco": dco_cpu}, **cpu)
+    write_params(Path(run_dir) / "params.txt", params)
     detail.update({"cpu_by_run": cpu, "cpu": sum(cpu.values()), "wall": time.time() - start,
-                   "bias_start_s": bias_time, "points": points, "corner": corner})
+                   "points": points, "corner": corner})
     fit.detail = detail
     return params
+
+
+def fit(run_dir, header, netlist, vdd, corner, log=print):
+    """Fit every model parameter at one corner; writes run_dir/params.txt."""
+    run_dir, header, netlist = prepared(run_dir, header, netlist)
+    start = time.time()
+    params, points, dco_cpu = fit_dco(run_dir, header, netlist, vdd)
+    rest = fit_rest(run_dir, header, netlist, vdd, log=log)
+    return finish(run_dir, corner, params, points, dco_cpu, rest, start)
 
 
 def context(args):
