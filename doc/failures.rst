@@ -70,7 +70,16 @@ Short phase into the real out_driver
    With the 48u input pair of out_driver on the mux's 1 kohm loads, the mux output could not settle at 4 GHz, and the first high phase after a change from /4 to /1 came out at 97.6 ps at typical. A CML output buffer (8u pair, 280 ohm rppd loads, about 1 mA) now isolates the mux. One more buffer stage on the mux's select moves the select change well inside the c1 low phase, so the last 4 GHz phase before a change to /4 is no longer cut. The shortest phase is 122.5, 119.5 and 122.7 ps at tt, ss and ff (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and the block takes 4.8 mA at typical.
 
 Leaking latches at fast, hot and low supply
-   At ff devices, 1.14 V, 125 C and bcs passives (a crossing of the ranges, ``benches/crossings.toml``) the shortest output phase around a change between /1 and /4 is 106.8 ps against 112, and 30.9 ps with typical passives. Waveforms show the select a half c4 cycle early. The c2 and c4 clocks swing only about 0.21 V there (0.34 V at typical), because ``vbn`` gives a CML swing spread of about 2.4 to 1 over the crossings, and the closed side of the retiming latches then passes data. An extra latch clocked by c2 between the two c4 latches gave 111.4 ps. Larger divider loads gave 116.5 ps there but 67.3 ps at ss_1p14v_125c, wider clock pairs 90.4 ps, and CML clock buffers 99.2 ps or a 42.5 ps glitch at ss. Not fixed: the case stays as row ``postdiv_fast_hot_low_supply`` of the project's configuration, listed in ``signoff/pending``. The next step is a swing held by a replica bias for the retiming latches, or full-swing clocks with static latches.
+   At ff devices, 1.14 V, 125 C and bcs passives (a crossing of the ranges, ``benches/crossings.toml``) the shortest output phase around a change between /1 and /4 was 106.8 ps against 112, and 30.9 ps with typical passives. Waveforms showed the select a half c4 cycle early. The c2 and c4 clocks swung only about 0.21 V there (0.34 V at typical), because ``vbn`` gives a CML swing spread of about 2.4 to 1 over the crossings, and the closed side of the retiming latches then passed data. An extra latch clocked by c2 between the two c4 latches gave 111.4 ps. Larger divider loads gave 116.5 ps there but 67.3 ps at ss_1p14v_125c, wider clock pairs 90.4 ps, and CML clock buffers 99.2 ps or a 42.5 ps glitch at ss. Fixed by the select crossing and the replica bias below.
+
+Select crossing from CMOS into CML
+   Runs by hand of ``benches/postdiv.sp`` at the five corners showed why no choice of c4 edge could hold. The select flops launched on ``clk4``, a self-biased inverter on ``c4_n``, and m1 settled 265 to 845 ps after ``c4_n`` rose (ff_1p26v_m40c to ss_1p14v_m40c), a spread wider than the half cycle in which xr1a could take it. At ff_1p14v_125c m1 changed 350 ps after the edge on which xr1a closed, and with c4 at +-0.22 V xr1a and xr1b followed it within 130 ps. At ss_1p14v_m40c ``clk4`` swung only 0.28 to 0.80 V, and the flops took 0.6 ns from clock to q.
+
+   First attempt: every tail from a replica loop, a differential converter for ``clk4``, and the flops moved to the rising edge of ``c4_p``. The shortest phase was 122.2 ps at ff_1p14v_125c and 121.8 ps at ss_1p14v_m40c, but 84.9 ps at ss_1p14v_125c, where m1 settled 982 ps after ``c4_n`` rose, against xr1a closing at 1000 ps (212 ps of converter and 270 ps of flop after the ``c4_p`` edge).
+
+   Second attempt: the flops back on ``c4_n``, and a CML entry latch for each select bit clocked by ``clk4`` itself at full swing, open while ``clk4`` is low, ahead of xr1a and xr2a. At ss_1p14v_125c the dividers never started and the bench printed no figure. The replica amplifier's 4u PMOS mirror needed 0.74 V of source-gate voltage, its input pair went into triode, and ``vbl`` stuck at 0.58 V with the replica at 0.98 V against 0.76 V. ff_1p26v_m40c gave 122.8 ps. A 16u mirror keeps the replica within 8.4 mV of its reference at every corner (operating point of the replica with one latch).
+
+   Third attempt, adopted: the second with the wide mirror and wire loads on the new nets. The entry latches hold while the flops change, with the flops' clock-to-q of at least 140 ps as hold margin on the same clock, and their outputs reach xr1a and xr2a 220 to 340 ps after ``c4_p`` rises, inside the open phase. The shortest phase is 122.5, 119.8, 122.6, 122.0 and 122.3 ps at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and ``benches/postdiv_crossing.py`` gives 122.3 ps. With typical passives at ff devices, 1.14 V and 125 C, the case that gave 30.9 ps, it is 121.8 ps (a run by hand of ``benches/postdiv.sp`` with those models). In the back-to-back case of the same runs every state is reached and the shortest phase is 119.4 ps (ss_1p14v_125c). The block takes 6.0 mA at typical, against 4.8 mA before, because the replica holds a third of the supply as the unit swing and the converter, the entry latches and the replica itself add about 0.55 mA.
 
 out_driver
 ----------

@@ -3,8 +3,10 @@ postdiv output at each ratio
 .include spice/postdiv.sp
 .include spice/bias_rppd.sp
 .include spice/out_driver.sp
+.include spice/dco_buffer.sp
 
-.param fin=4e9 vcm=0.8 vamp=0.15
+* tank amplitude a side as fitted at tt_1p20v_25c
+.param fin=4e9 vtank=0.55
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -13,17 +15,18 @@ vdut vdut 0 {vdd}
 xtie en vdd 0 sg13g2_tiehi
 xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
-* dco_buffer output: 0.3 V peak to peak on each side through its output resistance
-vip sp 0 sin({vcm} {vamp} {fin})
-vin sn 0 sin({vcm} {-vamp} {fin})
-xrs1 sp in_p 0 rppd w=2u l=1.2u b=0
-xrs2 sn in_n 0 rppd w=2u l=1.2u b=0
+* tank through its parallel resistance at q = 11, about 160 ohm a side, into the output dco_buffer
+vtp tp 0 sin(0 {vtank} {fin})
+vtn tn 0 sin(0 {-vtank} {fin})
+xrt1 tp tank_p 0 rppd w=2u l=1.2u b=0
+xrt2 tn tank_n 0 rppd w=2u l=1.2u b=0
+xbuf tank_p tank_n in_p in_n vb vdd 0 dco_buffer
 
 * register bits through kit buffers: 00, 01 at 12 ns, 10 at 22.5 ns through 1 ns of 00, 11 at 32 ns
 vs0 s0 0 pwl(0 0 12n 0 12.05n {vdd} 21.5n {vdd} 21.55n 0 32n 0 32.05n {vdd})
 vs1 s1 0 pwl(0 0 22.5n 0 22.55n {vdd})
-xb0 sel0 s0 vdd 0 sg13g2_buf_1
-xb1 sel1 s1 vdd 0 sg13g2_buf_1
+xb0 sel0 s0 vdd 0 sg13g2_buf_2
+xb1 sel1 s1 vdd 0 sg13g2_buf_2
 
 xdut in_p in_n sel0 sel1 out_p out_n vbn vdut 0 postdiv
 
