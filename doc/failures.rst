@@ -79,7 +79,7 @@ Select crossing from CMOS into CML
 
    Second attempt: the flops back on ``c4_n``, and a CML entry latch for each select bit clocked by ``clk4`` itself at full swing, open while ``clk4`` is low, ahead of xr1a and xr2a. At ss_1p14v_125c the dividers never started and the bench printed no figure. The replica amplifier's 4u PMOS mirror needed 0.74 V of source-gate voltage, its input pair went into triode, and ``vbl`` stuck at 0.58 V with the replica at 0.98 V against 0.76 V. ff_1p26v_m40c gave 122.8 ps. A 16u mirror keeps the replica within 8.4 mV of its reference at every corner (operating point of the replica with one latch).
 
-   Third attempt, adopted: the second with the wide mirror and wire loads on the new nets. The entry latches hold while the flops change, with the flops' clock-to-q of at least 140 ps as hold margin on the same clock, and their outputs reach xr1a and xr2a 220 to 340 ps after ``c4_p`` rises, inside the open phase. The shortest phase is 122.5, 119.8, 122.6, 122.0 and 122.3 ps at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and ``benches/postdiv_crossing.py`` gives 122.3 ps. With typical passives at ff devices, 1.14 V and 125 C, the case that gave 30.9 ps, it is 121.8 ps (a run by hand of ``benches/postdiv.sp`` with those models). In the back-to-back case of the same runs every state is reached and the shortest phase is 119.4 ps (ss_1p14v_125c). The block takes 6.0 mA at typical, against 4.8 mA before, because the replica holds a third of the supply as the unit swing and the converter, the entry latches and the replica itself add about 0.55 mA.
+   Third attempt, adopted: the second with the wide mirror and wire loads on the new nets. The entry latches hold while the flops change, with the flops' clock-to-q of at least 140 ps as hold margin on the same clock, and their outputs reach xr1a and xr2a 220 to 340 ps after ``c4_p`` rises, inside the open phase. The shortest phase is 122.5, 119.8, 122.6, 122.0 and 122.3 ps at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and ``benches/postdiv_crossing.py`` gives 122.3 ps. With typical passives at ff devices, 1.14 V and 125 C, the case that gave 30.9 ps, it is 121.8 ps (a run by hand of ``benches/postdiv.sp`` with those models). In the back-to-back case of the same runs every state is reached and the shortest phase is 119.6 ps (ss_1p14v_125c). A select pulse that reaches the flops just after a sampling edge is taken from 0.8 ns at tt and at both ff corners and from 0.9 ns at both ss corners, with no phase under 120.9 ps. The block takes 6.0 mA at typical, against 4.8 mA before, because the replica holds a third of the supply as the unit swing and the converter, the entry latches and the replica itself add about 0.55 mA.
 
 out_driver
 ----------
