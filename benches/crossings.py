@@ -60,7 +60,7 @@ CHECKS = {
     ],
     "cml_div2": [
         ("ratio_4ghz", 1.95, 2.05, "divides by 2 at 4 GHz"),
-        ("fmax_ghz", 4.5, None, "divides the highest raw frequency, 4.5 GHz"),
+        ("swing_v", 0.4, None, "swing for cml_to_cmos, which lost its edges at 0.31 V at ss_1p14v_m40c"),
     ],
     "cml_to_cmos": [
         ("period_ps", 495, 505, "2 GHz out from the 4 GHz input"),

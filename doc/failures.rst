@@ -87,6 +87,21 @@ Unequal loads on fb and fb_b
 Offset at fast and hot
    At ff devices, 1.14 V and 125 C the block bench's threshold is -4.5 ps, so one decision of its sign test at 1 ps is wrong. The input inverters' delay matches the latch's aperture at typical and drifts at that crossing. The offset is a static phase offset of a few picoseconds and is carried in the model through ``bbpd_offset_s``, fitted at each corner.
 
+cml_div2
+--------
+
+No feedback clock at slow, cold and low supply
+   ``cml_div2`` took ``dco_buffer``'s output directly, a VGS below vdd. At ss_1p14v_m40c that is 0.53 V, the latches' tail node sat at 36 mV, the divider swung 0.13 V and ``cml_to_cmos`` never crossed mid-rail, so there was no feedback clock. The block bench used an ideal 100 uA bias and an ideal 0.8 V input common mode, so it never showed. The input is now AC coupled through 384 fF and the clock pairs' gates are biased at 0.73 of vdd through 10 kohm, as ``postdiv`` does for its input. The block bench now takes ``bias_rppd`` and ``dco_buffer`` driven from tank sines, and the chain bench (``benches/chain.sp``) holds the ``divider_chain`` row. With the direct feed restored (``tests/faults/cml_div2_dc_feed.patch``) the chain bench finds no fb edge after its settling time at ss_1p14v_m40c.
+
+A smaller swing from a smaller tail
+   A first version of the fix cut the tail from six units to four and the loads from 5.4 to 3.7 squares, for about 0.4 V of swing. At ss_1p14v_m40c the tail sat in triode at 0.15 V and gave 288 uA, the divider swung 0.31 V, and the cross-coupled pair of ``cml_to_cmos`` held its output through the whole run at 4 GHz (transient by hand at that corner with ``bias_rppd`` and ``dco_buffer``). The tail and loads are back at six units and 5.4 squares, which give 0.51 V there.
+
+Clock common mode against the corners
+   With the clock pairs' gates at 0.82 of vdd, the level of ``postdiv``, both clock devices of a latch conducted together at ff_1p26v_m40c and ff_1p14v_125c. The divider then ran free instead of following its input at the lowest steps (3.2 GHz at ff_1p26v_m40c), and the chain bench found no division at its lowest step at both ff corners. At 0.67 of vdd the chain lost its clock at 5.0 GHz at ss_1p14v_m40c (a 30 ns transient by hand at that frequency). At 0.73 of vdd it divides from 3.2 GHz at every corner. The data pairs' sources still limit the tails at ss_1p14v_m40c, where the tail node falls to 0.13 V against a saturation voltage of 0.28 V and a latch draws about 410 uA of its 600 uA (``make bench-cml_div2 CORNER=ss_1p14v_m40c``). At 0.82 of vdd it sat only 30 mV higher, at the cost of the ff corners above.
+
+The chain bench's period check across a frequency step
+   The first chain bench stepped the frequency by up to 0.8 GHz and held every fb period to 32 oscillator cycles within half a cycle. The chain's delay of about 0.65 ns, counted in cycles, grows with frequency, so the period across a step came out 32.4 to 32.5 cycles at ss and read as a division error at 4.8 GHz. The steps are now at most 0.4 GHz apart, which keeps that shift near 0.26 cycles while a missed or extra edge still moves a period by one or two cycles.
+
 tspc_div16
 ----------
 
