@@ -1,17 +1,21 @@
 chain: feedback divider chain from the tank, highest frequency divided by 32
 
-* frequency steps, 64 oscillator cycles (two fb periods) each after the first step's settling time
-* The steps are at most 0.4 GHz apart because the chain's delay, counted in oscillator cycles, grows
-* with frequency: a step of df lengthens the fb period across it by delay * df, which must stay
-* under the half cycle that the check allows (a delay below 1.25 ns). The top step is 6.0 GHz,
-* so a figure of 6.0 reads as at least that.
-.param f1=3.2e9 f2=3.6e9 f3=4.0e9 f4=4.4e9 f5=4.8e9 f6=5.0e9 f7=5.2e9 f8=5.6e9 f9=6.0e9
+* frequency steps, 64 oscillator cycles (two fb periods) each
+* The settling time passes the stray fb edge that the divider's state at the operating
+* point can give in its first clock cycles (at 2.35 ns at ss_1p14v_125c from a 3.2 GHz
+* start). The first fb edge after it only starts the count, so the first step begins 32
+* cycles after the settling time. The steps are at most 0.4 GHz apart because the chain's
+* delay, counted in oscillator cycles, grows with frequency: a step of df lengthens the fb
+* period across it by delay * df, which must stay under the half cycle that the check
+* allows (a delay below 1.25 ns). The lowest step lies under the oscillator's band at every
+* corner, and the top step is 5.6 GHz, so a figure of 5.6 reads as at least that.
+.param f1=3.4e9 f2=3.8e9 f3=4.2e9 f4=4.5e9 f5=4.8e9 f6=5.0e9 f7=5.2e9 f8=5.6e9
 .param settle=4n cycles=64
-.param t1={settle+cycles/f1} t2={t1+cycles/f2} t3={t2+cycles/f3} t4={t3+cycles/f4}
-+ t5={t4+cycles/f5} t6={t5+cycles/f6} t7={t6+cycles/f7} t8={t7+cycles/f8} t9={t8+cycles/f9}
-.param p0={f1*settle}
-.csparam f1=f1 f2=f2 f3=f3 f4=f4 f5=f5 f6=f6 f7=f7 f8=f8 f9=f9
-.csparam settle=settle cycles=cycles p0=p0 tstop=t9
+.param pstart={f1*settle} p0={f1*settle+32}
+.param t1={(p0+cycles)/f1} t2={t1+cycles/f2} t3={t2+cycles/f3} t4={t3+cycles/f4}
++ t5={t4+cycles/f5} t6={t5+cycles/f6} t7={t6+cycles/f7} t8={t7+cycles/f8}
+.csparam f1=f1 f2=f2 f3=f3 f4=f4 f5=f5 f6=f6 f7=f7 f8=f8
+.csparam settle=settle cycles=cycles pstart=pstart p0=p0 tstop=t8
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +26,7 @@ xbias en vbn vbp vb vvar vdd 0 bias_rppd
 * tank at 0.4 V peak a node around the centre tap, phase in cycles
 vphi phi 0 pwl(0 0 {t1} {p0+cycles} {t2} {p0+2*cycles} {t3} {p0+3*cycles}
 + {t4} {p0+4*cycles} {t5} {p0+5*cycles} {t6} {p0+6*cycles} {t7} {p0+7*cycles}
-+ {t8} {p0+8*cycles} {t9} {p0+9*cycles})
++ {t8} {p0+8*cycles})
 btank_p tank_p 0 v=0.4*sin(2*pi*v(phi))
 btank_n tank_n 0 v=-0.4*sin(2*pi*v(phi))
 
@@ -69,11 +73,12 @@ let nc = k[n-2]
 let pend = v(phi)[n-1]
 
 * oscillator cycles in each fb period, judged in the step where the period ends;
-* a missing edge is judged where it was due, 32.5 cycles after the one before
-let nsteps = 9
+* a missing edge is judged where it was due, 32.5 cycles after the one before, and a
+* failure before the first step counts against the first step
+let nsteps = 8
 let periods = vector(nsteps) * 0
 let first_bad = nsteps
-let pprev = p0
+let pprev = pstart
 let j = 1
 while j <= nc + 1
   if j <= nc
@@ -88,10 +93,12 @@ while j <= nc + 1
   if step < 0
     let step = 0
   end
-  if j <= nc
+  if (j > 1) & (j <= nc)
     if step < nsteps
       let periods[step] = periods[step] + 1
     end
+  end
+  if j <= nc
     if (j > 1) & (abs(span - 32) ge 0.5)
       let first_bad = min(first_bad, step)
     end
@@ -117,7 +124,6 @@ let freqs[4] = f5
 let freqs[5] = f6
 let freqs[6] = f7
 let freqs[7] = f8
-let freqs[8] = f9
 let s = 0
 let thin = 0
 while s < nsteps
@@ -128,8 +134,12 @@ while s < nsteps
     if ps < 2
       let thin = 1
     end
-  else
+  end
+  if s eq first_bad
     echo "step $&fs GHz: not divided by 32"
+  end
+  if s > first_bad
+    echo "step $&fs GHz: above the first failure, not judged"
   end
   let s = s + 1
 end

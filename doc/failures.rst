@@ -97,10 +97,10 @@ A smaller swing from a smaller tail
    A first version of the fix cut the tail from six units to four and the loads from 5.4 to 3.7 squares, for about 0.4 V of swing. At ss_1p14v_m40c the tail sat in triode at 0.15 V and gave 288 uA, the divider swung 0.31 V, and the cross-coupled pair of ``cml_to_cmos`` held its output through the whole run at 4 GHz (transient by hand at that corner with ``bias_rppd`` and ``dco_buffer``). The tail and loads are back at six units and 5.4 squares, which give 0.51 V there.
 
 Clock common mode against the corners
-   With the clock pairs' gates at 0.82 of vdd, the level of ``postdiv``, both clock devices of a latch conducted together at ff_1p26v_m40c and ff_1p14v_125c. The divider then ran free instead of following its input at the lowest steps (3.2 GHz at ff_1p26v_m40c), and the chain bench found no division at its lowest step at both ff corners. At 0.67 of vdd the chain lost its clock at 5.0 GHz at ss_1p14v_m40c (a 30 ns transient by hand at that frequency). At 0.73 of vdd it divides from 3.2 GHz at every corner. The data pairs' sources still limit the tails at ss_1p14v_m40c, where the tail node falls to 0.13 V against a saturation voltage of 0.28 V and a latch draws about 410 uA of its 600 uA (``make bench-cml_div2 CORNER=ss_1p14v_m40c``). At 0.82 of vdd it sat only 30 mV higher, at the cost of the ff corners above.
+   With the clock pairs' gates at 0.82 of vdd, the level of ``postdiv``, both clock devices of a latch conducted together at ff_1p26v_m40c and ff_1p14v_125c. The divider then ran free instead of following its input at the lowest steps (3.2 GHz at ff_1p26v_m40c), and the chain bench found no division at its lowest step at both ff corners. At 0.67 of vdd the chain lost its clock at 5.0 GHz at ss_1p14v_m40c (a 30 ns transient by hand at that frequency). At 0.73 of vdd it divides from 3.2 GHz at every corner (the chain bench's earlier steps from 3.2 GHz). The chain bench now gives 5.0 GHz at ss_1p14v_m40c, 4.8 GHz at ss_1p14v_125c and at least 5.6 GHz, its top step, at the other three corners (``signoff sim signoff/hohlok.toml chain --corner`` at each corner). In a run by hand with waveforms at ss_1p14v_125c the divider's output kept toggling at 5.2 GHz while ``clk2g`` missed edges, so ``cml_to_cmos`` sets the margin at the slow corners. The data pairs' sources still limit the tails at ss_1p14v_m40c, where the tail node falls to 0.13 V against a saturation voltage of 0.28 V and a latch draws about 410 uA of its 600 uA (``make bench-cml_div2 CORNER=ss_1p14v_m40c``). At 0.82 of vdd it sat only 30 mV higher, at the cost of the ff corners above.
 
 The chain bench's period check across a frequency step
-   The first chain bench stepped the frequency by up to 0.8 GHz and held every fb period to 32 oscillator cycles within half a cycle. The chain's delay of about 0.65 ns, counted in cycles, grows with frequency, so the period across a step came out 32.4 to 32.5 cycles at ss and read as a division error at 4.8 GHz. The steps are now at most 0.4 GHz apart, which keeps that shift near 0.26 cycles while a missed or extra edge still moves a period by one or two cycles.
+   The first chain bench stepped the frequency by up to 0.8 GHz and held every fb period to 32 oscillator cycles within half a cycle. The chain's delay of about 0.65 ns, counted in cycles, grows with frequency, so the period across a step came out 32.4 to 32.5 cycles at ss and read as a division error at 4.8 GHz. The steps are now at most 0.4 GHz apart, which keeps that shift near 0.26 cycles while a missed or extra edge still moves a period by one or two cycles. A settling time of 2 ns, tried to shorten the run, let the stray fb edge that the divider's state at the operating point gives at 2.35 ns at ss_1p14v_125c count as a period of 20 cycles, so that corner failed at its lowest step. The settling time is 4 ns, and the first edge after it only starts the count.
 
 tspc_div16
 ----------

@@ -2,8 +2,8 @@
 
 .subckt cml_div2_latch d_p d_n ck_p ck_n q_p q_n vbn vdd vss
 * loads
-* 5.4 sq of rppd, so the 0.4 to 0.5 V swing that cml_to_cmos needs at ss comes from a tail
-* that runs short of its 600 uA there
+* 5.4 sq of rppd keeps the swing at 0.43 V or more at ss, where the tail runs short of its
+* 600 uA in triode; at 0.31 V cml_to_cmos lost its edges
 xr1 vdd q_p vss rppd w=1u l=5.4u b=0
 xr2 vdd q_n vss rppd w=1u l=5.4u b=0
 
@@ -28,9 +28,9 @@ xm7 tail vbn vss vss sg13_lv_nmos w=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u l=0.5
 * input coupling and clock bias
 * The input is ac coupled because dco_buffer's output sits a vgs below vdd (0.53 V at ss,
 * 1.14 V and -40 C), which starved the tails. The clock pairs' gates sit at 0.73 of vdd. At
-* 0.82 both clock devices of a latch conduct together at ff, and the divider runs free
-* below about 4 GHz. Lower starves the tails at ss and -40 C, where it must still divide
-* at 4.8 GHz.
+* 0.82 both clock devices of a latch conduct together at ff, and the divider runs free at
+* the foot of the band. At 0.67 the tails starve at ss and -40 C, and the chain stops
+* short of 5 GHz there.
 * 384 fF against about 40 fF of clock-pair gates on each side passes 90 % of the swing
 xcin1 in_p ck_p cap_cmim w=16u l=16u
 xcin2 in_n ck_n cap_cmim w=16u l=16u
