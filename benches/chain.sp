@@ -54,6 +54,8 @@ cwfbb fb_b 0 10f
 .control
 set num_threads=1
 save v(vdd) v(phi) v(fb)
+* A 10 ps step limit gives the same steps as 5 ps at both ss corners, while 20 ps moved
+* ss_1p14v_m40c from 5.0 to 4.8 GHz.
 tran 2p $&tstop 0 10p
 
 * rising fb crossings after the settling time, interpolated inside the step
