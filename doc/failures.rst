@@ -81,6 +81,12 @@ Select crossing from CMOS into CML
 
    Third attempt, adopted: the second with the wide mirror and wire loads on the new nets. The entry latches hold while the flops change, with the flops' clock-to-q of at least 140 ps as hold margin on the same clock, and their outputs reach xr1a and xr2a 220 to 340 ps after ``c4_p`` rises, inside the open phase. The shortest phase is 122.5, 119.8, 122.6, 122.0 and 122.3 ps at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c (``signoff sim signoff/hohlok.toml postdiv`` at each corner), and ``benches/postdiv_crossing.py`` gives 122.3 ps. With typical passives at ff devices, 1.14 V and 125 C, the case that gave 30.9 ps, it is 121.8 ps (a run by hand of ``benches/postdiv.sp`` with those models). In the back-to-back case of the same runs every state is reached and the shortest phase is 119.6 ps (ss_1p14v_125c). A select pulse that reaches the flops just after a sampling edge is taken from 0.8 ns at tt and at both ff corners and from 0.9 ns at both ss corners, with no phase under 120.9 ps. The block takes 6.0 mA at typical, against 4.8 mA before, because the replica holds a third of the supply as the unit swing and the converter, the entry latches and the replica itself add about 0.55 mA.
 
+No operating point for the loop deck at ss with both new dividers
+   With the replica-biased post-divider and the AC-coupled feedback divider together, the loop deck's operating point at ss_1p14v_125c failed in gmin and source stepping again, while either block with the other's earlier netlist converged (runs by hand of the deck's first open-loop run to its first time step). Nodesets on the replica loop, the feedback divider's latches and ``cml_to_cmos`` did not help, and an ``.ic`` on those nodes converged only through source stepping. A shunt of 10 Gohm on every node, in place of 1 Tohm, lets dynamic gmin stepping converge. 100 pA a volt is far below any bias current, and the open-loop frequency at typical moved by 28 kHz with it. The loop bench then passed its ten-cycle checks at tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c (``signoff sim signoff/hohlok.toml loop`` at each corner, by hand on the working tree after bf23d8e).
+
+``make power`` stops at 13.27 ns
+   ``make power`` at typical, whose deck is the loop deck with a sensing source on each block's supply pin, stopped with a time step too small at 13.27 ns with the replica-biased post-divider, with either netlist of ``cml_div2``. The loop deck without the sensing sources runs through at the three loop corners. Not fixed. The datasheet's power by block is from before the redesign, and the post-divider's own current now comes from its deck (``idd_ma``).
+
 out_driver
 ----------
 
