@@ -950,7 +950,9 @@ def stage_jitter(times, sensitivity, densities, frequencies):
 
 
 DECISION_DROP = 0.3            # latch nodes this far below vdd turn its pmos on and end the integration
-FEEDBACK_SETTLE = 1.5e-9       # start-up of the divider state from the operating point
+# past the start-up of the divider state from the operating point, and past the stray fb
+# edge that the ac-coupled divider can give there (at 2.35 ns at ss_1p14v_125c)
+FEEDBACK_SETTLE = 4e-9
 
 
 def feedback_transient(run_dir, header, netlist, vdd, path, period):
