@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification twice, the first transistor loop once as built, and the drawn core once with its extracted netlist. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
+The plan was read against the specification twice, the first transistor loop once as built, the drawn core once with its extracted netlist, and the built IP once over the whole operating range. Each fault below was worked through with a concrete case, and the plan was fixed before design work began. No limit was eased. The last column names the test or run that covers the fault, and says plainly where that test is not built yet.
 
 First review
 ------------
@@ -170,3 +170,93 @@ These cases were found by reading the drawn core as built, with its extracted ne
      - high
      - Fine drivers sized with the bit's load: ``buf_1`` for bits 0 to 2, then ``buf_2``, ``buf_4``, ``buf_8`` and ``buf_16``.
      - Row ``lock_transistors`` at ff (ten-cycle acquisition check on the extracted core). Built; met in the CI run of 74a693f.
+
+Review of the built IP
+----------------------
+
+These cases were found by reading the IP as built (every netlist, the core's layout script, the model, its fit and the jitter budget, the benches and the sign-off configurations) and by running its blocks where the sign-off did not: operating points at the five corners, the post-divider deck at four corners, the feedback chain from the tank at ss_1p14v_m40c and tt, the model's cold start and tracking gear with seeded noise, and the closed transistor loop on the extracted core from two other starts and with a supply step. The fixes that later work builds say so in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - B1
+     - The drawn core is a strip of 453 x 95 um whose two tank rails (TopMetal2, 6 um wide, 89 um apart) run its whole length, with the banks 116 to 449 um from the coil ports. The extraction gives capacitance only, so the rails' loop inductance (about 0.15 to 0.2 nH at the tank's capacitance centroid, against the 1.2 nH coil) is in no bench. The ``core`` bench with 0.163 nH in series with the coil gave a band top of 3.944 GHz at tt and 3.863 GHz at ss_1p14v_125c, against 4.215 and 4.122 GHz.
+     - high
+     - A compact floorplan with every tank capacitance within about 100 um of the coil ports and the two tank conductors close together, and the wiring's loop inductance and resistance, estimated from the drawing by a closed-form formula, placed between the coil and the core in every bench of the extracted core.
+     - Row ``core_wiring_inductance`` (at most 50 pH) of ``signoff/dco_core.toml``, with ``core_band_top`` and the bank rows on the estimate. Later work, not built yet; the row is listed in ``signoff/pending``.
+   * - B2
+     - ``cml_div2`` took the feedback buffer's output directly, at vdd minus a VGS: 0.53 V at ss_1p14v_m40c, where the latches' tail node sat at 36 mV, the divider swung 0.13 V and ``cml_to_cmos`` never crossed mid-rail, so there was no feedback clock. Its block bench used an ideal 100 uA bias and an ideal 0.8 V input common mode.
+     - high
+     - The divider's clock pairs are AC coupled from the buffer through 384 fF of ``cap_cmim`` a side, and their gates biased at 0.73 of vdd through 10 kohm. The block bench takes ``bias_rppd`` and ``dco_buffer`` driven from tank sines. The latches' tails still sit below saturation at ss_1p14v_m40c (0.13 V against 0.28 V), limited by the data pairs' sources, while the swing (0.51 V) meets what ``cml_to_cmos`` needs.
+     - Row ``divider_chain`` (``benches/chain.sp``) at the five locked corners, and the project row ``divider_chain_cold`` at ss_1p14v_m40c, at which the fault ``cml_div2_dc_feed`` (the direct feed restored) is aimed. Built; met in the CI run of f1a11e5 (4.8 GHz at ss_1p14v_125c, 5.0 at ss_1p14v_m40c, at least 5.6 at the other three), and the fault caught there.
+   * - B3
+     - The post-divider's select flops launched on the rising edge of ``c4_n``, the edge at which the first CML retiming latches close: a zero-cycle hold path across the CMOS-to-CML boundary, 106.8 ps against 112 at ff_1p14v_125c. Launching half a cycle later gave 117.5 ps there but 93.2 ps at ss_1p14v_125c. The tails' reference I = VGS/R let the CML swing follow VGS (0.372 to 0.509 V over the corners).
+     - high
+     - The select enters CML through latches clocked by a full-swing ``clk4`` (a differential stage on c4 and two inverters), open while ``clk4`` is low, ahead of the first retiming latches: hold is the flops' clock-to-q on that same clock (at least 140 ps), and the entry latches open at least 190 ps after the select settles. A replica of half a latch with an amplifier sets every tail for a unit swing of a third of vdd (0.369 to 0.427 V over the corners).
+     - Row ``postdiv_min_phase`` at the five locked corners; the project row at ff, 1.14 V, 125 C and its bench are retired. Built; met in the CI run of f1a11e5 (119.8 ps at worst, at ss_1p14v_125c).
+   * - B4
+     - The three corners of the first sign-off paired slow devices only with heat and fast devices only with cold. B2, B3 and the detector's -4.5 ps offset sit at the other two crossings.
+     - high
+     - Two more locked corners, ss_1p14v_m40c and ff_1p14v_125c, hold the rows of the CMOS and CML blocks (``postdiv_min_phase``, ``divider_chain``, ``retime_edge``). The loop's rows keep the three corners that bound the oscillator, each with its reason.
+     - The locked corners, run by ``signoff run signoff/hohlok.toml``. Built. ``make crossings`` on the extracted core was not run here.
+   * - B5
+     - ``coil_feed``'s series resistance, set for its Q at 8 GHz (4.8 to 5.8 ohm), also acts at DC: 72 to 89 mV at 15.4 mA, so ``cs`` sits lower than the ``vbp`` replica assumes, and the start-up margin at ss (2.19) rests on that.
+     - medium
+     - A coil model with a DC resistance and a loss that grows with frequency, and the replica referred to ``cs``.
+     - ``dco_startup`` and the amplitude at every corner with the corrected model. Later work, not built yet.
+   * - B6
+     - The loop deck's operating point on the schematic core is singular at ``xtop.clk2g``: ``cml_to_cmos`` is exactly symmetric, its cross-coupled pair has a metastable DC solution, and gmin stepping passes through it.
+     - medium
+     - Nodesets on every regenerative pair, or a supply ramp.
+     - ``make loop-ten`` on the schematic core. Later work, not built yet.
+   * - B7
+     - The jitter budget leaves out the detector's quantization noise. The model in the tracking gear, with a -150 dBc/Hz reference and -115.7 dBc/Hz at 1 MHz on the oscillator, gives 0.90 to 0.97 ps from 10 kHz to 40 MHz against the budget's 0.39 ps.
+     - high
+     - ``random_jitter`` from the model's seeded noisy run at each corner; the budget adds the input-referred quantization variance (pi/2 - 1) sigma^2 and remains the breakdown by source.
+     - Row ``random_jitter`` from the noisy run, both figures printed with their ratio. Later work, not built yet.
+   * - B8
+     - The 64 cold-start seeds never move the reference phase, since ``tb_cold`` reads the seed's phase after it has taken the delay. Applied, the worst lock time rose from 12.17 to 12.43 us.
+     - medium
+     - Read the seed's phase before the delay, with a test that the first edge moves.
+     - ``lock_time`` as the worst of 64 seeds that differ. Later work, not built yet.
+   * - B9
+     - The model's oscillator is fitted with an ideal bias and an ideal proportional drive, and fine bits 0 to 5 are split in binary weights rather than simulated, so a fine bit's error cannot reach the model.
+     - high
+     - Fit from the loop's own deck with ``bias_rppd`` and ``bbpd_retime`` in place, and every fine bit measured.
+     - The fit's figures per bit, and ``settling_agreement`` without a frequency correction. Later work, not built yet.
+   * - B10
+     - The logic bench's typical parameters were fitted on the schematic core before the drawn core, and nothing regenerates or checks them.
+     - medium
+     - The generated file records a hash of every netlist and model source it was fitted from, and the logic bench fails when they differ.
+     - The logic bench. Later work, not built yet.
+   * - B11
+     - The pushing deck holds ``vvar`` and the bias fixed and gives 8.90 MHz/V. In the loop deck with ``bias_rppd``, a 30 mV supply step moved the oscillator by about -42 MHz/V at the same codes.
+     - high
+     - Pushing from the real bias and drivers.
+     - ``supply_pushing`` from that bench. Later work, not built yet.
+   * - B12
+     - In that supply step the feedback chain's delay fell by 29 ps (about 1 ps/mV), and with the oscillator 0.75 MHz outside what the proportional path pulls, the tracking gear let the edge drift late at about 1.5 ps a cycle.
+     - high
+     - Less supply sensitivity of the oscillator and the feedback path, a tracking gear that follows a supply step, and each block's supply sensitivity measured.
+     - A supply step while locked, in the model and on transistors. Later work, not built yet.
+   * - B13
+     - From a 120 ps start on transistors the acquisition gear crossed in 12 cycles but orbited 17 to 21 ps peak to peak while the kick stayed full, and held 12 of 60 cycles.
+     - low
+     - None. The orbit is the kick's, which steps down later, and the model carries acquisition.
+     - Recorded. Acquisition to lock is judged on the model by ``lock_time``.
+   * - B14
+     - Back-to-back select changes 0.5 ns apart skip the 2.0 GHz state, and 0.25 ns apart the output does not change. Clean, but not documented.
+     - low
+     - The shortest select pulse that is taken, in the datasheet.
+     - The post-divider deck's back-to-back case (4.0, 2.0, 1.0 and 4.0 GHz, changes 0.9 ns apart) and its select pulses of 0.8 to 1.0 ns: 0.8 ns is taken at tt and both ff corners and dropped at both ss corners, 0.9 ns is taken at every corner, in the CI run of f1a11e5. The datasheet asks for 1.0 ns. Built.
+   * - B15
+     - The schematic core's fine and proportional steps are about twice the extracted core's (564 against 252 kHz at typical), because extraction sets the kit's post-layout device model.
+     - medium
+     - The same device model setting in the schematic's varactors, so that schematic and layout differ by wiring alone.
+     - The banks bench on both, side by side. Later work, not built yet.

@@ -109,7 +109,7 @@ No feedback clock at slow, cold and low supply
    ``cml_div2`` took ``dco_buffer``'s output directly, a VGS below vdd. At ss_1p14v_m40c that is 0.53 V, the latches' tail node sat at 36 mV, the divider swung 0.13 V and ``cml_to_cmos`` never crossed mid-rail, so there was no feedback clock. The block bench used an ideal 100 uA bias and an ideal 0.8 V input common mode, so it never showed. The input is now AC coupled through 384 fF and the clock pairs' gates are biased at 0.73 of vdd through 10 kohm, as ``postdiv`` does for its input. The block bench now takes ``bias_rppd`` and ``dco_buffer`` driven from tank sines, and the chain bench (``benches/chain.sp``) holds the ``divider_chain`` row. With the direct feed restored (``tests/faults/cml_div2_dc_feed.patch``) the chain bench finds no fb edge after its settling time at ss_1p14v_m40c.
 
 The jitter budget's feedback edge at ss
-   In the first CI attempt with the AC-coupled divider, the model bench at ss_1p14v_125c stopped in the jitter budget: the first fb edge after 1.5 ns was the stray start-up edge that the divider gives from its operating point, and the trace back from it found the divider's crossing at 0.96 ns with no start of its edge before. The budget now takes the first fb edge after 4 ns, as the chain bench does, and the model bench passed at tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c (``signoff sim signoff/hohlok.toml model`` at each corner, by hand on the working tree after 3a02748).
+   In a run of ``.ci/run`` on a clean clone of 3a02748, stopped once this was seen, the model bench at ss_1p14v_125c failed in the jitter budget: the first fb edge after 1.5 ns was the stray start-up edge that the divider gives from its operating point, and the trace back from it found the divider's crossing at 0.96 ns with no start of its edge before. The budget now takes the first fb edge after 4 ns, as the chain bench does, and the model bench passed at tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c (``signoff sim signoff/hohlok.toml model`` at each corner, by hand on the working tree after 3a02748).
 
 A smaller swing from a smaller tail
    A first version of the fix cut the tail from six units to four and the loads from 5.4 to 3.7 squares, for about 0.4 V of swing. At ss_1p14v_m40c the tail sat in triode at 0.15 V and gave 288 uA, the divider swung 0.31 V, and the cross-coupled pair of ``cml_to_cmos`` held its output through the whole run at 4 GHz (transient by hand at that corner with ``bias_rppd`` and ``dco_buffer``). The tail and loads are back at six units and 5.4 squares, which give 0.51 V there.

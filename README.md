@@ -21,55 +21,85 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit 546766f on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. The CI run of 74a693f, before the routed logic and the bring-up code, gave the same figures for every other row.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit f1a11e5 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, held to two cores, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
 
-| Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c |
-|---|---|---|---|---|---|
-| `band_low`, `f_low_ghz` | extracted | at most 3.90 GHz | 3.602 to 3.606 | 3.494 to 3.497 | 3.714 to 3.720 |
-| `band_high`, `f_high_ghz` | extracted | at least 4.10 GHz | 4.213 to 4.217 | 4.121 to 4.124 | 4.296 to 4.305 |
-| `core_band_top` (drawn core alone, `signoff/dco_core.toml`) | extracted | at least 4.10 GHz | | 4.122 (worst) | |
-| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 59.9 to 61.9 | 51.5 to 54.0 | 67.1 to 68.9 |
-| `dco_startup`, `startup_gain` | extracted | at least 2 | 3.04 to 3.28 | 2.19 to 2.32 | 4.08 to 4.44 |
-| `gate_stress`, `vgs_peak_v` | extracted | at most 1.65 V | 1.476 to 1.506 | 1.442 to 1.458 | 1.579 to 1.612 |
-| fine step at coarse 32 | extracted | | 249 to 267 kHz | 213 to 229 kHz | 288 to 310 kHz |
-| proportional step at coarse 32 | extracted | | 946 to 1134 kHz | 803 to 956 kHz | 1105 to 1295 kHz |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.457 | 12.313 | 12.425 |
-| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 4.219 | 0.955 | 1.580 |
-| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 2.966 | 3.023 | 3.311 |
-| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.451 | 0.565 | 0.436 |
-| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.68 | -116.73 | -113.43 |
-| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 17.78 | 13.79 | 22.49 |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 75 | 71 | 64 |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 74 | 69 | 75 |
-| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.425 ps | 0, 0, 0.053 ps | 0, 0, 2.072 ps |
-| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.102 ps | 0, 0, 1.012 ps | 0, 0, 1.193 ps |
-| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.0 | 2.0 | 1.7 |
-| tracking gear, the same comparison (no row) | model and extracted | | 6.6 | 12.3 | 10.8 |
-| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run | | | 9.1, 8.1 and 8.6 min | 8.6, 7.6 and 7.5 min | 9.7, 8.6 and 8.9 min |
-| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 33.59 | 26.58 | 41.16 |
-| `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.5 | 122.7 |
-| `postdiv_fast_hot_low_supply` (project row), ff devices, 1.14 V, 125 C | schematic | at least 112 ps | 106.8 (not met, listed) | | |
-| `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 347.5 | 473.1 | 253.4 |
-| `supply_pushing` (stretch), `mhz_per_v` | extracted | at most 50 MHz/V | 8.90 | | |
-| `logic_bench`, `failures` (509 runs) | model at tt | 0 | 0 | | |
-| `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896 and 3.896 | | |
-| `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 | | |
-| `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.746 and 0.098 ns | | |
-| `logic_route`, `route_violations` | routed logic | 0 | 0 | | |
+| Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
+|---|---|---|---|---|---|---|---|
+| `band_low`, `f_low_ghz` | extracted | at most 3.90 GHz | 3.602 to 3.606 | 3.494 to 3.497 | 3.714 to 3.720 |  |  |
+| `band_high`, `f_high_ghz` | extracted | at least 4.10 GHz | 4.213 to 4.217 | 4.121 to 4.124 | 4.296 to 4.305 |  |  |
+| `core_band_top` (drawn core alone, `signoff/dco_core.toml`) | extracted | at least 4.10 GHz | 4.215 | 4.122 | 4.303 |  |  |
+| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 59.9 to 61.9 | 51.5 to 54.0 | 67.1 to 68.9 |  |  |
+| `dco_startup`, `startup_gain` | extracted | at least 2 | 3.04 to 3.28 | 2.19 to 2.32 | 4.08 to 4.44 |  |  |
+| `gate_stress`, `vgs_peak_v` | extracted | at most 1.65 V | 1.476 to 1.506 | 1.442 to 1.458 | 1.579 to 1.612 |  |  |
+| fine step at coarse 32 | extracted |  | 249 to 267 kHz | 213 to 229 kHz | 288 to 310 kHz |  |  |
+| proportional step at coarse 32 | extracted |  | 946 to 1134 kHz | 803 to 956 kHz | 1105 to 1295 kHz |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.465 | 12.321 | 12.321 |  |  |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 4.219 | 1.052 | 1.580 |  |  |
+| `limit_cycle`, `limit_cycle_pp_ps` (at tt also the project row `limit_cycle_typical`) | model | at most 5 ps | 2.961 | 3.702 | 3.304 |  |  |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.437 | 0.476 | 0.436 |  |  |
+| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.68 | -116.73 | -113.43 |  |  |
+| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 17.78 | 13.79 | 22.49 |  |  |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 75 | 93 | 64 |  |  |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 74 | 69 | 75 |  |  |
+| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.444 ps | 0, 0, 0.079 ps | 0, 0, 2.180 ps |  |  |
+| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.098 ps | 0, 0, 1.008 ps | 0, 0, 1.185 ps |  |  |
+| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.7 | 1.0 | 0.3 |  |  |
+| tracking gear, the same comparison (no row) | model and extracted |  | 9.6 | 18.4 | 12.8 |  |  |
+| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run |  |  | 7.8, 7.4 and 7.4 min | 8.1, 7.2 and 7.3 min | 8.7, 7.6 and 8.2 min |  |  |
+| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 35.13 | 27.76 | 43.42 |  |  |
+| `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.8 | 122.6 | 122.0 | 122.3 |
+| post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 119.6 ps, both | 123.0 ps, both | 122.1 ps, both | 122.3 ps, both |
+| post-divider, shortest select pulse taken | schematic |  | 0.8 ns | 0.9 ns | 0.8 ns | 0.9 ns | 0.8 ns |
+| post-divider, longest select pulse dropped | schematic |  | none | 0.8 ns | none | 0.8 ns | none |
+| post-divider supply current | schematic |  | 5.98 mA | 4.82 mA | 7.24 mA | 5.02 mA | 6.12 mA |
+| `divider_chain`, `f_max_ghz` (at ss_1p14v_m40c also the project row `divider_chain_cold`) | schematic | at least 4.8 GHz | 5.6 | 4.8 | 5.6 | 5.0 | 5.6 |
+| `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 347.5 | 473.1 | 253.4 | 491.8 | 301.0 |
+| `supply_pushing` (stretch), `mhz_per_v` | extracted | at most 50 MHz/V | 8.90 |  |  |  |  |
+| `logic_bench`, `failures` | model at tt | 0 | 0 |  |  |  |  |
+| `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896, 3.896 |  |  |  |  |
+| `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 |  |  |  |  |
+| `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.746, 0.098 ns |  |  |  |  |
+| `logic_route`, `route_violations` | routed logic | 0 | 0 |  |  |  |  |
 
 The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
 
-The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner, runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes (a correction of +0.27, +2.55 and -4.33 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of 74a693f), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop runs, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock from codes that two short open-loop runs of the same deck find: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes (a correction of +0.02, +2.29 and -4.61 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of f1a11e5), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The crossings of the ranges were each run once by hand with `make crossings` (`benches/crossings.py`, on commit 2274ef8 with the varactor change, before the bias filter): at ss devices, 1.14 V, -40 C; ff devices, 1.14 V, 125 C; and tt devices with wcs and with bcs passives. Every block bench and the banks rows worked there, except the post-divider at ff, 1.14 V, 125 C (106.8 ps, kept as a project row and listed in `signoff/pending`), the TSPC benches at ss and -40 C, which found no operating point until they got an `rshunt` of 1e12 ohm, and the detector's 1 ps sign test at ff, 1.14 V, 125 C, whose threshold sits at -4.5 ps. They have not been run again since the core was drawn: `make crossings` simulates the schematic core, and the extracted core has been run only at the three corners of the specification.
+The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings` (`benches/crossings.py`, every block bench at the crossings of `benches/crossings.toml`, which also hold tt devices with wcs and with bcs passives) was last run by hand on 2274ef8, on the schematic core before the feedback divider and the post-divider were redesigned, and has not been run since.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (`model/jitter_budget.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges, with an assumed reference floor of -150 dBc/Hz. The noiseless limit cycle is listed apart and is not random jitter. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
 The plots are made by `make plots` (`scripts/plots.py`) from the runs named in their titles: `doc/tuning_curves.png` from `make banks-sweep` on the extracted core at the three corners (by hand on 74a693f), and `doc/lock_transient.png` from the loop bench's folder of the CI run of 74a693f at typical, where the model and the transistors correct half of the 48 ps step in 35.58 and 35.95 ns.
 
-CI time: the CI run of 546766f took 47 minutes on all 8 cores of this machine (tests, drawing and extraction and `signoff/dco_core.toml` in about 2 minutes, the spec stage of `signoff/hohlok.toml` in 27 and its faults in 19), 17 minutes over the 30-minute aim. The spec stage is led by the loop bench, about 30 CPU minutes a corner (the fit 4, two open-loop runs 9, then both gears' ten-cycle runs of about 8 side by side), and the routed logic's flow takes 11.5 minutes on one core. The time on a 2-core machine was not measured for this state. Its runs, taken one at a time, add up to about 153 minutes of wall time in this CI run, and the loop bench's second thread adds about 25 CPU minutes, so the spec stage on two cores comes to about 90 minutes; with the faults stage (22 minutes on two cores for 91e3797, whose faults were the same) and the rest, about 115 minutes against CI's 120. The CI run of 91e3797, with the schematic core, measured 105 minutes held to 2 cores.
+### Feedback chain
+
+`cml_div2` takes the feedback buffer's output through 384 fF of `cap_cmim` a side, and its clock pairs' gates are biased at 0.73 of vdd through 10 kohm. Fed directly, at the buffer's common mode of vdd minus a VGS (0.53 V at ss_1p14v_m40c), its tails had no headroom and there was no feedback clock at that corner. The `chain` bench (`benches/chain.sp`) drives the tank nodes with ideal antiphase sines of 0.4 V peak and steps them through 3.4, 3.8, 4.2, 4.5, 4.8, 5.0, 5.2 and 5.6 GHz in one run, phase-continuous, through the real `dco_buffer`, `cml_div2`, `cml_to_cmos` and `tspc_div16` with their loads and `bias_rppd`. `f_max_ghz` is the highest step at which every feedback period of that step and every step below holds exactly 32 oscillator cycles, so 5.6 reads as at least 5.6 GHz; a run that cannot tell prints no figure. At the slow corners `cml_to_cmos` sets the margin: in a run by hand with waveforms at ss_1p14v_125c the divider still toggled at 5.2 GHz while `clk2g` missed edges.
+
+The headroom of each stacked stage, from the block bench (`make bench-cml_div2 CORNER=...`, tank sines through the real `dco_buffer`, `bias_rppd`, 4 GHz), run by hand on 3a02748:
+
+| Figure | ss_1p14v_m40c (1.14 V) | tt_1p20v_25c (1.20 V) | ff_1p14v_125c (1.14 V) |
+|---|---|---|---|
+| buffer output common mode, swing | 0.532, 0.320 V | 0.667, 0.294 V | 0.718, 0.260 V |
+| buffer current sink, least VDS against VDSAT | 0.371 against 0.278 V | 0.519 against 0.325 V | 0.587 against 0.400 V |
+| buffer follower, least VDS against VDSAT | 0.449 against 0.111 V | 0.387 against 0.138 V | 0.293 against 0.172 V |
+| divider clock common mode, swing | 0.828, 0.292 V | 0.871, 0.266 V | 0.828, 0.232 V |
+| latch tail node, least voltage against the tail's VDSAT | 0.130 against 0.278 V | 0.216 against 0.325 V | 0.264 against 0.400 V |
+| tail current at the operating point | 362 uA | 447 uA | 429 uA |
+| clock pair, least VDS against VDSAT | 0.073 against 0.179 V | 0.082 against 0.216 V | 0.082 against 0.240 V |
+| track pair, least VDS against VDSAT | 0.147 against 0.147 V | 0.114 against 0.176 V | 0.146 against 0.206 V |
+| divider swing, output low | 0.514, 0.537 V | 0.525, 0.576 V | 0.412, 0.631 V |
+| `cml_to_cmos` input swing, trip point | 0.476, 0.580 V | 0.473, 0.621 V | 0.366, 0.601 V |
+| `clk2g` and `fb` | rail to rail | rail to rail | rail to rail |
+
+The latches' tails run below saturation at every corner, because the data pairs' sources sit about 0.75 V below vdd at slow devices and -40 C. The current holds and the swing meets what `cml_to_cmos` needs, but the divider's current then depends on its supply; a latch stack that gives the tail its headroom is not built.
+
+### Post-divider
+
+The select flops launch on the rising edge of a full-swing `clk4`, made from `c4` by a differential stage and two inverters, and each select bit enters CML through a latch clocked by `clk4` itself, open while `clk4` is low, ahead of the first retiming latches. Hold across the CMOS-to-CML boundary is the flops' clock-to-q on that same clock (at least 140 ps, at ff_1p26v_m40c), and the entry latches open at least 190 ps after the select settles. Every tail takes its bias from a replica of half a latch whose amplifier sets a unit swing of a third of vdd (0.369 to 0.427 V over the corners, where the earlier VGS/R reference gave 0.372 to 0.509 V). The post-divider's deck also switches back to back, 4.0, 2.0, 1.0 and 4.0 GHz with the changes 0.9 ns apart, and requests 2.0 GHz for 1.0, 0.8, 1.2 and 0.9 ns: the shortest pulse taken and the longest dropped are in the table, and a select value must stand for 1.0 ns to be taken at every corner. A shorter one is dropped cleanly, never cut into the output.
+
+CI time: the CI run of f1a11e5, held to two cores of this machine (`taskset -c 0,1`, on a clean clone with an empty HOME, nothing else running), took 102 minutes (6109 s), 2 minutes over the 100 that leave a 2-core machine its margin under CI's 120. The tests took 56 s, the drawing and extraction 5 s, `signoff/dco_core.toml` 20 s, and `signoff/hohlok.toml` 6027 s: its spec stage 5479 s and its faults stage 548 s. In the spec stage the banks bench's 24 runs took about 18 minutes, the model bench's three corners about 12, the loop bench's three corners about 44 (each corner's fit, two open-loop runs and two ten-cycle runs of 7 to 9 CPU minutes), and the post-divider, chain, retiming, logic, pushing and flow benches the remaining 17. Against the 118 minutes of c372a75 held to two cores, the faults stage fell from 25 to 9 minutes, because the proportional-varactor fault aims at the project row `limit_cycle_typical` and runs the model bench at one corner instead of three, and the divider fault at `divider_chain_cold`, one corner of the chain deck. The model and loop benches now run their independent simulations side by side (the fit's chain, bias and detector runs, the jitter budget's device noise beside its edge paths, the cold starts beside the budget), and the loop bench starts its open-loop runs once the fit's DCO points are done; this fills a second core where one is free, but does not cut CPU time. The spec stage grew by the chain deck at five corners (about 1.7 CPU minutes a corner) and two more corners of the post-divider deck (about 2.8 each), less the retired crossing bench. The 2-minute excess is listed in `signoff/pending`. On all 8 cores the CI time was not measured for this state.
 
 ## Drawn DCO core
 
@@ -90,13 +120,13 @@ The extraction sets the kit's post-layout device model, which gives the 0.13 um 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the three corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The drawn core needs KLayout's Python module (`klayout`, installed by `.ci/run` from PyPI) and the Magic and Netgen that `signoff` runs. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Verilator 5.036 or newer (the bring-up code's testbench), Yosys with `read_slang` and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` (the routed logic), Python 3 with NumPy, pytest and matplotlib, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/hohlok.toml` runs every bench at the corners of the specification and holds each figure to its limit. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The drawn core needs KLayout's Python module (`klayout`, installed by `.ci/run` from PyPI) and the Magic and Netgen that `signoff` runs. Other tools are ngspice 45 with XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog, Verilator 5.036 or newer (the bring-up code's testbench), Yosys with `read_slang` and OpenROAD-flow-scripts with the ihp-sg13g2 platform under `$FLOW_HOME` (the routed logic), Python 3 with NumPy, pytest and matplotlib, and the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs what a registry serves and stops with a message when one of the others is missing.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at the three corners (about 47 minutes on 8 cores) |
+| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (102 minutes held to two cores in the CI run of f1a11e5) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
 Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core, whose operating point at typical is not found at present, see the design failures), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
@@ -179,7 +209,7 @@ Verilator runs the model from a copy in `build/sw/model/` patched in two places,
 | `spice/` | one subcircuit a block, and the upper levels `dco_osc` and `hohlok_analog` |
 | `rtl/` | the logic, `hohlok_logic` and its blocks, and the loop filter's co-simulation wrapper |
 | `model/` | the real-number models, their fit (`fit.py`), runs (`run.py`), the jitter budget (`jitter_budget.py`) and the logic bench's typical parameters (`params/`, generated) |
-| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `postdiv_crossing.py`, `pushing.sp`), the transistor loop (`loop.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
+| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `chain.sp`, `pushing.sp`), the transistor loop (`loop.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
 | `tests/` | tests of the measurement code, fit, model and budget, the logic's unit benches (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and deliberate test bugs (`faults/`) |
 | `signoff/` | the locked limits, the configurations of the IP and of the drawn core, and the list of open items |
 | `doc/` | datasheet, design review, design failures and plots |
