@@ -186,6 +186,9 @@ One command for both gears
 CI time on two cores
    With both gears as benches at every corner, CI ran six 100-cycle transistor runs of up to 85 CPU minutes each. A machine with two cores runs the banks bench first (24 runs), then those six runs two at a time, which comes to over four hours against CI's two. Each run costs about 4 s of CPU a nanosecond (10 ns of the loop deck at typical: 2034 time points at the 5 ps limit, 3.5 Newton iterations each, 89 % of it in loading about 900 PSP devices). Device bypass left that unchanged, and a reltol of 2e-3 cut the iterations by 3 %. Both loop benches now make their runs at typical alone and fail at ss and ff with that reason, listed in ``signoff/pending``. The two-run form of the specification is what will stand in at those corners.
 
+Five corners on two cores
+   With the two crossings at low supply locked for the CMOS and CML blocks, CI added the chain deck at five corners and two corners each of the post-divider and retiming decks. The faults stage fell from 25 to 9 minutes held to two cores, since the proportional-varactor fault now aims at ``limit_cycle_typical`` and the divider fault at ``divider_chain_cold``, one corner each, and the model and loop benches run their independent simulations side by side. The CI run of f1a11e5 still took 102 minutes held to two cores, 2 over the 100 the project holds for a 2-core machine (listed in ``signoff/pending``). Shortening the banks bench's frequency window from 24 to 19 cycles saved 10 to 15 % of its time with the band edges within 0.04 MHz, but made the fine and proportional steps, which are differences of two frequencies, noisier by up to 3 % (runs by hand at tt and ss), and was not adopted. A shorter settling time before the loop bench's open-loop window was not tried, since the frequency still drifts by about 0.13 MHz between 14 and 62 ns in the open-loop runs at typical (a run by hand of the loop bench on 3a244e4).
+
 Tracking gear at ss_1p14v_125c
    The tracking-gear run at ss_1p14v_125c ran through but held only 23 cycles: from the 48 ps start it settled in 616 ns, 77 of the 100 cycles, against the estimate of about 30 cycles. Not fixed; no row judges the tracking gear at ss yet, and the typical row is open.
 
