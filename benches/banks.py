@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from ngrun import cells_netlist, prepare, spiceinit  # noqa: E402
 from measure import compose_bands  # noqa: E402
 
-CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer"]
+CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer", "bias_rppd"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # settling, then the window for frequency, amplitude and stress
@@ -96,14 +96,15 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
         "vcore vdd_core 0 {vdd}",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        "vvar vvar_source 0 0.9",
-        "rvar vvar_source vvar 5",
         "",
-        "* bias in place of bias_rppd: one pair unit as the vbp replica, the 100 uA reference device for vb",
-        "xmp vbp vbp vdd_core vdd_core sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
-        "ip vbp vss 200u",
-        "xmn vb vb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "in vdd vb 100u",
+        "* the oscillator's own bias, enabled, on the core's supply: vbp from the pair replica,",
+        "* vvar from its regulator, vb for the buffers and their next stages",
+        "xen en vdd_core vss sg13g2_tiehi",
+        "xbias en vbn vbp_bias vb vvar vdd_core vss bias_rppd",
+        "* vbp reaches the pair through rbp; the start-up gain's second run opens rbp and",
+        "* closes rcut, which pulls the pair's gates to the supply and leaves vvar and vb in place",
+        "rbp vbp_bias vbp 1m",
+        "rcut vdd_core vbp 1e12",
         "",
         "* codes through 1 kohm, set between runs",
     ]
@@ -162,8 +163,8 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
 
     # The start-up gain is the pair's negative conductance over the loss of the loaded tank,
     # both taken at the tank's resonance from the differential admittance at the operating
-    # point. The loss is measured with the pair cut off (replica current removed, so its gates
-    # rise to the supply), and the pair's conductance is the drop from that to the admittance
+    # point. The loss is measured with the pair cut off (its gates taken from the bias and
+    # pulled to the supply), and the pair's conductance is the drop from that to the admittance
     # with the pair biased.
     lines += alter_lines(63, 127, 0, vdd)
     lines += [
@@ -175,7 +176,8 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
         "let y_im = imag(y)",
         "meas ac g_on find y_re when y_im=0 cross=1 >> measures.log",
         'set g_on_value = "$&g_on"',
-        "alter ip dc = 0",
+        "alter rbp = 1e12",
+        "alter rcut = 1m",
         "ac lin 301 2.5g 5.5g",
         "let y = 1 / (v(tank_p) - v(tank_n))",
         "let y_re = real(y)",

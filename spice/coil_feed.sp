@@ -1,8 +1,15 @@
 .subckt coil_feed a b
 
-* q = coil_q is taken at 8 GHz, where this coil resonates with the node at b
+* loss split in two, so that the dc current through the coil drops only its metal resistance:
+* rdc for about 1 mm of 10 um TopMetal2 (two turns, 11 mohm/sq) and its underpass, with aluminium's
+* tempco, and rp across the inductance, whose share of the series loss grows as f^2 and makes
+* up q = coil_q at 8 GHz, where this coil resonates with the node at b
+.param x = {6.2832*8e9*1.15e-9}
+.param rac = {x/coil_q - 1.2}
+.param rpar = {(x*x + sqrt(x*x*x*x - 4*rac*rac*x*x))/(2*rac)}
 l1 a 1 1.15n
-r1 1 b {6.2832*8e9*1.15e-9/coil_q}
+rp a 1 {rpar}
+rdc 1 b 1.2 tc1=3.5e-3
 
 * substrate capacitance, estimated, to the global ground
 c1 a 0 15f

@@ -101,33 +101,34 @@ xb5 bias5 coarse5 vdd vss sg13g2_inv_1
 
 * fine bank, from vvar, with each bit's two varactors on one driven node
 * drivers sized with each bit's well and varactor load, so that the bits of a carry switch together
-* Units are 1.5 um in the standard model. On the drawn core the kit's post-layout model
-* (pre_layout=0, which the extraction sets) gives about half the step of the pre-layout one,
-* and 0.68 um units gave 119 kHz at typical there, which closed the overlap at the bit-5
-* carry; 1.5 um restores about 250 kHz at 4.0 GHz on the extracted core. The rf mode's internal gate node stopped transients with a time step too small.
-xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* Every varactor takes the kit's post-layout setting (pre_layout=0), the one that extraction
+* writes, so that the schematic and the drawn core differ by their wiring alone; the pre-layout
+* setting gives about twice the step. 0.68 um units gave 119 kHz at typical, which closed the
+* overlap at the bit-5 carry; 1.5 um units give about 250 kHz at 4.0 GHz. The rf mode's
+* internal gate node stopped transients with a time step too small.
+xvp0 drive0 tank_p drive0 drive0 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn0 drive0 tank_n drive0 drive0 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf0 drive0 fine0 vvar vss sg13g2_buf_1
-xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp1 drive1 tank_p drive1 drive1 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn1 drive1 tank_n drive1 drive1 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=2 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf1 drive1 fine1 vvar vss sg13g2_buf_1
-xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp2 drive2 tank_p drive2 drive2 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn2 drive2 tank_n drive2 drive2 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf2 drive2 fine2 vvar vss sg13g2_buf_1
-xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp3 drive3 tank_p drive3 drive3 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn3 drive3 tank_n drive3 drive3 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=8 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf3 drive3 fine3 vvar vss sg13g2_buf_2
-xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=16 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=16 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp4 drive4 tank_p drive4 drive4 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=16 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn4 drive4 tank_n drive4 drive4 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=16 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf4 drive4 fine4 vvar vss sg13g2_buf_4
-xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=32 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=32 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp5 drive5 tank_p drive5 drive5 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=32 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn5 drive5 tank_n drive5 drive5 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=32 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf5 drive5 fine5 vvar vss sg13g2_buf_8
-xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=64 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=1.5u l=0.13u ng=1 m=64 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvp6 drive6 tank_p drive6 drive6 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=64 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xvn6 drive6 tank_n drive6 drive6 sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=64 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xf6 drive6 fine6 vvar vss sg13g2_buf_16
 
 * proportional varactor, four fine units for the 1 MHz step
-xpp prop tank_p prop prop sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xpn prop tank_n prop prop sg13_lv_pmos w=1.5u l=0.13u ng=1 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpp prop tank_p prop prop sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpn prop tank_n prop prop sg13_lv_pmos w=1.5u l=0.13u ng=1 pre_layout=0 m=4 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends
