@@ -42,10 +42,10 @@ xcb vb vss cap_cmim w=50u l=50u
 
 * oscillator pair replica
 * one pair unit (4u/0.13u, two fingers) at 200 uA, vsg near 0.79 V at tt_1p20v_25c
-* Its source sits below vdd by what the feed coil's 1.2 ohm drops at the oscillating core's
-* average 19.4 mA at tt_1p20v_25c (about 23 mV, 97 units of replica current), so the pair's source
-* node cs and the replica's see the same vsg: 4u/1.6u is near 120 ohm.
-xrrep vdd replica_source vss rppd w=4u l=1.6u b=0
+* Its source sits below vdd by what the feed coil and its resistor (1.2 and 3.6 ohm) drop at the
+* oscillating core's average 19.4 mA at tt_1p20v_25c, about 100 units of replica current, so the
+* pair's source node cs and the replica's see the same vsg: 2u/3.5u is near 490 ohm.
+xrrep vdd replica_source vss rppd w=2u l=3.5u b=0
 xbp1 replica replica replica_source replica_source sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xbp2 replica ref vss vss sg13_lv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=11
 xcbp vdd replica cap_cmim w=36u l=36u

@@ -9,7 +9,13 @@
 .param rpar = {(x*x + sqrt(x*x*x*x - 4*rac*rac*x*x))/(2*rac)}
 l1 a 1 1.15n
 rp a 1 {rpar}
-rdc 1 b 1.2 tc1=3.5e-3
+rdc 1 2 1.2 tc1=3.5e-3
+
+* feed resistor, beside the coil
+* 3.6 ohm drops about 70 mV at the oscillating core's 19.4 mA, and the pair replica drops the
+* same, so vbp sits that much lower at the same current. The pair's gate to drain peak is vbp plus
+* about 1.85 times the amplitude, and without it reached 1.69 V at ff_1p26v_m40c.
+xrfeed 2 b 0 rppd w=56u l=0.5u b=0
 
 * substrate capacitance, estimated, to the global ground
 c1 a 0 15f
