@@ -3,7 +3,7 @@
 crossing corners of benches/crossings.toml, outside CI.
 
 usage: crossings.py [--corners NAME ...] [--benches NAME ...] [--jobs N] [--out DIR]
-                    [--table-only]
+                    [--extracted NETLIST] [--table-only]
 
 Each run has its own folder under build/crossings/BENCH/CORNER.  The table
 goes to build/crossings/table.md and every figure to results.json beside it.
@@ -29,7 +29,8 @@ import ngrun  # noqa: E402
 
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 CONFIG = ROOT / "signoff" / "hohlok.toml"
-BANKS_CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer"]
+BANKS_CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer", "bias_rppd"]
+CORE_INCLUDE = re.compile(r"^(\.include\s+)spice/dco_core\.sp\s*$", re.MULTILINE | re.IGNORECASE)
 TIMEOUT = 3600
 
 # pass checks: bench -> (figure, min, max, reason)
@@ -114,29 +115,36 @@ def cell_schematics():
     return {cell["name"]: ROOT / cell["schematic"] for cell in config["cell"]}
 
 
-def wrapped_deck(deck, run_dir):
-    """A deck written for signoff gets the header and every cell, as signoff gives them."""
+def wrapped_deck(deck, run_dir, extracted=None):
+    """A deck written for signoff gets the header and every cell, as signoff gives them.
+    With extracted, that netlist of dco_core takes the schematic's place in either form."""
     text = deck.read_text()
     if re.search(r"^\.include\s+header\.spice\s*$", text, re.MULTILINE | re.IGNORECASE):
-        return deck
+        if not extracted or not CORE_INCLUDE.search(text):
+            return deck
+        target = Path(run_dir) / deck.name
+        target.write_text(CORE_INCLUDE.sub(lambda match: match.group(1) + str(extracted), text))
+        return target
     title, _, body = text.partition("\n")
+    schematics = cell_schematics()
+    if extracted:
+        schematics["dco_core"] = Path(extracted)
     includes = [".include header.spice"]
-    includes += [f".include {path}" for path in cell_schematics().values()]
+    includes += [f".include {path}" for path in schematics.values()]
     target = Path(run_dir) / deck.name
     target.write_text(title + "\n" + "\n".join(includes) + "\n" + body)
     return target
 
 
-def run_deck(deck, run_dir):
-    log, cpu = ngrun.run_timed(wrapped_deck(deck, run_dir), run_dir, TIMEOUT)
+def run_deck(deck, run_dir, extracted=None):
+    log, cpu = ngrun.run_timed(wrapped_deck(deck, run_dir, extracted), run_dir, TIMEOUT)
     return ngrun.figures(log), cpu
 
 
-def run_banks(entry, run_dir):
+def run_banks(entry, run_dir, extracted=None):
     header = run_dir / "header.spice"
     netlist = run_dir / "netlist.spice"
-    netlist.write_text("".join(
-        (ROOT / "spice" / f"{cell}.sp").read_text() for cell in BANKS_CELLS))
+    netlist.write_text(ngrun.cells_netlist(BANKS_CELLS, extracted))
     env = dict(os.environ, OMP_NUM_THREADS="1",
                SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(run_dir), SIGNOFF_CORNER=entry["name"],
@@ -173,21 +181,24 @@ def verdict_of(result):
     return "pass" if all(c["ok"] for c in checks) else "check missed"
 
 
-def one(job, out):
+def one(job, out, extracted=None):
     bench, kind, path, corner = job
     run_dir = out / bench / corner
-    result = {"bench": bench, "corner": corner, "figures": {}, "cpu_s": None, "error": None}
+    result = {"bench": bench, "corner": corner, "figures": {}, "cpu_s": None, "error": None,
+              "core": "extracted" if extracted else "schematic"}
     try:
         entry = corner_entry(corner)
         if run_dir.exists():
             shutil.rmtree(run_dir)
         result["spice"] = spice_digest()
         result["bench_digest"] = hashlib.sha1(path.read_bytes()).hexdigest()[:10]
+        if extracted:
+            result["core_digest"] = hashlib.sha1(Path(extracted).read_bytes()).hexdigest()[:10]
         ngrun.prepare_entry(run_dir, entry)
         if kind == "banks":
-            values, cpu = run_banks(entry, run_dir)
+            values, cpu = run_banks(entry, run_dir, extracted)
         else:
-            values, cpu = run_deck(path, run_dir)
+            values, cpu = run_deck(path, run_dir, extracted)
         if not values:
             raise RuntimeError(f"{bench} printed no figure (see {run_dir})")
         result["figures"] = values
@@ -267,6 +278,9 @@ def table(results, corners, bench_names):
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("| spice/ digest | " + " | ".join(
             (r or {}).get("spice") or "-" for r in rows) + " |")
+        lines.append("| dco_core | " + " | ".join(
+            "-" if not r else r.get("core", "schematic") + (
+                f" ({r['core_digest']})" if r.get("core_digest") else "") for r in rows) + " |")
         lines.append("| bench digest | " + " | ".join(
             (r or {}).get("bench_digest") or "-" for r in rows) + " |")
         lines.append("| CPU (s) | " + " | ".join(
@@ -305,6 +319,8 @@ def main():
     parser.add_argument("--benches", nargs="+", default=names, choices=names)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--extracted", help="this netlist of dco_core in place of its schematic "
+                        "(make extract writes build/extracted/dco_core_merged.spice)")
     parser.add_argument("--table-only", action="store_true",
                         help="rewrite the table from results.json without running")
     args = parser.parse_args()
@@ -315,12 +331,14 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     for corner in args.corners:
         corner_entry(corner)
+    if args.extracted and not Path(args.extracted).is_file():
+        sys.exit(f"crossings: no netlist {args.extracted}")
     chosen = [b for b in every if b[0] in args.benches]
     work = [(bench, kind, path, corner) for bench, kind, path in chosen for corner in args.corners]
     results = []
     if not args.table_only:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            results = list(pool.map(lambda job: one(job, out), work))
+            results = list(pool.map(lambda job: one(job, out, args.extracted), work))
 
     # earlier runs of other benches or corners stay in the table, each with its spice/ digest
     store = out / "results.json"
