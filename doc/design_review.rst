@@ -208,8 +208,8 @@ These cases were found by reading the IP as built (every netlist, the core's lay
    * - B5
      - ``coil_feed``'s series resistance, set for its Q at 8 GHz (4.8 to 5.8 ohm), also acts at DC: 72 to 89 mV at 15.4 mA, so ``cs`` sits lower than the ``vbp`` replica assumes, and the start-up margin at ss (2.19) rests on that.
      - medium
-     - A coil model with a DC resistance and a loss that grows with frequency, and the replica referred to ``cs``.
-     - ``dco_startup`` and the amplitude at every corner with the corrected model. Later work, not built yet.
+     - A coil model with a DC resistance and a loss that grows with frequency, and the replica referred to ``cs``. With the corrected coil the pair's gate to drain peak reached 1.69 V at ff_1p26v_m40c, so a 3.6 ohm feed resistor sits beside the coil and the replica's source resistor drops what the feed drops at the core's current.
+     - ``dco_startup``, ``gate_stress`` and the amplitude at every corner with the corrected model, on the banks bench with ``bias_rppd`` in place of the ideal bias. Built. By hand on the extracted core at a37cc2e, at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c: start-up gain 3.65, 2.47, 5.22, 3.62 and 3.37, smallest amplitude 0.574, 0.530, 0.593, 0.589 and 0.507 V, gate peak at most 1.583 V (at ff_1p26v_m40c).
    * - B6
      - The loop deck's operating point on the schematic core is singular at ``xtop.clk2g``: ``cml_to_cmos`` is exactly symmetric, its cross-coupled pair has a metastable DC solution, and gmin stepping passes through it.
      - medium
@@ -259,4 +259,4 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The schematic core's fine and proportional steps are about twice the extracted core's (564 against 252 kHz at typical), because extraction sets the kit's post-layout device model.
      - medium
      - The same device model setting in the schematic's varactors, so that schematic and layout differ by wiring alone.
-     - The banks bench on both, side by side. Later work, not built yet.
+     - The banks bench on both, side by side at typical, in the README. Built. At a37cc2e the fine step is 281.7 kHz on the schematic and 246.8 kHz on the extracted core, both with the wiring estimate, a ratio of 0.876 against the 0.869 that the cube of their frequency ratio predicts.

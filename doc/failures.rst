@@ -10,7 +10,7 @@ Start-up against the power budget
    Without a tail source the pair's gm is set by its own size, and at ss_1p14v_125c with a coil Q of 10 and coarse 63 a pair sized for 9 mW gave a start-up gain below 2. The pair was sized for the gain, and the core now draws about 15.4 mA (18.5 mW) at typical. The power row of the whole loop still holds, and the DCO's share is noted against its budget.
 
 Gate stress
-   With no tail the swing grew to about 1 V single-ended, and the gates, varactors and switches saw more than 1.65 V. PMOS diodes across the tank now conduct once the differential swing passes a threshold and hold the single-ended amplitude near 0.5 V, which gives a peak gate voltage of 1.59 V at ff_1p26v_m40c.
+   With no tail the swing grew to about 1 V single-ended, and the gates, varactors and switches saw more than 1.65 V. PMOS diodes across the tank now conduct once the differential swing passes a threshold and hold the single-ended amplitude near 0.5 V, which gave a peak gate voltage of 1.59 V at ff_1p26v_m40c with the feed model of that time (see the feed coil's loss at DC below).
 
 Varactors in the kit's RF mode
    The fine and proportional varactors were w=0.15u units of sg13_lv_pmos in the kit's RF mode. That mode adds 0.48 um to each finger's charge width and uses the non-quasi-static model with internal gate and bulk nodes. The banks bench at ff_1p26v_m40c (samples 2 to 8, within 40 ps) and the closed transistor loop at ff and at typical stopped at those nodes with a time step too small, and the 250 kHz step rested on the extra width: a unit shows 0.86 fF at 0 V in the RF mode and 0.16 fF in the standard model. The varactors are now in the standard model at w=0.68u, a width set from the C-V bench of one unit (``benches/blocks/varactor_cv.sp``) for 0.34 fF of large-signal step over a 0.5 V swing at typical. The banks bench then gives a fine step of 251 kHz and a proportional step of 1.02 MHz at 4.0 GHz, and all eight mismatch samples run at every corner. The earlier trial of the quasi-static model (below, under the closed loop) kept the 0.15u unit, which is why its fine range fell to a fifth.
@@ -47,6 +47,15 @@ Rules met drawing the compact core
 
 Unequal tank nodes on the compact core
    The ``cs`` riser ran under ``tank_p`` alone and gave it 4.6 fF more coupling to ``cs`` than ``tank_n``. A mirrored TopMetal1 stub under ``tank_n`` evens the two.
+
+The feed coil's loss at DC
+   The feed coil was a pi model whose series resistance was set for its Q at 8 GHz (4.8 to 5.8 ohm over the coil Q range), and that resistance also carried the core's DC current, so ``cs`` sat 72 to 89 mV below the supply while the ``vbp`` replica's source sat at the supply. The pair ran at less overdrive than its replica, and the amplitude and start-up gain rested on a drop that no coil has. The coil model now has a DC resistance of 1.2 ohm (about 1 mm of 10 um TopMetal2 and its underpass, with aluminium's tempco) and a parallel loss across the inductance that makes up the Q at 8 GHz, and the replica's source sits behind an ``rppd`` that drops what the feed drops at the core's current.
+
+Gate stress with the corrected feed
+   With the corrected feed the core drew 19.4 mA at typical against 15.4 mA, and the single-ended amplitude rose from 0.535 to 0.59 V. The peak across the pair's gate and drain, which is ``vbp`` plus about 1.85 times the amplitude, reached 1.690 V at ff_1p26v_m40c against the 1.65 V of ``gate_stress`` (banks bench by hand on the extracted core). A replica current 18 % lower gave 1.687 V, because ``vbp`` rose by what the amplitude fell. Limiters half as wide again gave 1.546 V but lowered the band top by 72 MHz, which the 32 MHz of margin at ss_1p14v_125c cannot take. Fixed with a 3.6 ohm feed resistor beside the coil and the replica's source resistor raised to match, so ``cs`` and ``vbp`` sit 70 mV lower at the same current: 1.583 V at ff, with a start-up gain of 2.47 at ss_1p14v_125c and the band top there at 4.132 GHz (banks bench by hand on the extracted core at a37cc2e).
+
+The schematic's varactors at the pre-layout setting
+   Magic writes ``pre_layout=0`` on every device, and the schematic's varactors kept the kit's default pre-layout setting, so the schematic's fine and proportional steps were about twice the drawn core's (581 against 259 kHz at typical). The schematic's varactors now carry ``pre_layout=0``. At typical the schematic gives 281.7 kHz of fine step and the extracted core 246.8 kHz (banks bench by hand at a37cc2e, both with the wiring estimate), a ratio of 0.876 against the 0.869 that the cube of their frequency ratio at coarse 32 predicts, so the two differ by the drawn core's wiring capacitance alone.
 
 No operating point for the loop deck at ss on the extracted core
    In the first CI run with the extracted core in the loop, the loop bench stopped at ss_1p14v_125c before its first open-loop run: the transient's operating point failed in gmin and source stepping, with singular-matrix warnings at the divider's clock node. The same deck with the schematic core found its operating point, and the extracted core has no node without a DC path other than the resistor bodies that Magic ties off with 1e15 ohm (tying those with 1 Gohm did not help). The CML divider ring and the cross-coupled pair each have a singular balance point, and the extracted capacitances moved Newton's path onto it. The loop deck now sets ``rshunt=1e12`` (1 pA a volt on every node, far below every bias current), and the operating point was found at once (a run by hand of the loop bench at ss_1p14v_125c on the extracted core).

@@ -121,18 +121,21 @@ The extraction gives capacitance only, so the inductance and resistance of the t
 
 `make extract` writes Magic's netlist and merges each device's parallel fingers (`scripts/merge_extracted.py`), and both configurations simulate that netlist. `signoff run signoff/dco_core.toml -j 4` on the working tree of 176091d: DRC without a violation, LVS match, the layout fault caught, `core_wiring_inductance` 26.05 pH, `core_band_top` 4.232, 4.140 and 4.317 GHz at tt, ss and ff (extracted layout with the wiring estimate), SIGNOFF PASS.
 
-The banks bench at typical, run by hand on 176091d (`benches/banks.py --corner tt_1p20v_25c`, with `--no-wiring` for the first two columns and `--extracted build/extracted/dco_core_merged.spice` for the last two):
+The banks bench at typical, run by hand on a37cc2e (`benches/banks.py --corner tt_1p20v_25c`, with `--no-wiring` for the columns without the wiring's inductance and `--extracted build/extracted/dco_core_merged.spice` for the extracted core). Schematic and drawn core have the same device model setting (`pre_layout=0`, which the extraction writes), so they differ by the drawn core's wiring alone:
 
-| Figure | schematic | extracted, without the wiring's inductance | extracted, with it |
-|---|---|---|---|
-| band edges `f_low_ghz`, `f_high_ghz` | 3.683, 4.519 GHz | 3.645, 4.278 GHz | 3.605, 4.232 GHz |
-| fine step at coarse 32 | 581 kHz | 262 kHz | 259 kHz |
-| proportional step at coarse 32 | 2366 kHz | 1062 kHz | 1027 kHz |
-| start-up gain | 3.20 | 3.14 | 3.16 |
-| amplitude, smallest over the runs | 0.535 V | 0.534 V | 0.534 V |
-| overlap of the bands | 83.4 % | 64.5 % | 64.4 % |
+| Figure | schematic, without the wiring's inductance | schematic, with it | extracted, without it | extracted, with it |
+|---|---|---|---|---|
+| band edges `f_low_ghz`, `f_high_ghz` | 3.746, 4.571 GHz | 3.706, 4.522 GHz | 3.638, 4.259 GHz | 3.598, 4.213 GHz |
+| frequency at coarse 32, fine 0 | 4.110 GHz | 4.066 GHz | 3.922 GHz | 3.880 GHz |
+| fine step at coarse 32 | 284.9 kHz | 281.7 kHz | 249.6 kHz | 246.8 kHz |
+| proportional step at coarse 32 | 1147 kHz | 1126 kHz | 1007 kHz | 1004 kHz |
+| start-up gain | 3.83 | 3.85 | 3.63 | 3.65 |
+| amplitude, smallest over the runs | 0.577 V | 0.577 V | 0.573 V | 0.574 V |
+| overlap of the bands | 63.7 % | 63.8 % | 63.0 % | 63.1 % |
 
-The wiring's 26 pH lowers the band by about 1.1 %, and its 43 mohm is about 1.6 % of the coil's series loss at coil_q 11 (2.7 ohm at 4.0 GHz). The extraction sets the kit's post-layout device model, which gives the 0.13 um varactors about half the step of the schematic's pre-layout model, so the fine units were sized for the extracted core and the schematic's steps are about twice the design's. The wiring adds about 190 fF to each tank node (215 fF on the strip drawn before). The tuning curves (`doc/tuning_curves.png`) are every coarse code at fine 0 and 127 on the extracted core with the wiring estimate (`make banks-sweep` at the three corners, by hand on 176091d). In the CI run of 6d2de2a with the extracted core in every bench, the ten-cycle acquisition run at ff failed its correction check, because the fine bits' equal drivers switched up to 2 ns apart (see the design failures); the drivers are sized with the bit's load.
+With the wiring estimate in both, the extracted core runs at 0.954 of the schematic's frequency at coarse 32, and a step that scales as the cube of the frequency then falls to 0.869 of the schematic's. The fine step falls to 0.876 and the proportional step to 0.892, so the drawn core's wiring capacitance accounts for the difference within 3 %.
+
+The wiring's 26 pH lowers the band by about 1.1 %, and its 43 mohm is about 1.6 % of the coil's series loss at coil_q 11 (2.7 ohm at 4.0 GHz). The wiring adds about 190 fF to each tank node (215 fF on the strip drawn before). The tuning curves (`doc/tuning_curves.png`) are every coarse code at fine 0 and 127 on the extracted core with the wiring estimate (`make banks-sweep` at the three corners, by hand on 176091d). In the CI run of 6d2de2a with the extracted core in every bench, the ten-cycle acquisition run at ff failed its correction check, because the fine bits' equal drivers switched up to 2 ns apart (see the design failures); the drivers are sized with the bit's load.
 
 ## Tools
 
