@@ -281,10 +281,10 @@ def loop_bench(args):
 
     # The compared model run starts from the transistor run's codes, prop state and first
     # offset, with its frequency at those codes set to the open-loop frequency measured on
-    # transistors: the fit measures the DCO with an ideal bias and stand-in loads, and at the
-    # preset codes its frequency was 2.9 MHz low at ss and 5.2 MHz high at ff against the loop
-    # deck (CI run of 5a0b23d), which drifts the phase by up to 10 ps a cycle and is a static
-    # error, not the loop's dynamics.
+    # transistors: the fit measures the DCO with stand-in loads, and at the preset codes its
+    # frequency was 2.9 MHz low at ss and 5.2 MHz high at ff against the loop deck (CI run of
+    # 5a0b23d, when the fit also had an ideal bias), which drifts the phase by up to 10 ps a
+    # cycle and is a static error, not the loop's dynamics.
     values = model_run.read_params(path)
     for gear, result in results.items():
         if result["offsets"] is None:
