@@ -239,7 +239,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The pushing deck holds ``vvar`` and the bias fixed and gives 8.90 MHz/V. In the loop deck with ``bias_rppd``, a 30 mV supply step moved the oscillator by about -42 MHz/V at the same codes.
      - high
      - Pushing from the real bias and drivers.
-     - ``supply_pushing`` from that bench. Later work, not built yet.
+     - ``supply_pushing`` from the pushing bench, which now runs on ``bias_rppd``, the code buffers, the retimer's prop driver and the real feedback and output paths on the stepped supply, and prints the feedback chain's delay sensitivity (``chain_ps_per_mv``) beside it. Built. On 92e0aa0 by ``signoff sim``: -30.6 MHz/V and -0.77 ps/mV at typical, -69.4 MHz/V at ff_1p26v_m40c, where the row is not judged. Reducing the sensitivity is part of B12.
    * - B12
      - In that supply step the feedback chain's delay fell by 29 ps (about 1 ps/mV), and with the oscillator 0.75 MHz outside what the proportional path pulls, the tracking gear let the edge drift late at about 1.5 ps a cycle.
      - high

@@ -87,6 +87,9 @@ Regulator amplifier offset
 vvar under load
    A w=8u pass device let ``vvar`` drop 38 mV under the 87 uA load of the bank drivers, because the amplifier's output reached its floor. A w=40u pass device fixed the drop but cut the phase margin to 22 to 37 degrees, and a 20 kohm and 5 pF lag network from the pass gate to vdd restored at least 62 degrees.
 
+Pushing measured on an ideal bias
+   The pushing deck held ``vvar`` at 0.9 V through 5 ohm and biased the pair from an ideal 200 uA replica, and gave 1.68 MHz/V at typical on the corrected feed. Nothing in it followed the supply as ``bias_rppd`` does. Over the 120 mV of tolerance at typical, ``vbp`` moves by 106 mV, so the pair's vsg grows by 14 mV as the replica current rises with the supply, and ``vvar`` follows the supply by 0.58 V/V through its reference divider. The deck now runs on ``bias_rppd``, the code buffers, the retimer's prop driver and the real feedback and output paths, all on the stepped supply. It gives -30.6 MHz/V at tt_1p20v_25c, -7.8 at ss_1p14v_125c and -69.4 at ff_1p26v_m40c (the pushing bench by ``signoff sim``, one run at each corner, on 92e0aa0). With ``vbp`` held at a fixed vsg the typical figure was -9.1 MHz/V, and with ``vvar`` held at its nominal value -23.5 (runs by hand of the same deck), so the replica current's supply dependence is the larger share. The row is judged at typical, where it holds, and the bias was not changed. The feedback chain's delay from the tank crossing to the ``fb`` edge shortens by 0.77 ps/mV at typical (1.21 at ss_1p14v_125c, 0.49 at ff_1p26v_m40c), about half of it in ``cml_to_cmos`` and half in ``tspc_div16``. At ss_1p14v_m40c, 60 mV under that corner's supply and so outside the supply range, ``cml_to_cmos`` lost edges and the divider stopped, and the deck prints no chain figure there.
+
 postdiv
 -------
 
