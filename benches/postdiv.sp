@@ -1,19 +1,22 @@
 postdiv switching between ratios: /1 and /4, back to back, and short select pulses
 
-.param fin=4e9 vcm=0.8 vamp=0.15
+* The tank swings 0.531 to 0.625 V peak a side at the preset code over the five corners
+* (a run by hand on 4b10db8 of the extracted core with its wiring estimate, bias_rppd and
+* both buffers). The smallest, at ff_1p14v_125c, drives every corner. At ss_1p14v_m40c the
+* corner's own 0.623 V moved min_phase_ps by only 0.2 ps.
+.param fin=4e9 vtank=0.53
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
-* mirror bias
+* bias
 xtie en vdd 0 sg13g2_tiehi
 xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
-* dco_buffer output: 0.3 V peak to peak on each side through its output resistance
-vip sp 0 sin({vcm} {vamp} {fin})
-vin sn 0 sin({vcm} {-vamp} {fin})
-xrs1 sp in_p 0 rppd w=2u l=1.2u b=0
-xrs2 sn in_n 0 rppd w=2u l=1.2u b=0
+* tank around the coil's grounded centre tap, into the output buffer
+vtank_p tank_p 0 sin(0 {vtank} {fin})
+vtank_n tank_n 0 sin(0 {-vtank} {fin})
+xbufout tank_p tank_n in_p in_n vb vdd 0 dco_buffer
 
 * register bits through kit buffers
 * /1 to /4 and back three times, each edge at another point of the 1 ns cycle of c4;
