@@ -124,7 +124,7 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
         "* steps held at the 5 ps limit, so the trapezoidal shift of (omega h)^2/12 is the same in every run",
         ".option trtol=100",
         "",
-        "* 1.3 pC kick, close to the final swing, so each run settles within a few ns",
+        "* 1.56 pC kick, close to the final swing, so each run settles within a few ns",
         "ikick tank_n tank_p pulse(0 26m 0 10p 10p 50p 1)",
         "* differential probe for the start-up gain",
         "iprobe tank_n tank_p dc 0 ac 0",

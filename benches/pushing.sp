@@ -88,7 +88,7 @@ xrxload1 vdd rx_p vss rppd w=1u l=3.5u b=0
 xrxload2 vdd rx_n vss rppd w=1u l=3.5u b=0
 .ends
 
-* 1.3 pC kick, close to the final swing
+* 1.56 pC kick, close to the final swing
 ikick tank_n tank_p pulse(0 26m 0 10p 10p 50p 1)
 
 * latches in a known state: the detector's decision and the retiming flop low, so prop
