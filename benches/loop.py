@@ -123,6 +123,37 @@ def bits(value, width):
     return [(value >> n) & 1 for n in range(width)]
 
 
+def held_state(vdd):
+    """.ic lines that hold each regenerative pair of the analog top in one state.
+
+    The state is one the running loop passes through with ref low and the output at /1.
+    clk2g is low with the feedback divider's master tracking, the detector is precharged
+    with its last decision (early) retimed into hold, and the post-divider has c2 low,
+    c4 high and clk4 low, with every select latch and flop at 0.
+    """
+    # CML low level: the post-divider's replica sets a swing of a third of vdd
+    cml_low = 2 * vdd / 3
+    cmos = {1: (vdd, 0.0), 0: (0.0, vdd)}
+    cml = {1: (vdd, cml_low), 0: (cml_low, vdd)}
+    pairs = [("xtop.xc2c.c_p", "xtop.xc2c.c_n", cmos[0]),
+             ("xtop.div2_p", "xtop.div2_n", cml[0]),
+             ("xtop.xdiv2.mid_p", "xtop.xdiv2.mid_n", cml[1]),
+             ("xtop.xdiv16.split", "xtop.xdiv16.split_b", cmos[1]),
+             ("xtop.xsaff.set_b", "xtop.xsaff.reset_b", (vdd, vdd)),
+             ("xtop.decide", "xtop.decide_b", cmos[1])]
+
+    # The kit flop's master holds on net4 and net6 while its clock is high, its slave
+    # on net5 and net2 while the clock is low, and q follows net5.
+    pairs.append(("xtop.xretime.xflop.net4", "xtop.xretime.xflop.net6", cmos[1]))
+    pairs += [(f"xtop.xpost.xs{n}.net5", f"xtop.xpost.xs{n}.net2", cmos[0]) for n in range(6)]
+
+    post = {"c2q": 0, "c2": 0, "c4q": 0, "c4": 1, "e1": 0, "e2": 0, "r1a": 0, "r1b": 0,
+            "r1c": 0, "r1d": 0, "l1": 0, "r2a": 0, "r2b": 0, "r2c": 0, "h2": 0}
+    pairs += [(f"xtop.xpost.{q}_p", f"xtop.xpost.{q}_n", cml[state]) for q, state in post.items()]
+    return [f".ic v({node})={level:.4g}"
+            for true, complement, levels in pairs for node, level in zip((true, complement), levels)]
+
+
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
          gear="acquisition", probes=(), preload=None, analog_top=None, saves=()):
     """The loop deck; before the first reference edge both runs are the same circuit.
@@ -231,6 +262,15 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
         "* current here and leaks a TSPC node's charge over tens of microseconds.",
         ".options method=trap klu rshunt=1e10",
         "",
+        "* regenerative pairs in one state",
+        "* A symmetric latch has a metastable DC solution, and gmin stepping through it left",
+        "* the operating point singular at clk2g. The plain Newton pass fails here, and gmin",
+        "* stepping starts at 1 mS a node and releases a .nodeset after its first step, where",
+        "* the latches fell back to balance. An .ic holds through the whole operating point and",
+        "* is released at the first time step. TSPC stage outputs float while clk2g is low and",
+        "* get none.",
+        *held_state(vdd),
+        "",
         ".control",
         "set num_threads=1",
         "* every step at the 5 ps limit, as in the banks bench, so that open and closed runs step alike",
@@ -247,7 +287,11 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
 def simulate(run_dir, text, name, probes=()):
     path = run_dir / f"{name}.sp"
     path.write_text(text)
-    _, cpu = ngrun.run_timed(path, run_dir, timeout=4 * 3600)
+    log, cpu = ngrun.run_timed(path, run_dir, timeout=4 * 3600)
+    # ngspice only warns of an .ic on a node that is not in the netlist
+    dropped = [line.strip() for line in log.splitlines() if "non-existent node" in line]
+    if dropped:
+        raise RuntimeError(f"{name}: {'; '.join(dropped[:3])}")
     columns = ["t", "ref_in", "ref", "fb", "isup"] + [f"fine{n}" for n in range(7)] + list(probes)
     data = np.loadtxt(run_dir / f"{name}.txt")
     if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
