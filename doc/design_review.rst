@@ -213,8 +213,8 @@ These cases were found by reading the IP as built (every netlist, the core's lay
    * - B6
      - The loop deck's operating point on the schematic core is singular at ``xtop.clk2g``: ``cml_to_cmos`` is exactly symmetric, its cross-coupled pair has a metastable DC solution, and gmin stepping passes through it.
      - medium
-     - Nodesets on every regenerative pair, or a supply ramp.
-     - ``make loop-ten`` on the schematic core. Later work, not built yet.
+     - Nodesets on every regenerative pair, or a supply ramp. Nodesets did not hold (ngspice releases them after the first gmin step), and a symmetric latch stays balanced through a supply ramp in simulation, so the loop deck holds every pair with ``.ic`` through the operating point.
+     - ``make loop-ten`` on the schematic core, and ``tests/test_loop_deck.py`` (every held node exists, each pair is held opposite, a dropped ``.ic`` fails the run). Built. At tt_1p20v_25c on 147a8a0 both ten-cycle gears passed their checks on the schematic core, with no singular-matrix warning in the run logs.
    * - B7
      - The jitter budget leaves out the detector's quantization noise. The model in the tracking gear, with a -150 dBc/Hz reference and -115.7 dBc/Hz at 1 MHz on the oscillator, gives 0.90 to 0.97 ps from 10 kHz to 40 MHz against the budget's 0.39 ps.
      - high

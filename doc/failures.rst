@@ -64,7 +64,7 @@ Fine bits switching 2 ns apart
    In the CI run of 6d2de2a the ten-cycle acquisition run at ff_1p26v_m40c moved the feedback edge 2.4 ps further late after two late decisions, so its correction check failed and ``lock_transistors`` read 0 cycles there. Every fine bit had a ``sg13g2_buf_1`` from ``vvar``, and bit 6 carries 64 times the well and varactor load of bit 0. On the code change from 72 to 55 after the crossing, bit 6's drive node took 957 ps to its midpoint and 1.9 ns to 90 %, while the bits that turn on took 120 to 520 ps, so the frequency first fell for about 2 ns before it rose to its new value (a transient by hand of the extracted core at ff with the coils and an ideal ``vvar``). The drivers are now sized with the bit's load (``buf_1`` for bits 0 to 2, then ``buf_2``, ``buf_4``, ``buf_8`` and ``buf_16``), which widens the strip by 16.8 um. The same ten-cycle run at ff then moved the edge 2.07 ps a cycle back toward balance after its late decisions and passed its checks (the loop bench by hand at ff_1p26v_m40c on the extracted core of the new drawing).
 
 The loop deck on the schematic core at typical
-   While the power bench was built, the loop deck's open-loop preset run at tt_1p20v_25c with the schematic core (coarse 29, fine 64) did not find its operating point, with the 1 Tohm shunt in place. The extracted core, which every configuration simulates, converges at all three corners. Not fixed, and not investigated further: ``make loop-ten`` and ``make power`` by hand on the schematic core stop there, so the power bench is run with ``EXTRACTED=``, and it also starts each measured run from the operating point of the same deck without its current probes (``.nodeset``), because the probes alone stopped gmin and source stepping at ss.
+   While the power bench was built, the loop deck's open-loop preset run at tt_1p20v_25c with the schematic core (coarse 29, fine 64) did not find its operating point, with the 1 Tohm shunt in place. The extracted core, which every configuration simulates, converges at all three corners. Not fixed, and not investigated further: ``make loop-ten`` and ``make power`` by hand on the schematic core stop there, so the power bench is run with ``EXTRACTED=``, and it also starts each measured run from the operating point of the same deck without its current probes (``.nodeset``), because the probes alone stopped gmin and source stepping at ss. Fixed later: the symmetric latches (``cml_to_cmos``, the divider and post-divider latches, the detector's sense amplifier and SR latch, the TSPC output splitter and the kit flops) had a balanced DC solution, and gmin stepping passed through it. A ``.nodeset`` on each pair removed the singular-matrix warnings but did not hold, because ngspice releases nodesets after the first gmin step and the latches relaxed to balance again (``cml_to_cmos`` at 0.734 V on both sides). The loop deck now holds every regenerative pair in one state that the running loop passes through with ``.ic``, which is kept through the whole operating point and released at the first time step, and a run fails when ngspice drops an ``.ic`` for a missing node. ``make loop-ten`` at tt_1p20v_25c on the schematic core then ran in 19.4 minutes with both ten-cycle gears passing their checks (run by hand on 147a8a0).
 
 The band-top row judged on the schematic
    The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.

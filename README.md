@@ -148,7 +148,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (90 minutes held to two cores in the CI run of f76c8f2) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
-Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core, whose operating point at typical is not found at present, see the design failures), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
+Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
 
 ## Registers
 
