@@ -204,7 +204,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The three corners of the first sign-off paired slow devices only with heat and fast devices only with cold. B2, B3 and the detector's -4.5 ps offset sit at the other two crossings.
      - high
      - Two more locked corners, ss_1p14v_m40c and ff_1p14v_125c, hold the rows of the CMOS and CML blocks (``postdiv_min_phase``, ``divider_chain``, ``retime_edge``). The loop's rows keep the three corners that bound the oscillator, each with its reason.
-     - The locked corners, run by ``signoff run signoff/hohlok.toml``. Built. ``make crossings`` on the extracted core was not run here.
+     - The locked corners, run by ``signoff run signoff/hohlok.toml``. Built. ``make crossings`` with the extracted core, by hand on 04e05d4 at ss_1p14v_m40c, ff_1p14v_125c and typical with wcs and with bcs passives: every check met but the sense amplifier's sign check at 1 ps, missed at three of the four through its -2.6 to -4.5 ps offset (the README has the figures).
    * - B5
      - ``coil_feed``'s series resistance, set for its Q at 8 GHz (4.8 to 5.8 ohm), also acts at DC: 72 to 89 mV at 15.4 mA, so ``cs`` sits lower than the ``vbp`` replica assumes, and the start-up margin at ss (2.19) rests on that.
      - medium

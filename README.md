@@ -69,7 +69,19 @@ The loop rows use the specification's two-run form, because a 100-cycle closed t
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings` (`benches/crossings.py`, every block bench at the crossings of `benches/crossings.toml`, which also hold tt devices with wcs and with bcs passives) was last run by hand on 2274ef8, on the schematic core before the feedback divider and the post-divider were redesigned, and has not been run since.
+The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`).
+
+| Figure | ss_1p14v_m40c (wcs, coil Q 10) | ff_1p14v_125c (bcs, coil Q 12) | tt, wcs passives | tt, bcs passives |
+|---|---|---|---|---|
+| band edges `f_low_ghz`, `f_high_ghz` (limits at most 3.90, at least 4.10) | 3.482, 4.114 | 3.734, 4.326 | 3.480, 4.114 | 3.730, 4.321 |
+| `overlap_pct` (at least 30) | 53.8 | 67.6 | 58.4 | 67.9 |
+| `startup_gain` (at least 2) | 3.07 | 3.97 | 3.30 | 4.07 |
+| `vgs_peak_v` (at most 1.65 V) | 1.491 | 1.437 | 1.482 | 1.521 |
+| fine and proportional step at coarse 32 | 207, 871 kHz | 268, 1068 kHz | 228, 941 kHz | 269, 1107 kHz |
+| smallest amplitude | 0.570 V | 0.523 V | 0.556 V | 0.592 V |
+| post-divider `min_phase_ps` (at least 112) | 122.1 | 122.2 | 122.2 | 122.7 |
+| feedback divider `fmax_ghz` of `tspc_div16` | 4 | 7 | 6 | 6 |
+| sense amplifier offset, sign errors at 1 ps | -0.4 ps, 0 | -4.5 ps, 1 | -2.6 ps, 1 | -2.6 ps, 1 |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (`model/jitter_budget.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges, with an assumed reference floor of -150 dBc/Hz. The noiseless limit cycle is listed apart and is not random jitter. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
@@ -148,7 +160,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (90 minutes held to two cores in the CI run of f76c8f2) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
-Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
+Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
 
 ## Registers
 
