@@ -4,11 +4,11 @@
 * rdc for about 1 mm of 10 um TopMetal2 (two turns, 11 mohm/sq) and its underpass, with aluminium's
 * tempco, and rp across the inductance, whose share of the series loss grows as f^2 and makes
 * up q = coil_q at 8 GHz, where this coil resonates with the node at b
-.param x = {6.2832*8e9*1.15e-9}
-.param rac = {x/coil_q - 1.2}
-.param rpar = {(x*x + sqrt(x*x*x*x - 4*rac*rac*x*x))/(2*rac)}
+* With x = 2 pi 8 GHz 1.15 nH = 57.805 ohm and rac = x/coil_q - 1.2 the ac part of the series
+* loss, rp = x (x + sqrt(x^2 - 4 rac^2)) / (2 rac). The expression is written out, since the
+* jitter budget's netlist flattener takes no .param inside a subcircuit.
 l1 a 1 1.15n
-rp a 1 {rpar}
+rp a 1 {57.805*(57.805+sqrt(57.805*57.805-4*(57.805/coil_q-1.2)*(57.805/coil_q-1.2)))/(2*(57.805/coil_q-1.2))}
 rdc 1 2 1.2 tc1=3.5e-3
 
 * feed resistor, beside the coil
