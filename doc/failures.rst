@@ -69,6 +69,9 @@ The loop deck on the schematic core at typical
 The band-top row judged on the schematic
    The first ``signoff/dco_core.toml`` listed the coils and the buffers as cells with no layout, and signoff then held ``core_band_top`` on the schematic. They are now included as SPICE (``spice.include``), so the row's bench holds only the drawn cell, and its figures name the layout.
 
+Benches that ran by hand and not under signoff
+   The CI run of 04e05d4 held to two cores failed at the banks, prop and model benches. The banks deck enabled ``bias_rppd`` through ``sg13g2_tiehi``, which the full standard-cell file has but signoff's netlist does not (it carries only the cells its blocks use), and the feed coil's loss was written with ``.param`` lines inside the subcircuit, which the jitter budget's netlist flattener rejects. Both benches had been run only by hand. The bias is now enabled from the supply and the loss expression is written out in the resistor's value. The prop bench then ran under ``signoff sim`` at typical (1004 kHz).
+
 bias_rppd
 ---------
 

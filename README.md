@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit f76c8f2 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, held to two cores, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit f76c8f2 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, held to two cores, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged. The feed coil's model, the feed resistor, the pair replica and the banks, pushing, post-divider and retiming benches changed after that run, so these rows are not yet of the present design; the banks figures by hand at every corner are in the design review (B5) and the crossings below. The CI run of 04e05d4 held to two cores (93 minutes) failed: the banks deck named a standard cell that signoff's netlist does not carry, and the jitter budget's flattener rejected the feed coil's `.param` lines, so the banks, prop and model benches gave no figure. Both are fixed on 56316db, and a CI run of it has not been made.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
