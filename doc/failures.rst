@@ -72,6 +72,9 @@ The band-top row judged on the schematic
 Benches that ran by hand and not under signoff
    The CI run of 04e05d4 held to two cores failed at the banks, prop and model benches. The banks deck enabled ``bias_rppd`` through ``sg13g2_tiehi``, which the full standard-cell file has but signoff's netlist does not (it carries only the cells its blocks use), and the feed coil's loss was written with ``.param`` lines inside the subcircuit, which the jitter budget's netlist flattener rejects. Both benches had been run only by hand. The bias is now enabled from the supply and the loss expression is written out in the resistor's value. The prop bench then ran under ``signoff sim`` at typical (1004 kHz).
 
+Phase noise at ff with the corrected feed
+   With the corrected feed and the feed resistor the model bench at ff_1p26v_m40c gave -111.75 dBc/Hz at 1 MHz against the -112 of the stretch row ``dco_phase_noise`` (and -114.75 at typical, -116.44 at ss_1p14v_125c), where the CI run of f76c8f2 gave -113.05 (``signoff sim`` of the model bench on 56316db). The stretch row gates nothing and prints the miss. Not fixed yet: the larger current raised the amplitude and the pair's noise together, and the feed resistor's own noise and the cs node's lower Q have not been separated in the budget.
+
 bias_rppd
 ---------
 
