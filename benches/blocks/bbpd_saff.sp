@@ -1,40 +1,62 @@
 bbpd_saff: sign, clock-to-q, resolution, regeneration and threshold against the fb edge
 
 .include header.spice
+.include spice/bias_rppd.sp
+.include spice/dco_buffer.sp
+.include spice/cml_div2.sp
+.include spice/cml_to_cmos.sp
+.include spice/tspc_div16.sp
+.include spice/tspc_count16.sp
 .include spice/ref_buffer.sp
 .include spice/bbpd_saff.sp
 .include spice/bbpd_retime.sp
 
-* fb source times of the two cycles, set by the control section
-.param edge=30p first=1.3n second=9.3n
+* source times of the two reference edges and the first one's length, set by the control section
+.param fin=4e9 vtank=0.6 edge=250p slope=91p first=1 second=2 width=4n
 
 vsupply vdd 0 {vdd}
 vdetector vdd_saff 0 {vdd}
 
-* bias_rppd stand-in: 0.9 V follower with about 100 ohm output resistance
-vvar vvar_src 0 0.9
-rvar vvar_src vvar 100
+* bias
+xtie en vdd 0 sg13g2_tiehi
+xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
-* reference from a 50 ohm source, 200 ps 10-90 edges
-vref ref_src 0 pulse(0 {vdd} 1n 250p 250p 3.75n 8n)
+* tank at the oscillator's amplitude at tt_1p20v_25c (dco_core bench), about its grounded centre tap
+vtank_p tank_p 0 sin(0 {vtank} {fin} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {fin} 0 0 180)
+
+* fb and fb_b from the feedback path as in hohlok_analog, the prescaler gated off as in lock
+xbuffb tank_p tank_n fbc_p fbc_n vb vdd 0 dco_buffer
+xdiv2 fbc_p fbc_n div2_p div2_n vbn vdd 0 cml_div2
+xc2c div2_p div2_n clk2g vdd 0 cml_to_cmos
+xhold hold hold_src vdd 0 sg13g2_buf_2
+xdiv16 clk2g hold fb fb_b q0 q1 q2 vdd 0 tspc_div16
+xtcen cnt_en vdd 0 sg13g2_tielo
+xtclr cnt_clr vdd 0 sg13g2_tielo
+xcount clk2g cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 vdd 0 tspc_count16
+cwclk2g clk2g 0 10f
+cwfb fb 0 10f
+cwfbb fb_b 0 10f
+
+* the divider's latches start balanced, and a nudge fixes the phase that they divide in, so
+* that the calibration run and the measured runs see the same fb edges
+.ic v(xdiv2.mid_p)=1.0 v(xdiv2.mid_n)=0.8
+
+* hold released at 1.5 ns as the logic does at the start of acquisition, so that fb falls
+* after 8 and rises after 16 clock periods; the falling edge carries the first decision and
+* the rising edge the second, which shortens each run against two rising edges 8 ns apart
+bhold hold_src 0 v = vdd/2*(1 - tanh((time-1.5e-9)/slope))
+
+* reference from a 50 ohm source, 200 ps 10-90 edges; the fb edges stay where the chain puts
+* them, and the reference edges move against them
+* The edges are tanh steps centred half an edge after the source times, since a pwl breakpoint
+* that fell next to a time point stopped the solver with a time step too small.
+bref ref_src 0 v = vdd/2*(tanh((time-first-edge/2)/slope) - tanh((time-first-width-edge/2)/slope)
++ + tanh((time-second-edge/2)/slope) - tanh((time-second-4e-9-edge/2)/slope))
 rref ref_src ref_in 50
 xbuf ref_in ref vdd 0 ref_buffer
 cwroute ref 0 10f
 cwlogic ref 0 20f
-
-* fb and fb_b from two matched kit inverter chains
-* inv_2 gives edges close to those of the divider's output stage
-vfb fb_src 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+4n} {vdd} {first+4n+edge} 0
-+ {second} 0 {second+edge} {vdd} {second+4n} {vdd} {second+4n+edge} 0)
-vfbb fbb_src 0 pwl(0 {vdd} {first} {vdd} {first+edge} 0 {first+4n} 0 {first+4n+edge} {vdd}
-+ {second} {vdd} {second+edge} 0 {second+4n} 0 {second+4n+edge} {vdd})
-xfb1 fb_n fb_src vdd 0 sg13g2_inv_1
-xfb2 fb fb_n vdd 0 sg13g2_inv_2
-xfbb1 fbb_n fbb_src vdd 0 sg13g2_inv_1
-xfbb2 fb_b fbb_n vdd 0 sg13g2_inv_2
-* hohlok_analog's loads, 5 fF inside tspc_div16 and 10 fF of wiring on each
-cwfb fb 0 15f
-cwfbb fb_b 0 15f
 
 xsaff ref fb fb_b q q_b vdd_saff 0 bbpd_saff
 
@@ -48,49 +70,84 @@ xprop prop 0 cap_cmim w=6.3u l=6.3u
 .control
 set num_threads=1
 save v(ref) v(fb) v(fb_b) v(q) v(q_b) v(vdd) i(vdetector) v(xsaff.set_b) v(xsaff.reset_b)
-set tstop = 11n
-set tstep = 1p
-set tmax = 1p
+* A 2 ps step limit moves the fb edge by 0.14 ps against 1 ps and takes a third less time.
+set tstep = 2p
+set tmax = 2p
 
-* calibration with fb edges a nanosecond or more from the reference edges
-* base is the source time that puts the fb and fb_b crossing on the second
-* rising edge at the clk pin
-alterparam first = 3.3e-9
-alterparam second = 8.3e-9
-reset
-tran $tstep $tstop 0 $tmax
+* fb edges after the release with the reference held low
+tran $tstep 14n 0 $tmax
 let half = v(vdd)[0]/2
-meas tran tclk when v(ref)=$&half rise=2 > /dev/null
-meas tran tfb when v(fb)=v(fb_b) rise=2 > /dev/null
-meas tran tfbhalf when v(fb)=$&half rise=2 > /dev/null
-meas tran icycle avg i(vdetector) from=2n to=10n > /dev/null
-let base = 8.3e-9 + tclk - tfb
-set base = "$&base"
+meas tran tfall when v(fb)=v(fb_b) fall=1 td=1.5n > /dev/null
+meas tran trise when v(fb)=v(fb_b) rise=1 td=tfall > /dev/null
+meas tran tfbhalf when v(fb)=$&half rise=1 td=trise > /dev/null
+let gap = trise - tfall
+if abs(gap - 4e-9) gt 100e-12
+  echo "error: bbpd_saff fb falls $&gap s before it rises, the chain does not divide by 32"
+end
+set fall = "$&tfall"
+set rise = "$&trise"
 * the loop measures fb at half the supply, this long after the crossing with fb_b
-let fb_lag = tfbhalf - tfb
+let fb_lag = tfbhalf - trise
 set fb_lag = "$&fb_lag"
+let tstop = trise + 1.7e-9
+set tstop = "$&tstop"
+* decisions are read and timed from these
+let read_first = tfall + 2.7e-9
+set read_first = "$&read_first"
+let read_second = trise + 1.5e-9
+set read_second = "$&read_second"
+let before_second = trise - 0.8e-9
+set before_second = "$&before_second"
+destroy all
+
+* calibration over one 8 ns reference cycle, its edges 2 ns before the fb edges, so a
+* nanosecond or more from every fb edge; base and base_fall are the source times that put a
+* reference edge at the clk pin on the fb and fb_b crossing of the rising and the falling edge
+let first = $rise - 2e-9
+set first = "$&first"
+let second = $rise + 6e-9
+alterparam first = $first
+alterparam second = $&second
+alterparam width = 4e-9
+reset
+let stop = $rise + 7.2e-9
+tran $tstep $&stop 0 $tmax
+let half = v(vdd)[0]/2
+meas tran tclk when v(ref)=$&half rise=1 > /dev/null
+let from = $rise - 1e-9
+let to = $rise + 7e-9
+meas tran icycle avg i(vdetector) from=$&from to=$&to > /dev/null
+let base = $rise - (tclk - $first)
+set base = "$&base"
+let base_fall = $fall - (tclk - $first)
+set base_fall = "$&base_fall"
 let current = -icycle*1e6
 echo "current_ua = $&current"
 destroy all
+alterparam width = 2e-9
+
+* the first decision is on the falling fb edge, where fb high at the clk edge decides as fb
+* early does on the rising edge: ref 100 ps before the fall gives the early decision and
+* 100 ps after it the late one
 
 * sign at fixed leads and lags, each after the opposite decision
 set errors = 0
 foreach offset -50e-12 -5e-12 -1e-12 1e-12 5e-12 50e-12
-  let second = $base + $offset
-  let first = $base - 8e-9 - 100e-12*$offset/abs($offset)
+  let second = $base - ($offset)
+  let first = $base_fall - 100e-12*$offset/abs($offset)
   alterparam first = $&first
   alterparam second = $&second
   reset
   tran $tstep $tstop 0 $tmax
   let half = v(vdd)[0]/2
-  meas tran qfirst find v(q) at=4n > /dev/null
-  meas tran qsecond find v(q) at=10.8n > /dev/null
+  meas tran qfirst find v(q) at=$read_first > /dev/null
+  meas tran qsecond find v(q) at=$read_second > /dev/null
   let wrong = abs((qfirst gt half) - ($offset gt 0)) + abs((qsecond gt half) - ($offset lt 0))
   let errors = $errors + wrong
   set errors = "$&errors"
   if abs($offset) gt 40e-12
     meas tran tclk when v(ref)=$&half rise=2 > /dev/null
-    meas tran tq when v(q)=$&half cross=1 td=8.5n > /dev/null
+    meas tran tq when v(q)=$&half cross=1 td=$before_second > /dev/null
     let delay = (tq - tclk)*1e12
     if $offset lt 0
       set delay_early = "$&delay"
@@ -110,14 +167,14 @@ foreach precedent -100e-12 100e-12
   set high = 16e-12
   repeat 7
     let middle = ($low + $high)/2
-    let second = $base + middle
-    let first = $base - 8e-9 + $precedent
+    let second = $base - middle
+    let first = $base_fall + $precedent
     alterparam first = $&first
     alterparam second = $&second
     reset
     tran $tstep $tstop 0 $tmax
     let half = v(vdd)[0]/2
-    meas tran qsecond find v(q) at=10.8n > /dev/null
+    meas tran qsecond find v(q) at=$read_second > /dev/null
     let middle = ($low + $high)/2
     if qsecond gt half
       set low = "$&middle"
@@ -149,11 +206,11 @@ echo "hysteresis_ps = $&hysteresis"
 * time constant from its decision times at 1 and 10 ps
 foreach side -1 1
   foreach gap 1e-12 10e-12
-    let second = $base + $after_late - $gap
-    let first = $base - 8e-9 + 100e-12
+    let second = $base - ($after_late) + $gap
+    let first = $base_fall + 100e-12
     if $side gt 0
-      let second = $base + $after_early + $gap
-      let first = $base - 8e-9 - 100e-12
+      let second = $base - ($after_early) - $gap
+      let first = $base_fall - 100e-12
     end
     alterparam first = $&first
     alterparam second = $&second
@@ -162,10 +219,10 @@ foreach side -1 1
     let half = v(vdd)[0]/2
     let low = (v(xsaff.set_b) + v(xsaff.reset_b) - abs(v(xsaff.set_b) - v(xsaff.reset_b)))/2
     meas tran tclk when v(ref)=$&half rise=2 > /dev/null
-    meas tran tlatch when low=$&half fall=1 td=8.5n > /dev/null
+    meas tran tlatch when low=$&half fall=1 td=$before_second > /dev/null
     let latch = tlatch - tclk
     if $gap lt 5e-12
-      meas tran tq when v(q)=$&half cross=1 td=8.5n > /dev/null
+      meas tran tq when v(q)=$&half cross=1 td=$before_second > /dev/null
       let delay = (tq - tclk)*1e12
       set latch_near = "$&latch"
       if $side lt 0

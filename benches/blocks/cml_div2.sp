@@ -1,5 +1,5 @@
 cml_div2 testbench: division at 4 GHz from dco_buffer and bias_rppd, headroom of the chain's stages
-.param fin=4e9 tstart=10n tstop=20n
+.param fin=4e9 vtank=0.6 tstart=10n tstop=20n
 .include header.spice
 .include spice/bias_rppd.sp
 .include spice/dco_buffer.sp
@@ -18,9 +18,9 @@ vdd vdd 0 {vdd}
 xtie en vdd 0 sg13g2_tiehi
 xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
-* tank at 0.4 V peak a node around its grounded centre tap
-vtank_p tank_p 0 sin(0 0.4 {fin} 0 0 0)
-vtank_n tank_n 0 sin(0 0.4 {fin} 0 0 180)
+* tank at the oscillator's amplitude at tt_1p20v_25c (dco_core bench), about its grounded centre tap
+vtank_p tank_p 0 sin(0 {vtank} {fin} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {fin} 0 0 180)
 
 * chain as in hohlok_analog, with its loads
 xbuffb tank_p tank_n fbc_p fbc_n vb vdd 0 dco_buffer

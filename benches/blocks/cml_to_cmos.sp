@@ -1,6 +1,8 @@
 cml_to_cmos testbench: duty cycle, delay and current at 2 GHz from cml_div2
-.param fin=4e9 vcm=0.8 vamp=0.15
+.param fin=4e9 vtank=0.6
 .include header.spice
+.include spice/bias_rppd.sp
+.include spice/dco_buffer.sp
 .include spice/cml_div2.sp
 .include spice/cml_to_cmos.sp
 .include spice/tspc_div16.sp
@@ -9,22 +11,28 @@ cml_to_cmos testbench: duty cycle, delay and current at 2 GHz from cml_div2
 vdut vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* bias stand-in until bias_rppd exists: ideal 100 uA into one diode-connected unit
-ibias vddb vbn dc 100u
-xmbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias
+xtie en vddb 0 sg13g2_tiehi
+xbias en vbn vbp vb vvar vddb 0 bias_rppd
 
-* dco_buffer output as in the cml_div2 testbench, 2 mV of offset starts the divider
-vinp src_p 0 sin({vcm+2m} {vamp} {fin} 0 0 0)
-vinn src_n 0 sin({vcm} {vamp} {fin} 0 0 180)
-rsrcp src_p in_p 150
-rsrcn src_n in_n 150
-xdiv in_p in_n div_p div_n vbn vddb 0 cml_div2
+* tank at the oscillator's amplitude at tt_1p20v_25c (dco_core bench), about its grounded centre tap
+vtank_p tank_p 0 sin(0 {vtank} {fin} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {fin} 0 0 180)
+
+* feedback path as in hohlok_analog
+xbuffb tank_p tank_n fbc_p fbc_n vb vddb 0 dco_buffer
+xdiv fbc_p fbc_n div_p div_n vbn vddb 0 cml_div2
 
 xdut div_p div_n clk vdd 0 cml_to_cmos
 
 * loads: both tspc blocks, the divider running and the prescaler gated off as in lock
 xdiv16 clk 0 fb fb_b q0 q1 q2 vddb 0 tspc_div16
 xcount clk 0 0 c0 c1 c2 c3 vddb 0 tspc_count16
+cwclk clk 0 10f
+
+* the divider's latches start balanced, and a nudge fixes the phase that they divide in from
+* the first tank cycle
+.ic v(xdiv.mid_p)=1.0 v(xdiv.mid_n)=0.8
 
 * The dynamic nodes of the tspc stages have no dc path at ss and -40 C, where the
 * operating point then fails; a 1e12 ohm shunt on every node gives them one.

@@ -6,30 +6,18 @@ dco_core oscillator with both buffers at the preset code
 .include spice/coil_feed.sp
 .include spice/dco_buffer.sp
 .include spice/dco_osc.sp
-
-* input pair of a cml stage with a 1 mA tail and rppd loads, standing in for cml_div2 and postdiv
-.subckt cml_input in_p in_n vb vdd vss
-xm1 out_n in_p tail vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-xm2 out_p in_n tail vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-xm3 tail vb vss vss sg13_lv_nmos w=2u l=0.5u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr1 vdd out_n vss rppd w=1u l=1.3u b=0
-xr2 vdd out_p vss rppd w=1u l=1.3u b=0
-cw1 out_n vss 10f
-cw2 out_p vss 10f
-.ends
+.include spice/bias_rppd.sp
+.include spice/cml_div2.sp
+.include spice/postdiv.sp
 
 * supplies, with the oscillator on its own source
 vcore vdd_core 0 {vdd}
 vdd vdd 0 {vdd}
 vss vss 0 0
-vvar vvar_source 0 0.9
-rvar vvar_source vvar 5
 
-* bias in place of bias_rppd: one pair unit as the vbp replica, the 100 uA reference device for vb
-xmp vbp vbp vdd_core vdd_core sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-ip vbp vss 200u
-xmn vb vb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-in vdd vb 100u
+* bias
+xtie en vdd vss sg13g2_tiehi
+xbias en vbn vbp vb vvar vdd vss bias_rppd
 
 * preset code, coarse 32 and fine 64
 vhigh high 0 {vdd}
@@ -51,11 +39,15 @@ rprop vss prop 1k
 xosc tank_p tank_n vbp vvar coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 prop vdd_core vss dco_osc
 
-* feedback and output buffers with their next stages
+* feedback and output buffers with their next stages, the output path at divide by 1
 xbuf1 tank_p tank_n div_p div_n vb vdd vss dco_buffer
 xbuf2 tank_p tank_n post_p post_n vb vdd vss dco_buffer
-xload1 div_p div_n vb vdd vss cml_input
-xload2 post_p post_n vb vdd vss cml_input
+xdiv2 div_p div_n div2_p div2_n vbn vdd vss cml_div2
+xtsel sel vdd vss sg13g2_tielo
+xpost post_p post_n sel sel out_p out_n vbn vdd vss postdiv
+
+* the noiseless dividers need a nudge out of their balanced start
+.ic v(xpost.c2_p)=1.2 v(xpost.c2_n)=0.8 v(xpost.c4_p)=1.2 v(xpost.c4_n)=0.8
 
 * 50 fC differential kick, about 40 mV on the tank
 ikick tank_n tank_p pulse(0 1m 0 10p 10p 50p 1)

@@ -2,6 +2,8 @@ out_driver swing, common mode, current and edges into the standard load
 .include header.spice
 .include spice/bias_rppd.sp
 .include spice/out_driver.sp
+.include spice/dco_buffer.sp
+.include spice/postdiv.sp
 
 * standard output load, also used by the loop deck
 * 50 fF of wiring a side and the cml-to-cmos receiver's w=4u l=0.13u input pair
@@ -15,22 +17,32 @@ xrxload1 vdd rx_p vss rppd w=1u l=3.5u b=0
 xrxload2 vdd rx_n vss rppd w=1u l=3.5u b=0
 .ends
 
-.param period=250p
-.param edge=30p
+* quarter=1 sets the post-divider to divide by 4
+.param fin=4e9 vtank=0.6 quarter=0
 
 * supplies
 vsup vdd 0 {vdd}
-vbias vdd_bias 0 {vdd}
+vbench vddb 0 {vdd}
 vrx vdd_rx 0 {vdd}
 
-xtie en vdd_bias 0 sg13g2_tiehi
-xbias en vbn vbp vb vvar vdd_bias 0 bias_rppd
+* bias
+xtie en vddb 0 sg13g2_tiehi
+xbias en vbn vbp vb vvar vddb 0 bias_rppd
 
-* postdiv output: 0.4 V swing below vdd, 100 ohm source
-vinp src_p 0 pulse({vdd-0.4} {vdd} 0 {edge} {edge} {period/2-edge} {period})
-vinn src_n 0 pulse({vdd} {vdd-0.4} 0 {edge} {edge} {period/2-edge} {period})
-rsp src_p in_p 100
-rsn src_n in_n 100
+* tank at the oscillator's amplitude at tt_1p20v_25c (dco_core bench), about its grounded centre tap
+vtank_p tank_p 0 sin(0 {vtank} {fin} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {fin} 0 0 180)
+
+* output path as in hohlok_analog, register bits through kit buffers
+xbufout tank_p tank_n outc_p outc_n vb vddb 0 dco_buffer
+vs0 s0 0 0
+vs1 s1 0 {quarter*vdd}
+xb0 sel0 s0 vddb 0 sg13g2_buf_2
+xb1 sel1 s1 vddb 0 sg13g2_buf_2
+xpost outc_p outc_n sel0 sel1 in_p in_n vbn vddb 0 postdiv
+
+* the noiseless dividers need a nudge out of their balanced start
+.ic v(xpost.c2_p)=1.2 v(xpost.c2_n)=0.8 v(xpost.c4_p)=1.2 v(xpost.c4_n)=0.8
 
 xdut in_p in_n out_p out_n vbn vdd 0 out_driver
 xload out_p out_n vbn vdd_rx 0 out_driver_load
@@ -40,9 +52,9 @@ set num_threads=1
 
 foreach freq 4 1
   if $freq = 4
-    alterparam period=250p
+    alterparam quarter=0
   else
-    alterparam period=1000p
+    alterparam quarter=1
   end
   reset
   tran 1p 20n 0 5p
@@ -59,16 +71,17 @@ foreach freq 4 1
   meas tran current avg isup from=12n to=20n
   let lo = diff_min + 0.2*(diff_max - diff_min)
   let hi = diff_min + 0.8*(diff_max - diff_min)
-  meas tran rise_start when vdiff=lo rise=last from=12n to=19.5n
-  meas tran rise_end when vdiff=hi rise=last from=12n to=19.5n
-  meas tran fall_start when vdiff=hi fall=last from=12n to=19.5n
-  meas tran fall_end when vdiff=lo fall=last from=12n to=19.5n
+  * the last whole edges, since the post-divider's output phase is its own
+  meas tran rise_start when vdiff=lo rise=last from=12n to=19n
+  meas tran rise_end when vdiff=hi rise=1 td=rise_start
+  meas tran fall_start when vdiff=hi fall=last from=12n to=19n
+  meas tran fall_end when vdiff=lo fall=1 td=fall_start
   let se_lo = outp_min + 0.2*(outp_max - outp_min)
   let se_hi = outp_min + 0.8*(outp_max - outp_min)
-  meas tran se_rise_start when v(out_p)=se_lo rise=last from=12n to=19.5n
-  meas tran se_rise_end when v(out_p)=se_hi rise=last from=12n to=19.5n
-  meas tran se_fall_start when v(out_p)=se_hi fall=last from=12n to=19.5n
-  meas tran se_fall_end when v(out_p)=se_lo fall=last from=12n to=19.5n
+  meas tran se_rise_start when v(out_p)=se_lo rise=last from=12n to=19n
+  meas tran se_rise_end when v(out_p)=se_hi rise=1 td=se_rise_start
+  meas tran se_fall_start when v(out_p)=se_hi fall=last from=12n to=19n
+  meas tran se_fall_end when v(out_p)=se_lo fall=1 td=se_fall_start
   let swing = outp_max - outp_min
   let diff_pp = diff_max - diff_min
   let current_ma = current*1e3

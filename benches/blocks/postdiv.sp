@@ -5,8 +5,7 @@ postdiv output at each ratio
 .include spice/out_driver.sp
 .include spice/dco_buffer.sp
 
-* tank amplitude a side as fitted at tt_1p20v_25c
-.param fin=4e9 vtank=0.55
+.param fin=4e9 vtank=0.6
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -15,11 +14,10 @@ vdut vdut 0 {vdd}
 xtie en vdd 0 sg13g2_tiehi
 xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
-* tank through its parallel resistance at q = 11, about 160 ohm a side, into the output dco_buffer
-vtp tp 0 sin(0 {vtank} {fin})
-vtn tn 0 sin(0 {-vtank} {fin})
-xrt1 tp tank_p 0 rppd w=2u l=1.2u b=0
-xrt2 tn tank_n 0 rppd w=2u l=1.2u b=0
+* tank at the oscillator's amplitude at tt_1p20v_25c (dco_core bench), about its grounded
+* centre tap, into the output dco_buffer
+vtank_p tank_p 0 sin(0 {vtank} {fin} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {fin} 0 0 180)
 xbuf tank_p tank_n in_p in_n vb vdd 0 dco_buffer
 
 * register bits through kit buffers: 00, 01 at 12 ns, 10 at 22.5 ns through 1 ns of 00, 11 at 32 ns

@@ -1,6 +1,7 @@
 ref_buffer: delay, edges and current at the loaded output
 
 .include header.spice
+.include spice/bias_rppd.sp
 .include spice/ref_buffer.sp
 .include spice/bbpd_saff.sp
 .include spice/bbpd_retime.sp
@@ -8,9 +9,9 @@ ref_buffer: delay, edges and current at the loaded output
 vsupply vdd 0 {vdd}
 vbuffer vdd_buf 0 {vdd}
 
-* bias_rppd stand-in: 0.9 V follower with about 100 ohm output resistance
-vvar vvar_src 0 0.9
-rvar vvar_src vvar 100
+* vvar for the retiming stage's varactor driver
+xtie en vdd 0 sg13g2_tiehi
+xbias en vbn vbp vb vvar vdd 0 bias_rppd
 
 * reference from a 50 ohm source, 200 ps 10-90 edges
 vref ref_src 0 pulse(0 {vdd} 1n 250p 250p 3.75n 8n)

@@ -1,26 +1,48 @@
 tspc_count16 testbench: gated counts, hold, clear, speed
-.param fclk=2e9
+.param fclk=2e9 vtank=0.6 tzero=0
 .include header.spice
+.include spice/bias_rppd.sp
+.include spice/dco_buffer.sp
+.include spice/cml_div2.sp
+.include spice/cml_to_cmos.sp
+.include spice/tspc_div16.sp
 .include spice/tspc_count16.sp
 
 vdut vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* clock squared from a sine by kit inverters (no source breakpoints); en and clr move near the
-* rising clock edges, halfway between the falling edges at which the block samples en
-vclk clk_src 0 sin({vdd/2} {vdd/2} {fclk} 0 0 0)
-xclk1 clk_b clk_src vddb 0 sg13g2_inv_4
-xclk2 clk clk_b vddb 0 sg13g2_inv_4
+* bias
+xtie en_bias vddb 0 sg13g2_tiehi
+xbias en_bias vbn vbp vb vvar vddb 0 bias_rppd
 
-* en and clr from kit buffers, times in clock periods
+* tank at twice the clock, at the oscillator's amplitude at tt_1p20v_25c (dco_core bench),
+* about its grounded centre tap
+vtank_p tank_p 0 sin(0 {vtank} {2*fclk} 0 0 0)
+vtank_n tank_n 0 sin(0 {vtank} {2*fclk} 0 0 180)
+
+* clock from the feedback path as in hohlok_analog, the divider running
+xbuffb tank_p tank_n fbc_p fbc_n vb vddb 0 dco_buffer
+xdiv2 fbc_p fbc_n div2_p div2_n vbn vddb 0 cml_div2
+xc2c div2_p div2_n clk vddb 0 cml_to_cmos
+xdiv16 clk 0 fb fb_b f0 f1 f2 vddb 0 tspc_div16
+cwclk clk 0 10f
+
+* the divider's latches start balanced, and a nudge fixes the phase that they divide in, so
+* that the calibration runs and the measured runs see the same clock edges
+.ic v(xdiv2.mid_p)=1.0 v(xdiv2.mid_n)=0.8
+
+* en and clr from kit buffers, times in clock periods from tzero, which the control section
+* sets so that they reach the block on rising clock edges, halfway between the falling edges
+* at which it samples en
 * windows of 7, 6 (resumed), 13 and 19 (wraps to 3) falling edges, with clears before the third and the fourth
 .param p={1/fclk}
-venable en_src 0 pwl(0 0 {20*p} 0 {20*p+20p} {vdd} {27*p} {vdd} {27*p+20p} 0
-+ {40*p} 0 {40*p+20p} {vdd} {46*p} {vdd} {46*p+20p} 0
-+ {80*p} 0 {80*p+20p} {vdd} {93*p} {vdd} {93*p+20p} 0
-+ {110*p} 0 {110*p+20p} {vdd} {129*p} {vdd} {129*p+20p} 0)
-vclear clr_src 0 pwl(0 {vdd} {10*p} {vdd} {10*p+20p} 0 {60*p} 0 {60*p+20p} {vdd} {70*p} {vdd} {70*p+20p} 0
-+ {100*p} 0 {100*p+20p} {vdd} {105*p} {vdd} {105*p+20p} 0)
+venable en_src 0 pwl(0 0 {tzero+20*p} 0 {tzero+20*p+20p} {vdd} {tzero+27*p} {vdd} {tzero+27*p+20p} 0
++ {tzero+40*p} 0 {tzero+40*p+20p} {vdd} {tzero+46*p} {vdd} {tzero+46*p+20p} 0
++ {tzero+80*p} 0 {tzero+80*p+20p} {vdd} {tzero+93*p} {vdd} {tzero+93*p+20p} 0
++ {tzero+110*p} 0 {tzero+110*p+20p} {vdd} {tzero+129*p} {vdd} {tzero+129*p+20p} 0)
+vclear clr_src 0 pwl(0 {vdd} {tzero+10*p} {vdd} {tzero+10*p+20p} 0 {tzero+60*p} 0
++ {tzero+60*p+20p} {vdd} {tzero+70*p} {vdd} {tzero+70*p+20p} 0
++ {tzero+100*p} 0 {tzero+100*p+20p} {vdd} {tzero+105*p} {vdd} {tzero+105*p+20p} 0)
 xen en en_src vddb 0 sg13g2_buf_1
 xclr clr clr_src vddb 0 sg13g2_buf_1
 
@@ -41,12 +63,24 @@ set passing = 1
 compose when values 30 39 55 75 97 107 135
 compose expect values 7 7 13 0 13 0 3
 
+* the clock's phase against the tank is set by the chain, so a short run at each frequency
+* with tzero at 0 finds the first rising clock edge after 4 ns, by when the chain has passed
+* its start-up edges, and the buffer's delay on the first clr edge
 * counts, hold and clear at 2 GHz, then 100 ns gated off
-tran 4.93p 170n 0 4.93p
+tran 4.93p 6n 0 4.93p
+let half = v(vddb)[0]/2
+meas tran first_edge when v(clk)=$&half rise=1 td=4n >> measures.log
+meas tran clr_edge when v(clr)=$&half fall=1 >> measures.log
+let zero = first_edge - (clr_edge - 10*0.5e-9)
+set zero = "$&zero"
+alterparam tzero = $zero
+reset
+let tstop = $zero + 170e-9
+tran 4.93p $&tstop 0 4.93p
 let per = 0.5e-9
 let i = 0
 while i lt length(when)
-  let t = when[i]*per
+  let t = $zero + when[i]*per
   meas tran b0 find v(q0) at=$&t >> measures.log
   meas tran b1 find v(q1) at=$&t >> measures.log
   meas tran b2 find v(q2) at=$&t >> measures.log
@@ -60,18 +94,23 @@ while i lt length(when)
   end
   let i = i + 1
 end
-meas tran b0 find v(q0) at=169n >> measures.log
-meas tran b1 find v(q1) at=169n >> measures.log
-meas tran b2 find v(q2) at=169n >> measures.log
-meas tran b3 find v(q3) at=169n >> measures.log
+let t = $zero + 169e-9
+meas tran b0 find v(q0) at=$&t >> measures.log
+meas tran b1 find v(q1) at=$&t >> measures.log
+meas tran b2 find v(q2) at=$&t >> measures.log
+meas tran b3 find v(q3) at=$&t >> measures.log
 let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
 echo "read after 100 ns gated off: $&count, expected 3"
 if count ne 3
   let acc = $misses + 1
   set misses = "$&acc"
 end
-meas tran i_count avg i(vdut) from=55.5n to=64n >> measures.log
-meas tran i_gated avg i(vdut) from=70n to=170n >> measures.log
+let from = $zero + 55.5e-9
+let to = $zero + 64e-9
+meas tran i_count avg i(vdut) from=$&from to=$&to >> measures.log
+let from = $zero + 70e-9
+let to = $zero + 170e-9
+meas tran i_gated avg i(vdut) from=$&from to=$&to >> measures.log
 let count_ua = -i_count*1e6
 let gated_ua = -i_gated*1e6
 echo "count_errors = $misses"
@@ -87,25 +126,43 @@ end
 foreach f 2.6e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 6.5e9 7e9
   if $passing gt 0
     alterparam fclk = $f
+    alterparam tzero = 0
     reset
-    let tstop = 140/$f
-    tran 1.93p $&tstop 0 1.93p
-    let per = 1/$f
-    let wrong = 0
-    let i = 0
-    while i lt length(when)
-      let t = when[i]*per
-      meas tran b0 find v(q0) at=$&t >> measures.log
-      meas tran b1 find v(q1) at=$&t >> measures.log
-      meas tran b2 find v(q2) at=$&t >> measures.log
-      meas tran b3 find v(q3) at=$&t >> measures.log
-      let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
-      if count ne expect[i]
-        let wrong = wrong + 1
+    tran 1.93p 6n 0 1.93p
+    let half = v(vddb)[0]/2
+    let c = v(clk) gt half
+    let len = length(c)
+    let late = time gt 4e-9
+    let nrise = floor(mean(c[1,len-1] * (1 - c[0,len-2]) * late[1,len-1]) * (len - 1) + 0.5)
+    let wrong = 1
+    if nrise gt 0
+      meas tran first_edge when v(clk)=$&half rise=1 td=4n >> measures.log
+      meas tran clr_edge when v(clr)=$&half fall=1 >> measures.log
+      let zero = first_edge - (clr_edge - 10/$f)
+      set zero = "$&zero"
+      alterparam tzero = $zero
+      reset
+      let tstop = $zero + 140/$f
+      tran 1.93p $&tstop 0 1.93p
+      let per = 1/$f
+      let wrong = 0
+      let i = 0
+      while i lt length(when)
+        let t = $zero + when[i]*per
+        meas tran b0 find v(q0) at=$&t >> measures.log
+        meas tran b1 find v(q1) at=$&t >> measures.log
+        meas tran b2 find v(q2) at=$&t >> measures.log
+        meas tran b3 find v(q3) at=$&t >> measures.log
+        let count = (b0 gt 0.6) + 2*(b1 gt 0.6) + 4*(b2 gt 0.6) + 8*(b3 gt 0.6)
+        if count ne expect[i]
+          let wrong = wrong + 1
+        end
+        let i = i + 1
       end
-      let i = i + 1
+      echo "clock $f Hz: $&wrong wrong reads"
+    else
+      echo "clock $f Hz: no clock edge after 4 ns"
     end
-    echo "clock $f Hz: $&wrong wrong reads"
     if wrong eq 0
       set fmax = $f
     else
