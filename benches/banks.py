@@ -35,6 +35,8 @@ for bit in range(6):
     BAND += [(2**bit - 1, 127, 0), (2**bit, 0, 0)]
 STEPS = [(32, 127, 0), (63, 0, 0), (0, 0, 1), (32, 0, 1), (63, 0, 1)]
 RUNS = BAND + STEPS
+# prop high at the band's top set the worst stress of two samples in the CI run of 08ce8c3
+STRESS_RUNS = BAND + [(0, 0, 1)]
 
 POINT = re.compile(r"^run_c(\d+)_f(\d+)_p(\d)_(freq|amp|stress)\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"^startup gon=(\S+) goff=(\S+)\s*$")
@@ -120,8 +122,9 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
         "xload1 div_p div_n vb vdd vss banks_next_stage",
         "xload2 post_p post_n vb vdd vss banks_next_stage",
         "",
-        "* steps held at the 5 ps limit, so the trapezoidal shift of (omega h)^2/12 is the same in every run",
-        ".option trtol=100",
+        "* steps held at the 5 ps limit, so the trapezoidal shift of (omega h)^2/12 is the same in every run;",
+        "* KLU gave the same figures to eight digits in 3 % less time",
+        ".option trtol=100 klu",
         "",
         "* 1.56 pC kick, close to the final swing, so each run settles within a few ns",
         "ikick tank_n tank_p pulse(0 26m 0 10p 10p 50p 1)",
@@ -243,6 +246,21 @@ def prop_step_khz(points, coarse):
     return (low - high) / 1e3
 
 
+def signoff_runs(process, seed):
+    """Every run at typical process and at the first mismatch sample of the other corners;
+    elsewhere the band points and the stress point alone, since no row takes the steps.
+
+    The steps' spread over mismatch is shown at typical. The smallest amplitude fell on a band
+    point, and the worst stress on a band point or the stress point, at every sample of the CI
+    run of 08ce8c3.
+    """
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SystemExit(f"banks: SIGNOFF_PROCESS is {process!r}")
+    if seed not in ("", "0") and not seed.isdigit():
+        raise SystemExit(f"banks: SIGNOFF_SEED is {seed!r}")
+    return RUNS if process == "tt" or seed in ("", "0", "1") else STRESS_RUNS
+
+
 def figures(points, gain):
     freq = {run: value[0] for run, value in points.items()}
     try:
@@ -259,14 +277,15 @@ def figures(points, gain):
         "overlap_pct": bands["overlap_pct"],
         "startup_gain": (g_off - g_on) / g_off,
         "vgs_peak_v": max(value[2] for value in points.values()),
-        "fine_step_khz": (freq[(32, 0, 0)] - freq[(32, 127, 0)]) / 127 / 1e3,
-        "prop_step_khz": prop_step_khz(points, 32),
         "amp_v": min(value[1] for value in points.values()),
     }
-    out["fine_step_khz_c0"] = (freq[(0, 0, 0)] - freq[(0, 127, 0)]) / 127 / 1e3
-    out["fine_step_khz_c63"] = (freq[(63, 0, 0)] - freq[(63, 127, 0)]) / 127 / 1e3
-    out["prop_step_khz_c0"] = prop_step_khz(points, 0)
-    out["prop_step_khz_c63"] = prop_step_khz(points, 63)
+    if all(run in points for run in STEPS):
+        out["fine_step_khz"] = (freq[(32, 0, 0)] - freq[(32, 127, 0)]) / 127 / 1e3
+        out["prop_step_khz"] = prop_step_khz(points, 32)
+        out["fine_step_khz_c0"] = (freq[(0, 0, 0)] - freq[(0, 127, 0)]) / 127 / 1e3
+        out["fine_step_khz_c63"] = (freq[(63, 0, 0)] - freq[(63, 127, 0)]) / 127 / 1e3
+        out["prop_step_khz_c0"] = prop_step_khz(points, 0)
+        out["prop_step_khz_c63"] = prop_step_khz(points, 63)
     out["amp_v_max"] = max(value[1] for value in points.values())
     out["worst_transition"] = bands["worst_transition"]
     out["compose_residual_pct"] = bands["residual_pct"]
@@ -365,7 +384,11 @@ def main():
         print(f"prop_step_khz = {prop_step_khz(points, 32):.6g}")
         print(f"f_ghz = {points[runs[0]][0] / 1e9:.6g}")
         return
-    points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd)
+    runs = RUNS if args.corner else signoff_runs(os.environ.get("SIGNOFF_PROCESS", ""),
+                                                 os.environ.get("SIGNOFF_SEED", ""))
+    points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd, runs)
+    if runs is STRESS_RUNS:
+        print("steps not run: a mismatch sample beyond the first, away from typical process")
     for key, value in figures(points, gain).items():
         print(f"{key} = {value:.6g}")
 

@@ -67,13 +67,6 @@ TEN_CYCLES = 10
 PRESET_SETTLE = 40e-9
 PRESET_PERIODS = 3.2       # window length: at least two feedback cycles, 0.01 MHz of resolution
 PRESET_EDGES = 3           # feedback edges a window holds near 4.0 GHz
-# The search runs, which only choose the codes, read the frequency from 32 to 49.6 ns: 2.2
-# periods always hold two feedback edges, and the run stops 16 ns earlier. On the preset runs
-# of the CI run of f1a11e5 that read 26 to 35 kHz above the loaded run's window (the slow drift
-# above), a seventh of a fine step. The loaded run keeps its window, since its frequency sets
-# the compared model's, and 40 kHz there moved the tracking gear's settling comparison by 8 %.
-SEARCH_WINDOW = (PRESET_SETTLE - PERIOD, PRESET_SETTLE + 1.2 * PERIOD)
-SEARCH_EDGES = 2
 PRELOAD = 10e-9            # clock edge that loads the preset codes, after the reset
 PROP_STEP = 1e6            # design step of the proportional varactor, high minus low
 PROP_SHIFT = 1e-12         # design feedback-edge shift a cycle, half the prop step at 4.0 GHz
@@ -82,7 +75,8 @@ SIGN_TOLERANCE = 3e-12     # offsets this close to the balance point are not jud
 POWER_CYCLES = 8
 PROBES = ["early", "xtop.prop", "xtop.tank_p", "xtop.tank_n"]
 BALANCE = 0.0              # design fb-minus-ref offset at which the decision is balanced
-TEN_REACH = 10e6           # preset fine within 64 +- 40, so that the kick of 8 never clamps
+TEN_REACH = 10e6           # the reference at most 0.25 % from 125 MHz
+PRESET_FINE_REACH = 40     # preset fine within 64 +- 40, so that the kick of 8 never clamps
 
 
 def context(args):
@@ -155,11 +149,12 @@ def held_state(vdd):
 
 
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
-         gear="acquisition", probes=(), preload=None, analog_top=None, saves=()):
+         gear="acquisition", probes=(), preload=None, analog_top=None, saves=(),
+         period=PERIOD):
     """The loop deck; before the first reference edge both runs are the same circuit.
 
     analog_top names a file that replaces spice/hohlok_analog.sp, and saves adds vectors
-    to the waveform file after the probes.
+    to the waveform file after the probes. period is the reference's.
     """
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
     saved = " ".join(SAVED + [f"v({p})" for p in probes] + list(saves))
@@ -181,7 +176,7 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
               "* reference through 50 ohm with real edges, held low before its first edge"]
     if ref_edges:
         lines.append(f"vref refsrc 0 pulse(0 {vdd} {ref_first - EDGE / 1.6:.6e} {EDGE / 0.8:.3e} "
-                     f"{EDGE / 0.8:.3e} {PERIOD / 2 - EDGE / 0.8:.6e} {PERIOD:.6e} {ref_edges})")
+                     f"{EDGE / 0.8:.3e} {period / 2 - EDGE / 0.8:.6e} {period:.6e} {ref_edges})")
     else:
         lines.append("vref refsrc 0 0")
     lines += ["rref refsrc ref_in 50",
@@ -366,7 +361,8 @@ def main():
         wall = time.time()
         coarse = args.coarse if args.coarse is not None else COARSE_GUESS.get(corner, 32)
         gears = ["acquisition", "tracking"] if args.gear == "both" else [args.gear]
-        results, failed = ten_cycle(run_dir, header, netlist, vdd, corner, coarse, params, gears)
+        results, failed = ten_cycle(run_dir, header, netlist, vdd, corner, (coarse, 64), params,
+                                    gears)
         print_ten(results, failed, wall)
         if failed:
             raise RuntimeError("; ".join(f"{g} gear: {e}" for g, e in failed.items()))
@@ -389,7 +385,7 @@ def main():
     cpu_total += found["cpu"]
     print(f"open loop at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
     if abs(found["f_dco"] - F_TARGET) > FINE_REACH:
-        for attempt in range(4):
+        for _ in range(4):
             coarse = next_coarse(coarse, found["f_dco"])
             found = open_loop(run_dir, header, netlist, vdd, coarse, SEARCH_CYCLES)
             cpu_total += found["cpu"]
@@ -524,13 +520,9 @@ def loop_steps(params, f_dco):
     return fine_step, prop_step, prop_step / 2 / f_dco * PERIOD
 
 
-def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, name="preset",
-               search=False):
+def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, name="preset"):
     """Short open-loop run: frequency, fb edges, buffer delay and prop level."""
     window_start, window_end = PRESET_SETTLE, PRESET_SETTLE + PRESET_PERIODS * PERIOD
-    edges = PRESET_EDGES
-    if search:
-        (window_start, window_end), edges = SEARCH_WINDOW, SEARCH_EDGES
     probe = window_end + 0.5e-9
     text = deck(header, netlist, vdd, coarse, fine, probe, 1, None, probe + 1.5e-9, name,
                 probes=["xtop.prop"], preload=preload)
@@ -538,9 +530,9 @@ def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, nam
     t = wave["t"]
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     inside = fb[(fb > window_start) & (fb < window_end)]
-    if len(inside) < edges:
+    if len(inside) < PRESET_EDGES:
         raise RuntimeError(f"preset run at coarse {coarse}: {len(inside)} feedback edges "
-                           f"in the window, {edges} needed")
+                           f"in the window, {PRESET_EDGES} needed")
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     if len(ref) != 1:
         raise RuntimeError("preset run: the probe edge did not pass the reference buffer")
@@ -550,37 +542,46 @@ def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, nam
             "prop_high": prop > 0.375 * vdd, "cpu": cpu}
 
 
-def find_preset(run_dir, header, netlist, vdd, corner, coarse, params):
-    """Coarse and fine codes that put the oscillator at the target with prop half-way."""
+def matched_reference(f_dco, prop_high, prop_step):
+    """Reference period at which the loop is in lock: 32 periods of the frequency half-way
+    between prop's states, from the state that the open-loop run held."""
+    if not (np.isfinite(f_dco) and f_dco > 0 and prop_step > 0):
+        raise RuntimeError(f"open-loop frequency {f_dco} Hz, prop step {prop_step} Hz")
+    middle = f_dco + (prop_step / 2 if prop_high else -prop_step / 2)
+    return 32 / middle, middle
+
+
+def find_preset(run_dir, header, netlist, vdd, corner, codes, params):
+    """Preset codes and the reference that puts the loop in lock at them.
+
+    codes are the fit's codes for 4.0 GHz. One open-loop run of the closed runs' own deck,
+    with those codes loaded at PRELOAD, gives the oscillator's frequency there, and the
+    reference period is matched to it, since the codes step the oscillator by a quarter of
+    the proportional step and the fit sits some MHz off this deck. A second run follows only
+    where the frequency lies beyond TEN_REACH or the fine code beyond PRESET_FINE_REACH.
+    """
+    coarse, fine = codes
     cpu = 0.0
-    found = preset_run(run_dir, header, netlist, vdd, coarse, search=True)
-    cpu += found["cpu"]
-    print(f"preset run at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
-    attempts = 0
-    while abs(found["f_dco"] - F_TARGET) > TEN_REACH:
-        attempts += 1
-        if attempts > 4:
-            raise RuntimeError(f"no coarse code puts the oscillator within {TEN_REACH / 1e6:.0f} MHz "
-                               f"of the target at {corner}")
-        coarse = next_coarse(coarse, found["f_dco"])
-        found = preset_run(run_dir, header, netlist, vdd, coarse, search=True)
+    for _ in range(4):
+        found = preset_run(run_dir, header, netlist, vdd, coarse, fine, PRELOAD, "loaded")
         cpu += found["cpu"]
-        print(f"preset run at coarse {coarse} fine 64: {found['f_dco'] / 1e9:.6f} GHz")
+        print(f"preset run at coarse {coarse} fine {fine}: {found['f_dco'] / 1e9:.6f} GHz")
+        fine_step, prop_step, _ = loop_steps(params, found["f_dco"])
+        period, middle = matched_reference(found["f_dco"], found["prop_high"], prop_step)
+        if abs(middle - F_TARGET) <= TEN_REACH and abs(fine - 64) <= PRESET_FINE_REACH:
+            break
+        # codes the fit missed by more than the reach: move by what was measured
+        wanted = int(round(fine + (middle - F_TARGET) / fine_step))
+        if abs(wanted - 64) > PRESET_FINE_REACH:
+            coarse, wanted = next_coarse(coarse, middle + (fine - 64) * fine_step), 64
+        fine = wanted
+    else:
+        raise RuntimeError(f"no preset puts the oscillator within {TEN_REACH / 1e6:.0f} MHz of "
+                           f"the target with fine within 64 +- {PRESET_FINE_REACH} at {corner}")
 
-    # The preset run holds prop in whatever state it came up in, and the loop
-    # needs the frequency half-way between its states.
-    fine_step, prop_step, prop_shift = loop_steps(params, found["f_dco"])
-    half = prop_step / 2 if found["prop_high"] else -prop_step / 2
-    fine = min(127, max(0, int(round(64 + (found["f_dco"] + half - F_TARGET) / fine_step))))
-
-    # the closed runs repeat this run up to their first reference edge
-    loaded = preset_run(run_dir, header, netlist, vdd, coarse, fine, PRELOAD, "loaded")
-    cpu += loaded["cpu"]
-    print(f"preset run at coarse {coarse} fine {fine}: {loaded['f_dco'] / 1e9:.6f} GHz")
-
-    return dict(loaded, coarse=coarse, fine=fine, f_search=found["f_dco"],
-                residual=loaded["f_dco"] + half - F_TARGET, fine_step=fine_step,
-                prop_step=prop_step, prop_shift=prop_shift, cpu=cpu)
+    return dict(found, coarse=coarse, fine=fine, period=period, offset=middle - F_TARGET,
+                fine_step=fine_step, prop_step=prop_step,
+                prop_shift=prop_step / 2 / found["f_dco"] * period, cpu=cpu)
 
 
 def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
@@ -594,14 +595,15 @@ def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
     # same circuit until the first reference edge
     start = balance + GEAR_START[gear]
     ref_first = preset["first_fb"] - start - preset["buffer_delay"]
-    stop = ref_first + TEN_CYCLES * PERIOD + 1e-9
+    stop = ref_first + TEN_CYCLES * preset["period"] + 1e-9
     text = deck(header, netlist, vdd, preset["coarse"], preset["fine"], ref_first,
-                TEN_CYCLES + 1, ref_first, stop, "ten", gear, probes=PROBES, preload=PRELOAD)
+                TEN_CYCLES + 1, ref_first, stop, "ten", gear, probes=PROBES, preload=PRELOAD,
+                period=preset["period"])
     wave, cpu = simulate(folder, text, "ten", ["early", "prop", "tank_p", "tank_n"])
     # The acquisition gear's integral winds up on the way in, so after the crossing
     # its correction is only held to the right sign.
     least = preset["prop_shift"] / 2 if gear == "tracking" else 0.0
-    result = analyse_ten(wave, vdd, balance, least)
+    result = analyse_ten(wave, vdd, balance, least, preset["period"])
     result["cpu"] = cpu
 
     offsets = result["offsets"] if result["offsets"] is not None else np.full(len(result["ref"]), np.nan)
@@ -613,7 +615,7 @@ def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
     return result
 
 
-def analyse_ten(wave, vdd, balance, least):
+def analyse_ten(wave, vdd, balance, least, period=PERIOD):
     """Per-cycle table and the count, sign and correction checks of one ten-cycle run."""
     t = wave["t"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
@@ -623,9 +625,9 @@ def analyse_ten(wave, vdd, balance, least):
 
     # count: one fb edge within half a period of each reference edge, 32 oscillator
     # cycles a fb period
-    fb_counts = measure.edges_per_period(fb, np.append(ref[:-1], ref[-2] + PERIOD) - PERIOD / 2)
+    fb_counts = measure.edges_per_period(fb, np.append(ref[:-1], ref[-2] + period) - period / 2)
     tank = measure.crossings(t, wave["tank_p"] - wave["tank_n"], 0.0, "rise")
-    fb_inside = fb[(fb > ref[0] - PERIOD / 2) & (fb < ref[-1] + PERIOD / 2)]
+    fb_inside = fb[(fb > ref[0] - period / 2) & (fb < ref[-1] + period / 2)]
     dco_counts = measure.edges_per_period(tank, fb_inside) if len(fb_inside) > 1 else np.array([])
     count_errors = int(np.sum(fb_counts != 1) + np.sum(dco_counts != 32)
                        + max(0, TEN_CYCLES - len(dco_counts)))
@@ -633,12 +635,12 @@ def analyse_ten(wave, vdd, balance, least):
               "count_errors": count_errors}
 
     # decision on edge k, retimed on the falling edge, read before edge k + 1
-    middle = ref[:-1] + 0.875 * PERIOD
+    middle = ref[:-1] + 0.875 * period
     result["decisions"] = (np.interp(middle, t, wave["early"]) > vdd / 2).astype(int)
     result["prop"] = np.interp(middle, t, wave["prop"])
-    result["fine"] = fine_codes(wave, ref[:-1] + PERIOD / 2, vdd).astype(int)
+    result["fine"] = fine_codes(wave, ref[:-1] + period / 2, vdd).astype(int)
     try:
-        result["offsets"] = measure.phase_offsets(ref, fb, PERIOD)
+        result["offsets"] = measure.phase_offsets(ref, fb, period)
     except ValueError as error:
         # a wrong count can leave a reference edge without its fb edge
         if not count_errors:
@@ -678,17 +680,18 @@ def analyse_ten(wave, vdd, balance, least):
     return result
 
 
-def ten_cycle(run_dir, header, netlist, vdd, corner, coarse_hint, params=None,
+def ten_cycle(run_dir, header, netlist, vdd, corner, codes, params=None,
               gears=("acquisition", "tracking"), complete=None):
     """Preset run, then ten closed reference cycles in each gear at once.
 
-    params is the fitted parameter dict, or None for the design steps and balance point.
+    codes are the preset (coarse, fine) to start from. params is the fitted parameter dict,
+    or None for the design steps and balance point.
     complete, where given, returns the whole fitted dict once the preset is found, for a
     fit whose DCO part alone was ready when the preset search began.
     """
     run_dir = Path(run_dir)
     compile_logic(run_dir)
-    preset = find_preset(run_dir, header, netlist, vdd, corner, coarse_hint, params)
+    preset = find_preset(run_dir, header, netlist, vdd, corner, codes, params)
     if complete is not None:
         params = complete()
     balance = BALANCE
@@ -718,10 +721,10 @@ def print_ten(results, failed, wall):
     if preset is not None:
         print(f"coarse = {preset['coarse']}")
         print(f"preset_fine = {preset['fine']}")
-        print(f"open_loop_ghz = {preset['f_search'] / 1e9:.6f}")
         print(f"preset_ghz = {preset['f_dco'] / 1e9:.6f}")
         print(f"open_prop_high = {int(preset['prop_high'])}")
-        print(f"preset_residual_mhz = {preset['residual'] / 1e6:.3f}")
+        print(f"preset_offset_mhz = {preset['offset'] / 1e6:.3f}")
+        print(f"reference_mhz = {1e-6 / preset['period']:.5f}")
         print(f"balance_ps = {next(iter(results.values()))['balance'] * 1e12:.2f}")
         print(f"open_cpu_minutes = {preset['cpu'] / 60:.2f}")
     for gear, error in failed.items():

@@ -245,7 +245,7 @@ def loop_bench(args):
         else:
             early, complete = fit_in_parts(pool, run_dir, header, netlist, vdd, corner)
         results, failed = loop.ten_cycle(run_dir, header, netlist, vdd, corner,
-                                         model_run.preset_codes(early)[0], params=early,
+                                         model_run.preset_codes(early), params=early,
                                          complete=complete)
         params = complete() if complete else params
     path = (run_dir / "params.txt").resolve()
@@ -284,7 +284,10 @@ def loop_bench(args):
     # transistors: the fit measures the DCO with stand-in loads, and at the preset codes its
     # frequency was 2.9 MHz low at ss and 5.2 MHz high at ff against the loop deck (CI run of
     # 5a0b23d, when the fit also had an ideal bias), which drifts the phase by up to 10 ps a
-    # cycle and is a static error, not the loop's dynamics.
+    # cycle and is a static error, not the loop's dynamics. The transistor runs take a
+    # reference matched to that frequency, and the model keeps its 8 ns, so the measured
+    # frequency is scaled by the two periods' ratio: both loops then start with the same
+    # frequency error against their reference.
     values = model_run.read_params(path)
     for gear, result in results.items():
         if result["offsets"] is None:
@@ -293,7 +296,8 @@ def loop_bench(args):
         preset = result["preset"]
         prefix = "" if gear == "acquisition" else "tracking_"
         prop = int(bool(preset["prop_high"]))
-        calibrated = calibrate_f0(values, preset["coarse"], preset["fine"], prop, preset["f_dco"])
+        calibrated = calibrate_f0(values, preset["coarse"], preset["fine"], prop,
+                                  preset["f_dco"] * preset["period"] / model_run.PERIOD)
         print(f"{prefix}model_f0_correction_mhz = "
               f"{(calibrated['dco_f0_hz'] - values['dco_f0_hz']) / 1e6:.3f}")
         simulated = model_run.settle(run_dir / f"against_{gear}", calibrated, gear,

@@ -240,6 +240,9 @@ Settling agreement at ss and ff
 CI time of the two-run form
    Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.
 
+CI time with the real bias
+   With the real bias and neighbours in every bench, the clean-clone CI run of 08ce8c3 took 127.5 minutes held to two cores, over CI's 120. Runs by hand on two cores at typical put the loop bench at 48.5 CPU minutes a corner (a fit of 8 minutes, open-loop runs of 13 and ten-cycle runs of 13 each) and the model bench at 20.4, and the post-divider deck at 6 minutes a corner. Four cuts keep every check. The detector runs of the fit carried the prescaler, gated off as in lock, and its 143 transistors took 44 % of their CPU while only its clock pins reach the detector; the fit now loads the clock with those pins' 6.2 fF (``clk_load_gated_ff`` of the prescaler's block bench), its thresholds moved by 0.01 ps, and the fit fell from 477 to 270 CPU seconds at typical. The post-divider deck steps at 4 ps instead of 2 ps, 62 steps a cycle at 4 GHz, with every phase within 0.03 ps of the 2 ps run at tt and ss_1p14v_125c, in half the time. The loop bench's search run at fine 64 is gone: the open-loop run at the fit's codes gives the frequency there, and the ten-cycle runs take a reference matched to it (at most 0.25 % from 125 MHz), so the loop starts in lock at those codes. The banks bench runs its four step points that no row takes only at typical and at the first mismatch sample of ss and ff, and keeps the prop-high run at the band's top, which set the worst stress of two samples. KLU in the banks and post-divider decks gave the same figures in 3 to 5 % less time. The loop deck's gated-off prescaler and its post-divider, 15 and 41 % of its transistors, stay in it, since the specification's closed loop carries every analog block as transistors.
+
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
 

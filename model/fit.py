@@ -45,6 +45,8 @@ COARSE_SKEWS = [-30e-12, 50e-12, -14e-12, 34e-12, 2e-12, 18e-12]
 FINE_POINTS = 5
 DECISION_SETTLE = 1.5e-9
 PRE_EDGE = 0.8e-9   # decision read this long after the reference edge
+# gated-off prescaler's clock pins (clk_load_gated_ff of its block bench, 6.24 fF at tt)
+PRESCALER_CLOCK_LOAD = 6.2e-15
 
 # frequency points: coarse 0, each coarse bit alone, the fine bank at coarse 32, prop
 DCO_POINTS = ([(0, 0, 0)] + [(2**k, 0, 0) for k in range(6)]
@@ -274,10 +276,10 @@ def detector_deck(header, netlist, vdd, ref_edges, stop, fbb_load=0.0,
              "cwfbb fb_b 0 10f"]
     if fbb_load:
         lines.append(f"cwextra fb_b 0 {fbb_load:.4g}")
-    lines += ["* prescaler gated off on the same clock, as in lock",
-              "xtcen cnt_en vdd 0 sg13g2_tielo",
-              "xtclr cnt_clr vdd 0 sg13g2_tiehi",
-              "xcount clk cnt_en cnt_clr cnt0 cnt1 cnt2 cnt3 vdd 0 tspc_count16"]
+    # The prescaler is gated off in lock and loads the clock by its clock pins alone. Its
+    # transistors took 44 % of this deck's CPU, and nothing of it reaches fb, ref or the decision.
+    lines += ["* prescaler gated off, as in lock: its clock pins",
+              f"cwcount clk 0 {PRESCALER_CLOCK_LOAD:.3g}"]
     lines += ["",
               "* reference through 50 ohm and the pad",
               "vref refsrc 0 pwl(" + " ".join(points) + ")",

@@ -28,3 +28,53 @@ def test_prop_step_reads_the_coarse_code_asked_for():
 def test_prop_step_without_its_high_run_fails():
     with pytest.raises(ValueError):
         banks.prop_step_khz({(32, 0, 0): (4.0e9, 0.5, 1.0)}, 32)
+
+
+def test_typical_runs_the_steps_at_every_sample():
+    for seed in ("", "1", "2", "8"):
+        assert banks.signoff_runs("tt", seed) is banks.RUNS
+
+
+def test_other_corners_run_the_steps_at_their_first_sample_alone():
+    assert banks.signoff_runs("ss", "1") is banks.RUNS
+    assert banks.signoff_runs("ff", "") is banks.RUNS
+    assert banks.signoff_runs("ff", "2") is banks.STRESS_RUNS
+    assert banks.signoff_runs("ss", "8") is banks.STRESS_RUNS
+
+
+def test_reduced_runs_keep_the_band_and_the_stress_point():
+    assert set(banks.BAND) < set(banks.STRESS_RUNS)
+    assert (0, 0, 1) in banks.STRESS_RUNS
+    assert not set(banks.STEPS) - {(0, 0, 1)} & set(banks.STRESS_RUNS)
+
+
+@pytest.mark.parametrize("process, seed", [("", "1"), ("nokit", "1"), ("ss", "x"), ("ss", "-1")])
+def test_garbled_corner_or_seed_fails(process, seed):
+    with pytest.raises(SystemExit):
+        banks.signoff_runs(process, seed)
+
+
+def band(stress_top=1.5):
+    """Band points of a plain oscillator: 12 MHz a coarse code, 250 kHz a fine code."""
+    found = {}
+    for coarse, fine, prop in banks.BAND:
+        f = 4.3e9 - 12e6 * coarse - 250e3 * fine
+        found[(coarse, fine, prop)] = (f, 0.6 - 0.001 * coarse, 1.4)
+    found[(0, 0, 1)] = (4.3e9 - 1e6, 0.6, stress_top)
+    return found
+
+
+def test_figures_without_the_steps_still_take_the_stress_point():
+    out = banks.figures(band(1.55), (-4e-3, 2e-3))
+    assert out["vgs_peak_v"] == pytest.approx(1.55)
+    assert out["amp_v"] == pytest.approx(0.6 - 0.063)
+    assert "fine_step_khz" not in out and "prop_step_khz" not in out
+
+
+def test_figures_with_the_steps_give_them():
+    found = band()
+    for coarse, fine, prop in banks.STEPS:
+        found[(coarse, fine, prop)] = (4.3e9 - 12e6 * coarse - 250e3 * fine - 1e6 * prop, 0.6, 1.4)
+    out = banks.figures(found, (-4e-3, 2e-3))
+    assert out["fine_step_khz"] == pytest.approx(250.0)
+    assert out["prop_step_khz"] == pytest.approx(1000.0)

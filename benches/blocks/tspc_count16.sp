@@ -46,7 +46,9 @@ vclear clr_src 0 pwl(0 {vdd} {tzero+10*p} {vdd} {tzero+10*p+20p} 0 {tzero+60*p} 
 xen en en_src vddb 0 sg13g2_buf_1
 xclr clr clr_src vddb 0 sg13g2_buf_1
 
-xdut clk en clr q0 q1 q2 q3 vdd 0 tspc_count16
+* clock pin current, for the load that the gated-off counter puts on clk
+vclkpin clk clk_dut 0
+xdut clk_dut en clr q0 q1 q2 q3 vdd 0 tspc_count16
 
 * the logic reads the bits through kit gates
 xq0 q0_l q0 vddb 0 sg13g2_inv_1
@@ -111,6 +113,14 @@ meas tran i_count avg i(vdut) from=$&from to=$&to >> measures.log
 let from = $zero + 70e-9
 let to = $zero + 170e-9
 meas tran i_gated avg i(vdut) from=$&from to=$&to >> measures.log
+* charge into the clock pins over one rising clock edge while gated off
+let half = v(vddb)[0]/2
+meas tran edge_start when v(clk)=0.05 rise=1 td=$&from >> measures.log
+meas tran edge_end when v(clk)=$&half rise=1 td=$&from >> measures.log
+let edge_end = edge_end + 0.15e-9
+meas tran q_edge integ i(vclkpin) from=$&edge_start to=$&edge_end >> measures.log
+let clk_load_gated_ff = q_edge / v(vddb)[0] * 1e15
+echo "clk_load_gated_ff = $&clk_load_gated_ff"
 let count_ua = -i_count*1e6
 let gated_ua = -i_gated*1e6
 echo "count_errors = $misses"
