@@ -188,7 +188,7 @@ After reset, software writes CTRL with ``enable`` and ``start`` set and polls ST
 Results
 -------
 
-Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a clean clone, held to two cores, ``signoff run`` whole on both configurations). An empty cell is a corner at which the row is not judged: the loop's rows hold at the three corners that bound the oscillator, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 8a8da5e, on 8 cores (``signoff run`` whole on both configurations). An empty cell is a corner at which the row is not judged: the loop's rows hold at the three corners that bound the oscillator, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -204,25 +204,25 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``band_low``, lowest frequency, both banks full
      - extracted
      - at most 3.90 GHz
-     - 3.603 to 3.607
-     - 3.495 to 3.498
-     - 3.716 to 3.720
+     - 3.594 to 3.599
+     - 3.492 to 3.496
+     - 3.692 to 3.701
      -
      -
    * - ``band_high``, highest frequency, both banks empty
      - extracted
      - at least 4.10 GHz
-     - 4.230 to 4.233
-     - 4.138 to 4.141
-     - 4.314 to 4.319
+     - 4.207 to 4.215
+     - 4.129 to 4.133
+     - 4.270 to 4.284
      -
      -
    * - ``core_band_top``, the drawn core alone
      - extracted
      - at least 4.10 GHz
-     - 4.232
-     - 4.140
-     - 4.317
+     - 4.213
+     - 4.132
+     - 4.280
      -
      -
    * - ``core_wiring_inductance``, tank wiring of the drawn core, estimated from the drawing
@@ -236,7 +236,7 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``prop_step_typical`` (project row), proportional step at coarse 32, no mismatch
      - extracted
      - 500 to 1500 kHz
-     - 1027
+     - 1004
      -
      -
      -
@@ -244,41 +244,41 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``band_overlap``, adjacent bands, share of the fine range
      - extracted
      - at least 30 %
-     - 63.1 to 66.6
-     - 55.1 to 59.5
-     - 69.7 to 72.9
+     - 60.5 to 64.3
+     - 52.7 to 57.2
+     - 67.7 to 70.9
      -
      -
    * - ``dco_startup``, small-signal loop gain
      - extracted
      - at least 2
-     - 3.12 to 3.24
-     - 2.24 to 2.31
-     - 4.18 to 4.36
+     - 3.56 to 3.76
+     - 2.41 to 2.51
+     - 5.06 to 5.42
      -
      -
    * - ``gate_stress``, peak gate-source voltage
      - extracted
      - at most 1.65 V
-     - 1.476 to 1.495
-     - 1.446 to 1.459
-     - 1.577 to 1.599
+     - 1.490 to 1.505
+     - 1.468 to 1.487
+     - 1.567 to 1.613
      -
      -
    * - ``lock_time``, cold start, worst of 64 seeds
      - model
      - at most 15 us
-     - 12.38
-     - 12.30
-     - 12.45
+     - 12.193
+     - 12.297
+     - 12.425
      -
      -
    * - ``search_residual``, frequency error after the band search
      - model
      - at most 8 MHz
-     - 2.40
-     - 2.38
-     - 5.76
+     - 3.769
+     - 2.296
+     - 5.229
      -
      -
    * - ``ref_loss_flag`` and ``ref_loss_freeze``
@@ -293,10 +293,10 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
      - schematic
      - at least 112 ps
      - 122.5
-     - 119.8
-     - 122.6
-     - 122.0
-     - 122.3
+     - 120.8
+     - 123.0
+     - 122.1
+     - 122.2
    * - ``divider_chain``, highest frequency divided by 32 from 0.4 V tank sines
      - schematic
      - at least 4.8 GHz
@@ -308,59 +308,59 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``random_jitter``, 10 kHz to 40 MHz (estimate)
      - model, extracted core
      - at most 1.5 ps rms
-     - 0.443
-     - 0.479
-     - 0.435
+     - 0.430
+     - 0.475
+     - 0.424
      -
      -
    * - ``limit_cycle``, tracking gear, peak to peak
      - model
      - at most 5 ps
-     - 3.31
-     - 3.68
-     - 4.07
+     - 3.661
+     - 2.886
+     - 3.330
      -
      -
    * - ``power``, output at 4.0 GHz
      - extracted
      - at most 60 mW at tt
-     - 35.1
-     - 27.8
-     - 43.4
+     - 39.56
+     -
+     -
      -
      -
    * - ``lock_transistors_typical`` and ``lock_transistors``, cycles held within 10 ps (two-run form)
      - model run, transistor check
      - at least 32
-     - 73
-     - 80
-     - 65
+     - 66
+     - 89
+     - 63
      -
      -
    * - ``lock_tracking``, the same in the tracking gear
      - model run, transistor check
      - at least 32
-     - 72
-     - 70
+     - 76
      - 73
+     - 71
      -
      -
    * - ``settling_agreement``, time to correct half of a 48 ps step
      - model and extracted
      - at most 20 %
-     - 2.4
-     - 0.4
-     - 5.4
+     - 5.6
+     - 6.2
+     - 4.1
      -
      -
    * - ``retime_edge``, decision to proportional varactor
      - schematic
      - at most 1000 ps
-     - 350
-     - 476
-     - 255
-     - 495
-     - 303
+     - 351.0
+     - 478.7
+     - 258.3
+     - 499.8
+     - 303.1
    * - ``logic_bench``, failed cases of 509
      - model at tt
      - 0
@@ -380,7 +380,7 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``logic_setup_slack`` and ``logic_hold_slack``, slow and fast Liberty, 5 % derate
      - routed logic
      - at least 0 ns
-     - 0.756, 0.096
+     - 0.756, 0.096 ns
      -
      -
      -
@@ -396,23 +396,23 @@ Every figure below comes from the CI run of commit f76c8f2 (``.ci/run`` on a cle
    * - ``dco_phase_noise`` at 1 MHz (stretch, estimate)
      - extracted
      - at most -112 dBc/Hz
-     - -115.44
-     - -116.52
-     - -113.05
+     - -114.75
+     - -116.44
+     - -111.75
      -
      -
    * - ``dco_power`` (stretch)
      - extracted
      - at least 8 mW
-     - 17.80
-     - 13.81
-     - 22.49
+     - 22.26
+     - 16.99
+     - 28.82
      -
      -
    * - ``supply_pushing`` (stretch)
      - extracted
      - at most 50 MHz/V
-     - 10.66
+     - 24.58
      -
      -
      -
@@ -423,7 +423,7 @@ The loop rows use the specification's two-run form. At each corner the model, fi
 Not met
 -------
 
-Every row of the specification is met at its corners, ``core_wiring_inductance`` of the drawn core included (26.05 pH, estimated from the drawing, against at most 50 pH).
+Every binding row of the specification is met at its corners, ``core_wiring_inductance`` of the drawn core included (26.05 pH, estimated from the drawing, against at most 50 pH). The stretch row ``dco_phase_noise`` is missed at ff_1p26v_m40c (-111.75 dBc/Hz against -112). ``lock_transistors`` at ss_1p14v_125c is met in this run for the first time, because its acquisition run crossed the balance point late enough that no decision after the crossing was judged. CI held to two cores is not shown within the project's 100 minutes. Both open items stand in ``signoff/pending``.
 
 Power by block
 --------------

@@ -241,7 +241,10 @@ CI time of the two-run form
    Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.
 
 CI time with the real bias
-   With the real bias and neighbours in every bench, the clean-clone CI run of 08ce8c3 took 127.5 minutes held to two cores, over CI's 120. Runs by hand on two cores at typical put the loop bench at 48.5 CPU minutes a corner (a fit of 8 minutes, open-loop runs of 13 and ten-cycle runs of 13 each) and the model bench at 20.4, and the post-divider deck at 6 minutes a corner. Four cuts keep every check. The detector runs of the fit carried the prescaler, gated off as in lock, and its 143 transistors took 44 % of their CPU while only its clock pins reach the detector; the fit now loads the clock with those pins' 6.2 fF (``clk_load_gated_ff`` of the prescaler's block bench), its thresholds moved by 0.01 ps, and the fit fell from 477 to 270 CPU seconds at typical. The post-divider deck steps at 4 ps instead of 2 ps, 62 steps a cycle at 4 GHz, with every phase within 0.03 ps of the 2 ps run at tt and ss_1p14v_125c, in half the time. The loop bench's search run at fine 64 is gone: the open-loop run at the fit's codes gives the frequency there, and the ten-cycle runs take a reference matched to it (at most 0.25 % from 125 MHz), so the loop starts in lock at those codes. The banks bench runs its four step points that no row takes only at typical and at the first mismatch sample of ss and ff, and keeps the prop-high run at the band's top, which set the worst stress of two samples. KLU in the banks and post-divider decks gave the same figures in 3 to 5 % less time. The loop deck's gated-off prescaler and its post-divider, 15 and 41 % of its transistors, stay in it, since the specification's closed loop carries every analog block as transistors.
+   With the real bias and neighbours in every bench, the clean-clone CI run of 08ce8c3 took 127.5 minutes held to two cores, over CI's 120. Runs by hand on two cores at typical put the loop bench at 48.5 CPU minutes a corner (a fit of 8 minutes, open-loop runs of 13 and ten-cycle runs of 13 each) and the model bench at 20.4, and the post-divider deck at 6 minutes a corner. Four cuts keep every check. The detector runs of the fit carried the prescaler, gated off as in lock, and its 143 transistors took 44 % of their CPU while only its clock pins reach the detector; the fit now loads the clock with those pins' 6.2 fF (``clk_load_gated_ff`` of the prescaler's block bench), its thresholds moved by 0.01 ps, and the fit fell from 477 to 270 CPU seconds at typical. The post-divider deck steps at 4 ps instead of 2 ps, 62 steps a cycle at 4 GHz, with every phase within 0.03 ps of the 2 ps run at tt and ss_1p14v_125c, in half the time. The loop bench's search run at fine 64 is gone: the open-loop run at the fit's codes gives the frequency there, and the ten-cycle runs take a reference matched to it (at most 0.25 % from 125 MHz), so the loop starts in lock at those codes. The banks bench runs its four step points that no row takes only at typical and at the first mismatch sample of ss and ff, and keeps the prop-high run at the band's top, which set the worst stress of two samples. KLU in the banks and post-divider decks gave the same figures in 3 to 5 % less time. The loop deck's gated-off prescaler and its post-divider, 15 and 41 % of its transistors, stay in it, since the specification's closed loop carries every analog block as transistors. On two cores at typical the loop bench then took 37.3 CPU minutes (21.7 minutes of wall time) against 48.5, with the same checks passed (settling mismatch 5.6 % against 4.4 %). The clean-clone CI run of 8a8da5e held to two cores was stopped after 47.5 minutes, in the model stage, so that a whole run on all cores could check the change before the stop: its banks stage took 32.1 minutes against the 27 of the 08ce8c3 run. Its ten full runs took 2.4 to 3.5 minutes each against 2.25 on average in that run, and the seven without the step points at ss and at ff took 2.56 and 2.86 minutes on average against 2.7 and 3.5 for the full run of the same corner. On this machine the whole run held to two cores would take well over 100 minutes, so the limit stays open (``signoff/pending``).
+
+Acquisition check at ss with the matched reference
+   ``lock_transistors`` failed at ss_1p14v_125c in every run up to 08ce8c3: the acquisition run crossed the balance point at 61.5 ns, and its two late decisions moved the edge 0.275 ps a cycle away from balance, with the fine code's quantisation leaving the oscillator 0.175 MHz from lock at 125 MHz. In the clean-clone run of 8a8da5e, with the reference matched to the open-loop frequency, the run crossed at 64.1 ns, no late decision fell within its ten cycles, and the check judged the early decisions alone (7.03 ps a cycle toward balance), so the row is met with 89 cycles and its pending row, under which nothing failed, ended that run in SIGNOFF FAIL until it was removed. The check still judges whole reference periods, in which the old and the new code both act for part of the period, so this pass shows no more than the old failure did.
 
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.

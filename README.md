@@ -21,42 +21,44 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the CI run of commit f76c8f2 on 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, held to two cores, `signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged. The feed coil's model, the feed resistor, the pair replica and the banks, pushing, post-divider and retiming benches changed after that run, so these rows are not yet of the present design; the banks figures by hand at every corner are in the design review (B5) and the crossings below. The CI run of 04e05d4 held to two cores (93 minutes) failed: the banks deck named a standard cell that signoff's netlist does not carry, and the jitter budget's flattener rejected the feed coil's `.param` lines, so the banks, prop and model benches gave no figure. Both are fixed on 56316db, and a CI run of it has not been made.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 8a8da5e on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. That run ended in SIGNOFF FAIL for one item alone: `signoff/pending` still held `lock_transistors` at ss_1p14v_125c, which the run met (89 cycles), and signoff fails a pending row under which nothing fails; the next commit removed the row and changed documents alone. An empty cell is a corner at which the row is not judged.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
-| `band_low`, `f_low_ghz` | extracted | at most 3.90 GHz | 3.603 to 3.607 | 3.495 to 3.498 | 3.716 to 3.720 |  |  |
-| `band_high`, `f_high_ghz` | extracted | at least 4.10 GHz | 4.230 to 4.233 | 4.138 to 4.141 | 4.314 to 4.319 |  |  |
-| `core_band_top` (drawn core alone, `signoff/dco_core.toml`) | extracted | at least 4.10 GHz | 4.232 | 4.140 | 4.317 |  |  |
+| `band_low`, `f_low_ghz` | extracted | at most 3.90 GHz | 3.594 to 3.599 | 3.492 to 3.496 | 3.692 to 3.701 |  |  |
+| `band_high`, `f_high_ghz` | extracted | at least 4.10 GHz | 4.207 to 4.215 | 4.129 to 4.133 | 4.270 to 4.284 |  |  |
+| `core_band_top` (drawn core alone, `signoff/dco_core.toml`) | extracted | at least 4.10 GHz | 4.213 | 4.132 | 4.280 |  |  |
 | `core_wiring_inductance` (drawn core alone, `signoff/dco_core.toml`), `wiring_l_ph` | extracted layout | at most 50 pH | 26.05 |  |  |  |  |
-| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 63.1 to 66.6 | 55.1 to 59.5 | 69.7 to 72.9 |  |  |
-| `dco_startup`, `startup_gain` | extracted | at least 2 | 3.12 to 3.24 | 2.24 to 2.31 | 4.18 to 4.36 |  |  |
-| `gate_stress`, `vgs_peak_v` | extracted | at most 1.65 V | 1.476 to 1.495 | 1.446 to 1.459 | 1.577 to 1.599 |  |  |
-| fine step at coarse 32 | extracted |  | 252 to 276 kHz | 216 to 236 kHz | 292 to 320 kHz |  |  |
-| proportional step at coarse 32 | extracted |  | 999 to 1097 kHz | 838 to 927 kHz | 1111 to 1262 kHz |  |  |
-| `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1027 |  |  |  |  |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.385 | 12.297 | 12.449 |  |  |
-| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 2.398 | 2.382 | 5.756 |  |  |
-| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.305 | 3.679 | 4.074 |  |  |
-| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.443 | 0.479 | 0.435 |  |  |
-| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.44 | -116.52 | -113.05 |  |  |
-| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 17.80 | 13.81 | 22.49 |  |  |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 73 | 80 | 65 |  |  |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 72 | 70 | 73 |  |  |
-| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.377 ps | 0, 0, 0.324 ps | 0, 0, 1.988 ps |  |  |
-| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.128 ps | 0, 0, 1.011 ps | 0, 0, 1.233 ps |  |  |
-| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 2.4 | 0.4 | 5.4 |  |  |
-| tracking gear, the same comparison (no row) | model and extracted |  | 13.9 | 34.0 | 28.6 |  |  |
-| CPU of the transistor runs: both open-loop runs, then each gear's ten-cycle run |  |  | 6.9, 7.3 and 7.2 min | 7.4, 7.3 and 6.9 min | 7.7, 8.1 and 7.6 min |  |  |
-| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 35.14 | 27.78 | 43.41 |  |  |
-| `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 119.8 | 122.6 | 122.0 | 122.3 |
-| post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 119.6 ps, both | 123.0 ps, both | 122.1 ps, both | 122.3 ps, both |
+| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 60.5 to 64.3 | 52.7 to 57.2 | 67.7 to 70.9 |  |  |
+| `dco_startup`, `startup_gain` | extracted | at least 2 | 3.56 to 3.76 | 2.41 to 2.51 | 5.06 to 5.42 |  |  |
+| `gate_stress`, `vgs_peak_v` | extracted | at most 1.65 V | 1.490 to 1.505 | 1.468 to 1.487 | 1.567 to 1.613 |  |  |
+| smallest amplitude over the runs, `amp_v` | extracted |  | 0.564 to 0.589 V | 0.522 to 0.541 V | 0.580 to 0.610 V |  |  |
+| fine step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 238 to 255 kHz | 210 kHz | 272 kHz |  |  |
+| proportional step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 934 to 1038 kHz | 813 kHz | 1091 kHz |  |  |
+| `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1004 |  |  |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.193 | 12.297 | 12.425 |  |  |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 3.769 | 2.296 | 5.229 |  |  |
+| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.661 | 2.886 | 3.330 |  |  |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.430 | 0.475 | 0.424 |  |  |
+| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -114.75 | -116.44 | -111.75 |  |  |
+| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 | 28.82 |  |  |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 66 | 89 | 63 |  |  |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 76 | 73 | 71 |  |  |
+| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.458 ps | 0, 0, 7.031 ps | 0, 0, 0.666 ps |  |  |
+| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.073 ps | 0, 0, 0.982 ps | 0, 0, 1.178 ps |  |  |
+| reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 124.935 MHz, -2.07 MHz | 124.932 MHz, -2.19 MHz | 124.949 MHz, -1.62 MHz |  |  |
+| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 5.6 | 6.2 | 4.1 |  |  |
+| tracking gear, the same comparison (no row) | model and extracted |  | 8.6 | 22.9 | 14.1 |  |  |
+| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 8.6, 14.0 and 13.7 min | 8.4, 14.0 and 14.5 min | 8.3, 14.5 and 14.4 min |  |  |
+| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.75 |  |  |
+| `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 120.8 | 123.0 | 122.1 | 122.2 |
+| post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 120.6 ps, both | 123.0 ps, both | 122.2 ps, both | 122.4 ps, both |
 | post-divider, shortest select pulse taken | schematic |  | 0.8 ns | 0.9 ns | 0.8 ns | 0.9 ns | 0.8 ns |
 | post-divider, longest select pulse dropped | schematic |  | none | 0.8 ns | none | 0.8 ns | none |
-| post-divider supply current | schematic |  | 5.98 mA | 4.82 mA | 7.24 mA | 5.02 mA | 6.12 mA |
+| post-divider supply current | schematic |  | 5.99 mA | 4.83 mA | 7.25 mA | 5.03 mA | 6.13 mA |
 | `divider_chain`, `f_max_ghz` (at ss_1p14v_m40c also the project row `divider_chain_cold`) | schematic | at least 4.8 GHz | 5.6 | 4.8 | 5.6 | 5.0 | 5.6 |
-| `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 349.8 | 475.9 | 255.0 | 495.5 | 302.6 |
-| `supply_pushing` (stretch), `mhz_per_v` | extracted | at most 50 MHz/V | 10.66 |  |  |  |  |
+| `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 351.0 | 478.7 | 258.3 | 499.8 | 303.1 |
+| `supply_pushing` (stretch), `mhz_per_v`, and the feedback chain's `chain_ps_per_mv` beside it | extracted | at most 50 MHz/V | 24.58, -0.769 ps/mV |  |  |  |  |
 | `logic_bench`, `failures` | model at tt | 0 | 0 |  |  |  |  |
 | `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896, 3.896 |  |  |  |  |
 | `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 |  |  |  |  |
@@ -65,7 +67,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 
 The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
 
-The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes, scaled by the ratio of the two reference periods so that both loops start with the same frequency error against their own reference (a correction of +0.15, +2.58 and -4.86 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of f76c8f2, `model_f0_correction_mhz`), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes, scaled by the ratio of the two reference periods so that both loops start with the same frequency error against their own reference (a correction of +0.15, +2.58 and -4.86 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of f76c8f2, `model_f0_correction_mhz`), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). `lock_transistors` at ss_1p14v_125c is met in the run of 8a8da5e (89 cycles), where every run before it failed: there the acquisition run now crosses the balance point at 64.1 ns instead of 61.5 ns, so no decision after the crossing falls within its ten cycles, and the correction check judges the early decisions alone (7.03 ps a cycle toward balance). Before, with a 125 MHz reference, the fine code's quantisation left the oscillator 0.175 MHz from lock, and the two late decisions after the crossing moved the edge 0.275 ps a cycle away from balance. The check itself is unchanged, and it still judges cycles in which two codes act, since the code reaches the bank about 0.5 ns after the reference edge. With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
@@ -113,7 +115,7 @@ The latches' tails run below saturation at every corner, because the data pairs'
 
 The select flops launch on the rising edge of a full-swing `clk4`, made from `c4` by a differential stage and two inverters, and each select bit enters CML through a latch clocked by `clk4` itself, open while `clk4` is low, ahead of the first retiming latches. Hold across the CMOS-to-CML boundary is the flops' clock-to-q on that same clock (at least 140 ps, at ff_1p26v_m40c), and the entry latches open at least 190 ps after the select settles. Every tail takes its bias from a replica of half a latch whose amplifier sets a unit swing of a third of vdd (0.369 to 0.427 V over the corners, where the earlier VGS/R reference gave 0.372 to 0.509 V). The post-divider's deck also switches back to back, 4.0, 2.0, 1.0 and 4.0 GHz with the changes 0.9 ns apart, and requests 2.0 GHz for 1.0, 0.8, 1.2 and 0.9 ns: the shortest pulse taken and the longest dropped are in the table, and a select value must stand for 1.0 ns to be taken at every corner. A shorter one is dropped cleanly, never cut into the output.
 
-CI time: the CI run of f76c8f2, held to two cores of this machine (`taskset -c 0,1`, on a clean clone with an empty HOME, nothing else running), took 90 minutes (5374 s) against the 100 that leave a 2-core machine its margin under CI's 120. The tests took 51 s, the drawing and extraction 4 s, the check of `spice/tank_wiring.sp` against the drawing under 1 s, `signoff/dco_core.toml` 21 s, and `signoff/hohlok.toml` 5297 s: its spec stage 5111 s and its faults stage 186 s. In the spec stage the banks bench's 24 runs took about 15 minutes, the model bench's three corners about 18 (two at a time), the loop bench's three corners about 47 (each corner's fit, two open-loop runs and two ten-cycle runs of 8 to 9 CPU minutes), and the post-divider, chain, retiming, logic, pushing, prop and flow benches the remaining 14, the flow last at 6.4 minutes. Against the 102 minutes of f1a11e5, the flow now runs on the two cores it may use (signoff sets `OMP_NUM_THREADS=1` for a command bench, which `nproc` honours, so it had run on one) and its global routing takes half of each layer's tracks, which took about 5 minutes off the tail; the loop's search runs stop 16 ns earlier; and the proportional-varactor fault aims at the project row `prop_step_typical` (two short runs of the banks deck at typical) instead of the model bench, which took the faults stage from 9 to 3 minutes. On all 8 cores the CI time was not measured for this state.
+CI time: the clean-clone run of 8a8da5e on all 8 cores of this machine took 45.7 minutes (2742 s): the tests 89 s, the drawing and extraction 6 s, `signoff/dco_core.toml` 24 s, and `signoff/hohlok.toml` about 2620 s, its spec stage 2497 s and its faults stage 124 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 9 to 29 minutes and the loop bench's from 10 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 29 to 42 minutes. Held to two cores (`taskset -c 0,1`), the clean-clone run of 08ce8c3 took 127.5 minutes, over CI's 120, and this project holds 100 for a 2-core machine. Four cuts that keep every check followed (the design failures, CI time with the real bias): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, and the banks bench runs its step points, which no row takes, at every sample at typical and at the first sample elsewhere. On two cores at typical the loop bench fell from 48.5 to 37.3 CPU minutes and the fit from 477 to 270 CPU seconds. A clean-clone run of 8a8da5e held to two cores was stopped after 47.5 minutes, in the model stage, to leave time for the run on all cores before the stop; its banks stage took 32.1 minutes against 27 in the run of 08ce8c3. On this machine the whole run held to two cores would still take well over 100 minutes, and `ci_two_cores` stands in `signoff/pending`.
 
 ## Drawn DCO core
 
@@ -157,7 +159,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (90 minutes held to two cores in the CI run of f76c8f2) |
+| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (45.7 minutes on 8 cores in the clean-clone run of 8a8da5e) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
 Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
