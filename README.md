@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 8a8da5e on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. That run ended in SIGNOFF FAIL for one item alone: `signoff/pending` still held `lock_transistors` at ss_1p14v_125c, which the run met (89 cycles), and signoff fails a pending row under which nothing fails; the next commit removed the row and changed documents alone. An empty cell is a corner at which the row is not judged.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 8a8da5e on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. That run ended in SIGNOFF FAIL for one item alone: `signoff/pending` still held `lock_transistors` at ss_1p14v_125c, which the run met (89 cycles), and signoff fails a pending row under which nothing fails; the next commit, a1b61d9, removed the row and changed documents alone, and its clean-clone run on all 8 cores passed (exit 0 in 48.8 minutes, SIGNOFF PASS on both configurations). An empty cell is a corner at which the row is not judged.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
