@@ -23,11 +23,15 @@ from measure import compose_bands  # noqa: E402
 CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer", "bias_rppd"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# settling, then the window for frequency, amplitude and stress
-T_STOP = 12e-9
-T_SETTLE = 4e-9
-T_STRESS = 8e-9
-CYCLES = 24
+# Each run: the kick, settling, then the frequency over CYCLES tank cycles from
+# settle and the swing and stress from stress to stop.
+# LONG reads the steps, which are differences of under 0.1 % between two runs. SHORT reads
+# a sample's band and stress points alone: against LONG, by hand on the drawn core at the
+# three corners, the band edges moved by at most 0.15 MHz, the overlap by at most 0.24 points
+# of the fine range and the largest stress by at most 0.2 mV, in two thirds of the time.
+# In SHORT the prop step at coarse 32 read 975 kHz where LONG read 1004, too coarse for a step.
+LONG = {"settle": 4e-9, "stop": 12e-9, "stress": 8e-9, "cycles": 24}
+SHORT = {"settle": 3e-9, "stop": 8e-9, "stress": 5e-9, "cycles": 16}
 
 # the 14 band points, then fine and proportional steps at coarse 0, 32 and 63
 BAND = [(0, 0, 0), (63, 127, 0)]
@@ -73,7 +77,26 @@ def alter_lines(coarse, fine, prop, vdd):
     return lines
 
 
-def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
+def window_lines(window):
+    """One run's transient and its frequency (freq), swing (amp) and stress window (window)."""
+    settle, stop, stress, cycles = (window[k] for k in ("settle", "stop", "stress", "cycles"))
+    if not 0 < settle < stress < stop or cycles < 8:
+        raise ValueError(f"banks: window {window} does not hold its cycles")
+    return [
+        f"tran 5p {stop:g} 0 5p",
+        "let vd = v(tank_p) - v(tank_n)",
+        f"meas tran t_first when vd=0 rise=1 from={settle:g} >> measures.log",
+        f"meas tran t_last when vd=0 rise={cycles + 1} from={settle:g} >> measures.log",
+        f"meas tran peak max v(tank_p) from={stress:g} to={stop:g} >> measures.log",
+        f"meas tran trough min v(tank_p) from={stress:g} to={stop:g} >> measures.log",
+        f"let freq = {cycles} / (t_last - t_first)",
+        "let amp = (peak - trough) / 2",
+        f"let window = time ge {stress:g}",
+    ]
+
+
+def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True, window=LONG):
+    measured = window_lines(window)
     lines = [
         "banks: dco_osc with both buffers, band edges, carries, steps and start-up gain",
         f".include {header}",
@@ -137,18 +160,7 @@ def deck(header, netlist, stdcells, vdd, runs=RUNS, startup=True):
     pairs = stress_pairs()
     for coarse, fine, prop in runs:
         lines += alter_lines(coarse, fine, prop, vdd)
-        lines += [
-            f"tran 5p {T_STOP:g} 0 5p",
-            "let vd = v(tank_p) - v(tank_n)",
-            f"meas tran t_first when vd=0 rise=1 from={T_SETTLE:g} >> measures.log",
-            f"meas tran t_last when vd=0 rise={CYCLES + 1} from={T_SETTLE:g} >> measures.log",
-            f"meas tran peak max v(tank_p) from={T_STRESS:g} to={T_STOP:g} >> measures.log",
-            f"meas tran trough min v(tank_p) from={T_STRESS:g} to={T_STOP:g} >> measures.log",
-            f"let freq = {CYCLES} / (t_last - t_first)",
-            "let amp = (peak - trough) / 2",
-            f"let window = time ge {T_STRESS:g}",
-            "let stress = 0",
-        ]
+        lines += measured + ["let stress = 0"]
         for a, b in pairs:
             lines += [
                 f"let across = vecmax(abs(v({a}) - v({b})) * window)",
@@ -199,10 +211,10 @@ def number(text):
     return value
 
 
-def simulate(run_dir, header, netlist, stdcells, vdd, runs=RUNS, startup=True):
+def simulate(run_dir, header, netlist, stdcells, vdd, runs=RUNS, startup=True, window=LONG):
     run_dir = Path(run_dir)
     (run_dir / ".spiceinit").write_text(spiceinit())
-    (run_dir / "banks.sp").write_text(deck(header, netlist, stdcells, vdd, runs, startup))
+    (run_dir / "banks.sp").write_text(deck(header, netlist, stdcells, vdd, runs, startup, window))
     measures = run_dir / "measures.log"
     if measures.exists():
         measures.unlink()
@@ -386,9 +398,12 @@ def main():
         return
     runs = RUNS if args.corner else signoff_runs(os.environ.get("SIGNOFF_PROCESS", ""),
                                                  os.environ.get("SIGNOFF_SEED", ""))
-    points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd, runs)
+    window = SHORT if runs is STRESS_RUNS else LONG
+    points, gain = simulate(run_dir, header.resolve(), netlist.resolve(), stdcells, vdd, runs,
+                            window=window)
     if runs is STRESS_RUNS:
-        print("steps not run: a mismatch sample beyond the first, away from typical process")
+        print("steps not run: a mismatch sample beyond the first, away from typical process; "
+              f"band and stress read over {SHORT['cycles']} cycles from {SHORT['settle'] * 1e9:g} ns")
     for key, value in figures(points, gain).items():
         print(f"{key} = {value:.6g}")
 

@@ -78,3 +78,52 @@ def test_figures_with_the_steps_give_them():
     out = banks.figures(found, (-4e-3, 2e-3))
     assert out["fine_step_khz"] == pytest.approx(250.0)
     assert out["prop_step_khz"] == pytest.approx(1000.0)
+
+
+def run_window(tmp_path, window, tank):
+    """The window's measures on a tank given as two sources, in ngspice."""
+    import subprocess
+    lines = ["banks window on a known tank", *tank, ".control", *banks.window_lines(window),
+             "print freq amp", ".endc", ".end"]
+    (tmp_path / "w.sp").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", "w.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(line.replace(" ", "").split("=") for line in out.stdout.splitlines()
+                 if line.replace(" ", "").startswith(("freq=", "amp=")))
+    return float(found["freq"]), float(found["amp"])
+
+
+# 3.7 GHz, 0.55 V a side, tank_p offset to 0.6 V: the swing is read on tank_p alone
+TANK = ["vp tank_p 0 sin(0.6 0.55 3.7e9)", "vn tank_n 0 sin(0.6 -0.55 3.7e9)"]
+
+
+@pytest.mark.parametrize("window", [banks.LONG, banks.SHORT])
+def test_window_reads_a_known_tank(tmp_path, window):
+    freq, amp = run_window(tmp_path, window, TANK)
+    assert freq == pytest.approx(3.7e9, rel=2e-5)
+    assert amp == pytest.approx(0.55, rel=1e-3)
+
+
+def test_window_skips_the_cycles_before_its_settling_time(tmp_path):
+    # 3.0 GHz up to 2 ns, then 3.7 GHz: a window that started at 0 would read between
+    phase = "(time < 2n ? 3e9 * time : 6 + 3.7e9 * (time - 2n))"
+    tank = [f"bp tank_p 0 v=0.6 + 0.55 * sin(2 * pi * {phase})",
+            f"bn tank_n 0 v=0.6 - 0.55 * sin(2 * pi * {phase})"]
+    for window in (banks.LONG, banks.SHORT):
+        freq, _ = run_window(tmp_path, window, tank)
+        assert freq == pytest.approx(3.7e9, rel=2e-5)
+
+
+def test_short_window_is_shorter_and_long_window_keeps_the_steps_runs():
+    assert banks.SHORT["stop"] < banks.LONG["stop"]
+    long_deck = "\n".join(banks.window_lines(banks.LONG))
+    short_deck = "\n".join(banks.window_lines(banks.SHORT))
+    assert "tran 5p 1.2e-08" in long_deck and "rise=25 from=4e-09" in long_deck
+    assert "tran 5p 8e-09" in short_deck and "rise=17 from=3e-09" in short_deck
+
+
+@pytest.mark.parametrize("window", [{"settle": 5e-9, "stop": 8e-9, "stress": 4e-9, "cycles": 16},
+                                    {"settle": 3e-9, "stop": 8e-9, "stress": 5e-9, "cycles": 4},
+                                    {"settle": 3e-9, "stop": 8e-9, "stress": 5e-9}])
+def test_garbled_window_fails(window):
+    with pytest.raises((ValueError, KeyError)):
+        banks.window_lines(window)
