@@ -224,7 +224,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The 64 cold-start seeds never move the reference phase, since ``tb_cold`` reads the seed's phase after it has taken the delay. Applied, the worst lock time rose from 12.17 to 12.43 us.
      - medium
      - Read the seed's phase before the delay, with a test that the first edge moves.
-     - ``lock_time`` as the worst of 64 seeds that differ. Later work, not built yet.
+     - ``lock_time`` as the worst of 64 seeds that differ, and ``tests/test_model.py`` (one seed at two reference phases: the first edge at 50 ns plus each; the 64 seeds' phases, oscillator phases and band offsets all differ). Built: the phase is read in the block that takes the delay. On the parameters fitted in the two-core run of e5be77c the worst lock time became 12.334, 12.276 and 12.347 us at tt, ss and ff (runs by hand of ``model/run.py --run cold``). The detector's seed acts only inside its metastable window, and the oscillator's noise seed is no longer given, since the cold starts run without noise; seeded noise is B7's work.
    * - B9
      - The model's oscillator is fitted with an ideal bias and an ideal proportional drive, and fine bits 0 to 5 are split in binary weights rather than simulated, so a fine bit's error cannot reach the model.
      - high

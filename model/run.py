@@ -310,15 +310,19 @@ def limit_cycle(run_dir, params):
 
 
 def seed_plusargs(params, seed):
-    """Start phase of the reference against oscillator and dividers, and the band offset, of one seed."""
+    """Start phase of the reference against oscillator and dividers, the band offset, and the
+    detector's coin for decisions inside its metastable window, of one seed.
+
+    The cold starts run without noise, so no oscillator noise seed is given: it would move
+    nothing. The detector's seed acts only where an edge falls inside bbpd_window_s.
+    """
     rng = np.random.default_rng(1000 + seed)
     step = coarse_step(params)
     return {"ref_phase_s": f"{rng.uniform(0.0, PERIOD):.6e}",
             "div_phase": f"{2 * rng.integers(0, 16)}",
             "dco_phase": f"{rng.uniform(0.0, 1.0):.6f}",
             "dco_f0_offset_hz": f"{rng.uniform(-0.5, 0.5) * step:.6e}",
-            "bbpd_seed": f"{seed + 1}",
-            "dco_seed": f"{seed + 101}"}
+            "bbpd_seed": f"{seed + 1}"}
 
 
 def cold_run(vvp, folder, path, plusargs):

@@ -41,10 +41,14 @@ module tb_cold;
     pwrite <= 1'b0;
   endtask
 
-  // reference from ref_phase_s on, for the whole run
+  // reference from 50 ns plus the seed's phase on, for the whole run; the phase is read
+  // here, since the block that reads the other plusargs may run after this one reaches its
+  // delay, which then took a phase of 0 for every seed
   initial begin
     wait (analog.params.ready);
+    void'($value$plusargs("ref_phase_s=%f", ref_phase_s));
     #(ref_phase_s * 1e12 + 50000.0);
+    $fwrite(fd, "reference %.15e 0\n", now_s());
     forever begin
       ref_in = 1'b1;
       #(PERIOD_PS / 2.0);

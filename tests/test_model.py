@@ -221,6 +221,30 @@ def test_cold_start_one_seed(tmp_path):
     assert start < done < start + lock
 
 
+def test_cold_start_seed_moves_the_first_reference_edge(tmp_path):
+    params = run.read_params(EXAMPLE)
+    vvp = run.compile_bench(tmp_path, "tb_cold", run.logic_sources())
+    first = {}
+    for phase in (4.5e-9, 1.0e-9):
+        plusargs = dict(run.seed_plusargs(params, 3), ref_phase_s=f"{phase:.6e}")
+        folder = tmp_path / f"phase_{phase:.1e}"
+        run.cold_run(vvp, folder, EXAMPLE.resolve(), plusargs)
+        edges = [t for name, t, _ in run.read_events(folder / "events.txt") if name == "reference"]
+        assert len(edges) == 1
+        first[phase] = edges[0]
+    # 50 ns after the bench's start, plus the seed's phase
+    assert first[1.0e-9] == pytest.approx(51.0e-9, abs=1e-12)
+    assert first[4.5e-9] == pytest.approx(54.5e-9, abs=1e-12)
+
+
+def test_cold_start_seeds_differ_in_every_start_state():
+    params = run.read_params(EXAMPLE)
+    seeds = [run.seed_plusargs(params, seed) for seed in range(run.COLD_SEEDS)]
+    for name in ("ref_phase_s", "dco_phase", "dco_f0_offset_hz"):
+        assert len({seed[name] for seed in seeds}) == run.COLD_SEEDS, name
+    assert len({seed["div_phase"] for seed in seeds}) > 8
+
+
 # comparison with the ten-cycle transistor runs
 
 def load_bench():

@@ -44,9 +44,9 @@ Both noise sources are off unless set by plusarg, so the limit cycle and the col
 | `params` | all | path of params.txt |
 | `dco_f0_offset_hz` | oscillator | moves dco_f0_hz, for the band offset of a cold-start seed |
 | `dco_phase`, `div_phase` | oscillator, divider | start phase in DCO cycles; div_phase is the divider state (0 to 30, even) |
-| `dco_seed`, `bbpd_seed` | oscillator, detector | seeds of the noise and of the random decisions |
+| `dco_seed`, `bbpd_seed` | oscillator, detector | seeds of the noise and of the random decisions inside the detector's metastable window; the cold starts, which run without noise, give `bbpd_seed` alone |
 | `gear`, `start_error_s`, `cycles`, `coarse`, `preset`, `out` | tb_loop | gear, fb-minus-ref at the first decision, reference cycles, codes, edge log |
-| `ref_phase_s`, `limit_s`, `out` | tb_cold | reference start phase, end of the run, event log |
+| `ref_phase_s`, `limit_s`, `out` | tb_cold | reference start phase (its first edge at 50 ns plus this, logged as `reference`), end of the run, event log |
 
 ## Runs
 
