@@ -188,7 +188,7 @@ After reset, software writes CTRL with ``enable`` and ``start`` set and polls ST
 Results
 -------
 
-Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 8a8da5e, on 8 cores (``signoff run`` whole on both configurations). An empty cell is a corner at which the row is not judged: the loop's rows hold at the three corners that bound the oscillator, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 9a3bbf7, on 8 cores (``signoff run`` whole on both configurations). An empty cell is a corner at which the row is not judged: the loop's rows hold at the three corners that bound the oscillator, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +245,8 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      - extracted
      - at least 30 %
      - 60.5 to 64.3
-     - 52.7 to 57.2
-     - 67.7 to 70.9
+     - 52.8 to 57.1
+     - 67.7 to 70.7
      -
      -
    * - ``dco_startup``, small-signal loop gain
@@ -268,16 +268,16 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
    * - ``lock_time``, cold start, worst of 64 seeds
      - model
      - at most 15 us
-     - 12.193
-     - 12.297
-     - 12.425
+     - 12.334
+     - 12.276
+     - 12.347
      -
      -
    * - ``search_residual``, frequency error after the band search
      - model
      - at most 8 MHz
-     - 3.769
-     - 2.296
+     - 3.755
+     - 2.269
      - 5.229
      -
      -

@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 8a8da5e on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. That run ended in SIGNOFF FAIL for one item alone: `signoff/pending` still held `lock_transistors` at ss_1p14v_125c, which the run met (89 cycles), and signoff fails a pending row under which nothing fails; the next commit, a1b61d9, removed the row and changed documents alone, and its clean-clone run on all 8 cores passed (exit 0 in 48.8 minutes, SIGNOFF PASS on both configurations). An empty cell is a corner at which the row is not judged.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 9a3bbf7 on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations; exit 0 in 46.9 minutes, SIGNOFF PASS on both), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
@@ -29,15 +29,15 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `band_high`, `f_high_ghz` | extracted | at least 4.10 GHz | 4.207 to 4.215 | 4.129 to 4.133 | 4.270 to 4.284 |  |  |
 | `core_band_top` (drawn core alone, `signoff/dco_core.toml`) | extracted | at least 4.10 GHz | 4.213 | 4.132 | 4.280 |  |  |
 | `core_wiring_inductance` (drawn core alone, `signoff/dco_core.toml`), `wiring_l_ph` | extracted layout | at most 50 pH | 26.05 |  |  |  |  |
-| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 60.5 to 64.3 | 52.7 to 57.2 | 67.7 to 70.9 |  |  |
+| `band_overlap`, `overlap_pct` | extracted | at least 30 % | 60.5 to 64.3 | 52.8 to 57.1 | 67.7 to 70.7 |  |  |
 | `dco_startup`, `startup_gain` | extracted | at least 2 | 3.56 to 3.76 | 2.41 to 2.51 | 5.06 to 5.42 |  |  |
 | `gate_stress`, `vgs_peak_v` | extracted | at most 1.65 V | 1.490 to 1.505 | 1.468 to 1.487 | 1.567 to 1.613 |  |  |
 | smallest amplitude over the runs, `amp_v` | extracted |  | 0.564 to 0.589 V | 0.522 to 0.541 V | 0.580 to 0.610 V |  |  |
 | fine step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 238 to 255 kHz | 210 kHz | 272 kHz |  |  |
 | proportional step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 934 to 1038 kHz | 813 kHz | 1091 kHz |  |  |
 | `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1004 |  |  |  |  |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.193 | 12.297 | 12.425 |  |  |
-| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 3.769 | 2.296 | 5.229 |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.334 | 12.276 | 12.347 |  |  |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 3.755 | 2.269 | 5.229 |  |  |
 | `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.661 | 2.886 | 3.330 |  |  |
 | `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.430 | 0.475 | 0.424 |  |  |
 | `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -114.75 | -116.44 | -111.75 |  |  |
@@ -49,7 +49,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 124.935 MHz, -2.07 MHz | 124.932 MHz, -2.19 MHz | 124.949 MHz, -1.62 MHz |  |  |
 | `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 5.6 | 6.2 | 4.1 |  |  |
 | tracking gear, the same comparison (no row) | model and extracted |  | 8.6 | 22.9 | 14.1 |  |  |
-| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 8.6, 14.0 and 13.7 min | 8.4, 14.0 and 14.5 min | 8.3, 14.5 and 14.4 min |  |  |
+| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 8.4, 14.9 and 14.4 min | 8.1, 14.7 and 14.9 min | 8.8, 15.9 and 15.6 min |  |  |
 | `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.75 |  |  |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 120.8 | 123.0 | 122.1 | 122.2 |
 | post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 120.6 ps, both | 123.0 ps, both | 122.2 ps, both | 122.4 ps, both |
@@ -115,7 +115,7 @@ The latches' tails run below saturation at every corner, because the data pairs'
 
 The select flops launch on the rising edge of a full-swing `clk4`, made from `c4` by a differential stage and two inverters, and each select bit enters CML through a latch clocked by `clk4` itself, open while `clk4` is low, ahead of the first retiming latches. Hold across the CMOS-to-CML boundary is the flops' clock-to-q on that same clock (at least 140 ps, at ff_1p26v_m40c), and the entry latches open at least 190 ps after the select settles. Every tail takes its bias from a replica of half a latch whose amplifier sets a unit swing of a third of vdd (0.369 to 0.427 V over the corners, where the earlier VGS/R reference gave 0.372 to 0.509 V). The post-divider's deck also switches back to back, 4.0, 2.0, 1.0 and 4.0 GHz with the changes 0.9 ns apart, and requests 2.0 GHz for 1.0, 0.8, 1.2 and 0.9 ns: the shortest pulse taken and the longest dropped are in the table, and a select value must stand for 1.0 ns to be taken at every corner. A shorter one is dropped cleanly, never cut into the output.
 
-CI time: the clean-clone run of 8a8da5e on all 8 cores of this machine took 45.7 minutes (2742 s): the tests 89 s, the drawing and extraction 6 s, `signoff/dco_core.toml` 24 s, and `signoff/hohlok.toml` about 2620 s, its spec stage 2497 s and its faults stage 124 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 9 to 29 minutes and the loop bench's from 10 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 29 to 42 minutes. Held to two cores (`taskset -c 0,1`), the clean-clone run of 08ce8c3 took 127.5 minutes, over CI's 120, and this project holds 100 for a 2-core machine. Four cuts that keep every check followed (the design failures, CI time with the real bias): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, and the banks bench runs its step points, which no row takes, at every sample at typical and at the first sample elsewhere. On two cores at typical the loop bench fell from 48.5 to 37.3 CPU minutes and the fit from 477 to 270 CPU seconds. A clean-clone run of 8a8da5e held to two cores was stopped after 47.5 minutes, in the model stage, to leave time for the run on all cores before the stop; its banks stage took 32.1 minutes against 27 in the run of 08ce8c3. On this machine the whole run held to two cores would still take well over 100 minutes, and `ci_two_cores` stands in `signoff/pending`.
+CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9 minutes (2813 s): the tests 121 s, the drawing and extraction 8 s, `signoff/dco_core.toml` 28 s, and `signoff/hohlok.toml` 2654 s, its spec stage 2502 s and its faults stage 151 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 8 to 27 minutes and the loop bench's from 9 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 28 to 42 minutes. Held to two cores (`taskset -c 0,1`) the whole run does not come within the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The clean-clone run of 08ce8c3 took 127.5 minutes held to two cores; the cuts of 8a8da5e and e5be77c keep every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, the banks bench runs its step points only where it shows them and reads a sample without them over a shorter window, and the model and loop benches of one run share each corner's fit. The clean-clone run of e5be77c held to two cores, alone on this machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes, the loop bench still running at ss and ff, and seven benches and the faults stage not started (about 140 minutes in all, estimated). The loop bench's transistor runs take 37 CPU minutes a corner on two cores (the open-loop run 7.7, each ten-cycle run 14.5 to 14.8 at typical), and the banks bench took 25.3 minutes.
 
 ## Drawn DCO core
 
@@ -159,7 +159,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (45.7 minutes on 8 cores in the clean-clone run of 8a8da5e) |
+| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (46.9 minutes on 8 cores in the clean-clone run of 9a3bbf7) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
 Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
