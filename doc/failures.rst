@@ -178,7 +178,7 @@ Lock on a slipping detector
    With coarse forced three bands off, the detector slipped cycles and its decisions averaged out, so the accumulator orbited at fine 45 to 49, never reached a rail and never walked. Until the first lock the tracking gear now runs the search's 512-cycle count, and a mean error over half a band walks coarse by the rounded error, each step counting as a walk.
 
 Typical parameters of the schematic core (open)
-   The logic bench and the bring-up code's simulation run on ``model/params/tt_1p20v_25c.txt``, fitted on the schematic core before the drawn core (``dco_f0_hz`` 4.406 GHz, coarse bit 0 at 0.676 % of the tank), and nothing regenerates or checks it. Refitted at typical on the extracted core, the file equals the typical fit of the two-core run of e5be77c (4.213 GHz, coarse bit 0 at 0.506 %). With it, the logic bench fails 19 cases (a run by hand on the branch ``params-drawn-core``, b2f5256, not merged): after a coarse decision that slips by one code, 18 band-search cases end 4.02 to 5.99 MHz from the target against the cases' 4 MHz, and the reference lost in the first window (``gap_window0``) is flagged and frozen after 4.073 periods against the row's 4. The bring-up scenarios all pass on it (coarse 18, fine 59; lock read at 11.550 us). Not fixed: the band search's final correction and the watchdog's window need work against the drawn core's steps, and until then the logic bench's figures come from the old file (``signoff/pending``, ``logic_params_drawn_core``). The branch also holds the file's record of its sources (a sha256 of every committed source that the fit reads) and the logic bench's check of it.
+   The logic bench and the bring-up code's simulation run on ``model/params/tt_1p20v_25c.txt``, fitted on the schematic core before the drawn core (``dco_f0_hz`` 4.406 GHz, coarse bit 0 at 0.676 % of the tank), and nothing regenerates or checks it. Refitted at typical on the extracted core, the file equals the typical fit of the two-core run of e5be77c (4.213 GHz, coarse bit 0 at 0.506 %). With it, the logic bench fails 19 cases (a run by hand on the branch ``params-drawn-core``, b2f5256, not merged): with every search window's count one more or one less (the gate stretched or cut by one 2 GHz period), 18 band-search cases end 4.02 to 5.99 MHz from the target against the cases' 4 MHz, and the reference lost in the first window (``gap_window0``) is flagged and frozen after 4.073 periods against the row's 4. The bring-up scenarios all pass on it (coarse 18, fine 59; lock read at 11.550 us). Not fixed: the band search's final correction and the watchdog's window need work against the drawn core's steps, and until then the logic bench's figures come from the old file (``signoff/pending``, ``logic_params_drawn_core``). The branch also holds the file's record of its sources (a sha256 of every committed source that the fit reads) and the logic bench's check of it.
 
 Model
 -----
