@@ -85,16 +85,8 @@ def fitted(run_dir, header, netlist, vdd, corner, given=None):
     model_run.read_params(run_dir / "params.txt")
     detail = getattr(fit.fit, "detail", {})
     if "cpu" in detail:
-        print_fit_cpu(fit, detail["cpu"])
+        print(f"fit_cpu_s = {detail['cpu']:.1f}")
     return params
-
-
-def print_fit_cpu(fit, cpu):
-    """The fit's CPU, under another name where another bench ran a part of it."""
-    name = "fit_cpu_s" if not fit.taken else "fit_cpu_s_with_shared_parts"
-    print(f"{name} = {cpu:.1f}")
-    for part, source in fit.taken.items():
-        print(f"fit: the {part} part's CPU was spent by the run in {source}")
 
 
 def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
@@ -120,7 +112,7 @@ def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
                 raise BenchError(f"fit: {error}") from None
             joined["params"] = fit.finish(run_dir, corner, early, points, dco_cpu, rest, start)
             model_run.read_params(run_dir / "params.txt")
-            print_fit_cpu(fit, fit.fit.detail["cpu"])
+            print(f"fit_cpu_s = {fit.fit.detail['cpu']:.1f}")
         return joined["params"]
 
     return early, complete

@@ -247,7 +247,7 @@ CI time with the real bias
    With the real bias and neighbours in every bench, the clean-clone CI run of 08ce8c3 took 127.5 minutes held to two cores, over CI's 120. Runs by hand on two cores at typical put the loop bench at 48.5 CPU minutes a corner (a fit of 8 minutes, open-loop runs of 13 and ten-cycle runs of 13 each) and the model bench at 20.4, and the post-divider deck at 6 minutes a corner. Four cuts keep every check. The detector runs of the fit carried the prescaler, gated off as in lock, and its 143 transistors took 44 % of their CPU while only its clock pins reach the detector; the fit now loads the clock with those pins' 6.2 fF (``clk_load_gated_ff`` of the prescaler's block bench), its thresholds moved by 0.01 ps, and the fit fell from 477 to 270 CPU seconds at typical. The post-divider deck steps at 4 ps instead of 2 ps, 62 steps a cycle at 4 GHz, with every phase within 0.03 ps of the 2 ps run at tt and ss_1p14v_125c, in half the time. The loop bench's search run at fine 64 is gone: the open-loop run at the fit's codes gives the frequency there, and the ten-cycle runs take a reference matched to it (at most 0.25 % from 125 MHz), so the loop starts in lock at those codes. The banks bench runs its four step points that no row takes only at typical and at the first mismatch sample of ss and ff, and keeps the prop-high run at the band's top, which set the worst stress of two samples. KLU in the banks and post-divider decks gave the same figures in 3 to 5 % less time. The loop deck's gated-off prescaler and its post-divider, 15 and 41 % of its transistors, stay in it, since the specification's closed loop carries every analog block as transistors. On two cores at typical the loop bench then took 37.3 CPU minutes (21.7 minutes of wall time) against 48.5, with the same checks passed (settling mismatch 5.6 % against 4.4 %). The clean-clone CI run of 8a8da5e held to two cores was stopped after 47.5 minutes, in the model stage, so that a whole run on all cores could check the change before the stop: its banks stage took 32.1 minutes against the 27 of the 08ce8c3 run. Its ten full runs took 2.4 to 3.5 minutes each against 2.25 on average in that run, and the seven without the step points at ss and at ff took 2.56 and 2.86 minutes on average against 2.7 and 3.5 for the full run of the same corner. On this machine the whole run held to two cores would take well over 100 minutes, so the limit stays open (``signoff/pending``).
 
 CI time on two cores with a shared fit
-   Two more cuts keep every check. The banks bench reads a mismatch sample that runs no step points (samples 2 to 8 at ss_1p14v_125c and ff_1p26v_m40c) over 16 cycles from 3 ns, with the swing and stress from 5 to 8 ns, instead of 24 cycles from 4 ns and 8 to 12 ns. Against the long window, in runs by hand on the extracted core at the three corners, the band edges moved by at most 0.15 MHz, the overlap by at most 0.24 points and the largest stress by at most 0.2 mV, and a sample at ss took 104 CPU seconds against about 150. The steps keep the long window, since over 16 cycles the prop step at coarse 32 read 975 kHz against 1004. The model bench and the loop bench fitted the model twice at each corner, from the same header, cells and sources; now the first of the two to reach a part of the fit runs it, and the other reads its result from signoff's run folder, under a hash of every input and source (``model/fit.py``, ``shared_folder``). That saved 285 to 375 CPU seconds a corner, and the loop bench's figures are those of its own fit, since the fit is deterministic. The clean-clone run of e5be77c held to two cores, alone on the machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes: the banks bench took 25.3 minutes (32.1 in the run of 8a8da5e), the model bench 14.3 to 19.5 minutes a corner, two corners or a corner and a loop run at a time, and the loop bench 7.7 CPU minutes for its open-loop run and 14.5 and 14.8 for its ten-cycle runs at typical, 37 a corner. At 101.5 minutes the loop bench was still running at ss and ff, and the post-divider, pushing, chain, logic, flow, prop and retiming benches and the faults stage had not started; they took about 45 CPU minutes in earlier runs, so the whole run would have taken about 140 minutes. The loop deck's ten-cycle runs cost about 0.12 CPU minutes a nanosecond, and most of it is the PSP devices of every analog block, which the specification's closed loop carries as transistors (the post-divider and its driver are 41 % of them, the gated-off prescaler 15 %). What would bring the whole run within 100 minutes held to two cores on this machine changes that loop: those blocks as their input loads, or a coarser time step than 5 ps against the detector's 7.5 ps regeneration time constant, which the fit's detector runs share. None of it was done, and ``ci_two_cores`` stays open.
+   Two more cuts keep every check. The banks bench reads a mismatch sample that runs no step points (samples 2 to 8 at ss_1p14v_125c and ff_1p26v_m40c) over 16 cycles from 3 ns, with the swing and stress from 5 to 8 ns, instead of 24 cycles from 4 ns and 8 to 12 ns. Against the long window, in runs by hand on the extracted core at the three corners, the band edges moved by at most 0.15 MHz, the overlap by at most 0.24 points and the largest stress by at most 0.2 mV, and a sample at ss took 104 CPU seconds against about 150. The steps keep the long window, since over 16 cycles the prop step at coarse 32 read 975 kHz against 1004. The model bench and the loop bench fitted the model twice at each corner, from the same header, cells and sources; now the first of the two to reach a part of the fit runs it, and the other reads its result from signoff's run folder, under a hash of every input and source (``model/fit.py``, ``shared_folder``). That saved 285 to 375 CPU seconds a corner, and the loop bench's figures are those of its own fit, since the fit is deterministic. The clean-clone run of e5be77c held to two cores, alone on the machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes: the banks bench took 25.3 minutes (32.1 in the run of 8a8da5e), the model bench 14.3 to 19.5 minutes a corner, two corners or a corner and a loop run at a time, and the loop bench 7.7 CPU minutes for its open-loop run and 14.5 and 14.8 for its ten-cycle runs at typical, 37 a corner. At 101.5 minutes the loop bench was still running at ss and ff, and the post-divider, pushing, chain, logic, flow, prop and retiming benches and the faults stage had not started; they took about 45 CPU minutes in earlier runs, so the whole run would have taken about 140 minutes. The loop deck's ten-cycle runs cost about 0.12 CPU minutes a nanosecond, and most of it is the PSP devices of every analog block, which the specification's closed loop carries as transistors (the post-divider and its driver are 41 % of them, the gated-off prescaler 15 %). What would bring the whole run within 100 minutes held to two cores on this machine changes that loop: those blocks as their input loads, or a coarser time step than 5 ps against the detector's 7.5 ps regeneration time constant, which the fit's detector runs share. None of it was done, and ``ci_two_cores`` stays open. The shared fit was then taken out again: benches share no results, and a fit read from another bench's folder is such a result, so each bench fits the model itself once more and the two-core time grows by those 285 to 375 CPU seconds a corner.
 
 Cold-start seeds and the reference phase
    ``tb_cold`` read the seed's reference phase in one initial block while another had already taken the delay before the first reference edge, so every one of the 64 seeds started the reference at 50 ns, and the seeds differed only in the divider's state, the oscillator's phase and the band offset. The phase is now read in the block that takes the delay, the first edge is logged as ``reference``, and a test runs one seed at two phases and finds the edge at 50 ns plus each. On the parameters fitted in the two-core run of e5be77c, the worst lock time over the 64 seeds became 12.334, 12.276 and 12.347 us at tt, ss and ff, against 12.193, 12.297 and 12.425 us before (runs by hand of ``model/run.py --run cold``). The oscillator's noise seed is no longer passed to the cold starts, since they run without noise and it moved nothing.

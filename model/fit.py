@@ -8,11 +8,8 @@ Writes params.txt into the run folder and prints every parameter as a figure.
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import resource
 import sys
@@ -631,69 +628,6 @@ def fit_bias(run_dir, header, netlist, vdd):
     return settled - 10e-9, cpu
 
 
-# The model bench and the loop bench both fit the model at each corner, from the same
-# header, cells and sources, so under signoff the first bench to reach a part of the fit
-# runs it and the other reads its result. The fit is deterministic, so the figures are the
-# same as from two fits; each part's runs and logs stay in the folder of the bench that ran it.
-SHARED = "shared_fits"
-taken = {}                 # parts of this process's fit that another bench ran
-SOURCES = [("model", "*.py"), ("benches", "*.py"), ("scripts", "*.py"), ("spice", "*.sp")]
-
-
-def shared_folder(header, netlist, vdd, corner):
-    """The folder where the benches of one signoff run share this corner's fit, or None
-    outside signoff. It lies in signoff's own tree, which every run empties first, and its
-    name holds a hash of all that the fit reads: the header, the cells without comment
-    lines, the supply, the corner and every source file of the project."""
-    run = os.environ.get("SIGNOFF_DIR")
-    if not run:
-        return None
-    digest = hashlib.sha256()
-    cells = [line for line in Path(netlist).read_text().splitlines()
-             if not line.lstrip().startswith("*")]
-    for text in (Path(header).read_text(), "\n".join(cells), repr(float(vdd)), corner):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    for folder, pattern in SOURCES:
-        for path in sorted((ROOT / folder).glob(pattern)):
-            digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return Path(run).resolve().parents[1] / SHARED / f"{corner}_{digest.hexdigest()[:16]}"
-
-
-def once(folder, name, compute):
-    """compute() run once for every bench that shares folder: (result, folder that ran it).
-
-    The first caller takes the part's lock, runs it and leaves its result; a caller that
-    finds the lock taken waits for it. A part that raised leaves no result, so the next
-    caller runs it again and meets the same error itself. Without a folder it just runs."""
-    here = os.environ.get("SIGNOFF_DIR", "")
-    if folder is None:
-        return compute(), here
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / f"{name}.pickle"
-    with open(folder / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if result.exists():
-            value, source = pickle.loads(result.read_bytes())
-            return value, source
-        value = compute()
-        partial = folder / f"{name}.partial"
-        partial.write_bytes(pickle.dumps((value, here)))
-        partial.replace(result)
-        return value, here
-
-
-def note_source(run_dir, part, source, log=print):
-    """A line in the log, and in run_dir/fit_source.txt, for a part run by another bench;
-    the part's name is kept in taken, for the benches' CPU figures."""
-    if source and Path(source).resolve() != Path(run_dir).resolve():
-        taken[part] = source
-        line = f"fit: {part} part taken from the run in {source} (same inputs)"
-        log(line)
-        with open(Path(run_dir) / "fit_source.txt", "a") as out:
-            out.write(line + "\n")
-
-
 def workers():
     """Simulations run side by side: the cores this process may use, at most four."""
     return max(1, min(4, len(os.sched_getaffinity(0))))
@@ -704,26 +638,13 @@ def fit_dco(run_dir, header, netlist, vdd):
 
     It runs alone, since its CPU time is read from every child process reaped meanwhile.
     """
-    def compute():
-        points, cpu = dco_points(run_dir, header, netlist, vdd)
-        return shares_from_frequencies({key: value[0] for key, value in points.items()}), points, cpu
-
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    (params, points, cpu), source = once(shared_folder(header, netlist, vdd, corner), "dco", compute)
-    note_source(run_dir, "DCO", source)
+    points, cpu = dco_points(run_dir, header, netlist, vdd)
+    params = shares_from_frequencies({key: value[0] for key, value in points.items()})
     return params, points, cpu
 
 
 def fit_rest(run_dir, header, netlist, vdd, log=print):
     """Chain, bias and detector parameters, side by side: (params, detail, CPU by run)."""
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    value, source = once(shared_folder(header, netlist, vdd, corner), "rest",
-                         lambda: run_rest(run_dir, header, netlist, vdd, log))
-    note_source(run_dir, "chain, bias and detector", source, log)
-    return value
-
-
-def run_rest(run_dir, header, netlist, vdd, log=print):
     # each run has its own folder, as each writes run.log there
     detector_dir = Path(run_dir) / "detector"
     detector_dir.mkdir(parents=True, exist_ok=True)
