@@ -119,18 +119,68 @@ def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
 
 
 def budget(run_dir, header, netlist, vdd, corner, params):
-    """Random jitter, phase noise and power from model/jitter_budget.py."""
+    """Random jitter, phase noise and power from the jitter budget's runs (benches/noise_decks.py)
+    and equations (model/jitter_budget.py)."""
     try:
-        import jitter_budget
+        import noise_decks
     except ImportError as error:
-        raise BenchError(f"model/jitter_budget.py cannot be imported: {error}") from None
-    if not hasattr(jitter_budget, "budget"):
-        raise BenchError("model/jitter_budget.py has no budget()")
-    result = jitter_budget.budget(run_dir, header, netlist, vdd, corner, params)
-    for name in ("rj_ps", "dco_pn_1mhz_dbc"):
+        raise BenchError(f"the jitter budget cannot be imported: {error}") from None
+    result = noise_decks.budget(run_dir, header, netlist, vdd, corner, params)
+    for name in ("rj_linear_ps", "dco_pn_1mhz_dbc"):
         if name not in result or not np.isfinite(result[name]):
             raise BenchError(f"the jitter budget gave no {name}")
     return result
+
+
+def noisy_jitter(run_dir, path, noise):
+    """random_jitter from the model's noisy run, printed beside the linear budget; its CPU (s).
+
+    The sources: the oscillator's phase noise at 1 MHz as white-FM period jitter, the reference
+    floor as each edge's jitter, the detector's and the dividers' white edge jitter from the
+    budget's edge paths, each with its fixed seed. The run at the assumed floor gives rj_ps; two
+    shorter runs with the same seeds give it at 5 dB either side.
+    """
+    import jitter_budget as jb
+    base = {"dco_jitter_s": model_run.jitter_from_phase_noise(noise["dco_pn_1mhz_dbc"]),
+            "bbpd_noise_s": noise["detector_white_s"], "div_jitter_s": noise["divider_white_s"]}
+    floors = {jb.REF_FLOOR_DBC: model_run.NOISY_CYCLES}
+    floors.update({floor: model_run.NOISY_SIDE_CYCLES for floor in jb.REF_FLOORS_DBC})
+    with concurrent.futures.ThreadPoolExecutor(model_run.workers()) as pool:
+        jobs = {floor: pool.submit(model_run.noisy_run, run_dir, path,
+                                   dict(base, ref_jitter_s=jb.reference_edge_sigma(floor)),
+                                   cycles, 0, f"noisy_ref{-floor:.0f}")
+                for floor, cycles in floors.items()}
+        runs = {floor: job.result() for floor, job in jobs.items()}
+    rj = {floor: jb.integrated_tie(run["output"]) for floor, run in runs.items()}
+    nominal = runs[jb.REF_FLOOR_DBC]
+    linear = noise["rj_linear_ps"] * 1e-12
+
+    print(f"model_noise_dco_period_jitter_fs = {base['dco_jitter_s'] * 1e15:.2f}")
+    print(f"model_noise_ref_edge_fs = {jb.reference_edge_sigma(jb.REF_FLOOR_DBC) * 1e15:.1f}")
+    print(f"model_noise_detector_fs = {base['bbpd_noise_s'] * 1e15:.1f}")
+    print(f"model_noise_divider_fs = {base['div_jitter_s'] * 1e15:.1f}")
+    # what each source moved in the run: the reference edges from their grid, the fb edges
+    # from the oscillator's, and the detector's input (fb at the detector less the noisy ref)
+    print(f"noisy_ref_edge_rms_fs = {np.std(nominal['ref']) * 1e15:.1f}")
+    print(f"noisy_divider_rms_fs = {np.std(nominal['fb'] - nominal['output']) * 1e15:.1f}")
+    print(f"noisy_detector_input_rms_ps = {np.std(nominal['fb'] - nominal['ref']) * 1e12:.3f}")
+    print(f"detector_sigma_ps = {noise['detector_sigma_ps']:.3f}")
+    print(f"noisy_cycles = {nominal['output'].size}")
+    print(f"rj_ps = {rj[jb.REF_FLOOR_DBC] * 1e12:.4f}")
+    print(f"rj_fb_edge_ps = {jb.integrated_tie(nominal['fb']) * 1e12:.4f}")
+    print(f"rj_linear_ps = {linear * 1e12:.4f}")
+    print(f"rj_noisy_over_linear = {rj[jb.REF_FLOOR_DBC] / linear:.3f}")
+    print(f"rj_linear_without_quantization_ps = {noise['rj_linear_without_quantization_ps']:.4f}")
+    for floor in jb.REF_FLOORS_DBC:
+        print(f"rj_ref{-floor:.0f}_ps = {rj[floor] * 1e12:.4f}")
+        print(f"rj_linear_ref{-floor:.0f}_ps = {noise['rj_linear_ps_by_floor'][floor]:.4f}")
+    for name, value in noise["rj_ps_by_source"].items():
+        print(f"rj_linear_{name}_ps = {value:.4f}")
+    print(f"random_jitter takes rj_ps: the model's noisy run at a {jb.REF_FLOOR_DBC:.0f} dBc/Hz "
+          "reference floor, the oscillator's edge against the reference's ideal grid over "
+          f"{nominal['output'].size} tracking cycles, integrated from {jb.BAND[0]:g} to "
+          f"{jb.BAND[1]:g} Hz; rj_linear_ps is the linear budget, its breakdown by source")
+    return sum(run["cpu"] for run in runs.values())
 
 
 def model_bench(args):
@@ -168,14 +218,13 @@ def model_bench(args):
             print(f"search_residual_seed = {cold['residual_seed']}")
 
     if noise is not None:
-        print(f"rj_ps = {noise['rj_ps']:.4f}")
         print(f"dco_pn_1mhz_dbc = {noise['dco_pn_1mhz_dbc']:.2f}")
         power = noise.get("dco_power_mw", params["dco_power_w"] * 1e3)
         print(f"dco_power_mw = {power:.3f}")
-        jitter = model_run.jitter_from_phase_noise(noise["dco_pn_1mhz_dbc"])
-        tie, cpu["noise"] = model_run.noise_run(run_dir, path, jitter, noise.get("bbpd_noise_s", 0.0))
-        print(f"model_noise_dco_period_jitter_fs = {jitter * 1e15:.2f}")
-        print(f"model_noise_fb_tie_ps = {tie * 1e12:.3f}")
+        try:
+            cpu["noisy"] = noisy_jitter(run_dir, path, noise)
+        except (model_run.ModelError, ValueError) as error:
+            failures.append(f"noisy run: {error}")
 
     for name, value in cpu.items():
         print(f"cpu_{name}_s = {value:.2f}")

@@ -420,6 +420,43 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
 
 The loop rows use the specification's two-run form. At each corner the model, fitted in the same run, settles from a 48 ps phase step for 100 reference cycles in each gear, and ten reference cycles on transistors alone, started near lock, must show one feedback edge and 32 oscillator cycles a period, decisions of the right sign, and a correction toward the balance point. In this run every ten-cycle run had no count or sign error.
 
+Random jitter
+-------------
+
+``random_jitter`` is judged on the model's noisy run at each of the three loop corners. The model runs in the tracking gear after lock with four noise sources, each with its own fixed seed: the oscillator's phase noise at 1 MHz from the jitter budget (impulse sensitivity and ``.noise`` along the cycle) as white-frequency period jitter, the reference's floor as the jitter of each reference edge, and the detector's and the dividers' white edge jitter from ``.noise`` at the switching points of their paths (0.09 and 0.25 ps at typical). The oscillator's edge, the feedback edge less the dividers' own noise, is taken against the reference's ideal grid over 131,072 tracking cycles, and its one-sided density (Welch, segments of 65,536 cycles, 1.9 kHz bins) is integrated from 10 kHz to 40 MHz. The figure holds the limit cycle. The linear budget, which adds the detector's quantization noise ((pi/2 - 1) sigma^2, input-referred) and solves sigma as a fixed point, gives the breakdown by source; at typical its terms are 0.64 ps from the quantization, 0.32 ps from the reference, 0.19 ps from the dividers, 0.07 ps from the detector and 0.03 ps from the oscillator, and it comes out 1.33 to 1.43 times below the noisy run, whose error lies mostly between 10 and 30 MHz.
+
+The reference is an assumption: a clean crystal with a white phase floor of -150 dBc/Hz at 125 MHz, counted up to half the reference rate, which is 450 fs rms on each edge (sigma = sqrt(L f_ref) / (2 pi f_ref)). A higher floor, or a floor that stays white beyond 62.5 MHz and folds into the edges' jitter, raises the figure. The model bench gives the noisy run at 5 dB either side, with the same seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``rj_ps``, -150 dBc/Hz
+     - ``rj_ref145_ps``, -145 dBc/Hz
+     - ``rj_ref155_ps``, -155 dBc/Hz
+     - ``rj_linear_ps``, -150 dBc/Hz
+     - noisy over linear
+   * - tt_1p20v_25c
+     - 1.062
+     - 1.182
+     - 1.021
+     - 0.744
+     - 1.43
+   * - ss_1p14v_125c
+     - 0.986
+     - 1.093
+     - 0.936
+     - 0.733
+     - 1.34
+   * - ff_1p26v_m40c
+     - 1.082
+     - 1.229
+     - 1.017
+     - 0.812
+     - 1.33
+
+These figures are from the model bench's code run by hand on the parameters and the budget's simulations of the CI run of 76b98f1 (ps rms). Four other seeds at typical gave 1.060 to 1.068 ps. The noisy runs take 65 to 85 s of CPU a corner.
+
 Not met
 -------
 

@@ -19,6 +19,11 @@ module div_model (
   int  unknown_holds = 0;
   event rearm;
 
+  // white timing noise of the dividers on each rising fb edge (params.div_jitter_s rms),
+  // and the part of the last rising edge's time that it gave
+  integer seed = 11;
+  real    rise_noise_s = 0.0;
+
   // committed output edges, oldest first, and the level each one leaves
   real edge_time [HISTORY];
   bit  edge_level [HISTORY];
@@ -27,7 +32,18 @@ module div_model (
     return $realtime * 1e-12;
   endfunction
 
+  function automatic real gauss();
+    real u1, u2;
+    u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+    u2 = $unsigned($random(seed)) / 4294967296.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
   task automatic commit(input real t_edge, input bit value);
+    if (value) begin
+      rise_noise_s = params.div_jitter_s > 0.0 ? gauss() * params.div_jitter_s : 0.0;
+      t_edge += rise_noise_s;
+    end
     for (int n = 0; n < HISTORY - 1; n++) begin
       edge_time[n] = edge_time[n + 1];
       edge_level[n] = edge_level[n + 1];
@@ -84,6 +100,7 @@ module div_model (
       edge_level[n] = 1'b0;
     end
     wait (params.ready);
+    void'($value$plusargs("div_seed=%d", seed));
     // divider state at start: the first rising edge after this many DCO cycles
     if ($value$plusargs("div_phase=%f", value)) begin
       if (value < 0.0 || value >= 32.0)

@@ -26,6 +26,7 @@ module model_params;
   // noise sources, off unless given as plusargs
   real dco_jitter_s = 0.0;
   real bbpd_noise_s = 0.0;
+  real div_jitter_s = 0.0;
 
   bit ready = 1'b0;
 
@@ -117,6 +118,8 @@ module model_params;
       dco_jitter_s = value;
     if ($value$plusargs("bbpd_noise_s=%f", value))
       bbpd_noise_s = value;
+    if ($value$plusargs("div_jitter_s=%f", value))
+      div_jitter_s = value;
 
     // plausibility of the fitted values
     if (!(dco_f0_hz > 1e9 && dco_f0_hz < 10e9))
@@ -131,7 +134,8 @@ module model_params;
       $fatal(1, "model_params: dco_prop_share is not positive");
     if (dco_start_s < 0.0 || div_delay_s < 0.0 || div_realign_s <= div_delay_s ||
         cnt_delay_s < 0.0 || ref_delay_s < 0.0 || bbpd_window_s < 0.0 || bbpd_tau_s < 0.0 ||
-        bbpd_clk_q_s <= 0.0 || retime_delay_s < 0.0 || dco_jitter_s < 0.0 || bbpd_noise_s < 0.0)
+        bbpd_clk_q_s <= 0.0 || retime_delay_s < 0.0 || dco_jitter_s < 0.0 || bbpd_noise_s < 0.0 ||
+        div_jitter_s < 0.0)
       $fatal(1, "model_params: a delay, window or noise parameter is out of range");
     ready = 1'b1;
   end

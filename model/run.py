@@ -32,7 +32,9 @@ LIMIT_CYCLES = 1000        # tracking cycles measured for the limit cycle
 LIMIT_SETTLE = 400         # cycles before them, acquisition and gear shift included
 COLD_SEEDS = 64
 COLD_LIMIT_S = 30e-6       # cold-start runs stop here, locked or not
-NOISE_CYCLES = 4000
+NOISY_CYCLES = 2**17     # measured cycles of a noisy run: three Welch segments of 2**16
+NOISY_SIDE_CYCLES = 2**16  # those of the runs at the floors beside the assumed one
+NOISY_SETTLE = 1024      # cycles before them, acquisition and gear shift included
 
 
 class ModelError(RuntimeError):
@@ -164,8 +166,11 @@ def workers():
 # edge logs
 
 def read_edges(path):
-    """Reference and feedback rising edges of a testbench log, with the logic's state per cycle."""
-    ref, fb, fine, early, acquiring, tracking = [], [], [], [], [], []
+    """Reference and feedback rising edges of a testbench log, with the logic's state per cycle.
+
+    An F line may give the dividers' noise on that edge after its time (0 when it does not).
+    """
+    ref, fb, fb_noise, fine, early, acquiring, tracking = [], [], [], [], [], [], []
     with open(path, encoding="ascii") as handle:
         for number, line in enumerate(handle, start=1):
             fields = line.split()
@@ -177,15 +182,17 @@ def read_edges(path):
                     acquiring.append(int(fields[4]))
                     tracking.append(int(fields[5]))
                     continue
-                if fields and fields[0] == "F" and len(fields) == 2:
+                if fields and fields[0] == "F" and len(fields) in (2, 3):
                     fb.append(float(fields[1]))
+                    fb_noise.append(float(fields[2]) if len(fields) == 3 else 0.0)
                     continue
             except ValueError:
                 pass
             raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}")
     if not ref or not fb:
         raise ValueError(f"{path}: no reference or no feedback edges")
-    return {"ref": np.array(ref), "fb": np.array(fb), "fine": np.array(fine),
+    return {"ref": np.array(ref), "fb": np.array(fb), "fb_noise": np.array(fb_noise),
+            "fine": np.array(fine),
             "early": np.array(early), "acquiring": np.array(acquiring, dtype=bool),
             "tracking": np.array(tracking, dtype=bool)}
 
@@ -357,29 +364,81 @@ def cold_start(run_dir, params, seeds=COLD_SEEDS):
             "by_seed": results}
 
 
-def noise_run(run_dir, params, dco_jitter_s, bbpd_noise_s, cycles=NOISE_CYCLES):
-    """Tracking-gear run with both noise sources on; rms time interval error of fb (s).
+# The noisy run: each source's noise on, each with its own fixed seed; the figures are the
+# edges' errors against the reference's ideal grid, in the tracking gear after lock.
+NOISE_SOURCES = {"dco_jitter_s": "dco_seed", "ref_jitter_s": "ref_seed",
+                 "bbpd_noise_s": "bbpd_seed", "div_jitter_s": "div_seed"}
 
-    This is a model estimate from the given noise sources and says nothing when they are zero.
+
+def noise_seeds(seed=0):
+    """The four sources' seeds of a run seed: fixed, and each source's own stream."""
+    values = np.random.default_rng(5000 + seed).choice(2**31 - 2, size=len(NOISE_SOURCES),
+                                                       replace=False) + 1
+    return {name: int(v) for name, v in zip(NOISE_SOURCES.values(), values)}
+
+
+def noisy_run(run_dir, params, sources, cycles=NOISY_CYCLES, seed=0, name="noisy",
+              settle=NOISY_SETTLE):
+    """Tracking-gear run after lock with the given noise sources (s rms each, see NOISE_SOURCES).
+
+    Gives the errors from noisy_edges() and the run's CPU time. This is a model estimate from
+    the given sources and says nothing when they are all zero.
     """
-    if not (dco_jitter_s > 0 or bbpd_noise_s > 0):
+    unknown = sorted(set(sources) - set(NOISE_SOURCES))
+    if unknown:
+        raise ValueError(f"unknown noise sources {unknown}")
+    values = {k: float(v) for k, v in sources.items()}
+    if any(not (math.isfinite(v) and v >= 0) for v in values.values()):
+        raise ValueError(f"noise sources must be finite and not negative: {values}")
+    if not any(v > 0 for v in values.values()):
         raise ValueError("a noise run needs at least one noise source on")
     run_dir = Path(run_dir)
     path = params_file(run_dir, params)
     coarse, preset = preset_codes(read_params(path))
-    vvp = compile_bench(run_dir, "tb_loop", ["loop_filter.sv"])
-    folder = run_dir / "noise"
-    total = LIMIT_SETTLE + cycles
-    _, cpu = simulate(vvp, folder, {"params": path, "gear": "acquisition", "start_error_s": "0",
-                                    "cycles": total, "coarse": coarse, "preset": preset,
-                                    "dco_jitter_s": f"{dco_jitter_s:.6e}",
-                                    "bbpd_noise_s": f"{bbpd_noise_s:.6e}",
-                                    "out": "edges.txt"}, "noise")
-    edges = read_edges(folder / "edges.txt")
-    offsets = cycle_offsets(edges, total)[-cycles:]
-    if not np.all(edges["tracking"][total - cycles:total]):
-        raise ModelError("noise run: the loop left the tracking gear")
-    return float(np.std(offsets)), cpu
+    folder = run_dir / name
+    # compiled in its own folder, as noisy runs go side by side
+    vvp = compile_bench(folder, "tb_loop", ["loop_filter.sv"])
+    total = settle + cycles
+    plusargs = {"params": path, "gear": "acquisition", "start_error_s": "0", "cycles": total,
+                "coarse": coarse, "preset": preset, "out": "edges.txt"}
+    plusargs.update({k: f"{v:.6e}" for k, v in values.items()})
+    plusargs.update(noise_seeds(seed))
+    _, cpu = simulate(vvp, folder, plusargs, "noisy")
+    errors = noisy_edges(read_edges(folder / "edges.txt"), cycles, settle)
+    errors["cpu"] = cpu
+    return errors
+
+
+def noisy_edges(edges, cycles, settle):
+    """Errors (s) of the last `cycles` of settle + cycles reference cycles, against the ideal grid.
+
+    The grid is the reference's own period from its mean place over those cycles, so the noisy
+    reference edges do not enter it. "output" is the oscillator's edge, the fb edge less the
+    dividers' own noise on it (what the 4 GHz output carries), "fb" the edge at the detector and
+    "ref" the reference edge; "early" holds the detector's decisions. Every measured cycle
+    must be in the tracking gear.
+    """
+    total = settle + cycles
+    if edges["ref"].size < total:
+        raise ValueError(f"{edges['ref'].size} reference edges, {total} needed")
+    if edges["fb_noise"].size != edges["fb"].size:
+        raise ValueError("feedback edges without their noise field")
+    if not np.all(edges["tracking"][settle:total]):
+        raise ModelError("noisy run: the loop is not in the tracking gear over the measured cycles")
+    ref = edges["ref"][:total]
+    offsets = measure.phase_offsets(ref, edges["fb"], PERIOD)[settle:]
+    ref = ref[settle:]
+    fb = ref + offsets
+    matched = np.searchsorted(edges["fb"], fb - PERIOD / 4)
+    if np.any(np.abs(edges["fb"][matched] - fb) > 1e-15):
+        raise ValueError("a feedback edge does not match its reference cycle")
+    grid = np.arange(cycles) * PERIOD
+    grid += np.mean(ref - grid)
+    errors = {"ref": ref - grid, "fb": fb - grid, "output": fb - edges["fb_noise"][matched] - grid}
+    if not all(np.all(np.isfinite(v)) for v in errors.values()):
+        raise ValueError("an edge time is not finite")
+    errors["early"] = edges["early"][settle:total]
+    return errors
 
 
 def jitter_from_phase_noise(dbc, offset_hz=1e6, carrier_hz=F_TARGET):

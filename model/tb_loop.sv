@@ -69,23 +69,39 @@ module tb_loop;
   string gear = "acquisition";
   string out = "edges.txt";
 
-  // edge log: R for ref and F for fb at the detector inputs, in seconds
+  // white timing noise of the reference's rising edges (s rms) from their ideal grid, own seed
+  real    ref_jitter_s = 0.0;
+  integer ref_seed = 5;
+
+  function automatic real gauss();
+    real u1, u2;
+    u1 = ($unsigned($random(ref_seed)) + 1.0) / 4294967297.0;
+    u2 = $unsigned($random(ref_seed)) / 4294967296.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // edge log: R for ref and F for fb at the detector inputs, in seconds; F also gives the
+  // dividers' noise on that edge, so that the oscillator's own edge is fb less it
   always @(posedge ref_clk)
     if (fd != 0)
       $fwrite(fd, "R %.15e %0d %0d %0d %0d\n", $realtime * 1e-12, fine, early, acquiring, tracking);
 
   always @(posedge fb)
     if (fd != 0)
-      $fwrite(fd, "F %.15e\n", $realtime * 1e-12);
+      $fwrite(fd, "F %.15e %.6e\n", $realtime * 1e-12, analog.div.rise_noise_s);
 
   initial begin
     int  value;
-    real first_fb_s, ref_first_ps;
+    real first_fb_s, ref_first_ps, grid_ps;
 
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("start_error_s=%f", start_error_s));
     void'($value$plusargs("gear=%s", gear));
     void'($value$plusargs("out=%s", out));
+    void'($value$plusargs("ref_jitter_s=%f", ref_jitter_s));
+    void'($value$plusargs("ref_seed=%d", ref_seed));
+    if (ref_jitter_s < 0.0 || ref_jitter_s > 100e-12)
+      $fatal(1, "tb_loop: ref_jitter_s %g outside 0 to 100 ps", ref_jitter_s);
     if ($value$plusargs("coarse=%d", value))
       coarse = 6'(value);
     if ($value$plusargs("preset=%d", value))
@@ -125,11 +141,14 @@ module tb_loop;
       end
     join_none
     #4000.0;
+    // the rising edges after the first on the ideal grid plus their noise, falling edges on it
+    grid_ps = $realtime;
     repeat (cycles + 2) begin
       ref_in = 1'b1;
-      #(PERIOD_PS / 2.0);
+      #(grid_ps + PERIOD_PS / 2.0 - $realtime);
       ref_in = 1'b0;
-      #(PERIOD_PS / 2.0);
+      grid_ps += PERIOD_PS;
+      #(grid_ps + (ref_jitter_s > 0.0 ? gauss() * ref_jitter_s * 1e12 : 0.0) - $realtime);
     end
     #1000.0;
     $fclose(fd);

@@ -8,7 +8,7 @@ Real-number SystemVerilog models of the oscillator, dividers, prescaler and dete
 |---|---|
 | `model_params.sv` | reads the file named by `+params=PATH`, stops on a missing, repeated, unknown or garbled entry |
 | `dco_model.sv` | frequency from the codes, piecewise phase integration, start-up, white frequency noise |
-| `div_model.sv` | `cml_div2` and `tspc_div16`: fb edges from the DCO phase, hold and realignment |
+| `div_model.sv` | `cml_div2` and `tspc_div16`: fb edges from the DCO phase, hold and realignment, white edge noise |
 | `count_model.sv` | `tspc_count16`: count of the 2 GHz clock while the gate is open, q3 edges |
 | `bbpd_model.sv` | `bbpd_saff` on the rising ref edge, `bbpd_retime` on the falling one |
 | `ref_buffer_model.sv` | `ref_buffer` delay |
@@ -16,6 +16,7 @@ Real-number SystemVerilog models of the oscillator, dividers, prescaler and dete
 | `tb_loop.sv` | the model around `rtl/loop_filter.sv`, started as the transistor loop bench starts |
 | `tb_cold.sv` | the model around the whole `hohlok_logic`, cold start from one register write |
 | `run.py` | compiles once, runs Icarus with plusargs, measures from the edge logs |
+| `jitter_budget.py` | the jitter budget's equations: impulse sensitivity and device densities to phase noise, the loop's transfer with its detector gain and quantization, integration of densities and of a time interval error (its simulations are `benches/noise_decks.py`) |
 
 ## Model
 
@@ -35,7 +36,9 @@ The resolution time reaches the retime edge exactly at the window's edge, so `bb
 
 ## Noise
 
-Both noise sources are off unless set by plusarg, so the limit cycle and the cold start are noiseless. `+dco_jitter_s` is the oscillator's period jitter (rms), applied as a random walk of the phase at each fb edge, and `+bbpd_noise_s` is the detector's input noise (rms). `run.jitter_from_phase_noise()` turns a white-frequency phase noise at 1 MHz into that period jitter. The noise run's time interval error of fb includes the limit cycle, and is a model estimate for comparison with the jitter budget.
+Every noise source is off unless set by plusarg, so the limit cycle and the cold start are noiseless. Each has its own seed. `+dco_jitter_s` is the oscillator's period jitter (rms), applied as a random walk of the phase at each fb edge; `run.jitter_from_phase_noise()` turns a white-frequency phase noise at 1 MHz into it. `+ref_jitter_s` (tb_loop) moves each rising reference edge after the first from its ideal 8 ns grid; `jitter_budget.reference_edge_sigma()` gives it from a white phase floor L (dBc/Hz), counted up to half the reference rate: sigma = sqrt(L f_ref) / (2 pi f_ref), 450 fs at -150 dBc/Hz. `+bbpd_noise_s` is the detector's input noise (rms) at each decision, and `+div_jitter_s` the dividers' white noise (rms) on each rising fb edge, which tb_loop logs beside the edge, so that the oscillator's own edge is the fb edge less it.
+
+`noisy_run()` runs the tracking gear after lock with the sources given and gives the edges' errors against the reference's ideal grid: the oscillator's (what the output carries), the fb edge's and the reference's. `jitter_budget.integrated_tie()` integrates an error's one-sided density (Welch, Hann segments of 2^16 cycles, 1.9 kHz bins) from 10 kHz to 40 MHz. The model bench's `random_jitter` figure `rj_ps` is that of the oscillator's edge, with the sources from the jitter budget; the limit cycle is inside it.
 
 ## Plusargs
 
@@ -45,6 +48,9 @@ Both noise sources are off unless set by plusarg, so the limit cycle and the col
 | `dco_f0_offset_hz` | oscillator | moves dco_f0_hz, for the band offset of a cold-start seed |
 | `dco_phase`, `div_phase` | oscillator, divider | start phase in DCO cycles; div_phase is the divider state (0 to 30, even) |
 | `dco_seed`, `bbpd_seed` | oscillator, detector | seeds of the noise and of the random decisions inside the detector's metastable window; the cold starts, which run without noise, give `bbpd_seed` alone |
+| `dco_jitter_s`, `bbpd_noise_s`, `div_jitter_s` | oscillator, detector, divider | noise (s rms), off when not given |
+| `div_seed` | divider | seed of the dividers' noise |
+| `ref_jitter_s`, `ref_seed` | tb_loop | noise of the rising reference edges (s rms) and its seed |
 | `gear`, `start_error_s`, `cycles`, `coarse`, `preset`, `out` | tb_loop | gear, fb-minus-ref at the first decision, reference cycles, codes, edge log |
 | `ref_phase_s`, `limit_s`, `out` | tb_cold | reference start phase (its first edge at 50 ns plus this, logged as `reference`), end of the run, event log |
 
@@ -55,6 +61,6 @@ Both noise sources are off unless set by plusarg, so the limit cycle and the col
 | `settle()` | codes nearest 4.0 GHz with prop half-way (coarse at fine 64, then fine), first decision `start_error_s` from ref, loop filter in the given gear | fb-minus-ref offset at each reference edge |
 | `limit_cycle()` | as settle, acquisition gear, no phase error, 1400 cycles | peak to peak of the last 1000, all in the tracking gear |
 | `cold_start()` | 64 seeds of reference phase, divider state and band offset (within half a coarse step) | worst lock time, worst frequency error after the search, first realigned edge |
-| `noise_run()` | as the limit cycle, with the noise sources on | rms time interval error of fb over 4000 cycles |
+| `noisy_run()` | as the limit cycle, with the noise sources on, each with a fixed seed (`noise_seeds()`), 1024 cycles dropped | errors of the oscillator's, the fb and the reference edges against the ideal grid, over 2^17 tracking cycles |
 
 `python3 model/run.py PARAMS --run limit|settle|cold` runs one of them by hand. The command bench `benches/model.py` fits the corner and runs them for signoff.
