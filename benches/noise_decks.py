@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
-"""The jitter budget's simulations: decks, their flattener, the ngspice runs and their files.
-
-The kicked transient gives the oscillator's impulse sensitivity, `.noise` at 24 bias points
-along the cycle its device densities, and `.noise` at the switching points of the reference
-and feedback edge paths the detector's and dividers' timing noise. model/jitter_budget.py
-turns them into phase noise and jitter (evaluate()). The model bench runs budget(); by hand:
-    python3 model/jitter_budget.py --corner C [--params FILE] [--extracted FILE] [--run NAME]
-        [--plot doc/phase_noise.png]
-"""
+"""The jitter budget's decks, their flattener and its ngspice runs, whose results
+model/jitter_budget.py turns into phase noise and jitter."""
 
 import argparse
 import bisect

@@ -1,5 +1,3 @@
-"""The jitter budget's simulations: kicks, noise files, the flattener and the edge paths."""
-
 import sys
 from pathlib import Path
 

@@ -1,10 +1,5 @@
-"""random_jitter from the model's noisy run: the integration of a time interval error, the
-reference edge's jitter from its floor, the detector's quantization at its fixed point, the
-noise sources' seeds and the edge logs."""
-
 import importlib.util
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -159,11 +154,6 @@ def noisy(folder, sources, seed=0):
     return run.noisy_run(folder, EXAMPLE, sources, cycles=SHORT, seed=seed, settle=SETTLE)
 
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                  reason="Icarus Verilog is not installed")
-
-
-@needs_icarus
 def test_the_same_seed_gives_the_same_run_and_others_differ(tmp_path):
     sources = {"dco_jitter_s": 8e-15, "ref_jitter_s": 450e-15, "bbpd_noise_s": 100e-15,
                "div_jitter_s": 250e-15}
@@ -175,7 +165,6 @@ def test_the_same_seed_gives_the_same_run_and_others_differ(tmp_path):
         assert not np.array_equal(first[name], other[name])
 
 
-@needs_icarus
 def test_each_source_moves_what_it_names(tmp_path):
     # the reference's noise moves the reference edges from their grid, and only them
     ref = [noisy(tmp_path / f"ref{s}", {"ref_jitter_s": 450e-15}, s) for s in (0, 1)]
