@@ -159,8 +159,7 @@ def noisy_jitter(run_dir, path, noise):
     print(f"model_noise_ref_edge_fs = {jb.reference_edge_sigma(jb.REF_FLOOR_DBC) * 1e15:.1f}")
     print(f"model_noise_detector_fs = {base['bbpd_noise_s'] * 1e15:.1f}")
     print(f"model_noise_divider_fs = {base['div_jitter_s'] * 1e15:.1f}")
-    # what each source moved in the run: the reference edges from their grid, the fb edges
-    # from the oscillator's, and the detector's input (fb at the detector less the noisy ref)
+    # what the sources moved
     print(f"noisy_ref_edge_rms_fs = {np.std(nominal['ref']) * 1e15:.1f}")
     print(f"noisy_divider_rms_fs = {np.std(nominal['fb'] - nominal['output']) * 1e15:.1f}")
     print(f"noisy_detector_input_rms_ps = {np.std(nominal['fb'] - nominal['ref']) * 1e12:.3f}")
@@ -176,10 +175,10 @@ def noisy_jitter(run_dir, path, noise):
         print(f"rj_linear_ref{-floor:.0f}_ps = {noise['rj_linear_ps_by_floor'][floor]:.4f}")
     for name, value in noise["rj_ps_by_source"].items():
         print(f"rj_linear_{name}_ps = {value:.4f}")
-    print(f"random_jitter takes rj_ps: the model's noisy run at a {jb.REF_FLOOR_DBC:.0f} dBc/Hz "
-          "reference floor, the oscillator's edge against the reference's ideal grid over "
-          f"{nominal['output'].size} tracking cycles, integrated from {jb.BAND[0]:g} to "
-          f"{jb.BAND[1]:g} Hz; rj_linear_ps is the linear budget, its breakdown by source")
+    print(f"random_jitter takes rj_ps, the model's noisy run at a {jb.REF_FLOOR_DBC:.0f} dBc/Hz "
+          "reference floor, with the oscillator's edge against the reference's ideal grid over "
+          f"{nominal['output'].size} tracking cycles integrated from {jb.BAND[0]:g} to "
+          f"{jb.BAND[1]:g} Hz, and rj_linear_ps is the linear budget with its breakdown by source")
     return sum(run["cpu"] for run in runs.values())
 
 

@@ -423,9 +423,11 @@ The loop rows use the specification's two-run form. At each corner the model, fi
 Random jitter
 -------------
 
-``random_jitter`` is judged on the model's noisy run at each of the three loop corners. The model runs in the tracking gear after lock with four noise sources, each with its own fixed seed: the oscillator's phase noise at 1 MHz from the jitter budget (impulse sensitivity and ``.noise`` along the cycle) as white-frequency period jitter, the reference's floor as the jitter of each reference edge, and the detector's and the dividers' white edge jitter from ``.noise`` at the switching points of their paths (0.09 and 0.25 ps at typical). The oscillator's edge, the feedback edge less the dividers' own noise, is taken against the reference's ideal grid over 131,072 tracking cycles, and its one-sided density (Welch, segments of 65,536 cycles, 1.9 kHz bins) is integrated from 10 kHz to 40 MHz. The figure holds the limit cycle. The linear budget, which adds the detector's quantization noise ((pi/2 - 1) sigma^2, input-referred) and solves sigma as a fixed point, gives the breakdown by source; at typical its terms are 0.64 ps from the quantization, 0.32 ps from the reference, 0.19 ps from the dividers, 0.07 ps from the detector and 0.03 ps from the oscillator, and it comes out 1.33 to 1.43 times below the noisy run, whose error lies mostly between 10 and 30 MHz.
+``random_jitter`` is judged on the model's noisy run at each of the three loop corners. The model runs in the tracking gear after lock with four noise sources, each with its own fixed seed. The oscillator carries its phase noise at 1 MHz from the jitter budget (impulse sensitivity and ``.noise`` along the cycle) as white-frequency period jitter, and each reference edge carries the reference's floor. The detector and the dividers carry their white edge jitter from ``.noise`` at the switching points of their paths, 0.09 and 0.25 ps at typical. The oscillator's edge, which is the feedback edge less the dividers' own noise, is taken against the reference's ideal grid over 131,072 tracking cycles. Its one-sided density (Welch, segments of 65,536 cycles, 1.9 kHz bins) is integrated from 10 kHz to 40 MHz, and the figure holds the limit cycle.
 
-The reference is an assumption: a clean crystal with a white phase floor of -150 dBc/Hz at 125 MHz, counted up to half the reference rate, which is 450 fs rms on each edge (sigma = sqrt(L f_ref) / (2 pi f_ref)). A higher floor, or a floor that stays white beyond 62.5 MHz and folds into the edges' jitter, raises the figure. The model bench gives the noisy run at 5 dB either side, with the same seeds:
+The linear budget adds the detector's quantization noise, (pi/2 - 1) sigma^2 input-referred, with sigma solved as a fixed point, and gives the breakdown by source. At typical its terms are 0.64 ps from the quantization, 0.32 ps from the reference, 0.19 ps from the dividers, 0.07 ps from the detector and 0.03 ps from the oscillator. It comes out 1.33 to 1.43 times below the noisy run, whose error lies mostly between 10 and 30 MHz.
+
+The reference is assumed to be a clean crystal with a white phase floor of -150 dBc/Hz at 125 MHz, counted up to half the reference rate, which puts 450 fs rms on each edge (sigma = sqrt(L f_ref) / (2 pi f_ref)). A higher floor, or a floor that stays white beyond 62.5 MHz and folds into the edges' jitter, raises the figure. The model bench also gives the noisy run at 5 dB either side of the assumed floor, with the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +457,7 @@ The reference is an assumption: a clean crystal with a white phase floor of -150
      - 0.812
      - 1.33
 
-These figures are from the model bench's code run by hand on the parameters and the budget's simulations of the CI run of 76b98f1 (ps rms). Four other seeds at typical gave 1.060 to 1.068 ps. The noisy runs take 65 to 85 s of CPU a corner.
+The figures (ps rms) come from the model bench's code, run by hand on ef86773 with the parameters and the budget's simulations of the CI run of 76b98f1. Four other seeds at typical gave 1.060 to 1.068 ps. The noisy runs take 65 to 85 s of CPU a corner.
 
 Not met
 -------

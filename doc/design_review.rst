@@ -219,7 +219,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The jitter budget leaves out the detector's quantization noise. The model in the tracking gear, with a -150 dBc/Hz reference and -115.7 dBc/Hz at 1 MHz on the oscillator, gives 0.90 to 0.97 ps from 10 kHz to 40 MHz against the budget's 0.39 ps.
      - high
      - ``random_jitter`` from the model's seeded noisy run at each corner; the budget adds the input-referred quantization variance (pi/2 - 1) sigma^2 and remains the breakdown by source.
-     - Row ``random_jitter`` from the noisy run: ``benches/model.py`` prints ``rj_ps`` (the model's seeded noisy run, the oscillator's edge against the reference's ideal grid over 131,072 tracking cycles, integrated from 10 kHz to 40 MHz) with ``rj_linear_ps``, ``rj_noisy_over_linear``, ``rj_ref145_ps`` and ``rj_ref155_ps`` beside it and a line naming the one the row takes; ``tests/test_noisy_jitter.py`` (the integration on tones and white errors of known rms, the reference edge's sigma from its floor, the quantization's fixed point against a hand value, seeds, each source moving what it names, garbled and short edge logs). Built. On the parameters and budget simulations of the CI run of 76b98f1, by hand on the working tree: ``rj_ps`` 1.062, 0.986 and 1.082 ps at tt, ss and ff, against 0.744, 0.733 and 0.812 ps for the budget with the term (ratios 1.43, 1.34 and 1.33) and 0.430, 0.475 and 0.424 ps without it; 1.182, 1.093 and 1.229 ps with a -145 dBc/Hz reference, 1.021, 0.936 and 1.017 ps with -155. The model bench at tt under ``signoff sim`` gave the same 1.0621 ps, every other figure unchanged, and 83 s of CPU for the noisy runs.
+     - Row ``random_jitter`` from the noisy run. The model bench prints ``rj_ps``, the model's seeded noisy run integrated from 10 kHz to 40 MHz, with ``rj_linear_ps``, ``rj_noisy_over_linear``, ``rj_ref145_ps`` and ``rj_ref155_ps`` beside it and a line that names the figure the row takes. ``tests/test_noisy_jitter.py`` checks the integration on tones and white errors of known rms, the reference edge's jitter from its floor, the quantization's fixed point against a hand value, the seeds, each source moving what it names, and garbled and short edge logs. Built. With the parameters and budget simulations of the CI run of 76b98f1 (the bench's code by hand on ef86773), ``rj_ps`` is 1.062, 0.986 and 1.082 ps at tt, ss and ff, against 0.744, 0.733 and 0.812 ps for the budget with the term (ratios 1.43, 1.34 and 1.33) and 0.430, 0.475 and 0.424 ps without it. With a -145 dBc/Hz reference it is 1.182, 1.093 and 1.229 ps, and with -155 it is 1.021, 0.936 and 1.017 ps. The model bench at tt under ``signoff sim`` on ef86773 gives the same 1.0621 ps, with every other figure as on d02e4ed, and its noisy runs take 81 s of CPU.
    * - B8
      - The 64 cold-start seeds never move the reference phase, since ``tb_cold`` reads the seed's phase after it has taken the delay. Applied, the worst lock time rose from 12.17 to 12.43 us.
      - medium

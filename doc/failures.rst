@@ -190,7 +190,7 @@ Detector fit that never toggled
    In the detector fit the first compared decision could equal the latch's state at the operating point, so ``q`` never moved. An extra reference edge while ``fb`` still stands high now sets the decision first. The prescaler also hangs gated on the 2 GHz clock in every detector run, since counting in one run alone moved ``fb`` by about 9 ps.
 
 Jitter budget without the detector's quantization
-   The linear budget passed the oscillator, reference, detector and dividers through the linearised bang-bang gain, with the noise-free limit cycle's rms in the detector's sigma, and gave 0.430, 0.475 and 0.424 ps from 10 kHz to 40 MHz at tt, ss and ff. The model's noisy run with the same sources gives 1.062, 0.986 and 1.082 ps (the parameters and budget simulations of the CI run of 76b98f1), 2.1 to 2.5 times more, about the 2.3 of the review (B7). Cause: a detector of gain 1/(sqrt(2 pi) sigma) reproduces its input only on average, and what its output carries beyond that is a noise of (pi/2 - 1) sigma^2, input-referred, the largest source at a sigma of 1.2 ps (0.64 of the 0.74 ps at tt). Fix: the budget adds that term, white at the reference rate through G/(1+G), with sigma solved as a fixed point, which gives 0.744, 0.733 and 0.812 ps; its sigma agrees with the detector's input in the noisy run (1.170 against 1.185 ps at tt, 1.171 against 1.170 at ss, 1.270 against 1.186 at ff). The row takes the noisy run, since the budget, which takes the term as white, stays 1.33 to 1.43 times low: the run's error sits mostly between 10 and 30 MHz (0.76 and 0.52 ps of the 1.06 at tt), where the loop's dither lies.
+   The linear budget passed the oscillator, reference, detector and dividers through the linearised bang-bang gain, with the noise-free limit cycle's rms in the detector's sigma, and gave 0.430, 0.475 and 0.424 ps from 10 kHz to 40 MHz at tt, ss and ff. The model's noisy run with the same sources gives 1.062, 0.986 and 1.082 ps, 2.1 to 2.5 times more, close to the factor of 2.3 in the design review (B7). Both come from the model bench's code run by hand on ef86773 with the parameters and budget simulations of the CI run of 76b98f1. A detector of gain 1/(sqrt(2 pi) sigma) follows its input only on average, and the rest of its output is a noise of (pi/2 - 1) sigma^2, input-referred, which the budget left out. At a sigma of 1.2 ps it is the largest source, 0.64 of the 0.74 ps at tt. The budget now adds it, white at the reference rate through G/(1+G), with sigma solved as a fixed point, and gives 0.744, 0.733 and 0.812 ps. Its sigma agrees with the rms of the detector's input in the noisy run (1.170 against 1.185 ps at tt, 1.171 against 1.170 at ss and 1.270 against 1.186 at ff). It still comes out 1.33 to 1.43 times low, since it takes the term as white while the run's error lies mostly between 10 and 30 MHz (0.76 and 0.52 ps of the 1.06 at tt), where the loop dithers. The row therefore takes the noisy run, and the budget gives the breakdown by source.
 
 Smoke loop
 ----------

@@ -36,7 +36,7 @@ The resolution time reaches the retime edge exactly at the window's edge, so `bb
 
 ## Noise
 
-Every noise source is off unless set by plusarg, so the limit cycle and the cold start are noiseless. Each has its own seed. `+dco_jitter_s` is the oscillator's period jitter (rms), applied as a random walk of the phase at each fb edge; `run.jitter_from_phase_noise()` turns a white-frequency phase noise at 1 MHz into it. `+ref_jitter_s` (tb_loop) moves each rising reference edge after the first from its ideal 8 ns grid; `jitter_budget.reference_edge_sigma()` gives it from a white phase floor L (dBc/Hz), counted up to half the reference rate: sigma = sqrt(L f_ref) / (2 pi f_ref), 450 fs at -150 dBc/Hz. `+bbpd_noise_s` is the detector's input noise (rms) at each decision, and `+div_jitter_s` the dividers' white noise (rms) on each rising fb edge, which tb_loop logs beside the edge, so that the oscillator's own edge is the fb edge less it.
+Every noise source is off unless set by plusarg, so the limit cycle and the cold start are noiseless. Each has its own seed. `+dco_jitter_s` is the oscillator's period jitter (rms), applied as a random walk of the phase at each fb edge; `run.jitter_from_phase_noise()` turns a white-frequency phase noise at 1 MHz into it. `+ref_jitter_s` (tb_loop) moves each rising reference edge after the first from its ideal 8 ns grid; `jitter_budget.reference_edge_sigma()` gives it from a white phase floor L (dBc/Hz) counted up to half the reference rate, as sigma = sqrt(L f_ref) / (2 pi f_ref), which is 450 fs at -150 dBc/Hz. `+bbpd_noise_s` is the detector's input noise (rms) at each decision, and `+div_jitter_s` the dividers' white noise (rms) on each rising fb edge, which tb_loop logs beside the edge, so that the oscillator's own edge is the fb edge less it.
 
 `noisy_run()` runs the tracking gear after lock with the sources given and gives the edges' errors against the reference's ideal grid: the oscillator's (what the output carries), the fb edge's and the reference's. `jitter_budget.integrated_tie()` integrates an error's one-sided density (Welch, Hann segments of 2^16 cycles, 1.9 kHz bins) from 10 kHz to 40 MHz. The model bench's `random_jitter` figure `rj_ps` is that of the oscillator's edge, with the sources from the jitter budget; the limit cycle is inside it.
 
