@@ -25,7 +25,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import run as model_run  # noqa: E402
+import typical_params  # noqa: E402
 
 RESET_TESTBENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 RESET_FIGURE = re.compile(r"^reset_unknown_outputs = (\S+)$", re.MULTILINE)
@@ -692,6 +694,10 @@ def logic_bench(run_dir, only=None, params_path=None):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     path = Path(params_path).resolve() if params_path else PARAMS
+    if not params_path:
+        reason = typical_params.stale(PARAMS)
+        if reason:
+            raise BenchError(reason)
     try:
         params = model_run.read_params(path)
     except model_run.ModelError as error:

@@ -234,7 +234,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The logic bench's typical parameters were fitted on the schematic core before the drawn core, and nothing regenerates or checks them.
      - medium
      - The generated file records a hash of every netlist and model source it was fitted from, and the logic bench fails when they differ.
-     - The logic bench. Not built on main: refitted on the extracted core (branch ``params-drawn-core``, with the file's sha256 of the fit's sources and the bench's check of it), the typical parameters make the logic bench fail 19 cases, so the band search and the watchdog need work first (see the design failures, typical parameters of the schematic core).
+     - The logic bench, and ``tests/test_typical_params.py`` (the same sources pass; a changed cell netlist or layout script, a file without the record, and a missing source each fail). Built: ``make params`` fits at typical on the extracted core and writes the sha256 of every committed source that the fit reads (the fit's cells, the core's layout script and extraction settings, the fit's code) into the file, and the logic bench fails when they differ. The regenerated file equals the typical fit of the two-core run of e5be77c, parameter for parameter; its oscillator's ``dco_f0_hz`` is 4.213 GHz, against the old file's 4.406 GHz from the schematic core.
    * - B11
      - The pushing deck holds ``vvar`` and the bias fixed and gives 8.90 MHz/V. In the loop deck with ``bias_rppd``, a 30 mV supply step moved the oscillator by about -42 MHz/V at the same codes.
      - high

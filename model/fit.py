@@ -693,6 +693,25 @@ def fit(run_dir, header, netlist, vdd, corner, log=print):
     return finish(run_dir, corner, params, points, dco_cpu, rest, start)
 
 
+# every committed source that the fit by hand reads, besides the kit: the cells' netlists,
+# the drawn core's layout script (the extracted core comes from it), and the fit's code
+INPUT_SOURCES = (["spice/dco_osc.sp", "layout/dco_core.py", "signoff/dco_core.toml",
+                  "scripts/merge_extracted.py", "model/fit.py", "benches/banks.py",
+                  "benches/measure.py", "scripts/ngrun.py"]
+                 + [f"spice/{cell}.sp" for cell in CELLS])
+
+
+def inputs_hash(root=ROOT):
+    """sha256 over INPUT_SOURCES under root, each named, for a parameter file fitted by hand."""
+    digest = hashlib.sha256()
+    for name in INPUT_SOURCES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise FitError(f"no {name}, which the fit reads")
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def context(args):
     """Run folder, header, netlist and supply, from signoff or from --corner."""
     if os.environ.get("SIGNOFF_DIR"):
@@ -705,7 +724,7 @@ def context(args):
     run_dir = Path(args.out) if args.out else ROOT / "build" / "fit" / args.corner
     ngrun.prepare(run_dir, args.corner)
     netlist = run_dir / "cells.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{c}.sp").read_text() for c in CELLS))
+    netlist.write_text(ngrun.cells_netlist(CELLS, args.extracted))
     vdd = float(ngrun.corner(args.corner)["vdd"])
     return run_dir, run_dir / "header.spice", netlist, vdd, args.corner
 
@@ -714,6 +733,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_1p20v_25c")
     parser.add_argument("--out")
+    parser.add_argument("--extracted", help="by hand: this netlist of dco_core for its schematic "
+                                            "(make extract writes build/extracted/dco_core_merged.spice)")
     args = parser.parse_args()
     run_dir, header, netlist, vdd, corner = context(args)
     try:
