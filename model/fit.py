@@ -7,6 +7,7 @@ Writes params.txt into the run folder and prints every parameter as a figure.
 """
 
 import argparse
+import hashlib
 import concurrent.futures
 import math
 import os
