@@ -4,6 +4,10 @@
 // Window k of 16 << k reference cycles gates the 2 GHz count, so the target at
 // exactly 4.0 GHz is 256 << k counts. A count above the target means the
 // oscillator is fast and the trial bit, which adds capacitance, is kept.
+// The fifth window decides the two lowest bits together: coarse moves by its
+// rounded error, so the last window counts at the final code and the fine
+// preset comes from a count, not from an assumed coarse step. The drawn bank's
+// steps run from 7 to 13 MHz with the bit ratios.
 // A check runs the last window alone at the codes given, for a loop that slips
 // cycles and so cannot drive its accumulator to a rail.
 module band_search #(
@@ -29,20 +33,21 @@ module band_search #(
 );
 
   typedef enum logic [2:0] {
-    IDLE, CLEAR, COUNT, SETTLE, DECIDE, CORRECT
+    IDLE, CLEAR, COUNT, SETTLE, DECIDE, CORRECT, ALIGN
   } phase_t;
 
   // residual error in 1/128 fine steps
-  // One count of the last window is 250/128 fine steps of 250 kHz, and one
-  // coarse step of 12 MHz is 48 fine steps.
+  // One count of the last window is 250/128 fine steps of 250 kHz, one of the
+  // window before it twice that, and one coarse step of 12 MHz is 48 fine steps.
   localparam int                 LAST_STEP   = 5;
-  localparam logic signed [24:0] LAST_TARGET = 25'sd8192;
+  localparam logic signed [24:0] LAST_SCALE  = 25'sd250;
   localparam logic signed [24:0] COARSE_STEP = 25'sd6144;
   localparam logic signed [24:0] HALF_STEP   = 25'sd3072;
   localparam logic signed [24:0] FAIL_ERROR  = 25'sd8192;  // 16 MHz
 
   phase_t             phase;
   logic [2:0]         step;
+  logic               checking;
   logic [6:0]         fine_base;
   logic [9:0]         timer;
   logic signed [24:0] error;
@@ -68,10 +73,22 @@ module band_search #(
   logic at_rail;
   assign at_rail = coarse == 6'd0 || coarse == 6'd63;
 
+  // error of the window just read
+  logic signed [24:0] count_error;
+  assign count_error = ($signed(25'(count_in)) - $signed(25'(target)))
+                     * (step == 3'(LAST_STEP) ? LAST_SCALE : 25'sd2 * LAST_SCALE);
+
+  // After a search, coarse moves again only for more than a whole step, since
+  // the last window counted at the code the fifth one chose. A check moves it
+  // by the rounded error.
+  logic signed [24:0] correct_limit;
+  assign correct_limit = checking ? HALF_STEP : COARSE_STEP;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= IDLE;
       step      <= '0;
+      checking  <= 1'b0;
       timer     <= '0;
       error     <= '0;
       coarse    <= 6'd32;
@@ -95,6 +112,7 @@ module band_search #(
             if (start || check) begin
               phase     <= CLEAR;
               step      <= start ? 3'd0 : 3'(LAST_STEP);
+              checking  <= !start;
               timer     <= 10'd1;
               coarse    <= start ? 6'd32 : coarse_now;
               fine_base <= start ? 7'd64 : fine_now;
@@ -131,14 +149,17 @@ module band_search #(
             if (timer == '0) begin
               phase <= DECIDE;
               count <= count_in;
+              error <= count_error;
             end else begin
               timer <= timer - 10'd1;
             end
 
           DECIDE:
             if (step == 3'(LAST_STEP)) begin
-              phase <= CORRECT;
-              error <= ($signed(25'(count)) - LAST_TARGET) * 25'sd250;
+              phase   <= CORRECT;
+              cnt_clr <= 1'b1;
+            end else if (step == 3'(LAST_STEP - 1)) begin
+              phase   <= ALIGN;
               cnt_clr <= 1'b1;
             end else begin
               if (count <= target)
@@ -150,12 +171,26 @@ module band_search #(
               cnt_clr <= 1'b1;
             end
 
-          // one coarse step a cycle until the error is within half a step
-          CORRECT:
+          // one coarse step a cycle to the code nearest the target
+          ALIGN:
             if (error > HALF_STEP && coarse != 6'd63) begin
               coarse <= coarse + 6'd1;
               error  <= error - COARSE_STEP;
             end else if (error < -HALF_STEP && coarse != 6'd0) begin
+              coarse <= coarse - 6'd1;
+              error  <= error + COARSE_STEP;
+            end else begin
+              step  <= step + 3'd1;
+              phase <= CLEAR;
+              timer <= 10'd1;
+            end
+
+          // one coarse step a cycle until the error is within the limit
+          CORRECT:
+            if (error > correct_limit && coarse != 6'd63) begin
+              coarse <= coarse + 6'd1;
+              error  <= error - COARSE_STEP;
+            end else if (error < -correct_limit && coarse != 6'd0) begin
               coarse <= coarse - 6'd1;
               error  <= error + COARSE_STEP;
             end else begin

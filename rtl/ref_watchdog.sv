@@ -2,7 +2,11 @@
 
 // reference watchdog, on the falling feedback edge
 // The Gray count moves on the rising reference edge, so when locked the falling
-// feedback edge samples it half a period away from its transitions.
+// feedback edge samples it half a period away from its transitions. The
+// synchronizer's second stage takes the rising edge, so that a loss is flagged
+// three feedback periods after the first sample that missed an edge. That holds
+// the flag within four reference periods down to a feedback clock of 100 MHz,
+// which covers the whole band during the search.
 module ref_watchdog (
   input  logic       fb_clk,
   input  logic       rst_n,         // fb domain reset, released on the falling edge
@@ -25,7 +29,7 @@ module ref_watchdog (
   // periods of the oscillator starting. Their reset is only released while the
   // oscillator is off, and only the first stage of each could then see a
   // changing input, which is what a synchronizer's first stage is for.
-  sync_2ff #(.WIDTH(2), .FALLING(1'b1)) sync_gray_to_fb (
+  sync_2ff #(.WIDTH(2), .FALLING(1'b1), .HALF_CYCLE(1'b1)) sync_gray_to_fb (
     .clk   (fb_clk),
     .rst_n (sample_rst_n),
     .d     (gray),

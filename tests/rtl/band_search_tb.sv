@@ -101,6 +101,10 @@ module band_search_tb;
     repeat (4) @(posedge pclk);
     presetn = 1'b1;
     repeat (80) @(posedge ref_clk);
+
+    // Every run enables on the same phase of pclk and the reference, so the
+    // length of the run before it does not move the oscillator's start.
+    #(2.0 * PCLK_NS * $ceil($realtime / (2.0 * PCLK_NS)) - $realtime);
     apb_write(8'h00, 32'h3);
     fork
       wait (dut.control.state == REALIGN || dut.control.state == FAIL);
