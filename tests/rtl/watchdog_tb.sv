@@ -100,8 +100,12 @@ module watchdog_tb;
   real fb_period_case [4] = '{7.09, 8.85, 8.0, 8.0};
   real fb_skew_case   [4] = '{0.0, 0.0, 3.9, -3.9};
 
+  // feedback periods of the band search, from 4.51 to 3.33 GHz
+  real stop_period_case [3] = '{7.09, 8.85, 9.6};
+
   real worst_flag = 0.0;
   real worst_freeze = 0.0;
+  real worst_off_frequency = 0.0;
 
   initial begin
     real skew;
@@ -148,6 +152,30 @@ module watchdog_tb;
         apb_write(8'h00, 32'h0);
       end
     end
+
+    // reference stopped with the feedback off frequency, at 16 phases across its period
+    foreach (stop_period_case[i]) begin
+      for (int k = 0; k < 16; k++) begin
+        fb_period = stop_period_case[i];
+        fb_skew   = fb_period * k / 16.0;
+        restart(1'b1);
+        apb_write(8'h00, 32'h1);
+        #(START_NS + 2000.0);
+        @(posedge ref_clk);
+        missing = $realtime + REF_NS;
+        ref_gate = 1'b0;
+        #(200.0);
+        flag = (lost_rise - missing) / REF_NS;
+        if (flag > worst_off_frequency)
+          worst_off_frequency = flag;
+        check(lost_rises == 1 && flag > 0.0 && flag <= 4.0,
+              $sformatf("feedback %.2f ns, phase %0d/16: flagged after %.3f periods",
+                        fb_period, k, flag));
+        apb_write(8'h00, 32'h0);
+      end
+    end
+    fb_period = REF_NS;
+    fb_skew   = 0.0;
 
     // no false flag with the feedback well off frequency or near the sampling edge
     foreach (fb_period_case[i]) begin
@@ -197,6 +225,7 @@ module watchdog_tb;
 
     $display("ref_loss_flag_periods = %.3f", worst_flag);
     $display("ref_loss_freeze_periods = %.3f", worst_freeze);
+    $display("ref_loss_flag_off_frequency_periods = %.3f", worst_off_frequency);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
