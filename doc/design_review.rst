@@ -28,7 +28,7 @@ First review
    * - R3
      - Counting the 125 MHz feedback gives one count of 250 MHz in the 16-cycle window, and a binary search can't undo a wrong bit, so 40 to 80 % of starts end more than 16 MHz off.
      - high
-     - ``tspc_count16`` counts the 2 GHz clock during each window, so one count is 250 MHz over the window. After the last window coarse is corrected by the remaining error and fine is preset.
+     - ``tspc_count16`` counts the 2 GHz clock during each window, so one count is 250 MHz over the window. After the fifth window coarse moves by the rounded error, so the last window counts at the final code, and fine is preset from that count.
      - The ``tspc_count16`` block and its bench are built. ``model.search_residual_mhz`` at each corner (project row ``search_residual``) and the logic bench's sweep of 127 half-band targets with count slips of -1, 0 and +1. Built.
    * - R4
      - NMOS varactors with gates at the tank's 0 V invert only at the crest, so the steps scale with the 4th to 5th power of the amplitude and the fine range collapses at ss.
@@ -43,8 +43,8 @@ First review
    * - R6
      - A toggle, two-flop synchronizer and edge detector on the rising feedback edge flag a lost reference 4.02 periods after the first missing edge, against 4.
      - high
-     - A two-bit Gray count of reference edges is sampled on the falling feedback edge, and the flag rises after two edges without a change (3.5 periods).
-     - Logic bench with the reference stopped high and low at 16 skews, rows ``ref_loss_flag`` and ``ref_loss_freeze``, and the fault ``watchdog_rising_fb``. Built.
+     - A two-bit Gray count of reference edges is sampled on the falling feedback edge, with the synchronizer's second stage on the rising edge, and the flag rises after two edges without a change (2.5 periods in lock, within 4 down to a 100 MHz feedback clock).
+     - Logic bench with the reference stopped high and low at 16 skews, rows ``ref_loss_flag`` and ``ref_loss_freeze``, and the fault ``watchdog_rising_fb`` (row ``logic_bench``). The watchdog's unit bench with the feedback at 7.09, 8.85 and 9.6 ns. Built.
    * - R7
      - A reference lost during the band search resumed in the acquisition gear with an unfinished coarse code, 180 to 264 MHz off, and the count handshake stayed half open.
      - high
@@ -234,7 +234,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The logic bench's typical parameters were fitted on the schematic core before the drawn core, and nothing regenerates or checks them.
      - medium
      - The generated file records a hash of every netlist and model source it was fitted from, and the logic bench fails when they differ.
-     - The logic bench, and ``tests/test_typical_params.py`` (the same sources pass; a changed cell netlist or layout script, a file without the record, and a missing source each fail). Built: ``make params`` fits at typical on the extracted core and writes the sha256 of every committed source that the fit reads (the fit's cells, the core's layout script and extraction settings, the fit's code) into the file, and the logic bench fails when they differ. The regenerated file equals the typical fit of the two-core run of e5be77c, parameter for parameter; its oscillator's ``dco_f0_hz`` is 4.213 GHz, against the old file's 4.406 GHz from the schematic core.
+     - The logic bench, and ``tests/test_typical_params.py`` (the same sources pass; a changed cell netlist or layout script, a file without the record, and a missing source each fail). Built: ``make params`` fits at typical on the extracted core and writes the sha256 of every committed source that the fit reads (the fit's cells, the core's layout script and extraction settings, the fit's code) into the file, and the logic bench fails when they differ. The regenerated file's oscillator has ``dco_f0_hz`` at 4.213 GHz, against the old file's 4.406 GHz from the schematic core. On it the logic bench first failed 19 cases, and with the band search's final correction and the watchdog's synchronizer reworked (see the design failures) it passes all 509 runs.
    * - B11
      - The pushing deck holds ``vvar`` and the bias fixed and gives 8.90 MHz/V. In the loop deck with ``bias_rppd``, a 30 mV supply step moved the oscillator by about -42 MHz/V at the same codes.
      - high

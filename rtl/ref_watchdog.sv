@@ -43,7 +43,8 @@ module ref_watchdog (
     .q     (alive_sync)
   );
 
-  always_ff @(negedge fb_clk or negedge sample_rst_n) begin
+  // previous synchronized count, on the synchronizer's output edge
+  always_ff @(posedge fb_clk or negedge sample_rst_n) begin
     if (!sample_rst_n)
       gray_last <= 2'b00;
     else

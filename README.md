@@ -200,7 +200,7 @@ The logic runs in four domains: `ref` (the buffered reference), `fb` (the divide
 | pclk | ref | FORCE and GAIN fields | two flip-flops a bit, taken after two equal samples | `sync_force_codes_to_ref`, `sync_gain_to_ref` |
 | pclk | fb | run, CTRL.start | two flip-flops, toggle | `sync_run_to_fb`, `sync_start_to_fb` |
 | pclk | fb, q3 | reset with CTRL.enable | asynchronous assertion, two-flop release | `reset_fb`, `reset_q3` |
-| ref | fb | Gray count of reference edges | two flip-flops on the falling `fb` edge | `watchdog.sync_gray_to_fb` |
+| ref | fb | Gray count of reference edges | two flip-flops, the first on the falling `fb` edge and the second on the rising one | `watchdog.sync_gray_to_fb` |
 | ref | fb | reference domain alive | two flip-flops on the falling `fb` edge | `watchdog.sync_alive_to_fb` |
 | ref | fb | locked, resume pulse | two flip-flops, toggle | `sync_locked_to_fb`, `sync_resume_to_fb` |
 | fb | ref | `fb` edge count of the lock detector | request and acknowledge | `sync_fb_count_to_ref` |

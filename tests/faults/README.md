@@ -4,7 +4,7 @@ Deliberate test bugs. Each is a patch (for `patch -p1` from the project's root) 
 
 | Patch | Slip | Row that must fail |
 |---|---|---|
-| `watchdog_rising_fb.patch` | the reference watchdog samples its Gray count on the rising `fb` edge | `ref_loss_flag` (logic bench) |
+| `watchdog_rising_fb.patch` | the reference watchdog samples its Gray count on the rising `fb` edge, with its synchronizer and detector on that edge too | `logic_bench` (the logic bench's reference-stop cases, whose samples then fall within 1 ns of the count's transitions) |
 | `prop_varactor_m16.patch` | the proportional varactor takes fine bit 4's multiplier, four times its step | `prop_step_typical` (prop bench, two runs of the banks deck at typical), so that the planted copy runs two short transients |
 | `retime_rising_edge.patch` | the retiming flop of the proportional path is clocked on the rising reference edge | `retime_edge` (retime deck) |
 | `cml_div2_dc_feed.patch` | the divider's latches take their clocks straight from `dco_buffer`, bypassing the ac coupling | `divider_chain_cold`, the limit of `divider_chain` at ss_1p14v_m40c, where the starved divider stops, so that the planted copy runs the chain deck once |
