@@ -4,10 +4,10 @@
 // Window k of 16 << k reference cycles gates the 2 GHz count, so the target at
 // exactly 4.0 GHz is 256 << k counts. A count above the target means the
 // oscillator is fast and the trial bit, which adds capacitance, is kept.
-// The fifth window decides the two lowest bits together: coarse moves by its
-// rounded error, so the last window counts at the final code and the fine
-// preset comes from a count, not from an assumed coarse step. The drawn bank's
-// steps run from 7 to 13 MHz with the bit ratios.
+// The fifth window sets the two lowest bits by moving coarse by its rounded
+// error, so the last window counts at the final code and fine is preset from a
+// count. A code step of the drawn bank runs from 7 to 13 MHz, and a preset taken
+// from an assumed 12 MHz step missed by up to 6 MHz.
 // A check runs the last window alone at the codes given, for a loop that slips
 // cycles and so cannot drive its accumulator to a rail.
 module band_search #(
@@ -73,10 +73,9 @@ module band_search #(
   logic at_rail;
   assign at_rail = coarse == 6'd0 || coarse == 6'd63;
 
-  // error of the window just read
+  // error of the last window's count; the window before it weighs twice
   logic signed [24:0] count_error;
-  assign count_error = ($signed(25'(count_in)) - $signed(25'(target)))
-                     * (step == 3'(LAST_STEP) ? LAST_SCALE : 25'sd2 * LAST_SCALE);
+  assign count_error = ($signed(25'(count)) - $signed(25'(target))) * LAST_SCALE;
 
   // After a search, coarse moves again only for more than a whole step, since
   // the last window counted at the code the fifth one chose. A check moves it
@@ -149,7 +148,6 @@ module band_search #(
             if (timer == '0) begin
               phase <= DECIDE;
               count <= count_in;
-              error <= count_error;
             end else begin
               timer <= timer - 10'd1;
             end
@@ -157,9 +155,11 @@ module band_search #(
           DECIDE:
             if (step == 3'(LAST_STEP)) begin
               phase   <= CORRECT;
+              error   <= count_error;
               cnt_clr <= 1'b1;
             end else if (step == 3'(LAST_STEP - 1)) begin
               phase   <= ALIGN;
+              error   <= count_error <<< 1;
               cnt_clr <= 1'b1;
             end else begin
               if (count <= target)
