@@ -178,22 +178,28 @@ Lock on a slipping detector
    With coarse forced three bands off, the detector slipped cycles and its decisions averaged out, so the accumulator orbited at fine 45 to 49, never reached a rail and never walked. Until the first lock the tracking gear now runs the search's 512-cycle count, and a mean error over half a band walks coarse by the rounded error, each step counting as a walk.
 
 Typical parameters of the schematic core
-   The logic bench and the bring-up code's simulation ran on ``model/params/tt_1p20v_25c.txt``, fitted on the schematic core before the drawn core (``dco_f0_hz`` 4.406 GHz, coarse bit 0 at 0.676 % of the tank), and nothing regenerated or checked it. ``make params`` now fits the file at typical on the extracted core and records the sha256 of every committed source that the fit reads, and the logic bench refuses a file whose record differs. The regenerated file (4.213 GHz, coarse bit 0 at 0.506 %) showed two faults of the logic, the band search's assumed coarse step and the watchdog's window on a slow oscillator (both below). With both fixed, the whole logic bench passes on it, 509 runs without a failure, with a lost reference flagged and frozen after at most 3.038 periods (a run by hand of ``benches/logic.py`` at a585ad3, 268 s of CPU on two workers).
+   The logic bench and the bring-up code's simulation ran on ``model/params/tt_1p20v_25c.txt``, fitted on the schematic core before the drawn core (``dco_f0_hz`` 4.406 GHz, coarse bit 0 at 0.676 % of the tank), and nothing regenerated or checked it. ``make params`` now fits the file at typical on the extracted core and records the sha256 of every committed source that the fit reads, and the logic bench refuses a file whose record differs. The regenerated file (4.213 GHz, coarse bit 0 at 0.506 %) showed two faults of the logic, the band search's assumed coarse step and the watchdog's window on a slow oscillator (both below). With both fixed, the whole logic bench passes on it, 509 runs without a failure, with a lost reference flagged and frozen after at most 3.038 periods (a run by hand of ``benches/logic.py`` at a14c70f, 308 s of CPU on two workers).
 
 Missing import in the fit's record
    ``inputs_hash`` in ``model/fit.py`` used ``hashlib`` without importing it, so ``make params``, the logic bench's check of the parameter file and ``tests/test_typical_params.py`` all stopped on a ``NameError``. The module now imports it.
 
 Coarse correction by an assumed step
-   The band search decided all six coarse bits and then moved coarse by the last window's error over an assumed step of 12 MHz, presetting fine from what that assumption left over. On the drawn core a code step runs from 6.7 to 13.2 MHz across the band at typical, because the bits' weights are not exact powers of two (bit 1 weighs 2.14 times bit 0) and the step shrinks toward coarse 63. In ``band_52.0_slip+1`` the search ended at coarse 53 with -7.32 MHz counted and moved to 52, where the step was 7.76 MHz and the oscillator sat on the target, but fine was preset 19 steps up for the +4.68 MHz that a 12 MHz step would have left, and the search ended -4.43 MHz off. Now the fifth window, of 256 cycles, moves coarse by its rounded error, so the last window counts at the final code and fine is preset from that count. After a search, coarse moves again only for an error of more than a whole step, which keeps the fine preset within 48 steps of 64. The tracking gear's check before lock keeps its half-step rule. The 381 band cases now end within 1.90 MHz of the target (before, 18 ended over 4 MHz, the worst 5.99 MHz off), with fine presets from 17 to 103.
+   The band search decided all six coarse bits and then moved coarse by the last window's error over an assumed step of 12 MHz, presetting fine from what that assumption left over. On the drawn core a code step runs from 6.7 to 13.2 MHz across the band at typical, because the bits' weights are not exact powers of two (bit 1 weighs 2.14 times bit 0) and the step shrinks toward coarse 63. In ``band_52.0_slip+1`` the search ended at coarse 53 with -7.32 MHz counted and moved to 52, where the step was 7.76 MHz and the oscillator sat on the target, but fine was preset 19 steps up for the +4.68 MHz that a 12 MHz step would have left, and the search ended -4.43 MHz off. Now the fifth window, of 256 cycles, moves coarse by its rounded error, so the last window counts at the final code and fine is preset from that count. After a search, coarse moves again only for an error of more than a whole step, which keeps the fine preset within 48 steps of 64. The tracking gear's check before lock keeps its half-step rule. The 381 band cases now end within 1.90 MHz of the target (before, 18 ended over 4 MHz, the worst 5.99 MHz off), with fine presets from 17 to 103. The model's cold starts over 64 seeds, on the fits of the CI run of 76b98f1 (``model/run.py --run cold`` at a14c70f), now leave at most 1.148, 0.938 and 1.492 MHz at tt, ss and ff, against 3.755, 2.269 and 5.229 MHz before, and lock after at most 12.375, 12.305 and 12.483 us, against 12.334, 12.276 and 12.347 us.
 
 Watchdog window on a slow oscillator
    The watchdog flags after three equal samples of the Gray count, and with both synchronizer stages and the detector on the falling ``fb`` edge the flag came four feedback periods after the first sample that missed an edge. In reference periods that is up to five feedback periods less one, within 4 only with ``fb`` at 125 MHz or faster. On the drawn core the search starts at coarse 32, which runs at 3.861 GHz (``fb`` period 8.287 ns), and a reference lost in the first window (``gap_window0``) was flagged 4.073 periods after the first missing edge. The synchronizer's second stage now takes the rising ``fb`` edge. That leaves the first stage half a period to resolve and brings the flag one feedback period earlier, so it holds within 4 periods down to a 100 MHz feedback clock, 3.2 GHz at the oscillator. The logic bench's loss cases now flag after 2.07 to 3.04 periods, and the watchdog's unit bench stops the reference with the feedback period at 7.09, 8.85 and 9.6 ns, at 16 phases each, with the worst flag at 3.80 periods (5.00 with the old synchronizer).
 
+Clock tree synthesis looped on the watchdog
+   With the Gray count's history register on the falling ``fb`` edge beside the synchronizer's second stage on the rising one, the routed flow's clock tree synthesis looped in ``cloneClockGaters`` (``resolveLocationCollision``, read from the process's stack) after cloning the clock inverters of the falling-edge flops. It was stopped after 10 minutes, and twice more after 150 s in runs of that step alone on the same placement, where the step takes 13 to 22 s. The history register now takes the rising edge with the synchronizer's output, which leaves the function unchanged, and the clock tree is built in 13 s.
+
+Band search error through a multiplier
+   The first form of the reworked search weighted the count's error by 250 or 500 depending on the window, inside the product, and took it straight from the count bits. Synthesis made that a multiplier, and the routed flow's setup repair started 10.4 ns short of the reference period at ``search.error`` before it stopped on a tool error. The error is now taken from the registered count with the constant weight, and doubled by a shift for the fifth window.
+
 Planted watchdog fault no longer seen by its row
-   The planted fault ``watchdog_rising_fb`` moves the watchdog to the rising ``fb`` edge, and it was caught by the row ``ref_loss_flag`` at 4.001 periods. That margin came from the lock, where a rising edge that samples just before a transition of the count reports it a feedback period late. On the regenerated parameters the same patch gave 3.991 periods in the reference-stop cases, and with the new synchronizer the patch, which now puts every stage of the watchdog on the rising edge, gives 4.0 periods after rounding (4.00 in ``gap_lock``). Its 32 reference-stop cases all sample within 1 ns of the count's transitions, and with ``gap_lock`` that makes 33 failed cases in a run of the whole bench under the fault on a copy of 7b3ec35. The fault is now aimed at the row ``logic_bench``.
+   The planted fault ``watchdog_rising_fb`` moves the watchdog to the rising ``fb`` edge, and the CI run of 76b98f1 caught it by the row ``ref_loss_flag`` at 4.001 periods. That margin came from the lock, where a rising edge that samples just before a transition of the count reports it a feedback period late. On the regenerated parameters the same patch gave 3.991 periods in the reference-stop cases, and with the new synchronizer the patch, which now puts every stage of the watchdog on the rising edge, gives 4.0 periods after rounding (4.00 in ``gap_lock``). Its 32 reference-stop cases all sample within 1 ns of the count's transitions, and with ``gap_lock`` that makes 33 failed cases in a run of the whole bench under the fault on a copy of a14c70f. The fault is now aimed at the row ``logic_bench``.
 
 Band search testbench and the start phase
-   The band search's unit bench compares the codes at 16 divider phases, and they matched only because every run happened to enable the oscillator at the same phase of ``pclk`` and the reference. With the search two cycles longer, the runs alternated between two start phases, and the last window's count at odd phases was one higher (8200 against 8199). Each run now enables on the 40 ns period common to ``pclk`` and the reference, and every divider phase gives the same codes.
+   The band search's unit bench compares the codes at 16 divider phases, and they matched only because every run happened to enable the oscillator at the same phase of ``pclk`` and the reference. With the search a cycle or two longer, the runs alternated between two start phases, and the last window's count at odd phases was one higher (8200 against 8199). Each run now enables on the 40 ns period common to ``pclk`` and the reference, and every divider phase gives the same codes.
 
 Model
 -----

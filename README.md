@@ -217,20 +217,20 @@ The logic runs in four domains: `ref` (the buffered reference), `fb` (the divide
 
 `flow/run.sh` takes `hohlok_logic` (every file in `rtl/` but the co-simulation wrapper `loop_cosim.sv`) through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 under `$FLOW_HOME`, with Yosys's built-in `read_slang`, `CORNERS = slow fast` and the SDC `flow/hohlok_logic.sdc`. That SDC clocks the reference domain at 8.0 ns, the feedback and q3 domains at 7.0 ns (the oscillator reaches 4.52 GHz in the band search) and APB at 20 ns, with a 5 % derate. Every crossing is bounded by one period of its destination clock, without clock latency and without a hold check, as its synchronizer requires, and none is a false path between whole clocks. `early` arrives 30 % of the half period after the falling reference edge, because it comes from the retiming flop. The flow's own `make lvs` fails as installed and is not used. OpenSTA then times the routed design at each Liberty corner on its own, with OpenRCX parasitics, and `flow/figures.py` reads the worst slacks and the detailed router's violation count.
 
-The routed logic has 4,364 cells, 594 of them flip-flops, in 72,779 um2 of standard cells (without 9,106 um2 of fill and decap) on a core of 397 x 397 um at 46 % utilisation. Its worst setup slack is 0.746 ns (slow corner, from `early` to the lock detector's window), its worst hold slack 0.098 ns (fast corner), and the router leaves no violation. The run takes about 6 minutes on two cores and is the bench `flow` of `signoff/hohlok.toml`.
+In a run by hand of `flow/run.sh` at a14c70f, the routed logic has 4,586 cells, 595 of them flip-flops, in 74,590 um2 of standard cells at 47 % utilisation. Its worst setup slack is 0.761 ns (slow corner), its worst hold slack 0.094 ns (fast corner), and the router leaves no violation. The run takes about 6 minutes on two cores and is the bench `flow` of `signoff/hohlok.toml`. The run at a14c70f took 1411 s on two cores of a machine busy with other runs.
 
 ## Bring-up code
 
 `sw/` holds C bring-up code written against the registers above (`sw/hohlok.h`, `sw/hohlok_bringup.c`). It reaches the block only through a small access layer (`sw/hohlok_access.h`): 32-bit register reads and writes, and waits of reference cycles or microseconds, which on a CPU are memory-mapped accesses and a timer. `hohlok_start_and_lock` checks ID, writes `enable` and `start` and polls STATUS until `locked` or `cal_fail`; `hohlok_band_code` reads CODES; `hohlok_set_postdiv` changes the output without a restart and reads it back; `hohlok_ride_ref_loss` waits out a reference loss, checks that the codes held still, and waits for the relock. Every call returns a status code.
 
-`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the run by hand on the working tree after 9a3bbf7, with the typical parameters regenerated on the extracted core (Verilator 5.046):
+`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the run by hand at a14c70f, on the typical parameters that `make params` fitted on the extracted core (Verilator 5.046):
 
 | Scenario | Pass condition | Exit status | Result |
 |---|---|---|---|
-| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.383 us, read at 11.550 us |
-| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 18, fine 59, and 18, 58 at the logic's outputs when read |
-| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 249.9995, 500.0005, 1000.0003 and 250.0004 ps |
-| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 18 and 59 throughout, relock 3.120 us after the return |
+| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.455 us, read at 11.550 us |
+| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 18, fine 59, and 18, 59 at the logic's outputs when read |
+| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 249.9997, 500.0014, 1000.0009 and 249.9996 ps |
+| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 18 and 59 throughout, relock 2.935 us after the return |
 | `noref` | no reference at all: `cal_fail` with `ref_lost` and no lock | 3 | `cal_fail` read 14.100 us after the start |
 
 Verilator runs the model from a copy in `build/sw/model/` patched in two places, because Verilator 5.046 truncates `$realtime * 1e-12` to whole picoseconds and its `$sscanf` returns -1 when a line ends before the last conversion; the runner stops if the model no longer matches the patches. Verilator older than 5.036 is refused, since Debian 13's 5.032 crashes in the model's `disable fork` (see the design failures).
