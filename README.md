@@ -162,7 +162,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (46.9 minutes on 8 cores in the clean-clone run of 9a3bbf7) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
-Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
+Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the typical parameters of the logic bench and of the bring-up code's simulation, by the fit on the extracted core; the file records a hash of every source that the fit reads, and the logic bench fails when they have changed since), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
 
 ## Registers
 
@@ -200,7 +200,7 @@ The logic runs in four domains: `ref` (the buffered reference), `fb` (the divide
 | pclk | ref | FORCE and GAIN fields | two flip-flops a bit, taken after two equal samples | `sync_force_codes_to_ref`, `sync_gain_to_ref` |
 | pclk | fb | run, CTRL.start | two flip-flops, toggle | `sync_run_to_fb`, `sync_start_to_fb` |
 | pclk | fb, q3 | reset with CTRL.enable | asynchronous assertion, two-flop release | `reset_fb`, `reset_q3` |
-| ref | fb | Gray count of reference edges | two flip-flops on the falling `fb` edge | `watchdog.sync_gray_to_fb` |
+| ref | fb | Gray count of reference edges | two flip-flops, the first on the falling `fb` edge and the second on the rising one | `watchdog.sync_gray_to_fb` |
 | ref | fb | reference domain alive | two flip-flops on the falling `fb` edge | `watchdog.sync_alive_to_fb` |
 | ref | fb | locked, resume pulse | two flip-flops, toggle | `sync_locked_to_fb`, `sync_resume_to_fb` |
 | fb | ref | `fb` edge count of the lock detector | request and acknowledge | `sync_fb_count_to_ref` |
@@ -217,21 +217,21 @@ The logic runs in four domains: `ref` (the buffered reference), `fb` (the divide
 
 `flow/run.sh` takes `hohlok_logic` (every file in `rtl/` but the co-simulation wrapper `loop_cosim.sv`) through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 under `$FLOW_HOME`, with Yosys's built-in `read_slang`, `CORNERS = slow fast` and the SDC `flow/hohlok_logic.sdc`. That SDC clocks the reference domain at 8.0 ns, the feedback and q3 domains at 7.0 ns (the oscillator reaches 4.52 GHz in the band search) and APB at 20 ns, with a 5 % derate. Every crossing is bounded by one period of its destination clock, without clock latency and without a hold check, as its synchronizer requires, and none is a false path between whole clocks. `early` arrives 30 % of the half period after the falling reference edge, because it comes from the retiming flop. The flow's own `make lvs` fails as installed and is not used. OpenSTA then times the routed design at each Liberty corner on its own, with OpenRCX parasitics, and `flow/figures.py` reads the worst slacks and the detailed router's violation count.
 
-The routed logic has 4,364 cells, 594 of them flip-flops, in 72,779 um2 of standard cells (without 9,106 um2 of fill and decap) on a core of 397 x 397 um at 46 % utilisation. Its worst setup slack is 0.746 ns (slow corner, from `early` to the lock detector's window), its worst hold slack 0.098 ns (fast corner), and the router leaves no violation. The run takes about 6 minutes on two cores and is the bench `flow` of `signoff/hohlok.toml`.
+In a run by hand of `flow/run.sh` at a14c70f, the routed logic has 4,586 cells, 595 of them flip-flops, in 74,590 um2 of standard cells at 47 % utilisation. Its worst setup slack is 0.761 ns (slow corner), its worst hold slack 0.094 ns (fast corner), and the router leaves no violation. The run takes about 6 minutes on two cores and is the bench `flow` of `signoff/hohlok.toml`. The run at a14c70f took 1411 s on two cores of a machine busy with other runs.
 
 ## Bring-up code
 
 `sw/` holds C bring-up code written against the registers above (`sw/hohlok.h`, `sw/hohlok_bringup.c`). It reaches the block only through a small access layer (`sw/hohlok_access.h`): 32-bit register reads and writes, and waits of reference cycles or microseconds, which on a CPU are memory-mapped accesses and a timer. `hohlok_start_and_lock` checks ID, writes `enable` and `start` and polls STATUS until `locked` or `cal_fail`; `hohlok_band_code` reads CODES; `hohlok_set_postdiv` changes the output without a restart and reads it back; `hohlok_ride_ref_loss` waits out a reference loss, checks that the codes held still, and waits for the relock. Every call returns a status code.
 
-`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the run by hand on the working tree after 74a693f (Verilator 5.046):
+`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the run by hand at a14c70f, on the typical parameters that `make params` fitted on the extracted core (Verilator 5.046):
 
 | Scenario | Pass condition | Exit status | Result |
 |---|---|---|---|
-| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.447 us, read at 11.550 us |
-| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 29, fine 83 |
-| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 250.0001, 499.9999, 1000.0003 and 250.0002 ps |
-| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 29 and 83 throughout, relock 3.008 us after the return |
-| `noref` | no reference at all: `cal_fail` with `ref_lost` and no lock | 3 | `cal_fail` read 13.500 us after the start |
+| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.455 us, read at 11.550 us |
+| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 18, fine 59, and 18, 59 at the logic's outputs when read |
+| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 249.9997, 500.0014, 1000.0009 and 249.9996 ps |
+| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 18 and 59 throughout, relock 2.935 us after the return |
+| `noref` | no reference at all: `cal_fail` with `ref_lost` and no lock | 3 | `cal_fail` read 14.100 us after the start |
 
 Verilator runs the model from a copy in `build/sw/model/` patched in two places, because Verilator 5.046 truncates `$realtime * 1e-12` to whole picoseconds and its `$sscanf` returns -1 when a line ends before the last conversion; the runner stops if the model no longer matches the patches. Verilator older than 5.036 is refused, since Debian 13's 5.032 crashes in the model's `disable fork` (see the design failures).
 
