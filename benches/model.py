@@ -101,7 +101,8 @@ def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
         early, points, dco_cpu = fit.fit_dco(run_dir, header, netlist, vdd)
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
-    rest_job = pool.submit(fit.fit_rest, run_dir, header, netlist, vdd)
+    # The loop bench applies no supply disturbance, so its fit leaves the supply runs out.
+    rest_job = pool.submit(fit.fit_rest, run_dir, header, netlist, vdd, supply=False)
     joined = {}
 
     def complete():
@@ -147,6 +148,28 @@ def model_bench(args):
 
     pp, cpu["limit_cycle"] = model_run.limit_cycle(run_dir, path)
     print(f"limit_cycle_pp_ps = {pp * 1e12:.3f}")
+
+    # supply steps of both signs in lock, through the fitted pushing and fb delay sensitivity
+    print(f"supply_pushing_mhz_per_v = {params['dco_pushing_hz_per_v'] / 1e6:.3f}")
+    print(f"supply_fb_delay_ps_per_mv = {params['div_supply_s_per_v'] * 1e9:.4f}")
+    try:
+        supply = model_run.supply_step(run_dir, path)
+    except (model_run.ModelError, ValueError) as error:
+        failures.append(f"supply step: {error}")
+    else:
+        cpu["supply_step"] = supply["cpu"]
+        for (step, at), found in sorted(supply["by_case"].items()):
+            print(f"supply step {step * 1e3:+.0f} mV at {at * 1e6:.3f} us: excursion "
+                  f"{found['excursion_s'] * 1e12:.1f} ps, back within 10 ps after "
+                  f"{found['back_cycles']} cycles, lock {'lost' if found['lost'] else 'held'}, "
+                  f"cal_fail {int(found['cal_fail'])}")
+        print(f"supply_step_excursion_ps = {supply['excursion_s'] * 1e12:.2f}")
+        if supply["all_back"]:
+            print(f"supply_step_back_cycles = {supply['back_cycles']}")
+        else:
+            print("supply step: the fb edge did not come back within 10 ps in a run, no figure")
+        print(f"supply_step_lock_losses = {supply['lost']}")
+        print(f"supply_step_cal_fails = {supply['cal_fail']}")
 
     # the cold starts run beside the jitter budget's simulations
     with concurrent.futures.ThreadPoolExecutor(1) as pool:

@@ -70,6 +70,8 @@ module dco_model (
           range_errors++;
           $error("dco_model: %g Hz outside the fitted range %g to %g Hz", f_hz, f_low_hz, f_high_hz);
         end
+        // pushing by the supply's offset from nominal
+        f_hz += params.dco_pushing_hz_per_v * supply.dv;
       end
     end else
       f_hz = 0.0;
@@ -106,6 +108,10 @@ module dco_model (
   end
 
   always @(coarse or fine or prop)
+    if (params.ready)
+      update();
+
+  always @(supply.change)
     if (params.ready)
       update();
 

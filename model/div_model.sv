@@ -38,6 +38,11 @@ module div_model (
     fb <= #((t_edge - now_s()) * 1e12) value;
   endtask
 
+  // tank edge to fb edge, moved by the supply's offset from nominal
+  function automatic real delay_s();
+    return params.div_delay_s + params.div_supply_s_per_v * supply.dv;
+  endfunction
+
   // next edge that is still to be committed, or a time far away
   function automatic bit predicted_rising();
     return next_rise < next_fall;
@@ -46,7 +51,7 @@ module div_model (
   function automatic real predicted();
     if (frozen || realign || !dco.running)
       return 1.0;
-    return dco.time_at(predicted_rising() ? next_rise : next_fall) + params.div_delay_s;
+    return dco.time_at(predicted_rising() ? next_rise : next_fall) + delay_s();
   endfunction
 
   // fb level at time t, from the committed edges and the next one predicted
@@ -118,7 +123,7 @@ module div_model (
   task automatic restart();
     real phase, cycles;
     phase = dco.phase_now();
-    cycles = (params.div_realign_s - params.div_delay_s) * dco.f_hz;
+    cycles = (params.div_realign_s - delay_s()) * dco.f_hz;
     next_rise = 2.0 * $floor((phase + cycles) / 2.0 + 0.5);
     if (next_rise <= phase)
       next_rise += 2.0;
@@ -139,12 +144,12 @@ module div_model (
       target = next_rise < next_fall ? next_rise : next_fall;
       if (dco.phase_now() >= target - TOLERANCE) begin
         if (next_rise < next_fall) begin
-          commit(dco.time_at(target) + params.div_delay_s, 1'b1);
+          commit(dco.time_at(target) + delay_s(), 1'b1);
           next_rise += 32.0;
           rising_edges++;
           dco.add_noise(32.0);
         end else begin
-          commit(dco.time_at(target) + params.div_delay_s, 1'b0);
+          commit(dco.time_at(target) + delay_s(), 1'b0);
           next_fall += 32.0;
         end
       end else begin

@@ -30,10 +30,12 @@ NAMES = (["dco_f0_hz"]
          + [f"dco_fine_share_{k}" for k in range(7)]
          + ["dco_prop_share", "dco_amp_v", "dco_start_s", "dco_power_w",
             "div_delay_s", "div_realign_s", "cnt_delay_s", "ref_delay_s",
-            "bbpd_offset_s", "bbpd_window_s", "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s"])
+            "bbpd_offset_s", "bbpd_window_s", "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s",
+            "dco_pushing_hz_per_v", "div_supply_s_per_v"])
 
 CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer", "cml_div2", "cml_to_cmos",
-         "tspc_div16", "tspc_count16", "bbpd_saff", "bbpd_retime", "bias_rppd", "ref_buffer"]
+         "tspc_div16", "tspc_count16", "bbpd_saff", "bbpd_retime", "bias_rppd", "ref_buffer",
+         "postdiv", "out_driver"]
 
 MAX_STEP = 5e-12
 PERIOD = 8e-9
@@ -628,6 +630,130 @@ def fit_bias(run_dir, header, netlist, vdd):
     return settled - 10e-9, cpu
 
 
+# supply sensitivity, from the pushing bench's deck
+
+PUSHING_DECK = ROOT / "benches" / "pushing.sp"
+SUPPLY_STEP = 0.03          # each run's supply offset, the size of the step the model case applies
+SUPPLY_STOP = 17e-9         # as the pushing bench: 40 tank cycles from 4 ns, an fb rise after 7 ns
+SUPPLY_FREQ_FROM = 4e-9
+SUPPLY_FREQ_CYCLES = 40
+SUPPLY_CHAIN_FROM = 7e-9    # the chain's coupling capacitors have settled
+SUPPLY_PROBES = ["v(tank_p)", "v(tank_n)", "v(div2_p)", "v(div2_n)", "v(clk2g)", "v(fb)",
+                 "v(prop)", "v(vdd)"]
+
+
+def supply_deck(header, netlist, step):
+    """The pushing bench's circuit with the supply offset by step (V), one transient.
+
+    The circuit is the bench's own text up to its control section: the real bias, the code
+    buffers, the feedback chain, the detector holding prop low and the output path. The
+    measurement is done here, from the waveforms, rather than by the bench's meas lines.
+    """
+    text = PUSHING_DECK.read_text()
+    if "\n.control\n" not in text or "\nvstep vdd supply 0\n" not in text:
+        raise FitError(f"{PUSHING_DECK} has no control section or no vstep source")
+    title, body = text.split("\n", 1)
+    body = body.split("\n.control\n")[0]
+    lines = [f"fit supply: {title.strip()}, supply offset {step * 1e3:+.1f} mV",
+             f".include {header}"] + stdcell_line(header) + [f".include {netlist}", body,
+             ".control",
+             "set num_threads=1",
+             f"alter vstep dc = {step:.6g}",
+             "save " + " ".join(SUPPLY_PROBES),
+             f"tran 5p {SUPPLY_STOP:.4g} 0 5p",
+             "set wr_singlescale",
+             "wrdata supply.txt " + " ".join(SUPPLY_PROBES),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", [p[2:-1] for p in SUPPLY_PROBES]
+
+
+def supply_point(wave):
+    """Frequency (Hz) and chain delay (s) of one supply run, as the pushing bench takes them.
+
+    The frequency is that of 40 rising tank crossings from 4 ns. The delay is that of the last
+    fb rise after 7 ns, traced back through the last clk2g rise, rising div2 crossing and
+    falling tank crossing before it. prop must have stayed low, so that both runs are at the
+    same proportional state.
+    """
+    for name in ("t", "tank_p", "tank_n", "div2_p", "div2_n", "clk2g", "fb", "prop", "vdd"):
+        if name not in wave:
+            raise FitError(f"supply run: no {name} waveform")
+    t = np.asarray(wave["t"], dtype=float)
+    try:
+        half = float(np.median(wave["vdd"])) / 2
+        tank = np.asarray(wave["tank_p"]) - np.asarray(wave["tank_n"])
+        rises = measure.crossings(t, tank, 0.0, "rise")
+        rises = rises[rises >= SUPPLY_FREQ_FROM]
+        if rises.size < SUPPLY_FREQ_CYCLES + 1:
+            raise FitError(f"supply run: {rises.size} tank cycles from "
+                           f"{SUPPLY_FREQ_FROM * 1e9:g} ns, {SUPPLY_FREQ_CYCLES + 1} needed")
+        frequency = SUPPLY_FREQ_CYCLES / (rises[SUPPLY_FREQ_CYCLES] - rises[0])
+        if np.max(wave["prop"][t >= SUPPLY_FREQ_FROM]) > 0.2 * half:
+            raise FitError("supply run: prop did not hold its low state")
+        fb = measure.crossings(t, wave["fb"], half, "rise")
+        fb = fb[fb > SUPPLY_CHAIN_FROM]
+        if fb.size == 0:
+            raise FitError(f"supply run: no fb rise after {SUPPLY_CHAIN_FROM * 1e9:g} ns")
+        clock = last_before(measure.crossings(t, wave["clk2g"], half, "rise"), fb[-1])
+        divided = last_before(measure.crossings(t, np.asarray(wave["div2_p"]) - wave["div2_n"],
+                                                0.0, "rise"), clock)
+        crossing = last_before(measure.crossings(t, tank, 0.0, "fall"), divided)
+    except ValueError as error:
+        raise FitError(f"supply run: {error}") from None
+    period = 1.0 / frequency
+    stages = (divided - crossing, clock - divided, fb[-1] - clock)
+    return {"f_hz": float(frequency), "delay_s": float(fb[-1] - crossing), "stages": stages,
+            "period": period}
+
+
+def supply_sensitivity(low, high, span):
+    """Pushing (Hz/V) and the fb edge's delay sensitivity (s/V) from the runs at two supplies.
+
+    low and high are supply_point results span volts apart, low at the lower supply. A stage
+    that moved by more than half its input period may have been traced to another edge.
+    """
+    span = float(span)
+    if not (math.isfinite(span) and span > 0):
+        raise FitError(f"supply span {span}")
+    period = (low["period"] + high["period"]) / 2
+    inputs = (period, 2 * period, 2 * period)   # tank, div2 and clk2g periods
+    for stage, (a, b, wave_period) in enumerate(zip(low["stages"], high["stages"], inputs)):
+        if abs(b - a) > wave_period / 2:
+            raise FitError(f"supply: stage {stage + 1} of the chain moved by {(b - a) * 1e12:.1f} ps, "
+                           "more than half its input period")
+    result = {"dco_pushing_hz_per_v": (high["f_hz"] - low["f_hz"]) / span,
+              "div_supply_s_per_v": (high["delay_s"] - low["delay_s"]) / span}
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise FitError(f"supply: {name} is {value}")
+    return result
+
+
+def fit_supply(run_dir, header, netlist, vdd, step=SUPPLY_STEP):
+    """Supply parameters from two runs of the pushing bench's circuit, at vdd minus and plus
+    step, side by side: (params, detail, CPU seconds)."""
+    folder = Path(run_dir) / "supply"
+    points, cpu = {}, 0.0
+
+    def one(sign):
+        sub = folder / ("low" if sign < 0 else "high")
+        sub.mkdir(parents=True, exist_ok=True)
+        (sub / ".spiceinit").write_text(ngrun.spiceinit())
+        text, columns = supply_deck(header, netlist, sign * step)
+        wave, spent = simulate(sub, "supply", text, columns)
+        return supply_point(wave), spent
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {sign: pool.submit(one, sign) for sign in (-1, 1)}
+        for sign, job in jobs.items():
+            points[sign], spent = job.result()
+            cpu += spent
+    params = supply_sensitivity(points[-1], points[1], 2 * step)
+    detail = {"supply_low": points[-1], "supply_high": points[1], "supply_vdd": vdd,
+              "supply_step": step, "cpu": cpu}
+    return params, detail, cpu
+
+
 def workers():
     """Simulations run side by side: the cores this process may use, at most four."""
     return max(1, min(4, len(os.sched_getaffinity(0))))
@@ -643,8 +769,12 @@ def fit_dco(run_dir, header, netlist, vdd):
     return params, points, cpu
 
 
-def fit_rest(run_dir, header, netlist, vdd, log=print):
-    """Chain, bias and detector parameters, side by side: (params, detail, CPU by run)."""
+def fit_rest(run_dir, header, netlist, vdd, log=print, supply=True):
+    """Chain, bias, detector and supply parameters, side by side: (params, detail, CPU by run).
+
+    With supply False the supply runs are left out and both supply parameters are 0, for a
+    bench that applies no supply disturbance (the loop bench), and the detail says so.
+    """
     # each run has its own folder, as each writes run.log there
     detector_dir = Path(run_dir) / "detector"
     detector_dir.mkdir(parents=True, exist_ok=True)
@@ -654,6 +784,8 @@ def fit_rest(run_dir, header, netlist, vdd, log=print):
         chain_job = pool.submit(fit_chain, run_dir, header, netlist, vdd)
         bias_job = pool.submit(fit_bias, run_dir, header, netlist, vdd)
         jobs = [chain_job, bias_job, detector_job]
+        if supply:
+            jobs.append(pool.submit(fit_supply, run_dir, header, netlist, vdd))
     for job in jobs:
         if job.exception() is not None:
             raise job.exception()
@@ -662,7 +794,14 @@ def fit_rest(run_dir, header, netlist, vdd, log=print):
     chain["dco_start_s"] += bias_time
     params = dict(chain, **detector)
     detail["bias_start_s"] = bias_time
-    return params, detail, {"chain": chain_cpu, "bias": bias_cpu, "detector": detail["cpu"]}
+    cpu = {"chain": chain_cpu, "bias": bias_cpu, "detector": detail["cpu"]}
+    if supply:
+        found, detail["supply"], cpu["supply"] = jobs[3].result()
+        params.update(found)
+    else:
+        params.update({"dco_pushing_hz_per_v": 0.0, "div_supply_s_per_v": 0.0})
+        detail["supply"] = None
+    return params, detail, cpu
 
 
 def prepared(run_dir, header, netlist):
@@ -728,6 +867,8 @@ def main():
     print(f"bbpd_tau_ps = {params['bbpd_tau_s'] * 1e12:.2f}")
     print(f"fb_after_crossing_ps = {detail['fb_after_cross'] * 1e12:.2f}")
     print(f"fb_after_fb_b_ps = {detail['fb_after_fbb'] * 1e12:.2f}")
+    print(f"supply_pushing_mhz_per_v = {params['dco_pushing_hz_per_v'] / 1e6:.3f}")
+    print(f"supply_fb_delay_ps_per_mv = {params['div_supply_s_per_v'] * 1e9:.4f}")
     for name, value in detail["cpu_by_run"].items():
         print(f"cpu_{name}_s = {value:.1f}")
     print(f"cpu_s = {detail['cpu']:.1f}")

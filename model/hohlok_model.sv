@@ -22,6 +22,8 @@ module hohlok_model (
 
   model_params params ();
 
+  supply_model supply ();
+
   ref_buffer_model ref_buffer (
     .ref_in  (ref_in),
     .ref_out (ref_clk)

@@ -4,7 +4,7 @@
 // appear once, and a line that is not `name = value` stops the run.
 module model_params;
 
-  localparam int COUNT = 27;
+  localparam int COUNT = 29;
 
   real dco_f0_hz;
   real dco_coarse_share [6];
@@ -22,6 +22,8 @@ module model_params;
   real bbpd_tau_s;
   real bbpd_clk_q_s;
   real retime_delay_s;
+  real dco_pushing_hz_per_v;
+  real div_supply_s_per_v;
 
   // noise sources, off unless given as plusargs
   real dco_jitter_s = 0.0;
@@ -63,6 +65,8 @@ module model_params;
     names[24] = "bbpd_tau_s";
     names[25] = "bbpd_clk_q_s";
     names[26] = "retime_delay_s";
+    names[27] = "dco_pushing_hz_per_v";
+    names[28] = "div_supply_s_per_v";
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "model_params: no +params=PATH given");
@@ -112,6 +116,8 @@ module model_params;
     bbpd_tau_s     = values[24];
     bbpd_clk_q_s   = values[25];
     retime_delay_s = values[26];
+    dco_pushing_hz_per_v = values[27];
+    div_supply_s_per_v = values[28];
 
     if ($value$plusargs("dco_jitter_s=%f", value))
       dco_jitter_s = value;
@@ -133,6 +139,10 @@ module model_params;
         cnt_delay_s < 0.0 || ref_delay_s < 0.0 || bbpd_window_s < 0.0 || bbpd_tau_s < 0.0 ||
         bbpd_clk_q_s <= 0.0 || retime_delay_s < 0.0 || dco_jitter_s < 0.0 || bbpd_noise_s < 0.0)
       $fatal(1, "model_params: a delay, window or noise parameter is out of range");
+    // a supply sensitivity beyond these is a failed fit, not a circuit
+    if (dco_pushing_hz_per_v > 1e9 || dco_pushing_hz_per_v < -1e9 ||
+        div_supply_s_per_v > 1e-8 || div_supply_s_per_v < -1e-8)
+      $fatal(1, "model_params: a supply sensitivity beyond 1 GHz/V or 10 ps/mV");
     ready = 1'b1;
   end
 

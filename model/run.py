@@ -17,13 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-MODEL = ["model_params.sv", "dco_model.sv", "div_model.sv", "count_model.sv", "bbpd_model.sv",
+MODEL = ["model_params.sv", "supply_model.sv", "dco_model.sv", "div_model.sv", "count_model.sv", "bbpd_model.sv",
          "ref_buffer_model.sv", "hohlok_model.sv"]
 NAMES = (["dco_f0_hz"] + [f"dco_coarse_share_{k}" for k in range(6)]
          + [f"dco_fine_share_{k}" for k in range(7)]
          + ["dco_prop_share", "dco_amp_v", "dco_start_s", "dco_power_w", "div_delay_s",
             "div_realign_s", "cnt_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_window_s",
-            "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s"])
+            "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s", "dco_pushing_hz_per_v",
+            "div_supply_s_per_v"])
 
 F_TARGET = 4.0e9
 PERIOD = 8e-9
@@ -33,6 +34,15 @@ LIMIT_SETTLE = 400         # cycles before them, acquisition and gear shift incl
 COLD_SEEDS = 64
 COLD_LIMIT_S = 30e-6       # cold-start runs stop here, locked or not
 NOISE_CYCLES = 4000
+SUPPLY_STEP_V = 0.03       # the supply step of the model case, both signs
+# Steps after lock and the gear shift (lock by 12.4 us in every cold start), 9 cycles and
+# a little apart, so that the lock detector's 64-cycle windows and the limit cycle meet
+# the step at different phases.
+SUPPLY_STEP_AT = tuple(16e-6 + k * 72.37e-9 for k in range(4))
+SUPPLY_AFTER_S = 8e-6      # run length after the step
+SUPPLY_LOG_BEFORE_S = 2e-6
+SUPPLY_BASE_CYCLES = 64    # cycles before the step whose mean offset is the edge's place
+SUPPLY_WINDOW = 10e-12     # the edge is back once it stays this close to that place
 
 
 class ModelError(RuntimeError):
@@ -382,6 +392,81 @@ def noise_run(run_dir, params, dco_jitter_s, bbpd_noise_s, cycles=NOISE_CYCLES):
     return float(np.std(offsets)), cpu
 
 
+def supply_figures(events, step_at):
+    """Figures of one supply run: the fb edge's worst excursion after the step from its mean
+    place over the cycles before (s), the cycles until it stays within SUPPLY_WINDOW of that
+    place, whether lock was lost after the step and whether cal_fail was ever set.
+
+    The loop must be locked and in the tracking gear when the step comes, or the run judges
+    nothing and fails.
+    """
+    ref = np.array([t for name, t, _ in events if name == "ref"])
+    tracking = np.array([values[1] for name, _, values in events if name == "ref"], dtype=bool)
+    fb = np.array([t for name, t, _ in events if name == "fb"])
+    if ref.size == 0 or fb.size == 0:
+        raise ValueError("no reference or no fb edges logged")
+    first = int(np.searchsorted(ref, step_at))
+    if first < SUPPLY_BASE_CYCLES or first >= ref.size - SUPPLY_BASE_CYCLES:
+        raise ValueError(f"the step at {step_at:.6e} s leaves fewer than {SUPPLY_BASE_CYCLES} "
+                         "logged cycles on one side")
+    locked = [(t, values[0]) for name, t, values in events if name == "locked"]
+    before = [v for t, v in locked if t <= step_at]
+    if not before or before[-1] != 1:
+        raise ValueError(f"not locked when the step came at {step_at:.6e} s")
+    if not np.all(tracking[first - SUPPLY_BASE_CYCLES:first]):
+        raise ValueError("not in the tracking gear before the step")
+    offsets = measure.phase_offsets(ref, fb, PERIOD)
+    place = float(np.mean(offsets[first - SUPPLY_BASE_CYCLES:first]))
+    moved = offsets[first:] - place
+    outside = np.flatnonzero(np.abs(moved) > SUPPLY_WINDOW)
+    back = int(outside[-1] + 1) if outside.size else 0
+    return {"excursion_s": float(np.max(np.abs(moved))), "back_cycles": back,
+            "came_back": back < moved.size - SUPPLY_BASE_CYCLES,
+            "lost": any(v == 0 for t, v in locked if t > step_at),
+            "cal_fail": any(v == 1 for name, _, values in events if name == "cal_fail"
+                            for v in values[:1]),
+            "left_tracking": not bool(np.all(tracking[first:])),
+            "place_s": place}
+
+
+def supply_run(vvp, folder, path, plusargs, step_at):
+    """One tb_supply run with the given supply plusargs; its figures and CPU seconds."""
+    args = {"params": path, "out": "events.txt", "log_from_s": f"{step_at - SUPPLY_LOG_BEFORE_S:.6e}",
+            "limit_s": f"{step_at + SUPPLY_AFTER_S:.6e}"}
+    args.update(plusargs)
+    _, cpu = simulate(vvp, folder, args, "supply")
+    return supply_figures(read_events(Path(folder) / "events.txt"), step_at), cpu
+
+
+def supply_step(run_dir, params, size=SUPPLY_STEP_V, times=SUPPLY_STEP_AT, seed=0):
+    """Supply steps of both signs in lock at each of the given times, from the cold start of
+    one seed: worst excursion (s), worst cycles back, runs that lost lock or set cal_fail."""
+    run_dir = Path(run_dir)
+    path = params_file(run_dir, params)
+    values = read_params(path)
+    vvp = compile_bench(run_dir, "tb_supply", logic_sources())
+    cases = [(sign * size, at) for sign in (1, -1) for at in times]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        jobs = {}
+        for n, (step, at) in enumerate(cases):
+            plusargs = dict(seed_plusargs(values, seed), supply_step_v=f"{step:.6e}",
+                            supply_step_s=f"{at:.6e}")
+            jobs[(step, at)] = pool.submit(supply_run, vvp, run_dir / f"supply_{n:02d}", path,
+                                           plusargs, at)
+        for case, job in jobs.items():
+            results[case] = job.result()
+    figures = [r[0] for r in results.values()]
+    return {"excursion_s": max(f["excursion_s"] for f in figures),
+            "back_cycles": max(f["back_cycles"] for f in figures),
+            "all_back": all(f["came_back"] for f in figures),
+            "lost": sum(f["lost"] for f in figures),
+            "cal_fail": sum(f["cal_fail"] for f in figures),
+            "left_tracking": sum(f["left_tracking"] for f in figures),
+            "runs": len(figures), "cpu": sum(r[1] for r in results.values()),
+            "by_case": {case: r[0] for case, r in results.items()}}
+
+
 def jitter_from_phase_noise(dbc, offset_hz=1e6, carrier_hz=F_TARGET):
     """Period jitter (s rms) of white frequency noise with the given phase noise at an offset."""
     level = 10 ** (dbc / 10)
@@ -392,7 +477,7 @@ def main():
     parser = argparse.ArgumentParser(description="Model runs on a params.txt.")
     parser.add_argument("params", help="params.txt")
     parser.add_argument("--out", default=str(ROOT / "build" / "model_run"))
-    parser.add_argument("--run", choices=["settle", "limit", "cold"], default="limit")
+    parser.add_argument("--run", choices=["settle", "limit", "cold", "supply"], default="limit")
     parser.add_argument("--gear", default="acquisition")
     parser.add_argument("--start-error", type=float, default=-48e-12)
     parser.add_argument("--cycles", type=int, default=100)
@@ -412,6 +497,17 @@ def main():
         pp, cpu = limit_cycle(out, params)
         print(f"limit_cycle_pp_ps = {pp * 1e12:.3f}")
         print(f"cpu_s = {cpu:.2f}")
+    elif args.run == "supply":
+        result = supply_step(out, params)
+        for (step, at), f in sorted(result["by_case"].items()):
+            print(f"step {step * 1e3:+.0f} mV at {at * 1e6:.3f} us: excursion "
+                  f"{f['excursion_s'] * 1e12:.1f} ps, back in {f['back_cycles']} cycles, "
+                  f"lock {'lost' if f['lost'] else 'held'}, cal_fail {int(f['cal_fail'])}")
+        print(f"supply_step_excursion_ps = {result['excursion_s'] * 1e12:.2f}")
+        print(f"supply_step_back_cycles = {result['back_cycles']}")
+        print(f"supply_step_lock_losses = {result['lost']}")
+        print(f"supply_step_cal_fails = {result['cal_fail']}")
+        print(f"cpu_s = {result['cpu']:.2f}")
     else:
         result = cold_start(out, params, args.seeds)
         for seed, (lock, residual, _, realigned) in sorted(result["by_seed"].items()):

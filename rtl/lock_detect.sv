@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 
 // lock detector over pairs of 64-cycle windows
+// Lock is declared on the limits as given and, once declared, held while each window stays
+// within twice them: a supply step in lock moves the edge 20 to 40 ps and runs the decisions
+// one way for up to 20 cycles, which is no loss, while a loop that has really lost lock runs
+// them one way for hundreds of cycles or slips the feedback count.
 module lock_detect (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,7 +26,7 @@ module lock_detect (
   logic              active;
   logic [5:0]        cycle;
   logic signed [7:0] sum;
-  logic [4:0]        run;
+  logic [5:0]        run;
   logic              run_failed;
   logic              early_last;
   logic [1:0]        window_ok;
@@ -31,17 +35,23 @@ module lock_detect (
 
   // window result
   logic signed [7:0] sum_next;
-  logic [4:0]        run_next;
+  logic [5:0]        run_next;
   logic              run_failed_next;
   logic              window_good;
+  logic [5:0]        run_bound;
+  logic [6:0]        sum_bound;
+
+  // the bounds follow the registered lock state alone, so early's path is unchanged
+  assign run_bound = locked ? {run_limit, 1'b0} : {1'b0, run_limit};
+  assign sum_bound = locked ? {sum_limit, 1'b0} : {1'b0, sum_limit};
 
   assign sum_next        = early ? sum + 8'sd1 : sum - 8'sd1;
-  assign run_next        = (early != early_last || cycle == 6'd0 && !active) ? 5'd1
-                         : (run == 5'd31) ? run : run + 5'd1;
-  assign run_failed_next = run_failed || run_next >= run_limit;
+  assign run_next        = (early != early_last || cycle == 6'd0 && !active) ? 6'd1
+                         : (run == 6'd63) ? run : run + 6'd1;
+  assign run_failed_next = run_failed || run_next >= run_bound;
   assign window_good     = !run_failed_next
-                        && sum_next <= $signed({2'b00, sum_limit})
-                        && sum_next >= -$signed({2'b00, sum_limit});
+                        && $signed({sum_next[7], sum_next}) <= $signed({2'b00, sum_bound})
+                        && $signed({sum_next[7], sum_next}) >= -$signed({2'b00, sum_bound});
 
   // feedback count over the last two windows
   logic [7:0] edges;

@@ -1,7 +1,13 @@
 `timescale 1ns / 1ps
 
 module loop_filter #(
-  parameter int REVERSALS = 4
+  parameter int REVERSALS = 4,
+  // tracking gear: a run of equal decisions longer than RUN_FREE doubles the integral step
+  // each cycle, from 1/16 of a code up to 2^STEP_MAX sixteenths, and the reversal that ends
+  // the run takes back UNDO_EIGHTHS eighths of what the run added beyond 1/16 a cycle
+  parameter int RUN_FREE = 9,
+  parameter int STEP_MAX = 4,
+  parameter int UNDO_EIGHTHS = 5
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,6 +34,10 @@ module loop_filter #(
   logic        early_last;
   logic [3:0]  reversals;
   logic        stepping;
+  logic [3:0]  run;         // tracking: equal decisions in a row, saturating
+  logic [2:0]  level;       // tracking: log2 of the integral step in sixteenths
+  logic [9:0]  boost;       // tracking: sixteenths added beyond the base step in this run
+  logic [9:0]  undo;
 
   function automatic logic [6:0] rounded(input logic [10:0] value);
     return 7'((value + 11'd8) >> 4);
@@ -46,18 +56,47 @@ module loop_filter #(
 
   assign kick_now = kick_start >> cycle[5:4];
 
+  // The share of the run's boost taken back at a reversal. The phase crosses balance again
+  // only once the integral has overshot the frequency it had to reach, by about half of
+  // what a run of doubling steps added, and more for a short one.
+  assign undo = 10'(({4'b0, boost} * 14'(UNDO_EIGHTHS)) >> 3);
+
+  logic [3:0]  run_next_for [2];
+  logic [2:0]  level_next_for [2];
+  logic [9:0]  boost_next_for [2];
+
   for (genvar decision = 0; decision < 2; decision++) begin : g_decision
     logic signed [12:0] acc_step;
     logic signed [12:0] acc_sum;
+    logic               same;
+    logic [3:0]         run_next;
+    logic [2:0]         level_next;
+    logic [6:0]         track_step;
+    logic signed [12:0] track_undo;
+    logic [10:0]        boost_sum;
     logic [10:0]        acc_next;
     logic [6:0]         acc_code;
     logic signed [8:0]  kicked;
     logic [11:0]        sum_total;
     logic [10:0]        acc_mean;
 
+    // tracking gear: the step grows along a run, and a reversal takes back part of its boost
+    assign same       = (decision != 0) == early_last;
+    assign run_next   = !same ? 4'd1 : (run == 4'd15) ? run : run + 4'd1;
+    assign level_next = (!same || run < 4'(RUN_FREE)) ? 3'd0
+                      : (level == 3'(STEP_MAX)) ? level : level + 3'd1;
+    assign track_step = 7'd1 << level_next;
+    assign track_undo = same ? 13'sd0 : early_last ? -$signed({3'b000, undo}) : $signed({3'b000, undo});
+    assign boost_sum  = same ? {1'b0, boost} + {4'b0, track_step} - 11'd1 : 11'd0;
+
+    assign run_next_for[decision]   = run_next;
+    assign level_next_for[decision] = level_next;
+    assign boost_next_for[decision] = boost_sum[10] ? 10'h3ff : boost_sum[9:0];
+
     // accumulator step and clamp
     assign acc_step = acquiring ? (decision ? 13'sd16 : -13'sd16)
-                                : (decision ? 13'sd1 : -13'sd1);
+                                : (decision ? $signed({6'b0, track_step}) : -$signed({6'b0, track_step}))
+                                  + track_undo;
     assign acc_sum  = $signed({2'b00, acc}) + acc_step;
     assign acc_next = (acc_sum < 0) ? '0
                     : (acc_sum > $signed({2'b00, ACC_MAX})) ? ACC_MAX
@@ -114,6 +153,9 @@ module loop_filter #(
       sum        <= '0;
       early_last <= 1'b0;
       reversals  <= '0;
+      run        <= '0;
+      level      <= '0;
+      boost      <= '0;
     end else if (start || start_tracking) begin
       acc        <= {preset, 4'b0};
       fine       <= preset;
@@ -124,6 +166,9 @@ module loop_filter #(
       sum        <= '0;
       early_last <= early;
       reversals  <= '0;
+      run        <= '0;
+      level      <= '0;
+      boost      <= '0;
     end else if (acquiring) begin
       early_last <= early;
       if (!stepping && early != early_last)
@@ -142,8 +187,12 @@ module loop_filter #(
         fine <= fine_kicked;
       end
     end else if (tracking) begin
-      acc  <= acc_next;
-      fine <= fine_rounded;
+      acc        <= acc_next;
+      fine       <= fine_rounded;
+      early_last <= early;
+      run        <= run_next_for[early];
+      level      <= level_next_for[early];
+      boost      <= boost_next_for[early];
     end
   end
 

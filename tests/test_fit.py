@@ -164,3 +164,105 @@ def test_netlist_without_proportional_varactors_fails(tmp_path):
     netlist.write_text(".subckt dco_core tank_p tank_n\nxm1 a b c d sg13_lv_pmos w=1u l=0.13u\n.ends\n")
     with pytest.raises(fit.FitError):
         fit.varactor_load(netlist)
+
+
+# supply sensitivity from the pushing bench's circuit
+
+def supply_wave(f_hz=4.0e9, stages=(60 * PS, 200 * PS, 240 * PS), vdd=1.2, stop=17e-9,
+                step=1 * PS, prop=0.0, fb_phase=0.9e-9):
+    """Waveforms of one supply run: a tank at f_hz, div2 rising after every second falling
+    tank crossing by stages[0], clk2g after div2 by stages[1], and fb after every 16th
+    clk2g rise by stages[2]."""
+    t = np.arange(0.0, stop, step)
+    tank = 0.4 * np.sin(2 * np.pi * f_hz * t)
+    period = 1 / f_hz
+    # falling tank crossings at (k + 1/2) periods; div2 toggles on each, so it rises on every other
+    falls = (np.arange(int(stop * f_hz) + 1) + 0.5) * period
+    div_rise = falls[::2] + stages[0]
+    clk_rise = div_rise + stages[1]
+    fb_rise = clk_rise[int(round(fb_phase * f_hz / 2))::16] + stages[2]
+
+    def square(edges, width):
+        level = np.zeros_like(t)
+        for edge in edges:
+            level[(t >= edge) & (t < edge + width)] = 1.0
+        return level
+
+    div2 = square(div_rise, period)
+    clock = square(clk_rise, period)
+    fb = square(fb_rise, 16 * period)
+    return {"t": t, "tank_p": tank / 2, "tank_n": -tank / 2,
+            "div2_p": 0.6 + 0.2 * (2 * div2 - 1), "div2_n": 0.6 - 0.2 * (2 * div2 - 1),
+            "clk2g": vdd * clock, "fb": vdd * fb, "prop": np.full_like(t, prop),
+            "vdd": np.full_like(t, vdd)}, fb_rise
+
+
+def test_supply_point_known_answer():
+    wave, fb_rise = supply_wave(f_hz=4.05e9, stages=(60 * PS, 200 * PS, 240 * PS))
+    point = fit.supply_point(wave)
+    assert point["f_hz"] == pytest.approx(4.05e9, rel=2e-6)
+    assert point["delay_s"] == pytest.approx(500 * PS, abs=0.2 * PS)
+    assert point["stages"] == pytest.approx((60 * PS, 200 * PS, 240 * PS), abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("mhz_per_v, ps_per_mv", [(-42.0, -0.77), (24.0, 0.5)])
+def test_supply_sensitivity_both_signs(mhz_per_v, ps_per_mv):
+    step = 0.03
+    points = {}
+    for sign in (-1, 1):
+        dv = sign * step
+        f = 4.0e9 + mhz_per_v * 1e6 * dv
+        extra = ps_per_mv * 1e-9 * dv
+        wave, _ = supply_wave(f_hz=f, stages=(60 * PS, 200 * PS + extra / 2, 240 * PS + extra / 2))
+        points[sign] = fit.supply_point(wave)
+    found = fit.supply_sensitivity(points[-1], points[1], 2 * step)
+    assert found["dco_pushing_hz_per_v"] == pytest.approx(mhz_per_v * 1e6, rel=0.01)
+    assert found["div_supply_s_per_v"] == pytest.approx(ps_per_mv * 1e-9, rel=0.02)
+
+
+def test_supply_point_refuses_garbled_runs():
+    wave, _ = supply_wave()
+    for name in ("fb", "vdd"):
+        broken = dict(wave)
+        del broken[name]
+        with pytest.raises(fit.FitError):
+            fit.supply_point(broken)
+    # prop high in the run: not the proportional state of the other run
+    with pytest.raises(fit.FitError):
+        fit.supply_point(supply_wave(prop=1.0)[0])
+    # too few tank cycles after 4 ns
+    with pytest.raises(fit.FitError):
+        fit.supply_point(supply_wave(stop=12e-9)[0])
+    # no fb rise after 7 ns
+    flat = dict(wave, fb=np.zeros_like(wave["t"]))
+    with pytest.raises(fit.FitError):
+        fit.supply_point(flat)
+    # a non-finite sample
+    broken = dict(wave, tank_p=wave["tank_p"].copy())
+    broken["tank_p"][100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.supply_point(broken)
+
+
+def test_supply_sensitivity_refuses_a_wrapped_stage_or_span():
+    low = fit.supply_point(supply_wave(stages=(60 * PS, 200 * PS, 240 * PS))[0])
+    high = fit.supply_point(supply_wave(stages=(60 * PS, 200 * PS, 240 * PS))[0])
+    assert fit.supply_sensitivity(low, high, 0.06)["dco_pushing_hz_per_v"] == pytest.approx(0, abs=1e3)
+    wrapped = dict(high, stages=(60 * PS, 200 * PS + 300 * PS, 240 * PS))
+    with pytest.raises(fit.FitError):
+        fit.supply_sensitivity(low, wrapped, 0.06)
+    for span in (0.0, -0.06, float("nan")):
+        with pytest.raises(fit.FitError):
+            fit.supply_sensitivity(low, high, span)
+
+
+def test_supply_deck_is_the_pushing_bench_at_one_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.include /kit/sg13g2_stdcell.spice\n")
+    text, columns = fit.supply_deck(header, tmp_path / "cells.spice", -0.03)
+    bench = (ROOT / "benches" / "pushing.sp").read_text()
+    circuit = bench.split("\n", 1)[1].split("\n.control\n")[0]
+    assert circuit in text
+    assert "alter vstep dc = -0.03" in text
+    assert text.count(".control") == 1 and "foreach" not in text
+    assert columns == ["tank_p", "tank_n", "div2_p", "div2_n", "clk2g", "fb", "prop", "vdd"]

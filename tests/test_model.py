@@ -316,3 +316,120 @@ def test_calibrate_f0_refuses_a_bad_measurement(measured):
     params = run.read_params(EXAMPLE)
     with pytest.raises(bench.BenchError):
         bench.calibrate_f0(params, 29, 82, 0, measured)
+
+
+# supply input
+
+def supply_params(tmp_path, pushing, delay):
+    params = dict(run.read_params(EXAMPLE), dco_pushing_hz_per_v=pushing, div_supply_s_per_v=delay)
+    path = tmp_path / "supply_params.txt"
+    run.write_params(path, params)
+    return path
+
+
+def step_offsets(tmp_path, path, step_v, at=3e-6, cycles=500):
+    params = run.read_params(path)
+    coarse, preset = run.preset_codes(params)
+    vvp = run.compile_bench(tmp_path, "tb_loop", ["loop_filter.sv"])
+    folder = tmp_path / f"step_{step_v:+.3f}"
+    run.simulate(vvp, folder, {"params": path, "gear": "tracking", "start_error_s": "0",
+                               "cycles": cycles, "coarse": coarse, "preset": preset,
+                               "out": "edges.txt", "supply_step_v": step_v,
+                               "supply_step_s": f"{at:.6e}"}, "step")
+    edges = run.read_edges(folder / "edges.txt")
+    offsets = run.cycle_offsets(edges, cycles)
+    return offsets, int(np.searchsorted(edges["ref"][:cycles], at))
+
+
+@pytest.mark.parametrize("step_v", [0.03, -0.03])
+def test_supply_step_moves_the_fb_edge_by_the_delay_sensitivity(tmp_path, step_v):
+    # 2 ps/mV and no pushing: the edge jumps by 60 ps at the step, in the delay's direction
+    path = supply_params(tmp_path, 0.0, -2e-9)
+    offsets, first = step_offsets(tmp_path, path, step_v)
+    jump = offsets[first] - offsets[first - 1]
+    assert jump == pytest.approx(-2e-9 * step_v, abs=3 * PS)
+
+
+@pytest.mark.parametrize("step_v", [0.05, -0.05])
+def test_supply_step_moves_the_oscillator_by_the_pushing(tmp_path, step_v):
+    # 100 MHz/V: 5 MHz, 10 ps a cycle at the fb edge, far beyond what the loop pulls at once
+    path = supply_params(tmp_path, 1e8, 0.0)
+    offsets, first = step_offsets(tmp_path, path, step_v)
+    drift = (offsets[first + 3] - offsets[first + 1]) / 2
+    # a faster oscillator brings the fb edge earlier
+    assert drift == pytest.approx(-1e8 * step_v / 4.0e9 * 8e-9, abs=2 * PS)
+
+
+def test_supply_settings_out_of_range_fail(tmp_path):
+    vvp = run.compile_bench(tmp_path, "tb_loop", ["loop_filter.sv"])
+    for bad in ({"supply_step_v": "0.8", "supply_step_s": "1e-6"},
+                {"supply_sine_v": "0.01", "supply_sine_hz": "0"},
+                {"supply_ramp_v": "0.1", "supply_ramp_len_s": "-1e-6"}):
+        with pytest.raises(run.ModelError):
+            run.simulate(vvp, tmp_path / "bad", dict({"params": EXAMPLE.resolve(), "cycles": 10},
+                                                     **bad), "bad")
+
+
+def test_supply_ramp_and_sine_reach_the_oscillator(tmp_path):
+    # a ramp of 60 mV over 1 us at 100 MHz/V: the tracking loop follows a 6 MHz/us slew,
+    # and a sinusoid of 10 mV at 20 MHz moves the edge by a few ps at its period
+    path = supply_params(tmp_path, -1e8, -1e-9)
+    params = run.read_params(path)
+    coarse, preset = run.preset_codes(params)
+    vvp = run.compile_bench(tmp_path, "tb_loop", ["loop_filter.sv"])
+    for name, plusargs in (("ramp", {"supply_ramp_v": "0.06", "supply_ramp_s": "2e-6",
+                                     "supply_ramp_len_s": "1e-6"}),
+                           ("sine", {"supply_sine_v": "0.01", "supply_sine_hz": "20e6",
+                                     "supply_sine_s": "2e-6"})):
+        folder = tmp_path / name
+        run.simulate(vvp, folder, dict({"params": path, "gear": "tracking", "start_error_s": "0",
+                                        "cycles": 500, "coarse": coarse, "preset": preset,
+                                        "out": "edges.txt"}, **plusargs), name)
+        edges = run.read_edges(folder / "edges.txt")
+        offsets = run.cycle_offsets(edges, 500)
+        before = offsets[edges["ref"][:500] < 2e-6]
+        after = offsets[(edges["ref"][:500] > 2.1e-6) & (edges["ref"][:500] < 3.5e-6)]
+        assert np.ptp(after) > np.ptp(before[-100:]) + 2 * PS, name
+        if name == "ramp":
+            # the fine code follows: 6 MHz is about 24 fine codes
+            fine = edges["fine"][:500]
+            assert fine[edges["ref"][:500] > 3.5e-6].mean() < fine[edges["ref"][:500] < 2e-6].mean() - 10
+
+
+def supply_events(step_at=16e-6, offsets_ps=(), lost=False, cal_fail=False, tracking=True):
+    events = [("start", 0.0, [0.0]), ("locked", 12e-6, [1.0])]
+    ref = 14e-6 + np.arange(1000) * 8e-9
+    for n, t in enumerate(ref):
+        events.append(("ref", t, [64.0, 1.0 if tracking else 0.0]))
+        shift = offsets_ps[n] if n < len(offsets_ps) else 0.0
+        events.append(("fb", t + 1e-12 + shift * PS, []))
+    if lost:
+        events.append(("locked", step_at + 1e-6, [0.0]))
+    if cal_fail:
+        events.append(("cal_fail", step_at + 2e-6, [1.0]))
+    events.sort(key=lambda e: e[1])
+    return events + [("end", 30e-6, [0.0])]
+
+
+def test_supply_figures_known_answer():
+    first = 250   # the reference edge at 16 us
+    moved = np.zeros(1000)
+    moved[first:first + 30] = np.linspace(-25, 0, 30)   # jumps 25 ps early and comes back
+    figures = run.supply_figures(supply_events(offsets_ps=moved), 16e-6)
+    assert figures["excursion_s"] == pytest.approx(25 * PS, abs=0.01 * PS)
+    # 10 ps is passed between the 18th and 19th cycles of the ramp back
+    assert figures["back_cycles"] == 18
+    assert figures["came_back"] and not figures["lost"] and not figures["cal_fail"]
+    lost = run.supply_figures(supply_events(offsets_ps=moved, lost=True, cal_fail=True), 16e-6)
+    assert lost["lost"] and lost["cal_fail"]
+
+
+def test_supply_figures_refuse_a_run_not_locked_or_not_tracking():
+    events = [e for e in supply_events() if e[0] != "locked"]
+    with pytest.raises(ValueError):
+        run.supply_figures(events, 16e-6)
+    with pytest.raises(ValueError):
+        run.supply_figures(supply_events(tracking=False), 16e-6)
+    # a step outside the logged cycles
+    with pytest.raises(ValueError):
+        run.supply_figures(supply_events(), 30e-6)

@@ -35,8 +35,8 @@ mkdir -p "$build/model"
 # "$realtime / 1e12". 5.046's $sscanf gives -1 when the input ends
 # before the last conversion, so every line of params.txt would be garbled, and
 # a marker word after the line fills that conversion.
-for name in model_params dco_model div_model count_model bbpd_model ref_buffer_model \
-        hohlok_model; do
+for name in model_params supply_model dco_model div_model count_model bbpd_model \
+        ref_buffer_model hohlok_model; do
     sed -e 's/\$realtime \* 1e-12/$realtime \/ 1e12/g' \
         -e 's/\$sscanf(line, "%s = %f %s", name, value, rest)/$sscanf({line, " @@eol"}, "%s = %f %s", name, value, rest)/' \
         -e 's/if (fields != 2)/if (fields != 3 || rest != "@@eol")/' \

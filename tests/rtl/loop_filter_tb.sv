@@ -111,8 +111,12 @@ module loop_filter_tb;
 
   // reference model of the filter, updated on the same edges
   localparam int REVERSALS = 4;
+  localparam int RUN_FREE = 9;       // tracking: runs up to this long keep 1/16 a cycle
+  localparam int STEP_MAX = 4;       // tracking: the step doubles up to 16 sixteenths
+  localparam int UNDO_EIGHTHS = 5;   // tracking: share of a run's boost taken back
 
   int m_acc, m_fine, m_cycle, m_kick, m_sum, m_rail, m_reversals;
+  int m_run, m_level, m_boost;
   bit m_acq, m_trk, m_last;
 
   function automatic int clamp(input int value, input int low, input int high);
@@ -130,6 +134,25 @@ module loop_filter_tb;
     m_last = 0;
     m_acq = 0;
     m_trk = 0;
+    m_run = 0;
+    m_level = 0;
+    m_boost = 0;
+  endtask
+
+  // tracking update: the step doubles each cycle of a run longer than RUN_FREE, and the
+  // reversal that ends a run takes back UNDO_EIGHTHS eighths of what it added beyond 1/16
+  task automatic model_track(input bit decision);
+    bit same;
+    int step, undo;
+    same = decision == m_last;
+    undo = same ? 0 : (m_boost * UNDO_EIGHTHS) / 8;
+    m_level = (!same || m_run < RUN_FREE) ? 0 : (m_level < STEP_MAX ? m_level + 1 : m_level);
+    m_run = !same ? 1 : (m_run < 15 ? m_run + 1 : m_run);
+    step = 1 << m_level;
+    m_boost = same ? (m_boost + step - 1 > 1023 ? 1023 : m_boost + step - 1) : 0;
+    m_acc = clamp(m_acc + (decision ? step : -step) - (m_last ? undo : -undo), 0, ACC_MAX);
+    m_fine = int'($floor(m_acc / 16.0 + 0.5));
+    m_last = decision;
   endtask
 
   always @(negedge rst_n) model_reset();
@@ -154,6 +177,9 @@ module loop_filter_tb;
         m_sum = 0;
         m_reversals = 0;
         m_last = early;
+        m_run = 0;
+        m_level = 0;
+        m_boost = 0;
       end else if (m_acq) begin
         stepping = m_reversals >= REVERSALS;
         if (!stepping && early != m_last)
@@ -177,10 +203,8 @@ module loop_filter_tb;
           m_fine = clamp(code + (early ? 1 : -1) * (m_kick >> (m_cycle / 16)), 0, 127);
           m_cycle++;
         end
-      end else if (m_trk) begin
-        m_acc = clamp(m_acc + (early ? 1 : -1), 0, ACC_MAX);
-        m_fine = int'($floor(m_acc / 16.0 + 0.5));
-      end
+      end else if (m_trk)
+        model_track(early);
     end
   end
 
@@ -320,27 +344,118 @@ module loop_filter_tb;
   endtask
 
   // tracking gear and rounding
+  // Runs of at most RUN_FREE equal decisions (the limit cycle makes 3 to 4 in lock) keep
+  // the step of 1/16 a cycle with no boost to take back.
   task automatic test_tracking();
-    bit ok;
+    bit ok, unit;
+    // 1 1 1 1 0 1 1 1 1 0 1 1, first bit on the right: the accumulator reaches +7 and +8
+    logic [11:0] seq_up = 12'b110111101111;
+    int was, run_length, value, expected;
+    early_drive = 1;
     pulse_start(1, 64, 8);
     check(tracking && !acquiring && fine == 64 && dut.acc == 64 * 16,
           "tracking: start_tracking loads the preset with no kick");
     ok = 1;
-    for (int n = 1; n <= 20; n++) begin
-      early_drive = 1;
+    expected = 0;
+    for (int n = 0; n < 12; n++) begin
+      early_drive = seq_up[n];
+      expected += seq_up[n] ? 1 : -1;
       @(negedge clk);
-      ok &= dut.acc == 64 * 16 + n;
-      ok &= fine == ((n < 8) ? 64 : 65);
+      ok &= dut.acc == 64 * 16 + expected;
+      ok &= fine == ((expected < 8) ? 64 : 65);
     end
-    check(ok, "tracking: one sixteenth a cycle, fine rounds half up (64.4375 to 64, 64.5 to 65)");
+    ok &= expected == 8;
+    check(ok, "tracking: one sixteenth a cycle in short runs, fine rounds half up (64.4375 to 64, 64.5 to 65)");
     ok = 1;
-    for (int n = 1; n <= 20; n++) begin
-      early_drive = 0;
+    for (int n = 0; n < 12; n++) begin
+      early_drive = !seq_up[n];
+      expected -= seq_up[n] ? 1 : -1;
       @(negedge clk);
-      ok &= dut.acc == 64 * 16 + 20 - n;
-      ok &= fine == ((20 - n >= 8) ? 65 : 64);
+      ok &= dut.acc == 64 * 16 + expected;
+      ok &= fine == ((expected >= 8) ? 65 : 64);
     end
+    ok &= expected == 0;
     check(ok, "tracking: steps down symmetrically");
+
+    // random runs of 1 to RUN_FREE: every update is one sixteenth, never more
+    unit = 1;
+    value = 0;
+    for (int n = 0; n < 400; n++) begin
+      run_length = $urandom_range(RUN_FREE, 1);
+      value = !value;
+      repeat (run_length) begin
+        early_drive = value;
+        was = dut.acc;
+        @(negedge clk);
+        unit &= dut.acc - was == (value ? 1 : -1) && fine == (dut.acc + 8) / 16;
+      end
+    end
+    check(unit, $sformatf("tracking: runs of up to %0d, longer than the limit cycle's 3 to 4, keep 1/16 a cycle", RUN_FREE));
+  endtask
+
+  // a run longer than RUN_FREE doubles the step each cycle up to 16/16, and the reversal
+  // drops it to 1/16 and takes back UNDO_EIGHTHS/8 of what the run added beyond 1/16 a cycle
+  function automatic int run_step(input int n);   // step of the run's n-th update, from 0
+    return (n < RUN_FREE) ? 1 : (n - RUN_FREE + 1 < STEP_MAX) ? 1 << (n - RUN_FREE + 1)
+                               : 1 << STEP_MAX;
+  endfunction
+
+  task automatic test_tracking_run();
+    int steps [32];
+    int was, back, boost, count;
+    bit raised, kick_free, again;
+    string seen;
+    early_drive = 0;
+    pulse_start(1, 40, 8);
+    raised = 1;
+    kick_free = 1;
+    boost = 0;
+    seen = "";
+    count = RUN_FREE + 6;
+    for (int n = 0; n < count; n++) begin
+      early_drive = 1;
+      was = dut.acc;
+      @(negedge clk);
+      steps[n] = dut.acc - was;
+      raised &= steps[n] == run_step(n);
+      boost += run_step(n) - 1;
+      seen = {seen, $sformatf(" %0d", steps[n])};
+      kick_free &= fine == (dut.acc + 8) / 16;
+    end
+    check(raised, $sformatf("tracking run: 1/16 for %0d cycles, then doubling to 16/16; steps%s",
+                            RUN_FREE, seen));
+    // the reversal
+    early_drive = 0;
+    was = dut.acc;
+    @(negedge clk);
+    back = was - dut.acc;
+    check(back == 1 + boost * UNDO_EIGHTHS / 8,
+          $sformatf("tracking reversal: step back to 1/16 and %0d of the run's %0d boosted sixteenths taken back (moved %0d)",
+                    boost * UNDO_EIGHTHS / 8, boost, back));
+    kick_free &= fine == (dut.acc + 8) / 16;
+    // the new run starts at 1/16 again and boosts after RUN_FREE
+    again = 1;
+    boost = 0;
+    seen = "";
+    for (int n = 1; n < RUN_FREE + 3; n++) begin
+      was = dut.acc;
+      @(negedge clk);
+      steps[n] = was - dut.acc;
+      again &= steps[n] == run_step(n);
+      boost += run_step(n) - 1;
+      seen = {seen, $sformatf(" %0d", steps[n])};
+      kick_free &= fine == (dut.acc + 8) / 16;
+    end
+    check(again, $sformatf("tracking: after the reversal the run starts again at 1/16; steps%s", seen));
+    // a single reversal within the run ends it, even one of a single cycle
+    early_drive = 1;
+    was = dut.acc;
+    @(negedge clk);
+    check(dut.acc - was == 1 + (boost * UNDO_EIGHTHS) / 8,
+          $sformatf("tracking: a one-cycle reversal ends the boost and takes back %0d of %0d (moved %0d)",
+                    (boost * UNDO_EIGHTHS) / 8, boost, dut.acc - was));
+    check(kick_free && tracking && !acquiring,
+          "tracking: fine is the rounded accumulator throughout, no kick on the proportional side");
   endtask
 
   // clamps and rail count
@@ -530,6 +645,7 @@ module loop_filter_tb;
     test_acquisition();
     test_mean_load();
     test_tracking();
+    test_tracking_run();
     test_clamp();
     test_priority();
     test_random();
@@ -548,6 +664,11 @@ module loop_filter_tb;
     run_loop("tracking +48 ps",                              48.0,  0.0, 1, 0, 100);
     run_loop("tracking -48 ps, +0.1 MHz",                   -48.0,  0.1, 1, 0, 100);
     run_loop("tracking +48 ps, extra latency",               48.0,  0.0, 1, 1, 100);
+    // a supply step in lock: the edge jumps and the oscillator steps beyond the
+    // proportional path's 0.5 MHz pull, which the 1/16 step alone takes 80 cycles to cover
+    run_loop("tracking +20 ps, +1.5 MHz",                    20.0,  1.5, 1, 0, 60);
+    run_loop("tracking -20 ps, -1.5 MHz, extra latency",    -20.0, -1.5, 1, 1, 60);
+    run_loop("tracking -36 ps",                             -36.0,  0.0, 1, 0, 60);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed > 0);

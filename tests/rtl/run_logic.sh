@@ -1,13 +1,13 @@
 #!/bin/sh
 # unit testbenches of hohlok_logic with Icarus Verilog: band search, watchdog,
-# hold timer and sequence; names on the command line run a subset
+# hold timer, sequence and lock detector; names on the command line run a subset
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="$root/build/rtl"
 mkdir -p "$build"
 cd "$root" || exit 1
 
-benches=${*:-"band_search watchdog hold_timer sequence"}
+benches=${*:-"band_search watchdog hold_timer sequence lock_detect"}
 failures=0
 
 for bench in $benches; do
