@@ -8,7 +8,7 @@ Description
 
 The oscillator is a PMOS-only cross-coupled LC DCO whose tail source is replaced by a feed coil. Its tank is tuned by a 6-bit binary ``cap_cmim`` coarse bank switched by ``sg13_lv_nmos`` devices, a 7-bit binary MOS-varactor fine bank, and one proportional varactor. A capacitive-feedback buffer drives a CML divide-by-2 and a TSPC divide-by-16 to the 125 MHz feedback clock, and a second buffer drives the post-divider and the output driver.
 
-A sense-amplifier flip-flop compares the feedback edge with the buffered reference. Its decision is retimed on the falling reference edge and drives the proportional varactor directly, and the logic integrates it into the fine code. After enable, the sequencer flushes the dividers, a binary band search by frequency count sets the coarse code over windows doubling from 16 to 512 reference cycles, and the integral filter acquires in a fast gear and shifts without a phase kick into a tracking gear. A lock detector reports lock and loss of lock. A watchdog clocked from the divided oscillator flags a lost reference within four reference periods and freezes the codes, and the loop relocks from the held codes when the reference returns.
+A sense-amplifier flip-flop compares the feedback edge with the buffered reference. Its decision is retimed on the falling reference edge and drives the proportional varactor directly, and the logic integrates it into the fine code. After enable, the sequencer flushes the dividers, a binary band search by frequency count sets the coarse code over windows doubling from 16 to 512 reference cycles, and the integral filter acquires in a fast gear and shifts without a phase kick into a tracking gear, whose integral step grows along a run of more than 9 equal decisions so that it follows a supply step. A lock detector reports lock and loss of lock. A watchdog clocked from the divided oscillator flags a lost reference within four reference periods and freezes the codes, and the loop relocks from the held codes when the reference returns.
 
 ::
 
@@ -162,11 +162,11 @@ APB, 32-bit registers at byte offsets. Writes take effect on the APB clock and c
    * -
      -
      - 13:8
-     - lock rule, decision sum limit (reset 16)
+     - lock rule, decision sum limit, twice this once locked (reset 16)
    * -
      -
      - 20:16
-     - lock rule, longest run of equal decisions (reset 17)
+     - lock rule, longest run of equal decisions, twice this once locked (reset 17)
    * -
      -
      - 25:24

@@ -1,14 +1,7 @@
 `timescale 1ps / 1fs
 
-// Supply disturbance: dv is the supply minus its nominal value (V), the sum of a step, a
-// ramp and a sinusoid, each off unless given by plusargs. The oscillator moves by
-// dco_pushing_hz_per_v times dv and the fb edge's delay by div_supply_s_per_v times dv.
-// The ramp and the sinusoid are held piecewise constant for UPDATE_PS at a time.
-//   supply_step_v, supply_step_s           step of this size at this time
-//   supply_ramp_v, supply_ramp_s,          ramp to this size, from this time, over this
-//   supply_ramp_len_s                      long (a length of 0 is a step)
-//   supply_sine_v, supply_sine_hz,         sinusoid of this amplitude and frequency from
-//   supply_sine_s                          this time, starting at zero phase
+// dv is the supply's offset from nominal, the sum of a step, a ramp and a sinusoid that
+// are off unless given by plusargs. A ramp or sinusoid is held for UPDATE_PS at a time.
 module supply_model;
 
   localparam real UPDATE_PS = 20.0;

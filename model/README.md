@@ -37,6 +37,10 @@ The resolution time reaches the retime edge exactly at the window's edge, so `bb
 
 Both noise sources are off unless set by plusarg, so the limit cycle and the cold start are noiseless. `+dco_jitter_s` is the oscillator's period jitter (rms), applied as a random walk of the phase at each fb edge, and `+bbpd_noise_s` is the detector's input noise (rms). `run.jitter_from_phase_noise()` turns a white-frequency phase noise at 1 MHz into that period jitter. The noise run's time interval error of fb includes the limit cycle, and is a model estimate for comparison with the jitter budget.
 
+## Supply
+
+`supply_model.sv` holds the supply's offset from nominal, a step, a ramp and a sinusoid, each off unless its plusargs are given (`supply_step_v` and `supply_step_s`, `supply_ramp_v`, `supply_ramp_s` and `supply_ramp_len_s`, `supply_sine_v`, `supply_sine_hz` and `supply_sine_s`, in volts, seconds and hertz). The oscillator moves by `dco_pushing_hz_per_v` times the offset and the tank-to-fb delay by `div_supply_s_per_v` times it. `fit.py` takes both from two runs of the pushing bench's circuit at the corner's supply minus and plus 30 mV, with the real bias, the code drivers and `prop` held low, at coarse 32 and fine 64. `tb_supply.sv` is the cold start of `tb_cold.sv` with the supply disturbance applied once the loop has locked, and `run.supply_step()` steps the supply by 30 mV up and down at four times from 16 us.
+
 ## Plusargs
 
 | Plusarg | Used by | Meaning |
