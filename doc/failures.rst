@@ -166,7 +166,7 @@ Kick stepped down from the start
    With the kick stepped down from the moment of the start, a 48 ps start settled, but a 300 ps start took 400 cycles and a 700 ps start, the most that realignment leaves, slipped cycles and never locked. The integral winds up during the long slew, and the kick halves before the swings around the lock point have died down. The full kick is now held until the decision has reversed four times, and only then steps down over 64 cycles.
 
 Tracking gear behind a supply step
-   After a 30 mV supply step in lock the model's edge jumped by the fb delay's move (23, 37 and 15 ps at tt, ss and ff with the fitted sensitivities), and at ff the oscillator stepped 1.45 MHz, three times what the proportional path pulls, so the 1/16 step took 117 cycles to bring the edge back and it moved 65 ps. The decisions ran one way for 20 to 100 cycles, and the lock detector dropped lock in every run at all three corners. A run longer than 9 equal decisions now doubles the integral step each cycle up to one code, the reversal that ends it drops the step to 1/16 and takes back 5/8 of the boost, which is the integral's overshoot past the frequency it had to reach, and the edge is back within 10 ps after at most 40 cycles. A faster start, after four equal decisions, came back sooner but engaged in the ten-cycle tracking run from 6 ps and lowered its correction at ss from 0.98 to 0.46 ps a cycle, and taking back more of the boost left the edge ringing for hundreds of cycles with one more cycle of latency.
+   After a 30 mV supply step in lock the model's edge jumped by the fb delay's move (23, 37 and 15 ps at tt, ss and ff, on the parameters of the CI run of 9a3bbf7 with the fit's supply runs on d02e4ed), and at ff the oscillator stepped 1.45 MHz, three times what the proportional path pulls, so the 1/16 step took 117 cycles to bring the edge back and it moved 65 ps. The decisions ran one way for 20 to 100 cycles, and the lock detector dropped lock in every run at all three corners. A run longer than 9 equal decisions now doubles the integral step each cycle up to one code, the reversal that ends it drops the step to 1/16 and takes back 5/8 of the boost, which is the integral's overshoot past the frequency it had to reach, and the edge is back within 10 ps after at most 40 cycles. A faster start, after four equal decisions, came back sooner but engaged in the ten-cycle tracking run from 6 ps and lowered its correction at ss from 0.98 to 0.46 ps a cycle, and taking back more of the boost left the edge ringing for hundreds of cycles with one more cycle of latency.
 
 Logic
 -----
@@ -190,7 +190,7 @@ Model
 -----
 
 Supply pushing against the pushing bench
-   The fit's runs 30 mV either side of the supply give -14.4 MHz/V at typical, where the pushing bench's runs 60 mV either side give -24.6 MHz/V (CI run of 9a3bbf7) and the transistor loop's step was near -42 MHz/V, so the pushing is not linear over the supply range and depends on the codes and on the proportional state, which the fit holds at coarse 32, fine 64 and ``prop`` low as the bench does. The model takes one slope a corner, for steps of about 30 mV. With -42 MHz/V and 1 ps/mV at typical, -42 MHz/V and 1.2 ps/mV at ss and -69.4 MHz/V and 0.49 ps/mV at ff, the model's supply steps still hold lock, with the edge back after at most 31, 41 and 42 cycles.
+   The fit's runs 30 mV either side of the supply give -14.4 MHz/V at typical on d02e4ed, where the pushing bench's runs 60 mV either side give -24.6 MHz/V (CI run of 9a3bbf7) and the transistor loop's step was near -42 MHz/V, so the pushing is not linear over the supply range and depends on the codes and on the proportional state, which the fit holds at coarse 32, fine 64 and ``prop`` low as the bench does. The model takes one slope a corner, for steps of about 30 mV. With -42 MHz/V and 1 ps/mV at typical, -42 MHz/V and 1.2 ps/mV at ss and -69.4 MHz/V and 0.49 ps/mV at ff, the model's supply steps still hold lock, with the edge back after at most 31, 41 and 42 cycles.
 
 Supply step missed by a femtosecond
    A supply step set for a time that the delay reached exactly was sometimes not taken, because the time read back in seconds fell a femtosecond short of the step's time. The supply model now takes the present time a femtosecond late.

@@ -456,15 +456,22 @@ def supply_step(run_dir, params, size=SUPPLY_STEP_V, times=SUPPLY_STEP_AT, seed=
                                            plusargs, at)
         for case, job in jobs.items():
             results[case] = job.result()
-    figures = [r[0] for r in results.values()]
+    return dict(supply_worst([r[0] for r in results.values()]),
+                cpu=sum(r[1] for r in results.values()),
+                by_case={case: r[0] for case, r in results.items()})
+
+
+def supply_worst(figures):
+    """Worst excursion and cycles back over supply runs, and the runs that lost lock or set cal_fail."""
+    if not figures:
+        raise ValueError("no supply runs")
     return {"excursion_s": max(f["excursion_s"] for f in figures),
             "back_cycles": max(f["back_cycles"] for f in figures),
             "all_back": all(f["came_back"] for f in figures),
-            "lost": sum(f["lost"] for f in figures),
-            "cal_fail": sum(f["cal_fail"] for f in figures),
-            "left_tracking": sum(f["left_tracking"] for f in figures),
-            "runs": len(figures), "cpu": sum(r[1] for r in results.values()),
-            "by_case": {case: r[0] for case, r in results.items()}}
+            "lost": sum(bool(f["lost"]) for f in figures),
+            "cal_fail": sum(bool(f["cal_fail"]) for f in figures),
+            "left_tracking": sum(bool(f["left_tracking"]) for f in figures),
+            "runs": len(figures)}
 
 
 def jitter_from_phase_noise(dbc, offset_hz=1e6, carrier_hz=F_TARGET):

@@ -433,3 +433,18 @@ def test_supply_figures_refuse_a_run_not_locked_or_not_tracking():
     # a step outside the logged cycles
     with pytest.raises(ValueError):
         run.supply_figures(supply_events(), 30e-6)
+
+
+def test_supply_worst_in_either_order():
+    calm = {"excursion_s": 20 * PS, "back_cycles": 31, "came_back": True, "lost": False,
+            "cal_fail": False, "left_tracking": False}
+    rough = {"excursion_s": 37 * PS, "back_cycles": 12, "came_back": True, "lost": True,
+             "cal_fail": False, "left_tracking": False}
+    for order in ([calm, rough], [rough, calm]):
+        worst = run.supply_worst(order)
+        assert worst["excursion_s"] == pytest.approx(37 * PS)
+        assert worst["back_cycles"] == 31
+        assert worst["lost"] == 1 and worst["cal_fail"] == 0 and worst["runs"] == 2
+    assert not run.supply_worst([calm, dict(rough, came_back=False)])["all_back"]
+    with pytest.raises(ValueError):
+        run.supply_worst([])
