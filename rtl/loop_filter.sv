@@ -34,18 +34,10 @@ module loop_filter #(
   logic        early_last;
   logic [3:0]  reversals;
   logic        stepping;
-  logic        early_before;
-  logic        fresh;
-  logic [3:0]  run_held;
-  logic [2:0]  level_held;
-  logic [9:0]  boost_held;
   logic [3:0]  run;         // tracking: equal decisions in a row, saturating
   logic [2:0]  level;       // tracking: log2 of the integral step in sixteenths
   logic [9:0]  boost;       // tracking: sixteenths added beyond the base step in this run
   logic [9:0]  undo;
-  logic        run_same;
-  logic [2:0]  run_level;
-  logic [10:0] run_boost;
 
   function automatic logic [6:0] rounded(input logic [10:0] value);
     return 7'((value + 11'd8) >> 4);
@@ -64,29 +56,24 @@ module loop_filter #(
 
   assign kick_now = kick_start >> cycle[5:4];
 
-  // run state after the last update
-  // The registers hold it one update late and it is brought up to date here from the last
-  // two decisions, so that early selects only the accumulator and the code, as before.
-  assign run_same  = early_last == early_before;
-  assign run       = fresh ? 4'd0 : !run_same ? 4'd1 : (run_held == 4'd15) ? run_held : run_held + 4'd1;
-  assign run_level = (!run_same || run_held < 4'(RUN_FREE)) ? 3'd0
-                   : (level_held == 3'(STEP_MAX)) ? level_held : level_held + 3'd1;
-  assign level     = fresh ? 3'd0 : run_level;
-  assign run_boost = run_same ? {1'b0, boost_held} + ({10'd0, 1'b1} << run_level) - 11'd1 : 11'd0;
-  assign boost     = fresh ? 10'd0 : run_boost[10] ? 10'h3ff : run_boost[9:0];
-
   // The share of the run's boost taken back at a reversal. The phase crosses balance again
   // only once the integral has overshot the frequency it had to reach, by about half of
   // what a run of doubling steps added, and more for a short one.
   assign undo = 10'(({4'b0, boost} * 14'(UNDO_EIGHTHS)) >> 3);
 
+  logic [3:0]  run_next_for [2];
+  logic [2:0]  level_next_for [2];
+  logic [9:0]  boost_next_for [2];
+
   for (genvar decision = 0; decision < 2; decision++) begin : g_decision
     logic signed [12:0] acc_step;
     logic signed [12:0] acc_sum;
     logic               same;
+    logic [3:0]         run_next;
     logic [2:0]         level_next;
     logic [6:0]         track_step;
     logic signed [12:0] track_undo;
+    logic [10:0]        boost_sum;
     logic [10:0]        acc_next;
     logic [6:0]         acc_code;
     logic signed [8:0]  kicked;
@@ -95,10 +82,16 @@ module loop_filter #(
 
     // tracking gear: the step grows along a run, and a reversal takes back part of its boost
     assign same       = (decision != 0) == early_last;
+    assign run_next   = !same ? 4'd1 : (run == 4'd15) ? run : run + 4'd1;
     assign level_next = (!same || run < 4'(RUN_FREE)) ? 3'd0
                       : (level == 3'(STEP_MAX)) ? level : level + 3'd1;
     assign track_step = 7'd1 << level_next;
     assign track_undo = same ? 13'sd0 : early_last ? -$signed({3'b000, undo}) : $signed({3'b000, undo});
+    assign boost_sum  = same ? {1'b0, boost} + {4'b0, track_step} - 11'd1 : 11'd0;
+
+    assign run_next_for[decision]   = run_next;
+    assign level_next_for[decision] = level_next;
+    assign boost_next_for[decision] = boost_sum[10] ? 10'h3ff : boost_sum[9:0];
 
     // accumulator step and clamp
     assign acc_step = acquiring ? (decision ? 13'sd16 : -13'sd16)
@@ -160,11 +153,9 @@ module loop_filter #(
       sum        <= '0;
       early_last <= 1'b0;
       reversals  <= '0;
-      early_before <= 1'b0;
-      fresh      <= 1'b1;
-      run_held   <= '0;
-      level_held <= '0;
-      boost_held <= '0;
+      run        <= '0;
+      level      <= '0;
+      boost      <= '0;
     end else if (start || start_tracking) begin
       acc        <= {preset, 4'b0};
       fine       <= preset;
@@ -175,7 +166,9 @@ module loop_filter #(
       sum        <= '0;
       early_last <= early;
       reversals  <= '0;
-      fresh      <= 1'b1;
+      run        <= '0;
+      level      <= '0;
+      boost      <= '0;
     end else if (acquiring) begin
       early_last <= early;
       if (!stepping && early != early_last)
@@ -197,11 +190,9 @@ module loop_filter #(
       acc        <= acc_next;
       fine       <= fine_rounded;
       early_last <= early;
-      early_before <= early_last;
-      fresh      <= 1'b0;
-      run_held   <= run;
-      level_held <= level;
-      boost_held <= boost;
+      run        <= run_next_for[early];
+      level      <= level_next_for[early];
+      boost      <= boost_next_for[early];
     end
   end
 
