@@ -38,6 +38,9 @@ module loop_filter #(
   logic [2:0]  level;       // tracking: log2 of the integral step in sixteenths
   logic [9:0]  boost;       // tracking: sixteenths added beyond the base step in this run
   logic [9:0]  undo;
+  logic [3:0]  run_for [2];
+  logic [2:0]  level_for [2];
+  logic [9:0]  boost_for [2];
 
   function automatic logic [6:0] rounded(input logic [10:0] value);
     return 7'((value + 11'd8) >> 4);
@@ -55,6 +58,13 @@ module loop_filter #(
   logic [10:0] acc_mean_for [2];
 
   assign kick_now = kick_start >> cycle[5:4];
+
+  // run state after the last update
+  // Both decisions' next states are registered and the last decision picks one, so that
+  // early still selects only the accumulator and the code.
+  assign run   = run_for[early_last];
+  assign level = level_for[early_last];
+  assign boost = boost_for[early_last];
 
   // The share of the run's boost taken back at a reversal. The phase crosses balance again
   // only once the integral has overshot the frequency it had to reach, by about half of
@@ -153,9 +163,12 @@ module loop_filter #(
       sum        <= '0;
       early_last <= 1'b0;
       reversals  <= '0;
-      run        <= '0;
-      level      <= '0;
-      boost      <= '0;
+      run_for[0]   <= '0;
+      run_for[1]   <= '0;
+      level_for[0] <= '0;
+      level_for[1] <= '0;
+      boost_for[0] <= '0;
+      boost_for[1] <= '0;
     end else if (start || start_tracking) begin
       acc        <= {preset, 4'b0};
       fine       <= preset;
@@ -166,9 +179,12 @@ module loop_filter #(
       sum        <= '0;
       early_last <= early;
       reversals  <= '0;
-      run        <= '0;
-      level      <= '0;
-      boost      <= '0;
+      run_for[0]   <= '0;
+      run_for[1]   <= '0;
+      level_for[0] <= '0;
+      level_for[1] <= '0;
+      boost_for[0] <= '0;
+      boost_for[1] <= '0;
     end else if (acquiring) begin
       early_last <= early;
       if (!stepping && early != early_last)
@@ -190,9 +206,12 @@ module loop_filter #(
       acc        <= acc_next;
       fine       <= fine_rounded;
       early_last <= early;
-      run        <= run_next_for[early];
-      level      <= level_next_for[early];
-      boost      <= boost_next_for[early];
+      run_for[0]   <= run_next_for[0];
+      run_for[1]   <= run_next_for[1];
+      level_for[0] <= level_next_for[0];
+      level_for[1] <= level_next_for[1];
+      boost_for[0] <= boost_next_for[0];
+      boost_for[1] <= boost_next_for[1];
     end
   end
 
