@@ -174,6 +174,9 @@ Logic
 Lock dropped at a few ps of phase error
    With the tracking gear above, a 36 ps phase step at ss still ran the decisions one way for 20 to 25 cycles and biased a window's sum past 16, so the lock detector dropped a lock that the edge never left. Once lock is declared, a window now fails only beyond twice the run and sum limits (runs of 34, a sum of 32), while lock is still declared on the limits as given. A loop that really loses lock runs its decisions one way for hundreds of cycles or slips the feedback count.
 
+Setup through early with the tracking gear's run state
+   Selecting the run's count, step level and boost by ``early`` beside the accumulator and the code added 17 bits to ``early``'s fanout, and the routed logic's setup slack at the slow corner was 0.329 ns, on the path from ``early`` through six buffers to the fine code (``sh flow/run.sh`` on the tree of 6366450; 0.756 ns in the CI run of 9a3bbf7). Holding that state one update late and bringing it up to date from the last two decisions put its update, the boost's share and the accumulator's adder in one path from a flop, at -1.194 ns (3ac4b56). Both decisions' next states are now registered and the last decision picks one, and the slack is 0.383 ns, on a path from ``early_last`` to the fine code (the tree of 5e8e064).
+
 Reference lost before enable
    A reference that stopped before ``CTRL.enable`` was flagged 4.57 periods after the oscillator started, because the watchdog took the reference as alive once its domain had left reset. It now takes it as alive only once the reference domain has seen the enable, and such a loss is flagged 2.55 periods after the oscillator starts.
 
