@@ -40,6 +40,10 @@ Every noise source is off unless set by plusarg, so the limit cycle and the cold
 
 `noisy_run()` runs the tracking gear after lock with the sources given and gives the edges' errors against the reference's ideal grid: the oscillator's (what the output carries), the fb edge's and the reference's. `jitter_budget.integrated_tie()` integrates an error's one-sided density (Welch, Hann segments of 2^16 cycles, 1.9 kHz bins) from 10 kHz to 40 MHz. The model bench's `random_jitter` figure `rj_ps` is that of the oscillator's edge, with the sources from the jitter budget; the limit cycle is inside it.
 
+## Supply
+
+`supply_model.sv` holds the supply's offset from nominal, a step, a ramp and a sinusoid, each off unless its plusargs are given (`supply_step_v` and `supply_step_s`, `supply_ramp_v`, `supply_ramp_s` and `supply_ramp_len_s`, `supply_sine_v`, `supply_sine_hz` and `supply_sine_s`, in volts, seconds and hertz). The oscillator moves by `dco_pushing_hz_per_v` times the offset and the tank-to-fb delay by `div_supply_s_per_v` times it. `fit.py` takes both from two runs of the pushing bench's circuit at the corner's supply minus and plus 30 mV, with the real bias, the code drivers and `prop` held low, at coarse 32 and fine 64. `tb_supply.sv` is the cold start of `tb_cold.sv` with the supply disturbance applied once the loop has locked, and `run.supply_step()` steps the supply by 30 mV up and down at four times from 16 us.
+
 ## Plusargs
 
 | Plusarg | Used by | Meaning |
