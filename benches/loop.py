@@ -148,13 +148,29 @@ def held_state(vdd):
             for true, complement, levels in pairs for node, level in zip((true, complement), levels)]
 
 
+def supply_source(vdd, points=None):
+    """The supply source's value: vdd, or a PWL through the given (time, volts) points."""
+    if points is None:
+        return f"{vdd}"
+    points = [(float(t), float(v)) for t, v in points]
+    times = [t for t, _ in points]
+    if not points or times[0] != 0.0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("supply points must start at time 0 and increase in time")
+    if not all(np.isfinite(v) and v > 0 for _, v in points):
+        raise ValueError("supply points must be positive voltages")
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
          gear="acquisition", probes=(), preload=None, analog_top=None, saves=(),
-         period=PERIOD):
+         period=PERIOD, supply=None):
     """The loop deck; before the first reference edge both runs are the same circuit.
 
     analog_top names a file that replaces spice/hohlok_analog.sp, and saves adds vectors
-    to the waveform file after the probes. period is the reference's.
+    to the waveform file after the probes. period is the reference's. supply, where given,
+    is a list of (time s, volts) points of the supply source behind the grid resistance,
+    which feeds every block of the analog top, the tie cells and the output's receiver;
+    the reference source keeps its swing of vdd.
     """
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
     saved = " ".join(SAVED + [f"v({p})" for p in probes] + list(saves))
@@ -170,7 +186,7 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
               "* supply through the grid's resistance",
               "* An ideal source straight onto the circuit stopped runs with a time step too small",
               "* on its branch current.",
-              f"vsup supply 0 {vdd}",
+              f"vsup supply 0 {supply_source(vdd, supply)}",
               "rgrid supply vdd 0.1",
               "",
               "* reference through 50 ohm with real edges, held low before its first edge"]
