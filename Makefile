@@ -5,7 +5,7 @@ BLOCKS := dco_core cml_div2 cml_to_cmos tspc_div16 tspc_count16 ref_buffer bbpd_
 
 LAYOUT := build/gds/dco_core.gds
 
-.PHONY: layout extract wiring wiring-check banks-extracted flow all loop loop-ten model logic crossings params test test-python test-rtl test-sw smoke banks banks-sweep power blocks signoff release plots clean
+.PHONY: layout extract wiring wiring-check banks-extracted flow all loop loop-ten supply-step supply-shares model logic crossings params test test-python test-rtl test-sw smoke banks banks-sweep power blocks signoff release plots clean
 
 # main job: the loop in its two-run form at one corner (model fitted to the corner's
 # block runs, then ten reference cycles on transistors in each gear)
@@ -17,6 +17,16 @@ loop-ten:
 # the 100-cycle closed transistor loop in both gears, about an hour of CPU a gear
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+# a 30 mV supply step while locked, on transistors in the tracking gear on the extracted core,
+# about 45 CPU minutes, outside CI; STEP_MV=-30 steps down
+STEP_MV ?= 30
+supply-step: extract
+	$(PYTHON) benches/supply_step.py --corner $(CORNER) --step-mv $(STEP_MV)
+
+# each block's share of the supply sensitivity, 16 short runs of the extracted core, outside CI
+supply-shares: extract
+	$(PYTHON) benches/supply_blocks.py --corner $(CORNER)
 
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
