@@ -1,17 +1,12 @@
 #!/usr/bin/env python3
-"""Each block's share of the supply sensitivity at one corner (design review B11, B12, B18).
+"""Each block's share of the supply sensitivity at one corner.
 
-The oscillator, its bias, both tank buffers, the feedback chain, the detector and the output
-path are joined as in hohlok_analog, on the extracted core, but every block has its own
-supply source. One run holds every supply at the corner's vdd, and each further run raises
-one block's supply by STEP_V, so that the block's share is the change against the first run:
-the tank frequency (prop held high, the reference held low), the feedback edge's delay from
-the tank crossing that launches it, and the delay of a copy of the reference path
-(ref_buffer into the detector's clock pins) driven by its own edges.
-
-The bias's share is split over its lines: a zero source in series with each of vbp, vvar,
-vb and vbn carries, in the split runs, the shift of that line that the bias run measured,
-with the bias itself on its nominal supply.
+Every block of the oscillator, its bias, the tank buffers, the feedback chain and a copy of the
+reference path runs on a supply of its own, and each run but the first raises one of them, so
+that a block's share is its run's move against the first: the tank frequency (prop held high,
+the reference held low), the feedback edge's delay from the tank crossing that launches it, and
+the reference path's delay. The bias's share is split over its lines by a source in series with
+each line.
 """
 
 import argparse

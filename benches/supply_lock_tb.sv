@@ -1,16 +1,8 @@
 `timescale 1ns / 1ps
 
-// Replays a supply-step run's decisions and feedback counts through rtl/lock_detect.sv.
-//
-// benches/supply_step.py writes the run's cycles to +cycles=FILE, one hex digit a cycle:
-// bit 0 the decision (1 early), bits 2:1 the feedback edges counted in that reference
-// period. Before them the detector sees a history of lock: alternating decisions and one
-// feedback edge a cycle, long enough that it has declared lock, with a length that sets the
-// 64-cycle windows' phase against the run. Each phase from 0 to 63 is replayed from reset,
-// and one line a phase gives the locked flag after each run cycle:
-//   phase P FLAGS
-// with FLAGS one character (0 or 1) a cycle, and a last line "done N" with the cycle count.
-// The count handshake is an ideal one: the count at the request, done two cycles later.
+// The cycle file holds one hex digit a cycle, the decision in bit 0 and the feedback edges of
+// the period in bits 2:1. A history of lock (alternating decisions, one edge a cycle) comes
+// first, and its length sets the phase of the 64-cycle windows against the run.
 module supply_lock_tb;
 
   localparam int MAX_CYCLES = 4096;

@@ -1,25 +1,8 @@
 #!/usr/bin/env python3
-"""A supply step while locked, on transistors, in the ten-cycle form (design review B12).
+"""A supply step while locked, on transistors, in the ten-cycle form.
 
-The loop deck of benches/loop.py, on the extracted core with the logic cosimulated: an
-open-loop run at the preset codes, then one closed run in the tracking gear from a reference
-matched to that open-loop frequency, started at the balance point. After LOCK_CYCLES
-reference cycles in lock the supply of every block steps by STEP_V with an edge of
-STEP_EDGE, and the run goes on for STEP_CYCLES cycles. Each cycle's feedback edge offset,
-decision, fine code, prop level, feedback count, supply and tank frequency go to an edge
-log (steps.txt), and the figures are measured from that log alone:
-
-  lock_point_ps         mean offset of the last PRE_MEAN cycles before the step
-  jump_ps               offset of the first cycle after the step, from the lock point
-  worst_excursion_ps    largest offset from the lock point after the step, signed
-  back_cycle            cycle after the step (1 = the first) from which the edge stays within
-                        WINDOW of the lock point to the end of the run, -1 if it is not back
-                        with at least BACK_HOLD cycles held
-  lock flag             the run's decisions and counts replayed through rtl/lock_detect.sv
-                        after a history of lock, at each of the 64 phases of its windows
-
-The run takes about 0.12 CPU minutes a simulated nanosecond, some 45 minutes at 40 cycles,
-so it is a make target (make supply-step) outside CI. --log re-measures a written log.
+The figures come from the run's edge log alone, so --log measures a written log again. The run
+costs about 0.12 CPU minutes a simulated nanosecond and stays out of CI (make supply-step).
 """
 
 import argparse
@@ -59,6 +42,9 @@ HEADER_KEYS = ["step_cycle", "period_s", "step_v", "balance_s"]
 LOCK_TB = ROOT / "benches" / "supply_lock_tb.sv"
 LOCK_RTL = ROOT / "rtl" / "lock_detect.sv"
 EXTRACTED = ROOT / "build" / "extracted" / "dco_core_merged.spice"
+# the extracted core's coarse code nearest 4.0 GHz at fine 64 (3.996 GHz at tt), where the loop
+# bench's guess of 29 took two more open-loop runs
+COARSE = {"tt_1p20v_25c": 18}
 
 
 class LogError(ValueError):
@@ -231,7 +217,13 @@ def longest_run(decisions):
 
 
 def measure_log(log, window=WINDOW):
-    """Figures of a supply-step edge log (read_log's dict)."""
+    """Figures of a supply-step edge log (read_log's dict).
+
+    The lock point is the mean offset of the last PRE_MEAN cycles before the step, and every
+    figure after the step is taken from it. back_cycle counts cycles from the step (1 is the
+    first edge after it) to the first from which the edge stays within window to the end, and
+    is -1 when fewer than BACK_HOLD such cycles close the run.
+    """
     check_log(log)
     step = int(log["step_cycle"])
     offsets = log["fb_s"] - log["ref_s"]
@@ -268,8 +260,8 @@ def measure_log(log, window=WINDOW):
     }
 
 
-def lock_replay(decisions, fb_edges, folder=None):
-    """The lock flag after each cycle at each window phase, from rtl/lock_detect.sv.
+def lock_replay(decisions, fb_edges, folder=None, rtl=LOCK_RTL):
+    """The lock flag after each cycle at each window phase, from the lock detector's RTL.
 
     Gives an array of 64 rows (phases) by cycles, 1 where the detector holds lock.
     """
@@ -283,7 +275,7 @@ def lock_replay(decisions, fb_edges, folder=None):
         scratch = Path(scratch)
         (scratch / "cycles.hex").write_text(
             "".join(f"{d + 2 * n:x}\n" for d, n in zip(decisions, fb_edges)))
-        subprocess.run(["iverilog", "-g2012", "-o", str(scratch / "lock.vvp"), str(LOCK_RTL),
+        subprocess.run(["iverilog", "-g2012", "-o", str(scratch / "lock.vvp"), str(rtl),
                         str(LOCK_TB)], check=True, capture_output=True, text=True)
         run = subprocess.run(["vvp", "-n", str(scratch / "lock.vvp"),
                               f"+cycles={scratch / 'cycles.hex'}", f"+count={decisions.size}"],
@@ -304,16 +296,18 @@ def lock_replay(decisions, fb_edges, folder=None):
     return np.array([flags[p] for p in range(64)])
 
 
-def judge_lock(flags, step, longest, run_limit=17):
-    """Lock loss from the replayed flags (phases by cycles) and the run of equal decisions."""
+def judge_lock(flags, step):
+    """Lock loss from the replayed flags (phases by cycles): lost where any phase drops it.
+
+    The detector judges whole windows, so a failure whose window ends after the run is not seen.
+    """
     fallen = [int(np.flatnonzero(row == 0)[0]) for row in flags if np.any(row == 0)]
     return {
         "phases_lost": len(fallen),
         "first_drop": min(fallen) - step + 1 if fallen else -1,
         "last_drop": max(fallen) - step + 1 if fallen else -1,
         "before_step": int(any(f < step for f in fallen)),
-        "run_rule": int(longest >= run_limit),
-        "lost": int(bool(fallen) or longest >= run_limit),
+        "lost": int(bool(fallen)),
     }
 
 
@@ -350,7 +344,6 @@ def print_figures(log, figures, lock, prefix=""):
         print(f"{prefix}lock_phases_lost = {lock['phases_lost']}")
         print(f"{prefix}lock_first_drop_cycle = {lock['first_drop']}")
         print(f"{prefix}lock_last_drop_cycle = {lock['last_drop']}")
-        print(f"{prefix}lock_run_rule_broken = {lock['run_rule']}")
         print(f"{prefix}lock_lost = {lock['lost']}")
     back = figures["back_cycle"]
     if back > 0:
@@ -363,11 +356,11 @@ def print_figures(log, figures, lock, prefix=""):
         print("lock flag fell before the step at some window phase: the run was not in lock")
 
 
-def analyse(path, folder=None):
+def analyse(path, folder=None, rtl=LOCK_RTL):
     log = read_log(path)
     figures = measure_log(log)
-    flags = lock_replay(log["early"], log["fb_edges"], folder)
-    lock = judge_lock(flags, int(log["step_cycle"]), figures["longest_run"])
+    flags = lock_replay(log["early"], log["fb_edges"], folder, rtl)
+    lock = judge_lock(flags, int(log["step_cycle"]))
     lock["flags"] = flags
     return log, figures, lock
 
@@ -396,7 +389,10 @@ def run(args):
     params = loop.read_params(args.params) if args.params else None
     balance = params["bbpd_offset_s"] if params and "bbpd_offset_s" in params else loop.BALANCE
     loop.compile_logic(run_dir)
-    coarse = args.coarse if args.coarse is not None else loop.COARSE_GUESS.get(args.corner, 32)
+    rtl = run_dir / LOCK_RTL.name
+    shutil.copy(LOCK_RTL, rtl)
+    coarse = args.coarse if args.coarse is not None else \
+        COARSE.get(args.corner, loop.COARSE_GUESS.get(args.corner, 32))
     preset = loop.find_preset(run_dir, header, netlist, vdd, args.corner, (coarse, args.fine),
                               params)
     print(f"coarse = {preset['coarse']}")
@@ -418,7 +414,7 @@ def run(args):
     table = edge_log(wave, vdd, timing["cycles"], preset["period"])
     path = run_dir / "steps.txt"
     write_log(path, table, args.lock_cycles, preset["period"], step_v, balance)
-    log, figures, lock = analyse(path, run_dir)
+    log, figures, lock = analyse(path, run_dir, rtl)
     print_figures(log, figures, lock)
     print(f"step_cpu_minutes = {cpu / 60:.2f}")
     print(f"cpu_minutes = {(cpu + preset['cpu']) / 60:.2f}")
@@ -440,11 +436,13 @@ def main():
     parser.add_argument("--lock-cycles", type=int, default=LOCK_CYCLES)
     parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES)
     parser.add_argument("--log", help="measure this edge log (steps.txt) and run nothing")
+    parser.add_argument("--lock-rtl", default=str(LOCK_RTL),
+                        help="with --log, the lock detector to replay (a run keeps its own copy)")
     args = parser.parse_args()
     if args.schematic:
         args.extracted = None
     if args.log:
-        log, figures, lock = analyse(args.log)
+        log, figures, lock = analyse(args.log, rtl=Path(args.lock_rtl))
         print_figures(log, figures, lock)
         return
     run(args)

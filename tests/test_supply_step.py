@@ -1,6 +1,5 @@
 """Tests of the supply-step deck and of its edge-log measurement (benches/supply_step.py)."""
 
-import shutil
 import sys
 from pathlib import Path
 
@@ -219,16 +218,11 @@ def test_missing_log_fails(tmp_path):
 
 # lock flag through the lock detector
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
-
-
-@needs_iverilog
 def test_lock_held_through_alternating_decisions(tmp_path):
     flags = supply_step.lock_replay([1, 0] * 20, [1] * 40, tmp_path)
     assert flags.shape == (64, 40) and flags.all()
 
 
-@needs_iverilog
 def test_run_of_equal_decisions_drops_lock_at_each_window_end(tmp_path):
     decisions = [1, 0] * 4 + [0] * 24 + [1, 0] * 4
     flags = supply_step.lock_replay(decisions, [1] * 40, tmp_path)
@@ -237,12 +231,11 @@ def test_run_of_equal_decisions_drops_lock_at_each_window_end(tmp_path):
     # The run of late decisions from cycle 7 reaches 17 at cycle 23, and the flag falls when
     # the count of the window that holds it comes back, for window ends from cycle 23 to 36.
     assert sorted(fallen) == list(range(26, 40))
-    judged = supply_step.judge_lock(flags, 8, supply_step.longest_run(decisions[8:]))
-    assert judged["lost"] == 1 and judged["run_rule"] == 1
+    judged = supply_step.judge_lock(flags, 8)
+    assert judged["lost"] == 1 and judged["before_step"] == 0
     assert (judged["first_drop"], judged["last_drop"], judged["phases_lost"]) == (19, 32, 14)
 
 
-@needs_iverilog
 def test_missed_feedback_edge_drops_lock(tmp_path):
     # one edge missed stays within the count's tolerance, two do not
     counts = [1] * 40
@@ -251,7 +244,7 @@ def test_missed_feedback_edge_drops_lock(tmp_path):
     counts[20] = 0
     flags = supply_step.lock_replay([1, 0] * 20, counts, tmp_path)
     assert not flags.all()
-    assert supply_step.judge_lock(flags, 8, 1)["lost"] == 1
+    assert supply_step.judge_lock(flags, 8)["lost"] == 1
 
 
 def test_lock_replay_refuses_bad_input(tmp_path):
