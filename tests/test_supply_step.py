@@ -223,17 +223,22 @@ def test_lock_held_through_alternating_decisions(tmp_path):
     assert flags.shape == (64, 40) and flags.all()
 
 
-def test_run_of_equal_decisions_drops_lock_at_each_window_end(tmp_path):
-    decisions = [1, 0] * 4 + [0] * 24 + [1, 0] * 4
-    flags = supply_step.lock_replay(decisions, [1] * 40, tmp_path)
-    assert flags[:, :24].all()
+def test_run_within_twice_the_limit_holds_lock(tmp_path):
+    decisions = [1, 0] * 4 + [0] * 24 + [1, 0] * 8
+    assert supply_step.lock_replay(decisions, [1] * len(decisions), tmp_path).all()
+
+
+def test_long_run_of_equal_decisions_drops_lock_at_each_window_end(tmp_path):
+    decisions = [1, 0] * 4 + [0] * 40 + [1, 0] * 8
+    flags = supply_step.lock_replay(decisions, [1] * len(decisions), tmp_path)
+    assert flags[:, :43].all()
     fallen = [int(np.flatnonzero(row == 0)[0]) for row in flags if not row.all()]
-    # The run of late decisions from cycle 7 reaches 17 at cycle 23, and the flag falls when
-    # the count of the window that holds it comes back, for window ends from cycle 23 to 36.
-    assert sorted(fallen) == list(range(26, 40))
+    # The run of late decisions from cycle 7 reaches twice the run limit at cycle 40, and the
+    # flag falls when the count of the window that holds it comes back.
+    assert sorted(fallen) == list(range(43, 64))
     judged = supply_step.judge_lock(flags, 8)
     assert judged["lost"] == 1 and judged["before_step"] == 0
-    assert (judged["first_drop"], judged["last_drop"], judged["phases_lost"]) == (19, 32, 14)
+    assert (judged["first_drop"], judged["last_drop"], judged["phases_lost"]) == (36, 56, 21)
 
 
 def test_missed_feedback_edge_drops_lock(tmp_path):
