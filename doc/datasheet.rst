@@ -490,6 +490,81 @@ Each block's power is its own supply pin's current times the corner's supply, av
      - 26.56
      - 41.12
 
+Supply sensitivity by block
+---------------------------
+
+Each block runs on a supply of its own, with the oscillator, ``bias_rppd``, both tank buffers, the feedback chain, the detector and the output path joined as in the analog top on the extracted core, coarse 18 and fine 64 (3.996 GHz), ``prop`` held high and the detector's reference held low. One run holds every supply at 1.20 V, and each further run raises one block's supply by 30 mV. A row gives the tank's frequency change, the change of the feedback edge's delay from the tank crossing that launches it, and the change of the delay of a copy of the reference path (``ref_buffer`` into a detector's clock pins, driven through 50 ohm with 100 ps edges). The rows of ``bias_rppd``'s lines shift one line in series by the move that raising the bias's own supply gave it, with the bias on 1.20 V. ``vbp`` is referred to the supply and moved by 25.27 mV, so the pair's row raises the feed with ``vbp`` following by the full 30 mV, and the ``vbp`` row carries the 4.73 mV by which it falls short. Figures from ``make supply-shares`` (``benches/supply_blocks.py``) at tt_1p20v_25c on ff7ad36 (16 runs, 38.2 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply raised by 30 mV
+     - Oscillator (MHz/V)
+     - Feedback edge delay (ps/mV)
+     - Reference path delay (ps/mV)
+   * - pair and feed coil, ``vbp`` following the supply
+     - 4.72
+     - 0.000
+     - 0.000
+   * - ``dco_core``'s own supply (coarse switches and their drivers)
+     - 8.19
+     - 0.000
+     - 0.000
+   * - ``vbp``, its departure from the supply (-4.73 mV)
+     - -28.02
+     - 0.000
+     - 0.000
+   * - ``vvar`` (+17.25 mV)
+     - -7.89
+     - 0.000
+     - 0.000
+   * - tails, ``vb`` and ``vbn`` (+0.73 and +0.71 mV)
+     - 0.29
+     - -0.007
+     - 0.000
+   * - ``dco_buffer``, feedback side
+     - 1.04
+     - -0.0005
+     - 0.000
+   * - ``dco_buffer``, output side
+     - 1.06
+     - 0.000
+     - 0.000
+   * - ``bbpd_retime``, the proportional driver
+     - 0.00
+     - 0.000
+     - 0.000
+   * - code buffers
+     - 0.00
+     - 0.000
+     - 0.000
+   * - ``cml_div2``
+     - -0.02
+     - -0.066
+     - 0.000
+   * - ``cml_to_cmos``
+     - 0.02
+     - -0.342
+     - 0.000
+   * - ``tspc_div16``
+     - 0.00
+     - -0.305
+     - 0.000
+   * - ``ref_buffer``
+     - 0.00
+     - 0.000
+     - -0.139
+   * - sum of the rows
+     - -20.61
+     - -0.720
+     - -0.139
+   * - every supply at once
+     - -21.79
+     - -0.716
+     - -0.139
+
+Of the oscillator's -21.8 MHz/V, the ``vbp`` replica's shortfall gives -28.0 and ``vvar``'s 0.575 V/V gives -7.9, against +8.2 from the coarse switches' bias and +4.7 from the pair itself. The feedback edge's -0.716 ps/mV lies in ``cml_to_cmos`` (-0.342) and ``tspc_div16`` (-0.305), with ``cml_div2`` at -0.066, most of which shows in ``cml_to_cmos``'s switching from the divider's output. The feedback buffer and the tails move it by less than 0.01 ps/mV. The reference path moves -0.139 ps/mV the same way, so the feedback edge against the reference moves -0.577 ps/mV. The sum of the rows agrees with the run of every supply within 1.2 MHz/V and 0.004 ps/mV; the rest is the superposition's non-linearity and the blocks on no row of their own (the detector, the prescaler and the output path).
+
 Area
 ----
 

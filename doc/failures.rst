@@ -96,6 +96,9 @@ vvar under load
 Pushing measured on an ideal bias
    The pushing deck held ``vvar`` at 0.9 V through 5 ohm and biased the pair from an ideal 200 uA replica, and gave 1.68 MHz/V at typical on the corrected feed. Nothing in it followed the supply as ``bias_rppd`` does. Over the 120 mV of tolerance at typical, ``vbp`` moves by 106 mV, so the pair's vsg grows by 14 mV as the replica current rises with the supply, and ``vvar`` follows the supply by 0.58 V/V through its reference divider. The deck now runs on ``bias_rppd``, the code buffers, the retimer's prop driver and the real feedback and output paths, all on the stepped supply. It gives -30.6 MHz/V at tt_1p20v_25c, -7.8 at ss_1p14v_125c and -69.4 at ff_1p26v_m40c (the pushing bench by ``signoff sim``, one run at each corner, on 92e0aa0). With ``vbp`` held at a fixed vsg the typical figure was -9.1 MHz/V, and with ``vvar`` held at its nominal value -23.5 (runs by hand of the same deck), so the replica current's supply dependence is the larger share. The row is judged at typical, where it holds, and the bias was not changed. The feedback chain's delay from the tank crossing to the ``fb`` edge shortens by 0.77 ps/mV at typical (1.21 at ss_1p14v_125c, 0.49 at ff_1p26v_m40c), about half of it in ``cml_to_cmos`` and half in ``tspc_div16``. At ss_1p14v_m40c, 60 mV under that corner's supply and so outside the supply range, ``cml_to_cmos`` lost edges and the divider stopped, and the deck prints no chain figure there.
 
+Pushing by bias line (open)
+   Each block on a supply of its own (``make supply-shares`` at tt_1p20v_25c on ff7ad36, the datasheet's supply sensitivity by block) puts -28.0 of the oscillator's -21.8 MHz/V in ``vbp``, which follows a 30 mV supply step by 25.27 mV, so the pair's source-gate voltage grows by 4.73 mV and its current with it. ``vvar`` follows by 0.575 V/V through its reference divider and gives -7.9 MHz/V. The pair on a ``vbp`` that followed the supply exactly would give +4.7 MHz/V, and the coarse switches' bias +8.2. Not fixed. Both shares sit inside ``bias_rppd``: a replica current that does not grow with the supply (its NMOS sink and the core mirror cascoded, so that ``vbp`` follows one to one) and a ``vvar`` reference taken from the rppd-referenced current rather than from a divider of the supply.
+
 postdiv
 -------
 
@@ -158,6 +161,9 @@ tspc_div16
 
 No operating point at slow and cold
    At ss devices, 1.14 V and -40 C the block benches of ``tspc_div16`` and ``cml_to_cmos`` found no operating point, by gmin or source stepping. The dynamic nodes of the TSPC stages have no DC path at that leakage. Both benches set ``rshunt=1e12``, with which the divider realigns in 359 ps and runs to 4 GHz there.
+
+Feedback edge on the supply (open)
+   With one block's supply raised by 30 mV at a time (``make supply-shares`` at tt_1p20v_25c on ff7ad36), the feedback edge's delay from the tank moves -0.342 ps/mV in ``cml_to_cmos``, -0.305 in ``tspc_div16`` and -0.066 in ``cml_div2``, -0.716 ps/mV with every supply raised, and the feedback buffer and the bias's tails move it by less than 0.01 ps/mV. The reference path's ``ref_buffer`` moves -0.139 ps/mV, so the edge against the reference moves -0.577 ps/mV, against the 0.1 ps/mV that the plan sets. Not fixed. The CMOS stages carry nine tenths of it, so the confined fix is the plan's: retime ``fb`` by a CML clock of the divider, or run ``cml_to_cmos`` and ``tspc_div16`` from a quiet supply. Matching the reference path's delay to theirs would cancel only at one corner.
 
 loop_filter
 -----------

@@ -162,7 +162,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (46.9 minutes on 8 cores in the clean-clone run of 9a3bbf7) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
-Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
+Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the logic bench's typical parameters), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block), `make supply-step` (a 30 mV supply step while locked on transistors at `CORNER`, `STEP_MV=-30` for a step down, about an hour of CPU), `make supply-shares` (each block's share of the supply sensitivity, 16 short runs) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
 
 ## Registers
 
@@ -242,7 +242,7 @@ Verilator runs the model from a copy in `build/sw/model/` patched in two places,
 | `spice/` | one subcircuit a block, and the upper levels `dco_osc` and `hohlok_analog` |
 | `rtl/` | the logic, `hohlok_logic` and its blocks, and the loop filter's co-simulation wrapper |
 | `model/` | the real-number models, their fit (`fit.py`), runs (`run.py`), the jitter budget (`jitter_budget.py`) and the logic bench's typical parameters (`params/`, generated) |
-| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `chain.sp`, `pushing.sp`), the transistor loop (`loop.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
+| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `chain.sp`, `pushing.sp`), the transistor loop (`loop.py`), the supply step while locked (`supply_step.py`, with `supply_lock_tb.sv`) and the supply shares by block (`supply_blocks.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
 | `tests/` | tests of the measurement code, fit, model and budget, the logic's unit benches (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and deliberate test bugs (`faults/`) |
 | `signoff/` | the locked limits, the configurations of the IP and of the drawn core, and the list of open items |
 | `doc/` | datasheet, design review, design failures and plots |
