@@ -276,6 +276,15 @@ Acquisition check at ss with the matched reference
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
 
+Supply step in the tracking gear on transistors
+   In the loop deck on the extracted core at tt_1p20v_25c, locked in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run (124.892 MHz), a 30 mV step of every block's supply with a 1 ns edge moved the feedback edge by -14.6 ps at the first edge after it: the chain's -0.72 ps/mV less the reference path's -0.14, and a few picoseconds of the oscillator's drop before that edge. The oscillator then ran 1.3 MHz below its old frequency in the cycles that ``prop`` held low. With the integral at 1/16 of a code a cycle the edge drifted late by 0.9 to 1.9 ps a cycle, 29 of the 32 decisions after the step were late in a row, fine went from 64 to 62, and the edge stood 36.6 ps late and still rising 32 cycles after the step (``make supply-step`` on 7e2c0f2, 62 CPU minutes). Replayed through that commit's lock detector, the run's decisions drop lock in 10 of its 64 window phases within the run, the first 23 cycles after the step. FOLLOWUP
+
+Pushing in a step against the static shares (open)
+   With every supply raised by 30 mV the supply-share deck's static runs give -21.8 MHz/V (``make supply-shares`` on ff7ad36, ``prop`` high), but in the step run on 7e2c0f2 the tank frequency of the cycles with ``prop`` low went from 3997.10 to 3995.80 MHz about ten cycles after the step and stayed there to the end, -43 MHz/V, and the first cycles with ``prop`` high after the step read 2.5 MHz below those before it. The step's pushing over its first 250 ns is thus about twice the static figure, and the model's supply input (-14.4 MHz/V at typical from the fit's static runs) is three times short of it. ``bias_rppd`` holds ``vbp`` and ``vvar``'s reference on ``cap_cmim`` to vdd and to ground behind long rppd, so its lines take the step at first by those capacitors and settle later. Not settled: the shares of a step by block need the supply-share deck with the step inside the run and the frequency read over the following hundreds of nanoseconds.
+
+Stop time on the time-step grid
+   The supply-share deck stopped at its last point with a time step too small on the branch of the series source on ``vb``, because its stop time of 20 ns, printed with four digits, fell on the 5 ps grid of the step limit. The stop is now 20.0013 ns and printed in full.
+
 hohlok_logic, routed
 --------------------
 

@@ -117,6 +117,16 @@ The select flops launch on the rising edge of a full-swing `clk4`, made from `c4
 
 CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9 minutes (2813 s): the tests 121 s, the drawing and extraction 8 s, `signoff/dco_core.toml` 28 s, and `signoff/hohlok.toml` 2654 s, its spec stage 2502 s and its faults stage 151 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 8 to 27 minutes and the loop bench's from 9 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 28 to 42 minutes. Held to two cores (`taskset -c 0,1`) the whole run does not come within the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The clean-clone run of 08ce8c3 took 127.5 minutes held to two cores; the cuts of 8a8da5e and e5be77c keep every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, the banks bench runs its step points only where it shows them and reads a sample without them over a shorter window. The model and loop benches of e5be77c shared each corner's fit, and that was taken out again, since benches share no results. The clean-clone run of e5be77c held to two cores, alone on this machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes, the loop bench still running at ss and ff, and seven benches and the faults stage not started (about 140 minutes in all, estimated). The loop bench's transistor runs take 37 CPU minutes a corner on two cores (the open-loop run 7.7, each ten-cycle run 14.5 to 14.8 at typical), and the banks bench took 25.3 minutes.
 
+### Supply step while locked
+
+`make supply-step` (`benches/supply_step.py`) runs the loop deck of the ten-cycle runs on the extracted core: an open-loop run at coarse 18 and fine 64 (3.996047 GHz at typical), then the tracking gear on a reference matched to it (124.892 MHz) from the balance point, 8 cycles in lock, a step of 30 mV on the supply of every block with a 1 ns edge, and 32 cycles after it. Each cycle's edge offset, decision, fine code, `prop` level, feedback count, supply and tank frequency go to an edge log, from which the figures are measured. The lock flag comes from the log's decisions and counts replayed through the run's own copy of the lock detector's RTL, after a history of lock, at each of the 64 phases of its windows against the step. The runs at tt_1p20v_25c:
+
+| Figure | filter of 7e2c0f2, +30 mV | filter of 15bee1f, +30 mV | filter of 15bee1f, -30 mV |
+|---|---|---|---|
+STEPTABLE
+
+The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions. FOLLOWSUMMARY
+
 ## Drawn DCO core
 
 `dco_core` is drawn by `layout/dco_core.py` (klayout.db with the kit's PCells and standard cells; `make layout` writes `build/gds/dco_core.gds`, never committed, and prints each tank load's distance from the coil ports): 207.46 x 147.40 um (30,580 um2), mirrored about its axis with `tank_p` above and `tank_n` below (`doc/layout.png`, made by `scripts/layout_png.py`). The tank nodes run from the coil ports as a coplanar pair of TopMetal2 conductors, 28 um wide and 6 um apart, 144 um long. The cross-quad pair and the limiters lie on the axis next to the ports, with the fine bank and the fixed capacitors under the conductors and the coupling capacitors beyond them. The coarse bank follows, each unit under the conductor with its switch below it on the axis and its divider beyond it. The coil ports `tank_p`, `tank_n` and `cs` are TopMetal2 pins at the left edge, and the coils stay outside the cell.
