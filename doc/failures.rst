@@ -280,7 +280,7 @@ Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
 
 Supply step in the tracking gear on transistors
-   In the loop deck on the extracted core at tt_1p20v_25c, locked in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run (124.892 MHz), a 30 mV step of every block's supply with a 1 ns edge moved the feedback edge by -14.6 ps at the first edge after it: the chain's -0.72 ps/mV less the reference path's -0.14, and a few picoseconds of the oscillator's drop before that edge. The oscillator then ran 1.3 MHz below its old frequency in the cycles that ``prop`` held low. With the integral at 1/16 of a code a cycle the edge drifted late by 0.9 to 1.9 ps a cycle, 29 of the 32 decisions after the step were late in a row, fine went from 64 to 62, and the edge stood 36.6 ps late and still rising 32 cycles after the step (``make supply-step`` on 7e2c0f2, 62 CPU minutes). Replayed through that commit's lock detector, the run's decisions drop lock in 10 of its 64 window phases within the run, the first 23 cycles after the step. FOLLOWUP
+   In the loop deck on the extracted core at tt_1p20v_25c, locked in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run (124.892 MHz), a 30 mV step of every block's supply with a 1 ns edge moved the feedback edge by -14.6 ps at the first edge after it: the chain's -0.72 ps/mV less the reference path's -0.14, and a few picoseconds of the oscillator's drop before that edge. The oscillator then ran 1.3 MHz below its old frequency in the cycles that ``prop`` held low. With the integral at 1/16 of a code a cycle the edge drifted late by 0.9 to 1.9 ps a cycle, 29 of the 32 decisions after the step were late in a row, fine went from 64 to 62, and the edge stood 36.6 ps late and still rising 32 cycles after the step (``benches/supply_step.py`` on 7e2c0f2, 62 CPU minutes). Replayed through that commit's lock detector, the run's decisions drop lock in 10 of its 64 window phases within the run, the first 23 cycles after the step. Fixed by the tracking gear that follows a step (loop_filter, tracking gear behind a supply step): with the filter of 15bee1f the same step up moved the edge by at most +24.6 ps, 18 cycles after the step, fine ran from 64 to 51 and back to 58, and the edge was back within 10 ps from cycle 26, and a step down moved it by at most -25.3 ps and it was back from cycle 27, with no window phase dropping lock in either run (``make supply-step`` and ``STEP_MV=-30`` on 15bee1f, 53 and 49 CPU minutes).
 
 Pushing in a step against the static shares (open)
    With every supply raised by 30 mV the supply-share deck's static runs give -21.8 MHz/V (``make supply-shares`` on ff7ad36, ``prop`` high), but in the step run on 7e2c0f2 the tank frequency of the cycles with ``prop`` low went from 3997.10 to 3995.80 MHz about ten cycles after the step and stayed there to the end, -43 MHz/V, and the first cycles with ``prop`` high after the step read 2.5 MHz below those before it. The step's pushing over its first 250 ns is thus about twice the static figure, and the model's supply input (-14.4 MHz/V at typical from the fit's static runs) is three times short of it. ``bias_rppd`` holds ``vbp`` and ``vvar``'s reference on ``cap_cmim`` to vdd and to ground behind long rppd, so its lines take the step at first by those capacitors and settle later. Not settled: the shares of a step by block need the supply-share deck with the step inside the run and the frequency read over the following hundreds of nanoseconds.

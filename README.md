@@ -119,13 +119,22 @@ CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9
 
 ### Supply step while locked
 
-`make supply-step` (`benches/supply_step.py`) runs the loop deck of the ten-cycle runs on the extracted core: an open-loop run at coarse 18 and fine 64 (3.996047 GHz at typical), then the tracking gear on a reference matched to it (124.892 MHz) from the balance point, 8 cycles in lock, a step of 30 mV on the supply of every block with a 1 ns edge, and 32 cycles after it. Each cycle's edge offset, decision, fine code, `prop` level, feedback count, supply and tank frequency go to an edge log, from which the figures are measured. The lock flag comes from the log's decisions and counts replayed through the run's own copy of the lock detector's RTL, after a history of lock, at each of the 64 phases of its windows against the step. The runs at tt_1p20v_25c:
+`make supply-step` (`benches/supply_step.py`) runs the loop deck of the ten-cycle runs on the extracted core: an open-loop run at coarse 18 and fine 64 (3.996047 GHz at typical), then the tracking gear on a reference matched to it (124.892 MHz) from the balance point, 8 cycles in lock, a step of 30 mV on the supply of every block with a 1 ns edge, and 32 cycles after it. Each cycle's edge offset, decision, fine code, `prop` level, feedback count, supply and tank frequency go to an edge log, from which the figures are measured. The lock flag comes from the log's decisions and counts replayed through the run's own copy of the lock detector's RTL, after a history of lock, at each of the 64 phases of its windows against the step (for the run on 7e2c0f2, which predates that copy, its commit's detector through `--log`). The runs at tt_1p20v_25c:
 
-| Figure | filter of 7e2c0f2, +30 mV | filter of 15bee1f, +30 mV | filter of 15bee1f, -30 mV |
+| Figure | run on 7e2c0f2, +30 mV | run on 15bee1f, +30 mV | run on 15bee1f, -30 mV |
 |---|---|---|---|
-STEPTABLE
+| lock point before the step (fb minus ref) | -1.05 ps | -1.05 ps | -1.05 ps |
+| jump at the first edge after the step | -14.64 ps | -14.64 ps | +18.16 ps |
+| worst excursion from the lock point | +36.61 ps at cycle 32 | +24.59 ps at cycle 18 | -25.32 ps at cycle 19 |
+| back within 10 ps to the end | not within the 32 cycles | from cycle 26 | from cycle 27 |
+| mean offset of the last 4 cycles, from the lock point | +35.95 ps | -7.71 ps | +5.83 ps |
+| decisions after the step, early and late, longest run | 3 and 29, 29 | 8 and 24, 24 | 25 and 7, 25 |
+| fine code before the step, range after it, last | 64, 62 to 64, 62 | 64, 51 to 64, 58 | 64, 64 to 78, 70 |
+| feedback count errors | 0 | 0 | 0 |
+| lock flag: window phases that drop it within the run, first drop | 10 of 64, cycle 23 | 0 of 64, held | 0 of 64, held |
+| CPU, open-loop run and step run | 61.9 minutes (21.9 and 40.0) | 53.2 minutes (7.1 and 46.1) | 49.4 minutes (7.1 and 42.3) |
 
-The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions. FOLLOWSUMMARY
+The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions, so fine ran from 64 to 51 (up) and to 78 (down) and took back part of it at the reversal, and the edge was back within 10 ps 26 and 27 cycles after the step, with no window phase dropping lock. The edge's jump is the feedback chain's -0.72 ps/mV less the reference path's -0.14 (see the datasheet's supply sensitivity by block), and the drift after it is the oscillator's pushing in the step, about -43 MHz/V in the first 250 ns against -21.8 MHz/V static (the design failures, pushing in a step against the static shares). Replayed through the lock detector of 15bee1f, which holds lock within twice its limits once locked, the decisions of the 7e2c0f2 run also hold lock in every phase within its 32 cycles. The filter of 5e8e064, merged after these runs, gave the same outputs as that of 15bee1f on 200 random decision sequences of 400 cycles in both gears (an Icarus comparison by hand). The open-loop runs of the first run took 21.9 CPU minutes for three codes, since the loop bench's guess of coarse 29 lies 109 MHz low on the extracted core, and the bench now starts at coarse 18 at typical.
 
 ## Drawn DCO core
 
