@@ -96,6 +96,9 @@ vvar under load
 Pushing measured on an ideal bias
    The pushing deck held ``vvar`` at 0.9 V through 5 ohm and biased the pair from an ideal 200 uA replica, and gave 1.68 MHz/V at typical on the corrected feed. Nothing in it followed the supply as ``bias_rppd`` does. Over the 120 mV of tolerance at typical, ``vbp`` moves by 106 mV, so the pair's vsg grows by 14 mV as the replica current rises with the supply, and ``vvar`` follows the supply by 0.58 V/V through its reference divider. The deck now runs on ``bias_rppd``, the code buffers, the retimer's prop driver and the real feedback and output paths, all on the stepped supply. It gives -30.6 MHz/V at tt_1p20v_25c, -7.8 at ss_1p14v_125c and -69.4 at ff_1p26v_m40c (the pushing bench by ``signoff sim``, one run at each corner, on 92e0aa0). With ``vbp`` held at a fixed vsg the typical figure was -9.1 MHz/V, and with ``vvar`` held at its nominal value -23.5 (runs by hand of the same deck), so the replica current's supply dependence is the larger share. The row is judged at typical, where it holds, and the bias was not changed. The feedback chain's delay from the tank crossing to the ``fb`` edge shortens by 0.77 ps/mV at typical (1.21 at ss_1p14v_125c, 0.49 at ff_1p26v_m40c), about half of it in ``cml_to_cmos`` and half in ``tspc_div16``. At ss_1p14v_m40c, 60 mV under that corner's supply and so outside the supply range, ``cml_to_cmos`` lost edges and the divider stopped, and the deck prints no chain figure there.
 
+Pushing by bias line (open)
+   Each block on a supply of its own (``make supply-shares`` at tt_1p20v_25c on ff7ad36, the datasheet's supply sensitivity by block) puts -28.0 of the oscillator's -21.8 MHz/V in ``vbp``, which follows a 30 mV supply step by 25.27 mV, so the pair's source-gate voltage grows by 4.73 mV and its current with it. ``vvar`` follows by 0.575 V/V through its reference divider and gives -7.9 MHz/V. The pair on a ``vbp`` that followed the supply exactly would give +4.7 MHz/V, and the coarse switches' bias +8.2. Not fixed. Both shares sit inside ``bias_rppd``: a replica current that does not grow with the supply (its NMOS sink and the core mirror cascoded, so that ``vbp`` follows one to one) and a ``vvar`` reference taken from the rppd-referenced current rather than from a divider of the supply.
+
 postdiv
 -------
 
@@ -158,6 +161,9 @@ tspc_div16
 
 No operating point at slow and cold
    At ss devices, 1.14 V and -40 C the block benches of ``tspc_div16`` and ``cml_to_cmos`` found no operating point, by gmin or source stepping. The dynamic nodes of the TSPC stages have no DC path at that leakage. Both benches set ``rshunt=1e12``, with which the divider realigns in 359 ps and runs to 4 GHz there.
+
+Feedback edge on the supply (open)
+   With one block's supply raised by 30 mV at a time (``make supply-shares`` at tt_1p20v_25c on ff7ad36), the feedback edge's delay from the tank moves -0.342 ps/mV in ``cml_to_cmos``, -0.305 in ``tspc_div16`` and -0.066 in ``cml_div2``, -0.716 ps/mV with every supply raised, and the feedback buffer and the bias's tails move it by less than 0.01 ps/mV. The reference path's ``ref_buffer`` moves -0.139 ps/mV, so the edge against the reference moves -0.577 ps/mV, against the 0.1 ps/mV that the plan sets. Not fixed. The CMOS stages carry nine tenths of it, so the confined fix is the plan's: retime ``fb`` by a CML clock of the divider, or run ``cml_to_cmos`` and ``tspc_div16`` from a quiet supply. Matching the reference path's delay to theirs would cancel only at one corner.
 
 loop_filter
 -----------
@@ -296,6 +302,15 @@ Acquisition check at ss with the matched reference
 
 Logic bench under a planted fault
    The logic bench exited with status 1 whenever a case failed. Under the planted watchdog fault (Gray count sampled on the rising ``fb`` edge) it printed ``ref_loss_flag_periods = 4.001`` but exited 1, so signoff took the run as giving no value, and the fault's row ``ref_loss_flag`` never went from pass to fail. A figure that misses its limit is the row's verdict; the bench now fails only when it cannot give a figure (a run that would not compile or start, a missing figure). A run by hand of the bench's loss cases alone (``--only stop_ gap_``, 45 of its runs) with the fault on a copy gave 4.001 periods for both loss figures and 35 failed cases, with exit status 0; the whole bench under the fault ran in the faults stage of the CI runs of 91e3797 and f924d6a, which caught it.
+
+Supply step in the tracking gear on transistors
+   In the loop deck on the extracted core at tt_1p20v_25c, locked in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run (124.892 MHz), a 30 mV step of every block's supply with a 1 ns edge moved the feedback edge by -14.6 ps at the first edge after it: the chain's -0.72 ps/mV less the reference path's -0.14, and a few picoseconds of the oscillator's drop before that edge. The oscillator then ran 1.3 MHz below its old frequency in the cycles that ``prop`` held low. With the integral at 1/16 of a code a cycle the edge drifted late by 0.9 to 1.9 ps a cycle, 29 of the 32 decisions after the step were late in a row, fine went from 64 to 62, and the edge stood 36.6 ps late and still rising 32 cycles after the step (``benches/supply_step.py`` on 7e2c0f2, 62 CPU minutes). Replayed through that commit's lock detector, the run's decisions drop lock in 10 of its 64 window phases within the run, the first 23 cycles after the step. Fixed by the tracking gear that follows a step (loop_filter, tracking gear behind a supply step): with the filter of 15bee1f the same step up moved the edge by at most +24.6 ps, 18 cycles after the step, fine ran from 64 to 51 and back to 58, and the edge was back within 10 ps from cycle 26, and a step down moved it by at most -25.3 ps and it was back from cycle 27, with no window phase dropping lock in either run (``make supply-step`` and ``STEP_MV=-30`` on 15bee1f, 53 and 49 CPU minutes).
+
+Pushing in a step against the static shares (open)
+   With every supply raised by 30 mV the supply-share deck's static runs give -21.8 MHz/V (``make supply-shares`` on ff7ad36, ``prop`` high), but in the step run on 7e2c0f2 the tank frequency of the cycles with ``prop`` low went from 3997.10 to 3995.80 MHz about ten cycles after the step and stayed there to the end, -43 MHz/V, and the first cycles with ``prop`` high after the step read 2.5 MHz below those before it. The step's pushing over its first 250 ns is thus about twice the static figure, and the model's supply input (-14.4 MHz/V at typical from the fit's static runs) is three times short of it. ``bias_rppd`` holds ``vbp`` and ``vvar``'s reference on ``cap_cmim`` to vdd and to ground behind long rppd, so its lines take the step at first by those capacitors and settle later. Not settled: the shares of a step by block need the supply-share deck with the step inside the run and the frequency read over the following hundreds of nanoseconds.
+
+Stop time on the time-step grid
+   The supply-share deck stopped at its last point with a time step too small on the branch of the series source on ``vb``, because its stop time of 20 ns, printed with four digits, fell on the 5 ps grid of the step limit. The stop is now 20.0013 ns and printed in full.
 
 hohlok_logic, routed
 --------------------

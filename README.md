@@ -117,6 +117,25 @@ The select flops launch on the rising edge of a full-swing `clk4`, made from `c4
 
 CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9 minutes (2813 s): the tests 121 s, the drawing and extraction 8 s, `signoff/dco_core.toml` 28 s, and `signoff/hohlok.toml` 2654 s, its spec stage 2502 s and its faults stage 151 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 8 to 27 minutes and the loop bench's from 9 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 28 to 42 minutes. Held to two cores (`taskset -c 0,1`) the whole run does not come within the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The clean-clone run of 08ce8c3 took 127.5 minutes held to two cores; the cuts of 8a8da5e and e5be77c keep every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, the banks bench runs its step points only where it shows them and reads a sample without them over a shorter window. The model and loop benches of e5be77c shared each corner's fit, and that was taken out again, since benches share no results. The clean-clone run of e5be77c held to two cores, alone on this machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes, the loop bench still running at ss and ff, and seven benches and the faults stage not started (about 140 minutes in all, estimated). The loop bench's transistor runs take 37 CPU minutes a corner on two cores (the open-loop run 7.7, each ten-cycle run 14.5 to 14.8 at typical), and the banks bench took 25.3 minutes.
 
+### Supply step while locked
+
+`make supply-step` (`benches/supply_step.py`) runs the loop deck of the ten-cycle runs on the extracted core: an open-loop run at coarse 18 and fine 64 (3.996047 GHz at typical), then the tracking gear on a reference matched to it (124.892 MHz) from the balance point, 8 cycles in lock, a step of 30 mV on the supply of every block with a 1 ns edge, and 32 cycles after it. Each cycle's edge offset, decision, fine code, `prop` level, feedback count, supply and tank frequency go to an edge log, from which the figures are measured. The lock flag comes from the log's decisions and counts replayed through the run's own copy of the lock detector's RTL, after a history of lock, at each of the 64 phases of its windows against the step (for the run on 7e2c0f2, which predates that copy, its commit's detector through `--log`). The runs at tt_1p20v_25c:
+
+| Figure | run on 7e2c0f2, +30 mV | run on 15bee1f, +30 mV | run on 15bee1f, -30 mV |
+|---|---|---|---|
+| lock point before the step (fb minus ref) | -1.05 ps | -1.05 ps | -1.05 ps |
+| jump at the first edge after the step | -14.64 ps | -14.64 ps | +18.16 ps |
+| worst excursion from the lock point | +36.61 ps at cycle 32 | +24.59 ps at cycle 18 | -25.32 ps at cycle 19 |
+| back within 10 ps to the end | not within the 32 cycles | from cycle 26 | from cycle 27 |
+| mean offset of the last 4 cycles, from the lock point | +35.95 ps | -7.71 ps | +5.83 ps |
+| decisions after the step, early and late, longest run | 3 and 29, 29 | 8 and 24, 24 | 25 and 7, 25 |
+| fine code before the step, range after it, last | 64, 62 to 64, 62 | 64, 51 to 64, 58 | 64, 64 to 78, 70 |
+| feedback count errors | 0 | 0 | 0 |
+| lock flag: window phases that drop it within the run, first drop | 10 of 64, cycle 23 | 0 of 64, held | 0 of 64, held |
+| CPU, open-loop run and step run | 61.9 minutes (21.9 and 40.0) | 53.2 minutes (7.1 and 46.1) | 49.4 minutes (7.1 and 42.3) |
+
+The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions, so fine ran from 64 to 51 (up) and to 78 (down) and took back part of it at the reversal, and the edge was back within 10 ps 26 and 27 cycles after the step, with no window phase dropping lock. The edge's jump is the feedback chain's -0.72 ps/mV less the reference path's -0.14 (see the datasheet's supply sensitivity by block), and the drift after it is the oscillator's pushing in the step, about -43 MHz/V in the first 250 ns against -21.8 MHz/V static (the design failures, pushing in a step against the static shares). Replayed through the lock detector of 15bee1f, which holds lock within twice its limits once locked, the decisions of the 7e2c0f2 run also hold lock in every phase within its 32 cycles. The filter of 5e8e064, merged after these runs, gave the same outputs as that of 15bee1f on 200 random decision sequences of 400 cycles in both gears (an Icarus comparison by hand). The open-loop runs of the first run took 21.9 CPU minutes for three codes, since the loop bench's guess of coarse 29 lies 109 MHz low on the extracted core, and the bench now starts at coarse 18 at typical.
+
 ## Drawn DCO core
 
 `dco_core` is drawn by `layout/dco_core.py` (klayout.db with the kit's PCells and standard cells; `make layout` writes `build/gds/dco_core.gds`, never committed, and prints each tank load's distance from the coil ports): 207.46 x 147.40 um (30,580 um2), mirrored about its axis with `tank_p` above and `tank_n` below (`doc/layout.png`, made by `scripts/layout_png.py`). The tank nodes run from the coil ports as a coplanar pair of TopMetal2 conductors, 28 um wide and 6 um apart, 144 um long. The cross-quad pair and the limiters lie on the axis next to the ports, with the fine bank and the fixed capacitors under the conductors and the coupling capacitors beyond them. The coarse bank follows, each unit under the conductor with its switch below it on the axis and its divider beyond it. The coil ports `tank_p`, `tank_n` and `cs` are TopMetal2 pins at the left edge, and the coils stay outside the cell.
@@ -162,7 +181,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (46.9 minutes on 8 cores in the clean-clone run of 9a3bbf7) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
-Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the typical parameters of the logic bench and of the bring-up code's simulation, by the fit on the extracted core; the file records a hash of every source that the fit reads, and the logic bench fails when they have changed since), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
+Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the typical parameters of the logic bench and of the bring-up code's simulation, by the fit on the extracted core; the file records a hash of every source that the fit reads, and the logic bench fails when they have changed since), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block), `make supply-step` (a 30 mV supply step while locked on transistors at `CORNER`, `STEP_MV=-30` for a step down, about an hour of CPU), `make supply-shares` (each block's share of the supply sensitivity, 16 short runs) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
 
 ## Registers
 
@@ -242,7 +261,7 @@ Verilator runs the model from a copy in `build/sw/model/` patched in two places,
 | `spice/` | one subcircuit a block, and the upper levels `dco_osc` and `hohlok_analog` |
 | `rtl/` | the logic, `hohlok_logic` and its blocks, and the loop filter's co-simulation wrapper |
 | `model/` | the real-number models, their fit (`fit.py`), runs (`run.py`), the jitter budget (`jitter_budget.py`) and the logic bench's typical parameters (`params/`, generated) |
-| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `chain.sp`, `pushing.sp`), the transistor loop (`loop.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
+| `benches/` | the signoff benches (`banks.py`, `model.py`, `logic.py`, `retime.sp`, `postdiv.sp`, `chain.sp`, `pushing.sp`), the transistor loop (`loop.py`), the supply step while locked (`supply_step.py`, with `supply_lock_tb.sv`) and the supply shares by block (`supply_blocks.py`), power by block (`power_blocks.py`), the crossings (`crossings.py`, `crossings.toml`), the measurement code `measure.py`, and `blocks/` with each block's own bench |
 | `tests/` | tests of the measurement code, fit, model and budget, the logic's unit benches (`rtl/`), inputs written here (`cases/`), files from elsewhere (`fixtures/`, none yet) and deliberate test bugs (`faults/`) |
 | `signoff/` | the locked limits, the configurations of the IP and of the drawn core, and the list of open items |
 | `doc/` | datasheet, design review, design failures and plots |
