@@ -150,11 +150,14 @@ def held_state(vdd):
 
 def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, stop, name,
          gear="acquisition", probes=(), preload=None, analog_top=None, saves=(),
-         period=PERIOD):
+         period=PERIOD, drive=None):
     """The loop deck; before the first reference edge both runs are the same circuit.
 
     analog_top names a file that replaces spice/hohlok_analog.sp, and saves adds vectors
-    to the waveform file after the probes. period is the reference's.
+    to the waveform file after the probes. period is the reference's. drive, where given,
+    is a list of source lines that drive fine0 to fine6 in place of the cosimulated logic
+    (model/fit.py), and each static control they drive (coarse0, hold, ...) loses its tie
+    cell; preset, start_at, gear and preload then change nothing.
     """
     tie = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
     saved = " ".join(SAVED + [f"v({p})" for p in probes] + list(saves))
@@ -210,6 +213,7 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
               "",
               "* loop filter in the logic, through bridges",
               f"vrst rst_a 0 pwl(0 0 4n 0 4.1n {vdd})"]
+    logic = len(lines) - 2
     windows = [at for at in (preload, start_at) if at is not None]
     pulse = "0"
     if windows:
@@ -244,6 +248,13 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
     lines += [
         "aout [d6 d5 d4 d3 d2 d1 d0] [fine6 fine5 fine4 fine3 fine2 fine1 fine0] dac",
         f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40e-12 t_fall=40e-12",
+    ]
+    if drive is not None:
+        driven = {line.split()[1] for line in drive if line.strip() and line[0] not in "*+"}
+        lines = [line for line in lines[:logic]
+                 if not (line.startswith("xt") and line.split()[1] in driven)]
+        lines += ["* codes and controls from sources in place of the logic and the ties", *drive]
+    lines += [
         "",
         "* start kick, 120 fC across the tank",
         "* An .ic on the tank nodes stopped runs at start-up with a time step too small.",

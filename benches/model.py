@@ -85,6 +85,7 @@ def fitted(run_dir, header, netlist, vdd, corner, given=None):
     model_run.read_params(run_dir / "params.txt")
     detail = getattr(fit.fit, "detail", {})
     if "cpu" in detail:
+        fit.print_dco(detail["points"], detail["cpu_by_run"]["dco"])
         print(f"fit_cpu_s = {detail['cpu']:.1f}")
     return params
 
@@ -98,9 +99,10 @@ def fit_in_parts(pool, run_dir, header, netlist, vdd, corner):
     start = time.time()
     run_dir, header, netlist = fit.prepared(run_dir, header, netlist)
     try:
-        early, points, dco_cpu = fit.fit_dco(run_dir, header, netlist, vdd)
+        early, points, dco_cpu = fit.fit_dco(run_dir, header, netlist, vdd, corner)
     except fit.FitError as error:
         raise BenchError(f"fit: {error}") from None
+    fit.print_dco(points, dco_cpu)
     rest_job = pool.submit(fit.fit_rest, run_dir, header, netlist, vdd)
     joined = {}
 
@@ -218,12 +220,14 @@ def compare_settling(model, transistor, balance, share=HALF_STEP):
             "moved_transistor": measured[-1] - measured[0]}
 
 
-def calibrate_f0(params, coarse, fine, prop, f_measured):
-    """Parameters whose model frequency at (coarse, fine, prop) is f_measured (Hz)."""
-    if not (np.isfinite(f_measured) and f_measured > 0):
-        raise BenchError(f"measured open-loop frequency {f_measured}")
-    f_model = model_run.frequency(params, coarse, fine, prop)
-    return dict(params, dco_f0_hz=params["dco_f0_hz"] * f_measured / f_model)
+def reference_scaled(params, period):
+    """Parameters whose oscillator runs against the model's 8 ns reference as the fitted one
+    runs against a reference of the given period: its frequency times the periods' ratio.
+    The model's reference is fixed, so this is the model on the transistor run's reference,
+    a change of time scale, not a frequency taken from the transistors."""
+    if not (np.isfinite(period) and period > 0):
+        raise BenchError(f"reference period {period}")
+    return dict(params, dco_f0_hz=params["dco_f0_hz"] * period / model_run.PERIOD)
 
 
 def loop_bench(args):
@@ -280,14 +284,14 @@ def loop_bench(args):
               f"ten transistor cycles {'passed' if passed else 'failed'} their checks")
 
     # The compared model run starts from the transistor run's codes, prop state and first
-    # offset, with its frequency at those codes set to the open-loop frequency measured on
-    # transistors: the fit measures the DCO with stand-in loads, and at the preset codes its
-    # frequency was 2.9 MHz low at ss and 5.2 MHz high at ff against the loop deck (CI run of
-    # 5a0b23d, when the fit also had an ideal bias), which drifts the phase by up to 10 ps a
-    # cycle and is a static error, not the loop's dynamics. The transistor runs take a
-    # reference matched to that frequency, and the model keeps its 8 ns, so the measured
-    # frequency is scaled by the two periods' ratio: both loops then start with the same
-    # frequency error against their reference.
+    # offset, on the transistor run's reference: that is matched to the open-loop frequency
+    # on transistors, and the model keeps its 8 ns, so the model's frequency is scaled by the
+    # two periods' ratio (reference_scaled), and both loops start with the same frequency
+    # error if the model's frequency at those codes is the transistors'. It is, since the
+    # fit reads the oscillator on this deck (model/fit.py): the open-loop error printed is
+    # the model's frequency at the codes against the open-loop run. Until the CI run of
+    # 76b98f1 the fit read it on the banks bench's deck, 2 to 5 MHz off, and the compared
+    # model run took the open-loop frequency measured on transistors instead.
     values = model_run.read_params(path)
     for gear, result in results.items():
         if result["offsets"] is None:
@@ -296,11 +300,10 @@ def loop_bench(args):
         preset = result["preset"]
         prefix = "" if gear == "acquisition" else "tracking_"
         prop = int(bool(preset["prop_high"]))
-        calibrated = calibrate_f0(values, preset["coarse"], preset["fine"], prop,
-                                  preset["f_dco"] * preset["period"] / model_run.PERIOD)
-        print(f"{prefix}model_f0_correction_mhz = "
-              f"{(calibrated['dco_f0_hz'] - values['dco_f0_hz']) / 1e6:.3f}")
-        simulated = model_run.settle(run_dir / f"against_{gear}", calibrated, gear,
+        error = model_run.frequency(values, preset["coarse"], preset["fine"], prop) - preset["f_dco"]
+        print(f"{prefix}model_open_loop_error_mhz = {error / 1e6:.3f}")
+        scaled = reference_scaled(values, preset["period"])
+        simulated = model_run.settle(run_dir / f"against_{gear}", scaled, gear,
                                      float(measured[0]), measured.size, coarse=preset["coarse"],
                                      preset=preset["fine"], prop_start=prop)
         try:

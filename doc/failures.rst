@@ -189,6 +189,9 @@ Loop model hung
 Detector fit that never toggled
    In the detector fit the first compared decision could equal the latch's state at the operating point, so ``q`` never moved. An extra reference edge while ``fb`` still stands high now sets the decision first. The prescaler also hangs gated on the 2 GHz clock in every detector run, since counting in one run alone moved ``fb`` by about 9 ps.
 
+The DCO fit on the loop's deck
+   The fit read the oscillator on the banks bench's deck, with a CML pair standing in for each divider, the proportional varactor driven through 1 kohm from an ideal 0.9 V, and fine bits 0 to 5 split in binary weights from two points, so at the loop bench's preset codes the model sat 1.97, 2.16 and 1.77 MHz above the loop deck's open-loop run at tt, ss and ff (CI run of 76b98f1), and the settling comparison took the transistors' frequency instead (``model_f0_correction_mhz``). ``model/fit.py`` now reads it on the loop deck (``benches/loop.py`` ``deck()``, whose ``drive`` argument puts sources on the codes and on the divider's ``hold`` in place of the logic and the tie cells), with ``bias_rppd`` and ``bbpd_retime`` in place, the same options and the same 5 ps steps, so its trapezoidal shift is the loop's. One main run at the base codes (coarse 18, 10 and 27 at tt, ss and ff, fine 64) toggles each fine bit from the base and back, and sets prop low and high with two reference pulses 6 and 10 ns after a short hold of the feedback divider, which put fb low and then high; six runs of 2.55 ns in one deck flip one coarse bit each from the operating point and are read against the main run's first window. Frequencies come from cubic crossings of the tank: linear ones beat with the 5 ps grid by tens of kHz over a window. Three things on the way set the schedule. A coarse bit takes tens of ns to switch either way: on, its switch node discharges through the bias resistors before the switch conducts; off from a settled on state, the node swings below ground and the switch stays half on until it has charged to vdd (at tt from coarse 50 to 18 the oscillator came within 0.3 % of its step after 10 ns and drifted 6 MHz in the next 26 ns). Fine bits 0 to 2 hang on ``sg13g2_buf_1`` drivers from ``vvar`` and settle in about 2 ns at ss, where bits 3 to 6 take 1.1 ns. And every fine bit turned on pulls ``vvar`` down by 2 to 8 mV, which recovers over about 100 ns, while the oscillator moves by about 15 kHz a mV, so each window's ``vvar`` enters the fit (its pull fitted with the base's drift, 14.9, 14.4 and 17.2 kHz a mV at tt, ss and ff). The post-divider beyond its input stage (coupling, bias, replica, the 4 GHz amplifier and the first divide-by-2, with the gates of the dropped stages on their outputs), ``out_driver`` and the gated-off prescaler are their loads and their 8.4 mA of supply current: at tt the oscillator is then 45 kHz lower than with the whole blocks (0 to 28 ns at coarse 18, fine 64), and the deck runs twice as fast. At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors; the rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` and the open-loop run loads its codes once at 10 ns, and the post-divider's loads. The coarse steps are within 0.5 % of the old fit's, the fine bits 0 to 6 0.9 % larger to 4.6 % smaller at tt (bit 1 is 261 kHz a unit, the others 265 to 276), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 % (5.6, 6.2 and 4.1 % with the correction); the tracking gear's, from a 6 ps start, is 13.3, 40.5 and 27.8 % (8.6, 22.9 and 14.1 %), since there 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
+
 Smoke loop
 ----------
 
@@ -238,7 +241,7 @@ Preset miss in the tracking check
    At ss the preset came from the 250 kHz design step where the fine step near the preset is 236 kHz, and missed by 0.23 MHz. That drift added 0.46 ps a cycle to one decision's correction and took it from the other (1.44 and 0.45 ps), and the check on the worse side failed. The check now takes the mean of both decisions' corrections, which is the proportional path's own shift (0.94 ps), and still fails when either side moves away from the balance point.
 
 Settling agreement at ss and ff
-   In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model started from the transistor run's codes and first offset, but at those codes its frequency was 0.3 MHz high at tt, 2.9 MHz low at ss and 5.2 MHz high at ff against the transistor deck's open-loop run, a phase drift of up to 10 ps a cycle that swamps the acquisition gear's first cycles. The error is hardly in the bank shares: the fit's DCO deck (the banks bench's deck), run by hand at the first preset run's codes, was 0.2 MHz low, 2.9 MHz low and 4.5 MHz high against the loop deck at tt, ss and ff, and with ``vbp`` and ``vvar`` set to the values that ``bias_rppd`` gives at each corner the three offsets become a common 1.6 to 2.5 MHz, the rest being the stand-in loads of that deck. The fit's DCO points use an ideal 200 uA replica and a 0.9 V ``vvar``, and the loop deck the real bias. Fixed in the comparison: the compared model run takes the open-loop frequency measured on transistors at its codes (``model_f0_correction_mhz``) and the transistor run's starting ``prop`` state. On the CI run's own ten-cycle data the mismatch became 0.9, 8.6 and 4.6 % at tt, ss and ff, and a run of the bench at ss after the change gave 8.6 %. The fit's DCO points still use the ideal bias, so the model's own band sits 2 to 5 MHz off the loop deck's; the band search and lock time figures are the model's, in its own band.
+   In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model started from the transistor run's codes and first offset, but at those codes its frequency was 0.3 MHz high at tt, 2.9 MHz low at ss and 5.2 MHz high at ff against the transistor deck's open-loop run, a phase drift of up to 10 ps a cycle that swamps the acquisition gear's first cycles. The error is hardly in the bank shares: the fit's DCO deck (the banks bench's deck), run by hand at the first preset run's codes, was 0.2 MHz low, 2.9 MHz low and 4.5 MHz high against the loop deck at tt, ss and ff, and with ``vbp`` and ``vvar`` set to the values that ``bias_rppd`` gives at each corner the three offsets become a common 1.6 to 2.5 MHz, the rest being the stand-in loads of that deck. The fit's DCO points use an ideal 200 uA replica and a 0.9 V ``vvar``, and the loop deck the real bias. Fixed in the comparison: the compared model run takes the open-loop frequency measured on transistors at its codes (``model_f0_correction_mhz``) and the transistor run's starting ``prop`` state. On the CI run's own ten-cycle data the mismatch became 0.9, 8.6 and 4.6 % at tt, ss and ff, and a run of the bench at ss after the change gave 8.6 %. Closed: the fit now reads the oscillator on the loop deck itself, and the compared model run takes no frequency from the transistors (Model, the DCO fit on the loop's deck).
 
 CI time of the two-run form
    Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.

@@ -1,6 +1,13 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model, fitted from block transients at one corner.
 
+The oscillator is read on the loop's own deck (benches/loop.py deck(), with bias_rppd and
+bbpd_retime in place and the codes, the divider's hold and the reference from sources): one
+main run toggles every fine bit and prop from the base codes, six short runs flip one coarse
+bit each (dco_run). There the post-divider beyond its input stage, out_driver and the
+gated-off prescaler, which load neither the tank nor the bias, are their loads (reduced_top):
+at tt_1p20v_25c that leaves the oscillator 45 kHz lower than the whole blocks do.
+
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set, or by
 hand with --corner (and --out), which builds its own header and netlist as the loop bench does.
 Writes params.txt into the run folder and prints every parameter as a figure.
@@ -11,7 +18,6 @@ import concurrent.futures
 import math
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -22,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import banks  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 
@@ -32,8 +39,8 @@ NAMES = (["dco_f0_hz"]
             "div_delay_s", "div_realign_s", "cnt_delay_s", "ref_delay_s",
             "bbpd_offset_s", "bbpd_window_s", "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s"])
 
-CELLS = ["dco_core", "coil_tank", "tank_wiring", "coil_feed", "dco_buffer", "cml_div2", "cml_to_cmos",
-         "tspc_div16", "tspc_count16", "bbpd_saff", "bbpd_retime", "bias_rppd", "ref_buffer"]
+# the loop deck's cells, since the DCO is fitted on that deck
+CELLS = loop.CELLS
 
 MAX_STEP = 5e-12
 PERIOD = 8e-9
@@ -48,9 +55,57 @@ PRE_EDGE = 0.8e-9   # decision read this long after the reference edge
 # gated-off prescaler's clock pins (clk_load_gated_ff of its block bench, 6.24 fF at tt)
 PRESCALER_CLOCK_LOAD = 6.2e-15
 
-# frequency points: coarse 0, each coarse bit alone, the fine bank at coarse 32, prop
-DCO_POINTS = ([(0, 0, 0)] + [(2**k, 0, 0) for k in range(6)]
-              + [(32, 127, 0), (32, 64, 0), (32, 64, 1)])
+# DCO fit on the loop deck (dco_deck): base codes, coarse nearest 4.0 GHz at fine 64 on the
+# drawn core (the loop bench's preset runs in the CI run of 76b98f1), 18 at other corners
+FIT_COARSE = {"tt_1p20v_25c": 18, "ss_1p14v_125c": 10, "ff_1p26v_m40c": 27}
+FIT_COARSE_OTHER = 18
+FIT_FINE = 64
+PROP_UNITS = 4             # fine units of the proportional varactor
+# Every window starts at a code change, settles, then reads its cycles. The oscillator
+# settles in 1.1 ns after a fine bit turns on (its driver and vvar dip over about 1 ns),
+# 0.7 ns after one turns off, and 1.2 ns after prop's driver turns it off. Bits 0 to 2 hang
+# on sg13g2_buf_1 drivers from vvar and are slower: at ss_1p14v_125c bit 2's step came
+# within 2 % only 2 ns after it turned on and 1.8 ns after it turned off (about 0.4 ns a
+# time constant), bit 1's much the same, where bit 3 (sg13g2_buf_2) took 1.1 ns.
+START_WINDOW = (1.5e-9, 1.0e-9)    # after the kick, in the main run and each coarse run
+ON_SETTLE = 1.1e-9
+OFF_SETTLE = 0.7e-9
+SLOW_BITS = (0, 1, 2)
+SLOW_SETTLE = {True: 2.0e-9, False: 1.8e-9}   # turned on, turned off
+READ = 1.25e-9             # a toggled window's reading, a base window's READ_BASE
+READ_BASE = 1.0e-9
+PROP_SETTLE = 1.2e-9
+SHORTEST = 1.0e-9          # a base window cut short to meet the prop windows' fixed start
+# fine bits toggled big and small in turn, so that the dips of vvar that each turn-on leaves
+# are not a smooth staircase in time
+FINE_ORDER = [0, 6, 1, 5, 2, 4, 3]
+# Coarse bits are read from runs of their own, since a coarse bit switched either way takes
+# tens of ns: on, its switch node discharges through the bias resistors before the switch
+# conducts; off from a settled on state, the node swings below ground and the switch stays
+# half on until the node has charged to vdd (at tt from coarse 50 to 18 the oscillator
+# took 10 ns to come within 0.3 % of its step, and drifted 6 MHz in the 26 ns after).
+# hold pulse of the feedback divider: fb falls on the 8th and rises on the 16th clock edge
+# after the release, so a reference edge 6 ns after it finds fb low and one 10 ns after it
+# finds fb high, 2 ns from either edge. Each reference edge is 0.5 ns wide, its rise and
+# fall in a settle time, since each moved the oscillator by about 0.2 MHz for 0.5 ns.
+HOLD = 0.6e-9
+HOLD_MARGIN = 0.3e-9
+HOLD_START = 0.6e-9        # in the start-up window, the hold from 0.6 to 1.2 ns
+RELEASE_TO_LOW = 6e-9
+REF_SPACING = 4e-9
+REF_WIDTH = 0.5e-9
+MIN_CYCLES = 3
+STEP_RATIO = (1.5, 2.7)    # each bit's share over the next lower bit's, binary weights drawn
+# instances of postdiv with a pin on its clock input, kept in the fit's deck
+POSTDIV_INPUT = ["xcin1", "xcin2", "xrb1", "xrb2", "xcb", "xrg1", "xrg2", "cw1", "cw2", "xrep",
+                 "xa1", "xd1a", "xd1b", "cw3", "cw4", "cw7", "cw8"]
+# gates that the dropped stages hang on the kept stages' outputs, at 1.55 fF/um (sg13_lv_nmos
+# at 0.13 um, 4 GHz): k from xa2, xr1d and xr1e (17 um), c2 from xd2a, xd2b, xr2d and xma
+# (11 um), c2q from xr1c and xr2c (4 um)
+POSTDIV_LOADS = {"k_p": 26e-15, "k_n": 26e-15, "c2_p": 17e-15, "c2_n": 17e-15,
+                 "c2q_p": 6e-15, "c2q_n": 6e-15}
+# supply current of what is dropped: the rest of postdiv and out_driver, 8.4 mA at tt
+DROPPED_CURRENT = 8.4e-3
 CHAIN_STOP = 18e-9
 CHAIN_SETTLED = 9e-9        # oscillator and dividers settled
 KICK = "0 2m 20p 20p 20p 40p 1"  # the loop deck's start kick
@@ -62,48 +117,213 @@ class FitError(RuntimeError):
     pass
 
 
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # arithmetic
 
-def shares_from_frequencies(points):
-    """Capacitance shares of every bit from the measured frequency points.
+def bits_of(state):
+    """The bits of a (coarse, fine, prop) state by name, each 0 or 1."""
+    coarse, fine, prop = state
+    found = {f"coarse_{k}": coarse >> k & 1 for k in range(6)}
+    found.update({f"fine_{k}": fine >> k & 1 for k in range(7)})
+    found["prop"] = int(bool(prop))
+    return found
 
-    points maps (coarse, fine, prop) to frequency and must hold DCO_POINTS.  A share is the
-    bit's capacitance over the tank's at coarse 0, fine 0, so with capacitance as 1/f^2 the
-    share of a bit measured alone on a base is (f0/f_bit)^2 - (f0/f_base)^2.
+
+def units_on(state):
+    """Fine units driven from vvar in a state, the proportional varactor's included."""
+    return state[1] + PROP_UNITS * int(bool(state[2]))
+
+
+def tank_crossings(t, v):
+    """Rising zero crossings of v, each from the cubic through the four samples around it.
+
+    A linear interpolation at 50 steps a cycle leaves an error of about 10 fs that beats with
+    the time grid; over a 1.5 ns window that is tens of kHz, against about 3 kHz for the cubic.
     """
-    missing = [p for p in DCO_POINTS if p not in points]
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    k = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    k = k[(k >= 1) & (k + 2 < v.size)]
+    if k.size == 0:
+        return np.array([])
+    index = k[:, None] + np.arange(-1, 3)[None, :]
+    tt, vv = t[index], v[index]
+    monotonic = np.all(np.diff(vv, axis=1) > 0, axis=1)
+    # inverse Lagrange interpolation of t at v = 0
+    found = np.zeros(k.size)
+    for i in range(4):
+        weight = np.ones(k.size)
+        for j in range(4):
+            if j != i:
+                weight *= (0.0 - vv[:, j]) / np.where(monotonic, vv[:, i] - vv[:, j], 1.0)
+        found += weight * tt[:, i]
+    linear = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return np.where(monotonic, found, linear)
+
+
+def window_frequency(crossings, begin, stop, least=MIN_CYCLES):
+    """Frequency over the crossings from begin to stop: the slope of their times by count."""
+    crossings = np.asarray(crossings, dtype=float)
+    inside = crossings[(crossings >= begin) & (crossings <= stop)]
+    if inside.size < least + 1 or not np.all(np.isfinite(inside)):
+        raise FitError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns holds "
+                       f"{max(inside.size - 1, 0)} tank cycles, {least} needed")
+    periods = np.diff(inside)
+    middle = float(np.median(periods))
+    if not middle > 0 or np.any(np.abs(periods / middle - 1) > 0.1):
+        raise FitError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns: tank cycles from "
+                       f"{periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, "
+                       "a cycle missing or garbled")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1.0 / slope
+
+
+def lagrange(x, xs, ys):
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        total += weight * yi
+    return total
+
+
+def base_curve(times, values):
+    """The base's u at any time: the cubic through the four base windows nearest to it,
+    straight beyond the first and last windows."""
+    order = np.argsort(times)
+    times, values = np.asarray(times, float)[order], np.asarray(values, float)[order]
+    if times.size < 4 or np.any(np.diff(times) <= 0):
+        raise FitError(f"{times.size} base windows at distinct times, at least 4 needed")
+
+    def at(x):
+        if x <= times[0] or x >= times[-1]:
+            i = 0 if x <= times[0] else times.size - 2
+            return values[i] + (values[i + 1] - values[i]) * (x - times[i]) / (times[i + 1] - times[i])
+        nearest = np.sort(np.argsort(np.abs(times - x))[:4])
+        return lagrange(x, times[nearest], values[nearest])
+    return at
+
+
+def dco_shares(windows, base, coarse=(), reference=None):
+    """Capacitance shares of every bit from the measured windows of the DCO fit.
+
+    windows, the main run's in time order, and coarse, one a coarse run, each hold the
+    state (coarse, fine, prop), the time (middle of its reading), u = 1/f^2 and the mean
+    vvar. In u every bit adds its capacitance as a constant, b = (2 pi)^2 L C. The main
+    run's windows at the base state give the base's drift; a fine bit or prop is read in a
+    window with that bit alone toggled from the base, against the base's drift there. A
+    coarse bit is read from its own run, the base with that bit flipped, against the main
+    run's first window over the same time after the start.
+    Turning a fine bit on dips vvar by 2 to 10 mV for tens of ns, and each driven unit's
+    capacitance follows vvar, so u carries g * units * (vvar - vvar at the first window);
+    g is fitted with a cubic drift over the base windows.
+    The base is read at reference (s; the last base window if None), the model's f0 is what
+    is left without the base's bits, and a share is b over f0's u. Gives (params, detail).
+    """
+    if not windows:
+        raise FitError("no measured window")
+    for w in list(windows) + list(coarse):
+        if not (np.isfinite(w["u"]) and w["u"] > 0 and np.isfinite(w["vvar"])):
+            raise FitError(f"window {w.get('label', w['state'])}: u {w['u']}, vvar {w['vvar']}")
+    base = tuple(base)
+    v_ref = windows[0]["vvar"]
+    base_windows = [w for w in windows if tuple(w["state"]) == base]
+    if len(base_windows) < 4:
+        raise FitError(f"{len(base_windows)} base windows, at least 4 needed")
+    times = np.array([w["time"] for w in base_windows])
+    x = (times - times.mean()) * 1e9
+    dv = np.array([units_on(base) * (w["vvar"] - v_ref) for w in base_windows])
+    u = np.array([w["u"] for w in base_windows])
+    g = 0.0
+    if len(base_windows) >= 6 and np.ptp(dv) > 0:
+        design = np.column_stack([np.ones_like(x), x, x**2, x**3, dv])
+        solution, *_ = np.linalg.lstsq(design, u, rcond=None)
+        g = float(solution[-1])
+    residual = u - g * dv
+    drift = np.polyval(np.polyfit(x, residual, min(3, len(base_windows) - 1)), x)
+    rms = float(np.sqrt(np.mean((residual - drift) ** 2)))
+
+    def corrected(w):
+        return w["u"] - g * units_on(w["state"]) * (w["vvar"] - v_ref)
+
+    at = base_curve(times, [corrected(w) for w in base_windows])
+    base_bits = bits_of(base)
+    found = {}
+
+    def record(name, value, how):
+        if name in found:
+            raise FitError(f"{name} measured twice ({found[name][1]} and {how})")
+        found[name] = (value, how)
+
+    for w in windows:
+        state = tuple(w["state"])
+        changed = [n for n, b in bits_of(state).items() if b != base_bits[n]]
+        if len(changed) == 1 and not changed[0].startswith("coarse"):
+            name = changed[0]
+            sign = 1 if bits_of(state)[name] else -1
+            record(name, sign * (corrected(w) - at(w["time"])), w.get("label", str(state)))
+    first = windows[0]
+    if tuple(first["state"]) != base:
+        raise FitError("the main run does not start at the base")
+    for w in coarse:
+        changed = [n for n, b in bits_of(tuple(w["state"])).items() if b != base_bits[n]]
+        if len(changed) != 1 or not changed[0].startswith("coarse"):
+            raise FitError(f"coarse run {w.get('label', w['state'])} is not the base with "
+                           "one coarse bit flipped")
+        if abs(w["begin"] - first["begin"]) > 1e-15 or abs(w["stop"] - first["stop"]) > 1e-15:
+            raise FitError(f"coarse run {w.get('label', w['state'])} is read over another "
+                           "time than the main run's first window")
+        name = changed[0]
+        sign = 1 if bits_of(tuple(w["state"]))[name] else -1
+        record(name, sign * (corrected(w) - corrected(first)), w.get("label", str(w["state"])))
+
+    names = [f"coarse_{k}" for k in range(6)] + [f"fine_{k}" for k in range(7)] + ["prop"]
+    missing = [n for n in names if n not in found]
     if missing:
-        raise FitError(f"frequency points missing: {missing}")
-    freq = {}
-    for key, value in points.items():
-        value = float(value)
-        if not (math.isfinite(value) and value > 0):
-            raise FitError(f"frequency point {key} is {value}")
-        freq[key] = value
-    f0 = freq[(0, 0, 0)]
+        raise FitError(f"no window measures {', '.join(missing)}")
+    b = {n: found[n][0] for n in names}
+    if reference is None:
+        reference = float(times.max())
+    u_base = at(reference)
+    a = u_base - sum(b[n] for n in names if base_bits[n])
+    if not a > 0:
+        raise FitError(f"u at coarse 0, fine 0 is {a:.4g}: the bits take more than the base")
+    shares = {n: b[n] / a for n in names}
+    for n in names:
+        if not shares[n] > 0:
+            raise FitError(f"{n}: share {shares[n]:.4g}, the bit does not add capacitance "
+                           "(a bank that counts backwards, or a bit that did not switch)")
+    for bank, count in (("coarse", 6), ("fine", 7)):
+        for k in range(1, count):
+            ratio = shares[f"{bank}_{k}"] / shares[f"{bank}_{k - 1}"]
+            if not STEP_RATIO[0] <= ratio <= STEP_RATIO[1]:
+                raise FitError(f"{bank} bit {k} is {ratio:.3f} times bit {k - 1}, the bits are "
+                               "out of order or one did not switch")
+    params = {"dco_f0_hz": 1.0 / math.sqrt(a), "dco_prop_share": shares["prop"]}
+    params.update({f"dco_coarse_share_{k}": shares[f"coarse_{k}"] for k in range(6)})
+    params.update({f"dco_fine_share_{k}": shares[f"fine_{k}"] for k in range(7)})
+    detail = {"base": base, "f_base": 1.0 / math.sqrt(u_base), "reference": reference,
+              "vvar_ref": v_ref, "vvar_g": g, "base_rms_u": rms, "u_base": u_base,
+              "how": {n: found[n][1] for n in names}}
+    return params, detail
 
-    def load(key):
-        return (f0 / freq[key]) ** 2 - 1.0
 
-    coarse = [load((2**k, 0, 0)) for k in range(6)]
-    base = load((32, 0, 0))
-    fine_all = load((32, 127, 0)) - base
-    fine_top = load((32, 64, 0)) - base
-    prop = load((32, 64, 1)) - load((32, 64, 0))
-    # bits 0 to 5 share what bit 6 leaves of the full bank, in binary weights
-    fine = [(fine_all - fine_top) * 2**k / 63 for k in range(6)] + [fine_top]
-    shares = {"dco_f0_hz": f0, "dco_prop_share": prop}
-    shares.update({f"dco_coarse_share_{k}": s for k, s in enumerate(coarse)})
-    shares.update({f"dco_fine_share_{k}": s for k, s in enumerate(fine)})
-    for name, value in shares.items():
-        if name != "dco_f0_hz" and not value > 0:
-            raise FitError(f"{name} = {value:.4g}: the bank counts backwards or did not switch")
-    return shares
+def bit_steps(params, state):
+    """Frequency step of each bit at a state: f with the bit off minus f with it on (Hz)."""
+    steps = {}
+    for name, on in bits_of(state).items():
+        coarse, fine, prop = state
+        if name.startswith("coarse"):
+            k = int(name.split("_")[1])
+            without, with_ = (coarse & ~(1 << k), fine, prop), (coarse | 1 << k, fine, prop)
+        elif name.startswith("fine"):
+            k = int(name.split("_")[1])
+            without, with_ = (coarse, fine & ~(1 << k), prop), (coarse, fine | 1 << k, prop)
+        else:
+            without, with_ = (coarse, fine, 0), (coarse, fine, 1)
+        steps[name] = model_frequency(params, *without) - model_frequency(params, *with_)
+    return steps
 
 
 def model_frequency(params, coarse, fine, prop):
@@ -502,14 +722,338 @@ def counter_delay(wave, half):
     return float(np.mean(delays))
 
 
-def dco_points(run_dir, header, netlist, vdd):
-    """Frequency, amplitude and stress of every DCO point, in the banks bench's deck."""
+def fine_windows(coarse, fine, order=FINE_ORDER):
+    """(label, state, settle) of the fine bits' windows, each bit toggled and back."""
+    base = (coarse, fine, 1)
+    found = []
+    def settle(k, on):
+        if k in SLOW_BITS:
+            return SLOW_SETTLE[on]
+        return ON_SETTLE if on else OFF_SETTLE
+
+    for k in order:
+        state = (coarse, fine ^ 1 << k, 1)
+        on = bool(state[1] >> k & 1)
+        found.append((f"fine bit {k} toggled", state, settle(k, on)))
+        found.append(("base", base, settle(k, not on)))
+    return found
+
+
+def dco_schedule(coarse, fine=FIT_FINE):
+    """Windows and events of the DCO fit's main transient, at the base codes (coarse, fine).
+
+    After the kick's start-up window each fine bit is toggled from the base and back
+    (FINE_ORDER), and once the proportional varactor goes low and back high. prop follows
+    the detector: the feedback divider is held for 0.6 ns in a settle time and released,
+    so that the reference's two pulses, 6 and 10 ns later, find fb low and then high; prop
+    follows each pulse's fall, and the prop windows start at the pulses' rises, which the
+    base window before them is cut or stretched to meet (the least change of them all).
+    Gives (windows, events); a window has its state, start (the code change), begin and
+    stop of its reading, and events the code changes, the hold pulse and the reference's
+    edges.
+    """
+    if not (0 <= coarse < 64 and 0 <= fine < 128):
+        raise FitError(f"base codes {coarse}, {fine} out of range")
+    base = (coarse, fine, 1)
+    plan = [("base", base, START_WINDOW[0], START_WINDOW[1])]
+    plan += [(label, state, settle, READ_BASE if state == base else READ)
+             for label, state, settle in fine_windows(coarse, fine)]
+
+    def laid(hold_at, prop_before):
+        """Windows with the hold in window hold_at's settle, the prop windows before
+        window prop_before, or None where that does not fit."""
+        windows, release, ref_first = [], None, None
+        for i, (label, state, settle, read) in enumerate(plan):
+            start = windows[-1]["stop"] if windows else 0.0
+            if i == prop_before:
+                if ref_first is None:
+                    return None
+                last = windows[-1]
+                if last["state"] != base or ref_first < last["begin"] + SHORTEST:
+                    return None
+                last["stop"] = ref_first
+                windows.append({"label": "prop low", "state": (coarse, fine, 0),
+                                "start": ref_first, "begin": ref_first + REF_WIDTH + PROP_SETTLE,
+                                "stop": ref_first + REF_SPACING})
+                windows.append({"label": "base", "state": base, "start": ref_first + REF_SPACING,
+                                "begin": ref_first + REF_SPACING + REF_WIDTH + ON_SETTLE,
+                                "stop": ref_first + REF_SPACING + REF_WIDTH + ON_SETTLE
+                                + READ_BASE})
+                start = windows[-1]["stop"]
+                if state == base:
+                    continue
+            if i == hold_at:
+                settle = max(settle, HOLD + HOLD_MARGIN + (HOLD_START if i == 0 else 0.0))
+                release = start + HOLD + (HOLD_START if i == 0 else 0.0)
+                ref_first = release + RELEASE_TO_LOW
+            windows.append({"label": label, "state": state, "start": start,
+                            "begin": start + settle, "stop": start + settle + read})
+        return windows, release, ref_first
+
+    best = None
+    for hold_at in range(len(plan)):
+        for prop_before in range(hold_at + 1, len(plan)):
+            found = laid(hold_at, prop_before)
+            if found is None:
+                continue
+            windows, release, ref_first = found
+            # least time added to the run, then the earliest
+            key = (round(windows[-1]["stop"] * 1e12), hold_at)
+            if best is None or key < best[0]:
+                best = (key, found)
+    if best is None:
+        raise FitError("no place for the divider's hold and the prop windows")
+    windows, release, ref_first = best[1]
+    for w in windows:
+        w["time"] = (w["begin"] + w["stop"]) / 2
+    edges = [ref_first, ref_first + REF_SPACING]
+    events = {"codes": [(w["start"], w["state"][0], w["state"][1]) for w in windows],
+              "hold": (release - HOLD, release), "ref_edges": edges,
+              "stop": windows[-1]["stop"] + 50e-12}
+    return windows, events
+
+
+def reference_pwl(edges, vdd, width=REF_WIDTH):
+    """The reference source as a pwl: a pulse of the given width at each edge, with the
+    loop deck's 125 ps ramps (benches/loop.py: EDGE / 0.8), or 0 without edges."""
+    if not edges:
+        return "0"
+    ramp = loop.EDGE / 0.8
+    points = ["0 0"]
+    for edge in edges:
+        for when, level in ((edge - ramp / 2, 0), (edge + ramp / 2, vdd),
+                            (edge + width - ramp / 2, vdd), (edge + width + ramp / 2, 0)):
+            points.append(f"{when:.6e} {level:g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def coarse_schedule(coarse, fine=FIT_FINE):
+    """One run for each coarse bit, the base with that bit flipped, each as long as the main
+    run's first window, read over the same time and with the same hold pulse where the main
+    run's lies in that time: (windows, events) for each."""
+    hold = dco_schedule(coarse, fine)[1]["hold"]
+    hold = hold if hold[1] < sum(START_WINDOW) else None
+    runs = []
+    for k in range(6):
+        state = (coarse ^ 1 << k, fine, 1)
+        window = {"label": f"coarse bit {k} {'off' if coarse >> k & 1 else 'on'}",
+                  "state": state, "start": 0.0, "begin": START_WINDOW[0],
+                  "stop": sum(START_WINDOW)}
+        window["time"] = (window["begin"] + window["stop"]) / 2
+        events = {"codes": [(0.0, state[0], state[1])], "hold": hold, "ref_edges": [],
+                  "stop": window["stop"] + 50e-12}
+        runs.append(([window], events))
+    return runs
+
+
+def pwl(changes, vdd, edge=40e-12):
+    """A source's value from (time, level 0 or 1) pairs, each change an edge of 40 ps (the
+    loop deck's bridges' edge): a pwl, or a dc level where nothing changes."""
+    points = [(0.0, changes[0][1])]
+    for when, level in changes[1:]:
+        if level != points[-1][1]:
+            points += [(when, points[-1][1]), (when + edge, level)]
+    if len(points) == 1:
+        return f"{points[0][1] * vdd:g}"
+    return "pwl(" + " ".join(f"{t:.6e} {level * vdd:g}" for t, level in points) + ")"
+
+
+def dco_drive(events, vdd):
+    """Source lines of the codes and the divider's hold, for the loop deck's drive."""
+    lines = []
+    for name, width, index in (("coarse", 6, 1), ("fine", 7, 2)):
+        for n in range(width):
+            changes = [(c[0], c[index] >> n & 1) for c in events["codes"]]
+            lines.append(f"v{name}{n} {name}{n} 0 {pwl(changes, vdd)}")
+    changes = [(0.0, 0)]
+    if events["hold"] is not None:
+        begin, end = events["hold"]
+        changes += [(begin, 1), (end, 0)]
+    lines.append(f"vhold hold 0 {pwl(changes, vdd)}")
+    return lines
+
+
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise FitError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def reduced_top(netlist, top=ROOT / "spice" / "hohlok_analog.sp"):
+    """hohlok_analog with the blocks that load neither the tank nor the bias as their loads.
+
+    The gated-off prescaler is its clock pins (6.2 fF, as in the detector's deck). Of the
+    post-divider the stages whose pins are on its clock input stay (coupling, bias, replica,
+    the 4 GHz amplifier and the first divide-by-2), with the gates that the dropped stages
+    put on their outputs; the rest and out_driver become their 8.4 mA supply current.
+    At tt_1p20v_25c the oscillator is then 45 kHz lower than with the whole blocks, over
+    0 to 28 ns at coarse 18, fine 64 (runs by hand; 0.86 MHz higher with the post-divider as
+    20 fF a side). Gives (text, nodes of the kept post-divider).
+    """
+    body = subcircuit(Path(netlist).read_text(), "postdiv").splitlines()
+    kept, nodes = [], set()
+    for line in body[1:-1]:
+        words = line.split()
+        if words and words[0].lower() in POSTDIV_INPUT:
+            kept.append(line)
+            nodes.update(w for w in words[1:] if "=" not in w)
+    found = {line.split()[0].lower() for line in kept}
+    if found != set(POSTDIV_INPUT):
+        raise FitError(f"postdiv lacks {sorted(set(POSTDIV_INPUT) - found)}")
+    lines = [body[0].replace("postdiv", "postdiv_input", 1), *kept,
+             "* gates of the dropped stages"]
+    lines += [f"cg{node} {node} vss {c:.3g}" for node, c in POSTDIV_LOADS.items()]
+    lines += [".ends postdiv_input", ""]
+    replaced = set()
+    for line in Path(top).read_text().splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name == "xpost":
+            lines.append(line.replace(" postdiv", " postdiv_input"))
+        elif name == "xout":
+            lines.append(f"idropped vdd vss {DROPPED_CURRENT:.4g}")
+        elif name == "xcount":
+            lines.append(f"cwcount clk2g vss {PRESCALER_CLOCK_LOAD:.3g}")
+        else:
+            lines.append(line)
+            continue
+        replaced.add(name)
+    if replaced != {"xpost", "xout", "xcount"}:
+        raise FitError(f"hohlok_analog lacks {sorted({'xpost', 'xout', 'xcount'} - replaced)}")
+    return "\n".join(lines) + "\n", nodes
+
+
+DCO_PROBES = ["xtop.tank_p", "xtop.tank_n", "xtop.prop", "xtop.vvar"]
+
+
+def dco_deck(header, netlist, vdd, events, top, postdiv_nodes):
+    """The loop deck (benches/loop.py) with the codes and hold from sources, the reference's
+    pulses for prop (its one source line as a pwl), and the analog top of reduced_top."""
+    edges = events["ref_edges"]
+    text = loop.deck(header, netlist, vdd, 0, 0, edges[0] if edges else 0.0, len(edges), None,
+                     events["stop"], "dco", probes=DCO_PROBES, analog_top=top,
+                     drive=dco_drive(events, vdd))
+    kept, sources = [], 0
+    for line in text.splitlines():
+        match = re.match(r"\.ic v\(xtop\.xpost\.([^)]*)\)", line)
+        if match and match.group(1) not in postdiv_nodes:
+            continue
+        if line.startswith("vref refsrc 0 "):
+            line = f"vref refsrc 0 {reference_pwl(edges, vdd)}"
+            sources += 1
+        kept.append(line)
+    if sources != 1:
+        raise FitError(f"{sources} reference sources in the loop deck, one expected")
+    return "\n".join(kept) + "\n"
+
+
+def coarse_deck(header, netlist, vdd, runs, top, postdiv_nodes):
+    """The coarse runs in one deck: the first run's deck, then for each run its coarse
+    sources altered and a transient of its own (each from its own operating point), each
+    written to dco<k>.txt. Saves the deck's setup, 2.5 s a run at tt."""
+    text = dco_deck(header, netlist, vdd, runs[0][1], top, postdiv_nodes)
+    lines = text.splitlines()
+    tran = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+    write = [i for i, line in enumerate(lines) if line.startswith("wrdata dco.txt ")]
+    if len(tran) != 1 or len(write) != 1 or write[0] < tran[0]:
+        raise FitError("the loop deck has no single transient and waveform file")
+    saved = lines[write[0]].split(None, 2)[2]
+    block = []
+    for k, (_, events) in enumerate(runs):
+        (_, coarse, fine), = events["codes"]
+        if fine != runs[0][1]["codes"][0][2] or events["stop"] != runs[0][1]["stop"]:
+            raise FitError("the coarse runs differ in more than their coarse code")
+        block += [f"alter vcoarse{n} dc = {(coarse >> n & 1) * vdd:g}" for n in range(6)]
+        block += [lines[tran[0]], f"wrdata dco{k}.txt {saved}"]
+    kept = [line for i, line in enumerate(lines) if i not in (tran[0], write[0])]
+    at = kept.index("set wr_singlescale")
+    return "\n".join(kept[:at + 1] + block + kept[at + 1:]) + "\n"
+
+
+def dco_windows(wave, vdd, windows):
+    """Frequency, u and vvar of every window, and prop's state checked against the plan."""
+    t = wave["t"]
+    crossings = tank_crossings(t, wave["tank_p"] - wave["tank_n"])
+    measured = []
+    for w in windows:
+        inside = (t >= w["begin"]) & (t <= w["stop"])
+        if not np.any(inside):
+            raise FitError(f"{w['label']}: no samples in its window")
+        rail = float(np.mean(wave["vvar"][inside]))
+        level = float(np.mean(wave["prop"][inside])) / rail
+        if not (level > 0.75 if w["state"][2] else level < 0.25):
+            raise FitError(f"{w['label']} at {w['begin'] * 1e9:.2f} ns: prop at {level:.2f} of "
+                           f"vvar, {'high' if w['state'][2] else 'low'} planned; the reference "
+                           "edges did not find fb where the divider's hold put it")
+        f = window_frequency(crossings, w["begin"], w["stop"])
+        measured.append(dict(w, f=f, u=1.0 / f**2, vvar=rail))
+    return measured
+
+
+def dco_base(corner):
+    return FIT_COARSE.get(corner, FIT_COARSE_OTHER), FIT_FINE
+
+
+def dco_run(run_dir, header, netlist, vdd, corner=None):
+    """The DCO fit's transients on the loop deck, the main run beside the six coarse runs:
+    (main run's windows, coarse runs' windows, base, CPU seconds)."""
     folder = Path(run_dir) / "dco"
     folder.mkdir(parents=True, exist_ok=True)
-    before = cpu_of_children()
-    points, _ = banks.simulate(folder, header, netlist, stdcells(header), vdd, DCO_POINTS,
-                               startup=False)
-    return points, cpu_of_children() - before
+    base = dco_base(corner)
+    top_text, nodes = reduced_top(netlist)
+    top = folder / "analog_top.sp"
+    top.write_text(top_text)
+
+    def one(name, windows, events):
+        where = folder / name
+        where.mkdir(exist_ok=True)
+        (where / ".spiceinit").write_text(ngrun.spiceinit())
+        text = dco_deck(header, netlist, vdd, events, top, nodes)
+        try:
+            wave, cpu = loop.simulate(where, text, "dco", ["tank_p", "tank_n", "prop", "vvar"])
+        except (RuntimeError, OSError, ValueError) as error:
+            raise FitError(f"DCO run {name}: {error}") from None
+        return dco_windows(wave, vdd, windows), cpu
+
+    def coarse_runs():
+        runs = coarse_schedule(*base)
+        where = folder / "coarse"
+        where.mkdir(exist_ok=True)
+        (where / ".spiceinit").write_text(ngrun.spiceinit())
+        path = where / "coarse.sp"
+        path.write_text(coarse_deck(header, netlist, vdd, runs, top, nodes))
+        columns = ["t", "ref_in", "ref", "fb", "isup"] + [f"fine{n}" for n in range(7)] + \
+            ["tank_p", "tank_n", "prop", "vvar"]
+        for k in range(len(runs)):
+            (where / f"dco{k}.txt").unlink(missing_ok=True)
+        try:
+            _, cpu = ngrun.run_timed(path, where, timeout=3600)
+        except RuntimeError as error:
+            raise FitError(f"DCO coarse runs: {error}") from None
+        found = []
+        for k, (windows, _) in enumerate(runs):
+            try:
+                data = np.loadtxt(where / f"dco{k}.txt", ndmin=2)
+            except (OSError, ValueError) as error:
+                raise FitError(f"DCO coarse run {k}: unreadable waveform file: {error}") from None
+            if data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+                raise FitError(f"DCO coarse run {k}: waveform file has {data.shape[1]} columns")
+            found += dco_windows({c: data[:, i] for i, c in enumerate(columns)}, vdd, windows)
+        return found, cpu
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        main_job = pool.submit(one, "main", *dco_schedule(*base))
+        coarse_job = pool.submit(coarse_runs)
+        main, main_cpu = main_job.result()
+        coarse, coarse_cpu = coarse_job.result()
+    np.savetxt(folder / "windows.txt",
+               [(w["begin"], w["stop"], *w["state"], w["f"], w["vvar"]) for w in main + coarse],
+               fmt="%.6e %.6e %d %d %d %.6f %.6f",
+               header="begin (s), stop (s), coarse, fine, prop, frequency (Hz), vvar (V); "
+                      "the main run, then the coarse runs")
+    return main, coarse, (base[0], base[1], 1), main_cpu + coarse_cpu
 
 
 def chain_deck(header, netlist, vdd):
@@ -633,14 +1177,41 @@ def workers():
     return max(1, min(4, len(os.sched_getaffinity(0))))
 
 
-def fit_dco(run_dir, header, netlist, vdd):
-    """The DCO's shares from its frequency points: (params, points, CPU seconds).
+def dco_figures(points):
+    """The DCO fit's figures by name: base codes and frequency, each bit's frequency step at
+    the base (coarse in MHz, fine and prop in kHz), vvar's pull and the base's scatter."""
+    base, f = points["base"], points["f_base"]
+    figures = {"dco_fit_coarse": base[0], "dco_fit_fine": base[1],
+               "dco_fit_base_ghz": f / 1e9}
+    for name, step in points["steps"].items():
+        unit, scale = ("mhz", 1e6) if name.startswith("coarse") else ("khz", 1e3)
+        figures[f"dco_{name}_step_{unit}"] = step / scale
+    # u's pull of vvar at the base's units, in Hz a mV: df = -f^3 / 2 du
+    figures["dco_vvar_pull_khz_per_mv"] = (-f**3 / 2 * points["vvar_g"] * units_on(base) * 1e-3
+                                           / 1e3)
+    figures["dco_base_scatter_khz"] = f**3 / 2 * points["base_rms_u"] / 1e3
+    return figures
 
-    It runs alone, since its CPU time is read from every child process reaped meanwhile.
+
+def print_dco(points, cpu=None):
+    for name, value in dco_figures(points).items():
+        print(f"{name} = {value:.6g}")
+    if cpu is not None:
+        print(f"dco_fit_cpu_s = {cpu:.1f}")
+
+
+def fit_dco(run_dir, header, netlist, vdd, corner=None):
+    """The DCO's shares from the loop's deck (dco_run): (params, points, CPU seconds).
+
+    points holds the measured windows, the base, each bit's step at the base and the
+    detail of dco_shares.
     """
-    points, cpu = dco_points(run_dir, header, netlist, vdd)
-    params = shares_from_frequencies({key: value[0] for key, value in points.items()})
-    return params, points, cpu
+    main, coarse, base, cpu = dco_run(run_dir, header, netlist, vdd, corner)
+    params, detail = dco_shares(main, base, coarse)
+    detail["windows"] = main + coarse
+    detail["steps"] = bit_steps(params, base)
+    detail["params"] = params
+    return params, detail, cpu
 
 
 def fit_rest(run_dir, header, netlist, vdd, log=print):
@@ -688,7 +1259,7 @@ def fit(run_dir, header, netlist, vdd, corner, log=print):
     """Fit every model parameter at one corner; writes run_dir/params.txt."""
     run_dir, header, netlist = prepared(run_dir, header, netlist)
     start = time.time()
-    params, points, dco_cpu = fit_dco(run_dir, header, netlist, vdd)
+    params, points, dco_cpu = fit_dco(run_dir, header, netlist, vdd, corner)
     rest = fit_rest(run_dir, header, netlist, vdd, log=log)
     return finish(run_dir, corner, params, points, dco_cpu, rest, start)
 
@@ -723,6 +1294,7 @@ def main():
     detail = fit.detail
     for name in NAMES:
         print(f"{name} = {params[name]:.6g}")
+    print_dco(detail["points"])
     print(f"bbpd_offset_ps = {params['bbpd_offset_s'] * 1e12:.2f}")
     print(f"bbpd_window_ps = {params['bbpd_window_s'] * 1e12:.3g}")
     print(f"bbpd_tau_ps = {params['bbpd_tau_s'] * 1e12:.2f}")

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("fit", ROOT / "model" / "fit.py")
 fit = importlib.util.module_from_spec(spec)
@@ -27,57 +31,271 @@ def known_params():
     return params
 
 
-def points_of(params):
-    return {p: fit.model_frequency(params, *p) for p in fit.DCO_POINTS}
+def schedule_windows(base_coarse=18):
+    windows, events = fit.dco_schedule(base_coarse)
+    return windows, events, (base_coarse, fit.FIT_FINE, 1)
 
 
-# shares from frequencies
+def u_of(params, state):
+    return 1.0 / fit.model_frequency(params, *state) ** 2
 
-def test_shares_recovered_from_model_frequencies():
+
+def drift(t):
+    # start-up drift and a coarse switch node's slow recovery, in u's units (about 1 MHz)
+    return 4e-25 * (1 - np.exp(-t / 15e-9)) - 2e-25 * t / 50e-9
+
+
+def measured_windows(params, base_coarse=18, g=0.0, dips=True):
+    """The schedule's windows with u from params, a smooth drift and vvar dipping at each
+    fine bit turned on and recovering, as in the loop deck; then the coarse runs' windows."""
+    windows, _, base = schedule_windows(base_coarse)
+    vvar, last, out = 0.8986, None, []
+    for w in windows:
+        if dips and last is not None and w["state"][1] & ~last[1]:
+            vvar -= 2e-3 + 1e-4 * (w["state"][1] & ~last[1])
+        last = w["state"]
+        vvar += (0.8986 - vvar) * 0.03 * (w["stop"] - w["start"]) / 1e-9
+        u = u_of(params, w["state"]) + drift(w["time"]) + g * fit.units_on(w["state"]) * (vvar - 0.8986)
+        out.append(dict(w, u=u, vvar=vvar, f=u ** -0.5))
+    coarse = []
+    for (w,), _ in fit.coarse_schedule(base_coarse):
+        u = u_of(params, w["state"]) + drift(w["time"])
+        coarse.append(dict(w, u=u, vvar=0.8986, f=u ** -0.5))
+    return out, base, coarse
+
+
+def test_shares_recovered_from_the_windows():
     params = known_params()
-    shares = fit.shares_from_frequencies(points_of(params))
-    assert shares["dco_f0_hz"] == pytest.approx(4.41e9, rel=1e-12)
+    windows, base, coarse = measured_windows(params, dips=False)
+    found, detail = fit.dco_shares(windows, base, coarse, windows[-5]["time"])
+    for name in [f"dco_coarse_share_{k}" for k in range(6)] + [f"dco_fine_share_{k}" for k in range(7)]:
+        assert found[name] == pytest.approx(params[name], rel=2e-3), name
+    assert found["dco_prop_share"] == pytest.approx(params["dco_prop_share"], rel=5e-3)
+    # the base is read on the base's own drift
+    assert detail["f_base"] == pytest.approx(
+        (u_of(params, base) + drift(windows[-5]["time"])) ** -0.5, rel=1e-7)
+
+
+def test_each_fine_bit_on_its_own():
+    # no binary split: bit 3 is 2.4 times bit 2, bit 1 exactly twice a larger bit 0
+    params = known_params()
+    params["dco_fine_share_3"] = 2.4 * params["dco_fine_share_2"]
+    params["dco_fine_share_0"] *= 1.1
+    params["dco_fine_share_1"] = 2.0 * params["dco_fine_share_0"]
+    found, _ = fit.dco_shares(*measured_windows(params, dips=False))
+    for k in range(7):
+        name = f"dco_fine_share_{k}"
+        assert found[name] == pytest.approx(params[name], rel=5e-3), name
+    assert found["dco_fine_share_1"] / found["dco_fine_share_0"] == pytest.approx(2.0, rel=5e-3)
+    assert found["dco_fine_share_3"] / found["dco_fine_share_2"] == pytest.approx(2.4, rel=5e-3)
+
+
+def test_vvar_dips_are_taken_out():
+    # each fine bit turned on dips vvar, and the units it drives follow it
+    params = known_params()
+    g = 2e-23 / 68      # about 13 kHz a mV at 4 GHz with 68 units on
+    found, detail = fit.dco_shares(*measured_windows(params, g=g))
+    assert detail["vvar_g"] == pytest.approx(g, rel=0.05)
+    for k in range(7):
+        name = f"dco_fine_share_{k}"
+        assert found[name] == pytest.approx(params[name], rel=1e-2), name
+
+
+def test_every_base_coarse_code():
+    params = known_params()
+    for coarse in (0, 10, 27, 63):
+        found, _ = fit.dco_shares(*measured_windows(params, coarse, dips=False))
+        assert found["dco_fine_share_6"] == pytest.approx(params["dco_fine_share_6"], rel=2e-3)
+        assert found["dco_coarse_share_5"] == pytest.approx(params["dco_coarse_share_5"], rel=2e-3)
+
+
+def test_swapped_bits_fail():
+    params = known_params()
+    params["dco_fine_share_2"], params["dco_fine_share_3"] = (params["dco_fine_share_3"],
+                                                              params["dco_fine_share_2"])
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.dco_shares(*measured_windows(params, dips=False))
+    params = known_params()
+    params["dco_coarse_share_4"], params["dco_coarse_share_5"] = (params["dco_coarse_share_5"],
+                                                                  params["dco_coarse_share_4"])
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.dco_shares(*measured_windows(params, dips=False))
+
+
+def test_a_bit_that_did_not_switch_fails():
+    params = known_params()
+    params["dco_fine_share_4"] = 0.0
+    with pytest.raises(fit.FitError):
+        fit.dco_shares(*measured_windows(params, dips=False))
+
+
+def test_missing_or_garbled_window_fails():
+    params = known_params()
+    windows, base, coarse = measured_windows(params, dips=False)
+    missing = [w for w in windows if w["label"] != "fine bit 4 toggled"]
+    with pytest.raises(fit.FitError, match="fine_4"):
+        fit.dco_shares(missing, base, coarse)
+    with pytest.raises(fit.FitError, match="coarse_3"):
+        fit.dco_shares(windows, base, coarse[:3] + coarse[4:])
+    garbled = [dict(w) for w in windows]
+    garbled[9]["u"] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.dco_shares(garbled, base, coarse)
+    twice = windows[:9] + [windows[7]] + windows[9:]
+    with pytest.raises(fit.FitError, match="twice"):
+        fit.dco_shares(twice, base, coarse)
+    late = [dict(c) for c in coarse]
+    late[2]["begin"] += 0.5e-9
+    with pytest.raises(fit.FitError, match="another time"):
+        fit.dco_shares(windows, base, late)
+
+
+# crossings and windows
+
+def test_cubic_crossings_of_a_sampled_sine():
+    t = np.arange(0, 4e-9, 5e-12)
+    v = np.sin(2 * np.pi * 4.0013e9 * t + 0.3)
+    found = fit.tank_crossings(t, v)
+    exact = (np.arange(1, 17) - 0.3 / (2 * np.pi)) / 4.0013e9
+    exact = exact[(exact > found[0] - 1e-12) & (exact < found[-1] + 1e-12)]
+    assert found.size == exact.size
+    cubic = np.max(np.abs(found - exact))
+    assert cubic < 0.1e-15
+    # a linear interpolation is off by ten times more
+    linear = measure.crossings(t, v, 0.0, "rise")
+    linear = linear[(linear > found[0] - 1e-12) & (linear < found[-1] + 1e-12)]
+    assert np.max(np.abs(linear - exact)) > 10 * cubic
+
+
+def test_window_frequency_on_synthetic_crossings():
+    t = np.arange(0, 6e-9, 5e-12)
+    v = np.sin(2 * np.pi * 3.9974e9 * t)
+    crossings = fit.tank_crossings(t, v)
+    assert fit.window_frequency(crossings, 1e-9, 2.5e-9) == pytest.approx(3.9974e9, rel=1e-8)
+
+
+def test_missing_or_garbled_crossings_fail():
+    crossings = np.arange(40) / 4e9 + 1e-12
+    with pytest.raises(fit.FitError, match="missing or garbled"):
+        fit.window_frequency(np.delete(crossings, 7), 0, 9e-9)
+    with pytest.raises(fit.FitError, match="missing or garbled"):
+        fit.window_frequency(np.sort(np.append(crossings, 1.9e-9)), 0, 9e-9)
+    with pytest.raises(fit.FitError, match="cycles"):
+        fit.window_frequency(crossings, 2e-9, 2.6e-9)
+    with pytest.raises(fit.FitError):
+        fit.window_frequency(np.array([]), 0, 9e-9)
+
+
+def test_shares_from_synthetic_crossings():
+    # the whole extraction on a sampled tank whose frequency follows the schedule's codes
+    params = known_params()
+    windows, events, base = schedule_windows()
+    t = np.arange(0, events["stop"], 5e-12)
+    starts = np.array([w["start"] for w in windows])
+    index = np.clip(np.searchsorted(starts, t, side="right") - 1, 0, len(windows) - 1)
+    u = np.array([u_of(params, windows[i]["state"]) for i in range(len(windows))])[index] + drift(t)
+    cycles = np.cumsum(u ** -0.5 * 5e-12) + 0.1
+    crossings = fit.tank_crossings(t, np.sin(2 * np.pi * cycles))
+    measured = [dict(w, f=f, u=f ** -2.0, vvar=0.9)
+                for w in windows for f in [fit.window_frequency(crossings, w["begin"], w["stop"])]]
+    coarse = []
+    for (w,), run in fit.coarse_schedule(base[0]):
+        x = np.arange(0, run["stop"], 5e-12)
+        cycles = np.cumsum((u_of(params, w["state"]) + drift(x)) ** -0.5 * 5e-12) + 0.1
+        f = fit.window_frequency(fit.tank_crossings(x, np.sin(2 * np.pi * cycles)), w["begin"], w["stop"])
+        coarse.append(dict(w, f=f, u=f ** -2.0, vvar=0.9))
+    found, _ = fit.dco_shares(measured, base, coarse)
+    for k in range(7):
+        name = f"dco_fine_share_{k}"
+        assert found[name] == pytest.approx(params[name], rel=1e-2), name
+    assert found["dco_prop_share"] == pytest.approx(params["dco_prop_share"], rel=1e-2)
     for k in range(6):
         name = f"dco_coarse_share_{k}"
-        assert shares[name] == pytest.approx(params[name], rel=1e-9)
-    assert shares["dco_fine_share_6"] == pytest.approx(1.25e-4 * 64, rel=1e-9)
-    assert shares["dco_fine_share_0"] == pytest.approx(1.2e-4, rel=1e-9)
-    assert shares["dco_prop_share"] == pytest.approx(4.9e-4, rel=1e-9)
+        assert found[name] == pytest.approx(params[name], rel=5e-3), name
 
 
-def test_share_of_one_fine_step_at_4ghz():
-    # 250 kHz at 4.0 GHz is a capacitance share of 2 * 250e3 / 4e9
-    points = {p: 4.0e9 for p in fit.DCO_POINTS}
-    for k in range(6):
-        points[(2**k, 0, 0)] = 4.0e9 / math.sqrt(1 + 0.003 * 2**k)
-    points[(0, 0, 0)] = 4.0e9
-    base = 4.0e9 / math.sqrt(1 + 0.096)
-    points[(32, 0, 0)] = base
-    points[(32, 64, 0)] = 4.0e9 / math.sqrt(1 + 0.096 + 64 * 1.25e-4)
-    points[(32, 127, 0)] = 4.0e9 / math.sqrt(1 + 0.096 + 127 * 1.25e-4)
-    points[(32, 64, 1)] = 4.0e9 / math.sqrt(1 + 0.096 + 68 * 1.25e-4)
-    shares = fit.shares_from_frequencies(points)
-    assert shares["dco_fine_share_0"] == pytest.approx(1.25e-4, rel=1e-6)
-    assert shares["dco_prop_share"] == pytest.approx(4 * 1.25e-4, rel=1e-6)
-    assert shares["dco_coarse_share_5"] == pytest.approx(0.096, rel=1e-9)
+def test_prop_not_where_planned_fails():
+    windows, events, _ = schedule_windows()
+    t = np.arange(0, events["stop"], 5e-12)
+    tank = np.sin(2 * np.pi * 4e9 * t) / 2
+    wave = {"t": t, "tank_p": tank, "tank_n": -tank, "vvar": np.full(t.size, 0.9),
+            "prop": np.full(t.size, 0.9)}
+    with pytest.raises(fit.FitError, match="prop low"):
+        fit.dco_windows(wave, 1.2, windows)
+    low = next(w for w in windows if w["label"] == "prop low")
+    wave["prop"][(t > low["start"] + 0.3e-9) & (t < low["stop"])] = 0.0
+    assert len(fit.dco_windows(wave, 1.2, windows)) == len(windows)
 
 
-def test_swapped_fine_points_fail():
-    points = points_of(known_params())
-    points[(32, 127, 0)], points[(32, 64, 0)] = points[(32, 64, 0)], points[(32, 127, 0)]
-    with pytest.raises(fit.FitError):
-        fit.shares_from_frequencies(points)
+# the schedule and the deck
+
+def test_schedule_toggles_each_fine_bit_and_prop_from_the_base():
+    for coarse in (18, 10, 27, 0, 63):
+        windows, events, base = schedule_windows(coarse)
+        assert all(w["state"][0] == coarse for w in windows)
+        assert windows[0]["state"] == windows[-1]["state"] == base
+        toggled = [w["state"][1] ^ fit.FIT_FINE for w in windows if w["label"].startswith("fine")]
+        assert sorted(toggled) == [1 << k for k in range(7)]
+        for w in windows:
+            assert w["start"] < w["begin"] and w["begin"] + fit.SHORTEST <= w["stop"] + 1e-15
+            # no reference edge and no hold release while a window reads
+            for edge in events["ref_edges"]:
+                for when in (edge, edge + fit.REF_WIDTH):
+                    assert not w["begin"] - 0.2e-9 < when < w["stop"]
+            assert not w["begin"] - fit.HOLD_MARGIN < events["hold"][1] < w["stop"]
+        assert all(a["stop"] == pytest.approx(b["start"]) for a, b in zip(windows, windows[1:]))
+        # the hold pulse sits in a settle time, and the reference's edges find fb low then high
+        begin, release = events["hold"]
+        assert any(w["start"] <= begin + 1e-15 and release <= w["begin"] - fit.HOLD_MARGIN + 1e-15
+                   for w in windows)
+        low = next(w for w in windows if w["label"] == "prop low")
+        first, second = events["ref_edges"]
+        assert first - release == pytest.approx(fit.RELEASE_TO_LOW)
+        assert second - first == pytest.approx(fit.REF_SPACING)
+        assert (low["start"], low["stop"]) == pytest.approx((first, second))
+        # each coarse run flips one bit and is read as the main run's first window
+        runs = fit.coarse_schedule(coarse)
+        assert sorted(w["state"][0] ^ coarse for (w,), _ in runs) == [1 << k for k in range(6)]
+        for (w,), run in runs:
+            assert (w["begin"], w["stop"]) == (windows[0]["begin"], windows[0]["stop"])
+            assert run["hold"] is None and run["ref_edges"] == []
 
 
-def test_missing_or_garbled_frequency_fails():
-    points = points_of(known_params())
-    del points[(4, 0, 0)]
-    with pytest.raises(fit.FitError):
-        fit.shares_from_frequencies(points)
-    points = points_of(known_params())
-    points[(32, 64, 1)] = float("nan")
-    with pytest.raises(fit.FitError):
-        fit.shares_from_frequencies(points)
+def test_dco_deck_is_the_loop_deck_with_sources(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header with the standard cells: sg13g2_stdcell\n")
+    windows, events, _ = schedule_windows()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{c}.sp").read_text() for c in fit.CELLS))
+    top_text, nodes = fit.reduced_top(netlist)
+    top = tmp_path / "top.sp"
+    top.write_text(top_text)
+    text = fit.dco_deck(header, netlist, 1.2, events, top, nodes)
+    plain = fit.loop.deck(header, netlist, 1.2, 18, 64, 50e-9, 1, None, 60e-9, "t")
+    lines = text.splitlines()
+    # the loop deck's options, step, supply, kick and held state
+    for line in plain.splitlines():
+        if line.startswith((".options", "set xtrtol", "ikick", "rgrid", "vsup", "xten", "xtcen",
+                            "cwearly", "xtop", "+ fine0", "+ ref")) or (
+                line.startswith(".ic ") and "xpost" not in line):
+            assert line in lines, line
+    assert f"tran 1e-12 {events['stop']:.6e} 0 5.0e-12" in lines
+    assert "d_cosim" not in text and "dac_bridge" not in text
+    assert [line for line in lines if line.startswith("vref ")] == [
+        "vref refsrc 0 " + fit.reference_pwl(events["ref_edges"], 1.2)]
+    for name in ["xthold", *[f"xtc{n}" for n in range(6)]]:
+        assert not any(line.startswith(name + " ") for line in lines)
+    for name in ["vhold hold", *[f"vfine{n} fine{n}" for n in range(7)]]:
+        assert any(line.startswith(name + " 0 pwl(") for line in lines), name
+    for n in range(6):
+        assert f"vcoarse{n} coarse{n} 0 {1.2 if 18 >> n & 1 else 0:g}" in lines
+    ics = sorted(line for line in lines if line.startswith(".ic v(xtop.xpost."))
+    assert ics == sorted(f".ic v(xtop.xpost.{q})={v:.4g}" for q, v in
+                         [("c2q_p", 0.8), ("c2q_n", 1.2), ("c2_p", 0.8), ("c2_n", 1.2)])
+    # of the post-divider the stages on its clock input stay
+    assert "postdiv_input" in top_text and "xd2a" not in top_text
+    assert "idropped vdd vss" in top_text and "cwcount clk2g vss" in top_text
+    assert not any(line.startswith(("xout ", "xcount ")) for line in top_text.splitlines())
 
 
 # offset search
@@ -164,3 +382,25 @@ def test_netlist_without_proportional_varactors_fails(tmp_path):
     netlist.write_text(".subckt dco_core tank_p tank_n\nxm1 a b c d sg13_lv_pmos w=1u l=0.13u\n.ends\n")
     with pytest.raises(fit.FitError):
         fit.varactor_load(netlist)
+
+
+def test_coarse_runs_share_one_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header with the standard cells: sg13g2_stdcell\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{c}.sp").read_text() for c in fit.CELLS))
+    top_text, nodes = fit.reduced_top(netlist)
+    top = tmp_path / "top.sp"
+    top.write_text(top_text)
+    runs = fit.coarse_schedule(18)
+    lines = fit.coarse_deck(header, netlist, 1.2, runs, top, nodes).splitlines()
+    trans = [i for i, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(trans) == 6
+    for k, ((w,), _) in enumerate(runs):
+        at = trans[k]
+        altered = lines[at - 6:at]
+        assert altered == [f"alter vcoarse{n} dc = {1.2 if w['state'][0] >> n & 1 else 0:g}"
+                           for n in range(6)]
+        assert lines[at + 1].startswith(f"wrdata dco{k}.txt ")
+    assert lines.index("set wr_singlescale") < trans[0]
+    assert not any(line.startswith("wrdata dco.txt") for line in lines)

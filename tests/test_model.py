@@ -294,25 +294,23 @@ def test_compare_settling_failures():
         bench.compare_settling(crossing, crossing, balance, share=0.0)
 
 
-def test_calibrate_f0_moves_the_frequency_at_the_codes():
+def test_reference_scaled_is_the_model_on_another_reference():
     bench = load_bench()
     params = run.read_params(EXAMPLE)
-    coarse, fine = 29, 82
-    before = run.frequency(params, coarse, fine, 1)
-    calibrated = bench.calibrate_f0(params, coarse, fine, 1, before + 4.2e6)
-    assert run.frequency(calibrated, coarse, fine, 1) == pytest.approx(before + 4.2e6, abs=1.0)
-    # the prop state is part of the codes: calibrated with prop low, prop high sits a prop step lower
-    low = bench.calibrate_f0(params, coarse, fine, 0, 4.0e9)
-    assert run.frequency(low, coarse, fine, 0) == pytest.approx(4.0e9, abs=1.0)
-    assert run.frequency(low, coarse, fine, 1) < 4.0e9 - 0.5e6
-    # every other parameter is left alone
-    assert {k: v for k, v in calibrated.items() if k != "dco_f0_hz"} == \
+    period = 32 / 3.9974e9
+    scaled = bench.reference_scaled(params, period)
+    # against 8 ns the scaled oscillator is as far from 32 periods as the fitted one against
+    # the given period, at every code
+    for codes in ((29, 82, 1), (18, 59, 0), (0, 0, 0)):
+        error = run.frequency(params, *codes) * period / 32 - 1
+        assert run.frequency(scaled, *codes) * run.PERIOD / 32 - 1 == pytest.approx(error, abs=1e-12)
+    assert {k: v for k, v in scaled.items() if k != "dco_f0_hz"} == \
         {k: v for k, v in params.items() if k != "dco_f0_hz"}
 
 
-@pytest.mark.parametrize("measured", [0.0, -4e9, float("nan")])
-def test_calibrate_f0_refuses_a_bad_measurement(measured):
+@pytest.mark.parametrize("period", [0.0, -8e-9, float("nan")])
+def test_reference_scaled_refuses_a_bad_period(period):
     bench = load_bench()
     params = run.read_params(EXAMPLE)
     with pytest.raises(bench.BenchError):
-        bench.calibrate_f0(params, 29, 82, 0, measured)
+        bench.reference_scaled(params, period)

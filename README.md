@@ -67,7 +67,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 
 The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
 
-The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run takes the open-loop frequency that the transistor deck gave at those codes, scaled by the ratio of the two reference periods so that both loops start with the same frequency error against their own reference (a correction of +0.15, +2.58 and -4.86 MHz to the fitted `dco_f0_hz` at tt, ss and ff in the CI run of f76c8f2, `model_f0_correction_mhz`), since the fit measures the DCO with an ideal bias and stand-in loads, and that static offset would otherwise drift the phase by up to 10 ps a cycle (see the design failures). `lock_transistors` at ss_1p14v_125c is met in the run of 8a8da5e (89 cycles), where every run before it failed: there the acquisition run now crosses the balance point at 64.1 ns instead of 61.5 ns, so no decision after the crossing falls within its ten cycles, and the correction check judges the early decisions alone (7.03 ps a cycle toward balance). Before, with a 125 MHz reference, the fine code's quantisation left the oscillator 0.175 MHz from lock, and the two late decisions after the crossing moved the edge 0.275 ps a cycle away from balance. The check itself is unchanged, and it still judges cycles in which two codes act, since the code reaches the bank about 0.5 ns after the reference edge. With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run is the fitted model on the transistor run's reference (its frequency scaled by the ratio of the two reference periods, so that both loops start with the same frequency error against their own reference); the fit reads the oscillator on this same deck, so the run takes no frequency from the transistors, and `model_open_loop_error_mhz` is the model's frequency at the codes against the open-loop run (-0.03, -0.16 and -0.11 MHz at tt, ss and ff against the open-loop runs of the CI run of 76b98f1, by hand; until then the run took the transistors' frequency, `model_f0_correction_mhz`, see the design failures). `lock_transistors` at ss_1p14v_125c is met in the run of 8a8da5e (89 cycles), where every run before it failed: there the acquisition run now crosses the balance point at 64.1 ns instead of 61.5 ns, so no decision after the crossing falls within its ten cycles, and the correction check judges the early decisions alone (7.03 ps a cycle toward balance). Before, with a 125 MHz reference, the fine code's quantisation left the oscillator 0.175 MHz from lock, and the two late decisions after the crossing moved the edge 0.275 ps a cycle away from balance. The check itself is unchanged, and it still judges cycles in which two codes act, since the code reaches the bank about 0.5 ns after the reference edge. With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
