@@ -284,14 +284,8 @@ def loop_bench(args):
               f"ten transistor cycles {'passed' if passed else 'failed'} their checks")
 
     # The compared model run starts from the transistor run's codes, prop state and first
-    # offset, on the transistor run's reference: that is matched to the open-loop frequency
-    # on transistors, and the model keeps its 8 ns, so the model's frequency is scaled by the
-    # two periods' ratio (reference_scaled), and both loops start with the same frequency
-    # error if the model's frequency at those codes is the transistors'. It is, since the
-    # fit reads the oscillator on this deck (model/fit.py): the open-loop error printed is
-    # the model's frequency at the codes against the open-loop run. Until the CI run of
-    # 76b98f1 the fit read it on the banks bench's deck, 2 to 5 MHz off, and the compared
-    # model run took the open-loop frequency measured on transistors instead.
+    # offset, on the transistor run's reference, which is matched to the open-loop frequency
+    # there. The model keeps its 8 ns, so its frequency is scaled by the periods' ratio.
     values = model_run.read_params(path)
     for gear, result in results.items():
         if result["offsets"] is None:

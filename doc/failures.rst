@@ -190,7 +190,13 @@ Detector fit that never toggled
    In the detector fit the first compared decision could equal the latch's state at the operating point, so ``q`` never moved. An extra reference edge while ``fb`` still stands high now sets the decision first. The prescaler also hangs gated on the 2 GHz clock in every detector run, since counting in one run alone moved ``fb`` by about 9 ps.
 
 The DCO fit on the loop's deck
-   The fit read the oscillator on the banks bench's deck, with a CML pair standing in for each divider, the proportional varactor driven through 1 kohm from an ideal 0.9 V, and fine bits 0 to 5 split in binary weights from two points, so at the loop bench's preset codes the model sat 1.97, 2.16 and 1.77 MHz above the loop deck's open-loop run at tt, ss and ff (CI run of 76b98f1), and the settling comparison took the transistors' frequency instead (``model_f0_correction_mhz``). ``model/fit.py`` now reads it on the loop deck (``benches/loop.py`` ``deck()``, whose ``drive`` argument puts sources on the codes and on the divider's ``hold`` in place of the logic and the tie cells), with ``bias_rppd`` and ``bbpd_retime`` in place, the same options and the same 5 ps steps, so its trapezoidal shift is the loop's. One main run at the base codes (coarse 18, 10 and 27 at tt, ss and ff, fine 64) toggles each fine bit from the base and back, and sets prop low and high with two reference pulses 6 and 10 ns after a short hold of the feedback divider, which put fb low and then high; six runs of 2.55 ns in one deck flip one coarse bit each from the operating point and are read against the main run's first window. Frequencies come from cubic crossings of the tank: linear ones beat with the 5 ps grid by tens of kHz over a window. Three things on the way set the schedule. A coarse bit takes tens of ns to switch either way: on, its switch node discharges through the bias resistors before the switch conducts; off from a settled on state, the node swings below ground and the switch stays half on until it has charged to vdd (at tt from coarse 50 to 18 the oscillator came within 0.3 % of its step after 10 ns and drifted 6 MHz in the next 26 ns). Fine bits 0 to 2 hang on ``sg13g2_buf_1`` drivers from ``vvar`` and settle in about 2 ns at ss, where bits 3 to 6 take 1.1 ns. And every fine bit turned on pulls ``vvar`` down by 2 to 8 mV, which recovers over about 100 ns, while the oscillator moves by about 15 kHz a mV, so each window's ``vvar`` enters the fit (its pull fitted with the base's drift, 14.9, 14.4 and 17.2 kHz a mV at tt, ss and ff). The post-divider beyond its input stage (coupling, bias, replica, the 4 GHz amplifier and the first divide-by-2, with the gates of the dropped stages on their outputs), ``out_driver`` and the gated-off prescaler are their loads and their 8.4 mA of supply current: at tt the oscillator is then 45 kHz lower than with the whole blocks (0 to 28 ns at coarse 18, fine 64), and the deck runs twice as fast. At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors; the rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` and the open-loop run loads its codes once at 10 ns, and the post-divider's loads. The coarse steps are within 0.5 % of the old fit's, the fine bits 0 to 6 0.9 % larger to 4.6 % smaller at tt (bit 1 is 261 kHz a unit, the others 265 to 276), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 % (5.6, 6.2 and 4.1 % with the correction); the tracking gear's, from a 6 ps start, is 13.3, 40.5 and 27.8 % (8.6, 22.9 and 14.1 %), since there 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
+   The fit read the oscillator on the banks bench's deck, with a CML pair standing in for each divider, the proportional varactor driven through 1 kohm from an ideal 0.9 V, and fine bits 0 to 5 split in binary weights from two points. At the loop bench's preset codes the model therefore sat 1.97, 2.16 and 1.77 MHz above the loop deck's open-loop run at tt, ss and ff (CI run of 76b98f1), and the settling comparison took the transistors' frequency instead (``model_f0_correction_mhz``). ``model/fit.py`` now reads the oscillator on the loop deck itself, built by ``deck()`` of ``benches/loop.py`` with sources on the codes and on the divider's ``hold`` in place of the logic and the tie cells, so ``bias_rppd`` and ``bbpd_retime`` are in place and the options and 5 ps steps, and with them the trapezoidal shift, are the loop's. One main run at the base codes (coarse 18, 10 and 27 at tt, ss and ff, fine 64) toggles each fine bit from the base and back, and two reference pulses 6 and 10 ns after a short hold of the feedback divider find fb low and then high, which sets prop low and high. Six runs of 2.55 ns in one deck flip one coarse bit each and are read against the main run's first window. Each window's frequency comes from cubic crossings of the tank, since linear ones beat with the 5 ps grid by tens of kHz over a window.
+
+   Three findings set that schedule. A coarse switch takes tens of ns either way. Switched on, its node first discharges through the bias resistors, and switched off from a settled on state, the node swings below ground and the switch stays half on until the node has charged to vdd. At tt from coarse 50 to 18 the oscillator came within 0.3 % of its step after 10 ns and drifted 6 MHz in the next 26 ns, so each coarse state starts from its own operating point. Fine bits 0 to 2 hang on ``sg13g2_buf_1`` drivers from ``vvar`` and settle in about 2 ns at ss, where bits 3 to 6 take 1.1 ns. Every fine bit turned on pulls ``vvar`` down by 2 to 8 mV, which recovers over about 100 ns, and the oscillator moves by 14.9, 14.4 and 17.2 kHz a mV at tt, ss and ff, so each window's ``vvar`` enters the fit with that pull, fitted beside the base's drift.
+
+   The post-divider beyond its input stage, ``out_driver`` and the gated-off prescaler load neither the tank nor the bias, and the fit's deck carries them as their loads. The post-divider keeps its coupling, bias, replica, 4 GHz amplifier and first divide-by-2 with the gates of the dropped stages on their outputs, and the rest becomes 8.4 mA of supply current. At tt the oscillator is then 45 kHz lower than with the whole blocks (0 to 28 ns at coarse 18, fine 64), and the deck runs twice as fast.
+
+   At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors. The rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` while the open-loop run loads its codes once at 10 ns, and the post-divider's loads. Against the old fit the coarse steps are within 0.5 %, the fine bits 0.9 % larger to 4.6 % smaller at tt (bit 1 at 261 kHz a unit, the others at 265 to 276 kHz), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 %, against 5.6, 6.2 and 4.1 % with the correction. The tracking gear's figure is 13.3, 40.5 and 27.8 %, against 8.6, 22.9 and 14.1 %, since from its 6 ps start 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The loop bench run by hand at tt on that run's netlists left the oscillator 0.10 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 in the CI run), the model 0.02 MHz from the open-loop run, and gave 4.8 % (tracking gear 22.7 %, every ten-cycle check passed), with ``fit_cpu_s`` 378.6 against 346.3. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
 
 Smoke loop
 ----------

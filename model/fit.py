@@ -39,7 +39,7 @@ NAMES = (["dco_f0_hz"]
             "div_delay_s", "div_realign_s", "cnt_delay_s", "ref_delay_s",
             "bbpd_offset_s", "bbpd_window_s", "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s"])
 
-# the loop deck's cells, since the DCO is fitted on that deck
+# the loop deck's cells
 CELLS = loop.CELLS
 
 MAX_STEP = 5e-12
@@ -55,18 +55,15 @@ PRE_EDGE = 0.8e-9   # decision read this long after the reference edge
 # gated-off prescaler's clock pins (clk_load_gated_ff of its block bench, 6.24 fF at tt)
 PRESCALER_CLOCK_LOAD = 6.2e-15
 
-# DCO fit on the loop deck (dco_deck): base codes, coarse nearest 4.0 GHz at fine 64 on the
-# drawn core (the loop bench's preset runs in the CI run of 76b98f1), 18 at other corners
+# base codes of the DCO fit, coarse nearest 4.0 GHz at fine 64 on the drawn core in the
+# loop bench's preset runs of the CI run of 76b98f1
 FIT_COARSE = {"tt_1p20v_25c": 18, "ss_1p14v_125c": 10, "ff_1p26v_m40c": 27}
 FIT_COARSE_OTHER = 18
 FIT_FINE = 64
 PROP_UNITS = 4             # fine units of the proportional varactor
-# Every window starts at a code change, settles, then reads its cycles. The oscillator
-# settles in 1.1 ns after a fine bit turns on (its driver and vvar dip over about 1 ns),
-# 0.7 ns after one turns off, and 1.2 ns after prop's driver turns it off. Bits 0 to 2 hang
-# on sg13g2_buf_1 drivers from vvar and are slower: at ss_1p14v_125c bit 2's step came
-# within 2 % only 2 ns after it turned on and 1.8 ns after it turned off (about 0.4 ns a
-# time constant), bit 1's much the same, where bit 3 (sg13g2_buf_2) took 1.1 ns.
+# window timing (settle, read)
+# bits 0 to 2 hang on sg13g2_buf_1 drivers from vvar, and at ss_1p14v_125c bit 2 came
+# within 2 % of its step 2 ns after turning on, where bit 3 took 1.1 ns
 START_WINDOW = (1.5e-9, 1.0e-9)    # after the kick, in the main run and each coarse run
 ON_SETTLE = 1.1e-9
 OFF_SETTLE = 0.7e-9
@@ -76,35 +73,28 @@ READ = 1.25e-9             # a toggled window's reading, a base window's READ_BA
 READ_BASE = 1.0e-9
 PROP_SETTLE = 1.2e-9
 SHORTEST = 1.0e-9          # a base window cut short to meet the prop windows' fixed start
-# fine bits toggled big and small in turn, so that the dips of vvar that each turn-on leaves
-# are not a smooth staircase in time
+# big and small bits in turn, so that vvar's dips are no smooth staircase in time
 FINE_ORDER = [0, 6, 1, 5, 2, 4, 3]
-# Coarse bits are read from runs of their own, since a coarse bit switched either way takes
-# tens of ns: on, its switch node discharges through the bias resistors before the switch
-# conducts; off from a settled on state, the node swings below ground and the switch stays
-# half on until the node has charged to vdd (at tt from coarse 50 to 18 the oscillator
-# took 10 ns to come within 0.3 % of its step, and drifted 6 MHz in the 26 ns after).
-# hold pulse of the feedback divider: fb falls on the 8th and rises on the 16th clock edge
-# after the release, so a reference edge 6 ns after it finds fb low and one 10 ns after it
-# finds fb high, 2 ns from either edge. Each reference edge is 0.5 ns wide, its rise and
-# fall in a settle time, since each moved the oscillator by about 0.2 MHz for 0.5 ns.
+# divider hold and reference pulses for prop
+# after the release fb falls on the 8th and rises on the 16th clock edge, so pulses 6 and
+# 10 ns later find fb low and then high; a reference edge moved the oscillator by about
+# 0.2 MHz for 0.5 ns, so each pulse lies in a settle time
 HOLD = 0.6e-9
 HOLD_MARGIN = 0.3e-9
-HOLD_START = 0.6e-9        # in the start-up window, the hold from 0.6 to 1.2 ns
+HOLD_START = 0.6e-9        # hold from 0.6 ns where it sits in the start-up window
 RELEASE_TO_LOW = 6e-9
 REF_SPACING = 4e-9
 REF_WIDTH = 0.5e-9
 MIN_CYCLES = 3
-STEP_RATIO = (1.5, 2.7)    # each bit's share over the next lower bit's, binary weights drawn
-# instances of postdiv with a pin on its clock input, kept in the fit's deck
+STEP_RATIO = (1.5, 2.7)    # a bit's share over the next lower bit's
+# postdiv instances on its clock input, kept
 POSTDIV_INPUT = ["xcin1", "xcin2", "xrb1", "xrb2", "xcb", "xrg1", "xrg2", "cw1", "cw2", "xrep",
                  "xa1", "xd1a", "xd1b", "cw3", "cw4", "cw7", "cw8"]
-# gates that the dropped stages hang on the kept stages' outputs, at 1.55 fF/um (sg13_lv_nmos
-# at 0.13 um, 4 GHz): k from xa2, xr1d and xr1e (17 um), c2 from xd2a, xd2b, xr2d and xma
-# (11 um), c2q from xr1c and xr2c (4 um)
+# gates of the dropped stages on the kept outputs, 1.55 fF/um for sg13_lv_nmos at 0.13 um
+# and 4 GHz: 17 um on k (xa2, xr1d, xr1e), 11 um on c2 (xd2a, xd2b, xr2d, xma), 4 um on c2q
 POSTDIV_LOADS = {"k_p": 26e-15, "k_n": 26e-15, "c2_p": 17e-15, "c2_n": 17e-15,
                  "c2q_p": 6e-15, "c2q_n": 6e-15}
-# supply current of what is dropped: the rest of postdiv and out_driver, 8.4 mA at tt
+# supply current of the dropped stages and out_driver at tt
 DROPPED_CURRENT = 8.4e-3
 CHAIN_STOP = 18e-9
 CHAIN_SETTLED = 9e-9        # oscillator and dividers settled
@@ -830,7 +820,14 @@ def reference_pwl(edges, vdd, width=REF_WIDTH):
 def coarse_schedule(coarse, fine=FIT_FINE):
     """One run for each coarse bit, the base with that bit flipped, each as long as the main
     run's first window, read over the same time and with the same hold pulse where the main
-    run's lies in that time: (windows, events) for each."""
+    run's lies in that time: (windows, events) for each.
+
+    A coarse switch takes tens of ns either way: switched on, its node discharges through
+    the bias resistors before it conducts; switched off from a settled on state, the node
+    swings below ground and the switch stays half on until the node has charged to vdd (at
+    tt from coarse 50 to 18 the oscillator came within 0.3 % of its step after 10 ns). So
+    every coarse state starts from its own operating point.
+    """
     hold = dco_schedule(coarse, fine)[1]["hold"]
     hold = hold if hold[1] < sum(START_WINDOW) else None
     runs = []
@@ -1186,7 +1183,7 @@ def dco_figures(points):
     for name, step in points["steps"].items():
         unit, scale = ("mhz", 1e6) if name.startswith("coarse") else ("khz", 1e3)
         figures[f"dco_{name}_step_{unit}"] = step / scale
-    # u's pull of vvar at the base's units, in Hz a mV: df = -f^3 / 2 du
+    # df = -f^3 / 2 du
     figures["dco_vvar_pull_khz_per_mv"] = (-f**3 / 2 * points["vvar_g"] * units_on(base) * 1e-3
                                            / 1e3)
     figures["dco_base_scatter_khz"] = f**3 / 2 * points["base_rms_u"] / 1e3
