@@ -229,7 +229,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The model's oscillator is fitted with an ideal bias and an ideal proportional drive, and fine bits 0 to 5 are split in binary weights rather than simulated, so a fine bit's error cannot reach the model.
      - high
      - Fit from the loop's own deck with ``bias_rppd`` and ``bbpd_retime`` in place, and every fine bit measured.
-     - The fit's figures per bit, and ``settling_agreement`` without a frequency correction. Built: ``model/fit.py`` reads the oscillator on the loop deck (``benches/loop.py`` ``deck()`` with sources on the codes, the divider's hold and the reference), every fine bit toggled on its own and prop set by the detector in one main run, each coarse bit in a short run of its own, with the post-divider beyond its input stage, ``out_driver`` and the gated-off prescaler as their loads (45 kHz at tt). At the loop bench's preset codes the model is -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors at tt, ss and ff (+1.97, +2.16 and +1.77 MHz with the old fit; the CI run of 76b98f1), and the compared model run takes no frequency from the transistors: on that run's own ten-cycle waveforms ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 % (tracking gear 13.3, 40.5 and 27.8 %). The loop bench run by hand at tt on that run's netlists put the oscillator 0.10 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 in that run), the model 0.02 MHz from the open-loop run, and gave ``settle_mismatch_pct`` 4.8 % (tracking gear 22.7 %) with every ten-cycle check passed. The fit's DCO part took 180, 265 and 191 CPU seconds against 88, 123 and 111 (runs by hand on that run's netlists; see the design failures, the DCO fit on the loop's deck).
+     - The fit's figures per bit, and ``settling_agreement`` without a frequency correction. Built: ``model/fit.py`` reads the oscillator on the loop deck (``benches/loop.py`` ``deck()`` with sources on the codes, the divider's hold and the reference), every fine bit toggled on its own and prop set by the detector in one main run, each coarse bit in a short run of its own, with the post-divider beyond its input stage, ``out_driver`` and the gated-off prescaler as their loads (45 kHz at tt). At the loop bench's preset codes the model is -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors at tt, ss and ff (+1.97, +2.16 and +1.77 MHz with the old fit; the CI run of 76b98f1), and the compared model run takes no frequency from the transistors: on that run's own ten-cycle waveforms ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 % (tracking gear 13.3, 40.5 and 27.8 %). The loop bench run by hand at tt and ss on that run's netlists put the oscillator 0.10 and 0.07 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 and -2.19 in that run), the model 0.02 and 0.12 MHz from the open-loop run, and gave ``settle_mismatch_pct`` 4.8 and 10.4 % (tracking gear 22.7 and 48.7 %) with every ten-cycle check passed. The fit's DCO part took 180, 265 and 191 CPU seconds against 88, 123 and 111 (runs by hand on that run's netlists; see the design failures, the DCO fit on the loop's deck).
    * - B10
      - The logic bench's typical parameters were fitted on the schematic core before the drawn core, and nothing regenerates or checks them.
      - medium

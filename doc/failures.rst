@@ -196,7 +196,7 @@ The DCO fit on the loop's deck
 
    The post-divider beyond its input stage, ``out_driver`` and the gated-off prescaler load neither the tank nor the bias, and the fit's deck carries them as their loads. The post-divider keeps its coupling, bias, replica, 4 GHz amplifier and first divide-by-2 with the gates of the dropped stages on their outputs, and the rest becomes 8.4 mA of supply current. At tt the oscillator is then 45 kHz lower than with the whole blocks (0 to 28 ns at coarse 18, fine 64), and the deck runs twice as fast.
 
-   At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors. The rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` while the open-loop run loads its codes once at 10 ns, and the post-divider's loads. Against the old fit the coarse steps are within 0.5 %, the fine bits 0.9 % larger to 4.6 % smaller at tt (bit 1 at 261 kHz a unit, the others at 265 to 276 kHz), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 %, against 5.6, 6.2 and 4.1 % with the correction. The tracking gear's figure is 13.3, 40.5 and 27.8 %, against 8.6, 22.9 and 14.1 %, since from its 6 ps start 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The loop bench run by hand at tt on that run's netlists left the oscillator 0.10 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 in the CI run), the model 0.02 MHz from the open-loop run, and gave 4.8 % (tracking gear 22.7 %, every ten-cycle check passed), with ``fit_cpu_s`` 378.6 against 346.3. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
+   At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors. The rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` while the open-loop run loads its codes once at 10 ns, and the post-divider's loads. Against the old fit the coarse steps are within 0.5 %, the fine bits 0.9 % larger to 4.6 % smaller at tt (bit 1 at 261 kHz a unit, the others at 265 to 276 kHz), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 %, against 5.6, 6.2 and 4.1 % with the correction. The tracking gear's figure is 13.3, 40.5 and 27.8 %, against 8.6, 22.9 and 14.1 %, since from its 6 ps start 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The loop bench run by hand at tt and ss on that run's netlists left the oscillator 0.10 and 0.07 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 and -2.19 in the CI run), the model 0.02 and 0.12 MHz below the open-loop run, and gave 4.8 and 10.4 % (tracking gear 22.7 and 48.7 %, every ten-cycle check passed), with ``fit_cpu_s`` 378.6 and 483.2 against 346.3 and 335.2. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
 
 Smoke loop
 ----------
