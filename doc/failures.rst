@@ -234,6 +234,15 @@ Detector fit that never toggled
 Jitter budget without the detector's quantization
    The linear budget passed the oscillator, reference, detector and dividers through the linearised bang-bang gain, with the noise-free limit cycle's rms in the detector's sigma, and gave 0.430, 0.475 and 0.424 ps from 10 kHz to 40 MHz at tt, ss and ff. The model's noisy run with the same sources gives 1.062, 0.986 and 1.082 ps, 2.1 to 2.5 times more, close to the factor of 2.3 in the design review (B7). Both come from the model bench's code run by hand on ef86773 with the parameters and budget simulations of the CI run of 76b98f1. A detector of gain 1/(sqrt(2 pi) sigma) follows its input only on average, and the rest of its output is a noise of (pi/2 - 1) sigma^2, input-referred, which the budget left out. At a sigma of 1.2 ps it is the largest source, 0.64 of the 0.74 ps at tt. The budget now adds it, white at the reference rate through G/(1+G), with sigma solved as a fixed point, and gives 0.744, 0.733 and 0.812 ps. Its sigma agrees with the rms of the detector's input in the noisy run (1.170 against 1.185 ps at tt, 1.171 against 1.170 at ss and 1.270 against 1.186 at ff). It still comes out 1.33 to 1.43 times low, since it takes the term as white while the run's error lies mostly between 10 and 30 MHz (0.76 and 0.52 ps of the 1.06 at tt), where the loop dithers. The row therefore takes the noisy run, and the budget gives the breakdown by source.
 
+The DCO fit on the loop's deck
+   The fit read the oscillator on the banks bench's deck, with a CML pair standing in for each divider, the proportional varactor driven through 1 kohm from an ideal 0.9 V, and fine bits 0 to 5 split in binary weights from two points. At the loop bench's preset codes the model therefore sat 1.97, 2.16 and 1.77 MHz above the loop deck's open-loop run at tt, ss and ff (CI run of 76b98f1), and the settling comparison took the transistors' frequency instead (``model_f0_correction_mhz``). ``model/fit.py`` now reads the oscillator on the loop deck itself, built by ``deck()`` of ``benches/loop.py`` with sources on the codes and on the divider's ``hold`` in place of the logic and the tie cells, so ``bias_rppd`` and ``bbpd_retime`` are in place and the options and 5 ps steps, and with them the trapezoidal shift, are the loop's. One main run at the base codes (coarse 18, 10 and 27 at tt, ss and ff, fine 64) toggles each fine bit from the base and back, and two reference pulses 6 and 10 ns after a short hold of the feedback divider find fb low and then high, which sets prop low and high. Six runs of 2.55 ns in one deck flip one coarse bit each and are read against the main run's first window. Each window's frequency comes from cubic crossings of the tank, since linear ones beat with the 5 ps grid by tens of kHz over a window.
+
+   Three findings set that schedule. A coarse switch takes tens of ns either way. Switched on, its node first discharges through the bias resistors, and switched off from a settled on state, the node swings below ground and the switch stays half on until the node has charged to vdd. At tt from coarse 50 to 18 the oscillator came within 0.3 % of its step after 10 ns and drifted 6 MHz in the next 26 ns, so each coarse state starts from its own operating point. Fine bits 0 to 2 hang on ``sg13g2_buf_1`` drivers from ``vvar`` and settle in about 2 ns at ss, where bits 3 to 6 take 1.1 ns. Every fine bit turned on pulls ``vvar`` down by 2 to 8 mV, which recovers over about 100 ns, and the oscillator moves by 14.9, 14.4 and 17.2 kHz a mV at tt, ss and ff, so each window's ``vvar`` enters the fit with that pull, fitted beside the base's drift.
+
+   The post-divider beyond its input stage, ``out_driver`` and the gated-off prescaler load neither the tank nor the bias, and the fit's deck carries them as their loads. The post-divider keeps its coupling, bias, replica, 4 GHz amplifier and first divide-by-2 with the gates of the dropped stages on their outputs, and the rest becomes 8.4 mA of supply current. At tt the oscillator is then 45 kHz lower than with the whole blocks (0 to 28 ns at coarse 18, fine 64), and the deck runs twice as fast.
+
+   At the preset codes the model is now -0.03, -0.16 and -0.11 MHz from the open-loop run on transistors. The rest is ``vvar``'s history, since the fit refers its base to the undisturbed ``vvar`` while the open-loop run loads its codes once at 10 ns, and the post-divider's loads. Against the old fit the coarse steps are within 0.5 %, the fine bits 0.9 % larger to 4.6 % smaller at tt (bit 1 at 261 kHz a unit, the others at 265 to 276 kHz), the proportional step 1.4 % larger, and the band centre (coarse 32, fine 64) 2.35, 2.50 and 2.39 MHz lower at tt, ss and ff. On the CI run's own ten-cycle waveforms, with the compared model run on the transistor run's reference alone (its frequency scaled by the periods' ratio), ``settle_mismatch_pct`` is 5.6, 8.4 and 5.8 %, against 5.6, 6.2 and 4.1 % with the correction. The tracking gear's figure is 13.3, 40.5 and 27.8 %, against 8.6, 22.9 and 14.1 %, since from its 6 ps start 0.1 MHz drifts the edge by 0.2 ps a cycle against the proportional path's 1 ps. The loop bench run by hand at tt and ss on that run's netlists left the oscillator 0.10 and 0.07 MHz from 4.0 GHz at the fit's codes (``preset_offset_mhz``, -2.07 and -2.19 in the CI run), the model 0.02 and 0.12 MHz below the open-loop run, and gave 4.8 and 10.4 % (tracking gear 22.7 and 48.7 %, every ten-cycle check passed), with ``fit_cpu_s`` 378.6 and 483.2 against 346.3 and 335.2. The fit's DCO part took 180, 265 and 191 CPU seconds against the banks deck's 88, 123 and 111 (runs by hand on that CI run's netlists, two cores beside other work), and it runs twice a corner.
+
 Smoke loop
 ----------
 
@@ -283,7 +292,7 @@ Preset miss in the tracking check
    At ss the preset came from the 250 kHz design step where the fine step near the preset is 236 kHz, and missed by 0.23 MHz. That drift added 0.46 ps a cycle to one decision's correction and took it from the other (1.44 and 0.45 ps), and the check on the worse side failed. The check now takes the mean of both decisions' corrections, which is the proportional path's own shift (0.94 ps), and still fails when either side moves away from the balance point.
 
 Settling agreement at ss and ff
-   In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model started from the transistor run's codes and first offset, but at those codes its frequency was 0.3 MHz high at tt, 2.9 MHz low at ss and 5.2 MHz high at ff against the transistor deck's open-loop run, a phase drift of up to 10 ps a cycle that swamps the acquisition gear's first cycles. The error is hardly in the bank shares: the fit's DCO deck (the banks bench's deck), run by hand at the first preset run's codes, was 0.2 MHz low, 2.9 MHz low and 4.5 MHz high against the loop deck at tt, ss and ff, and with ``vbp`` and ``vvar`` set to the values that ``bias_rppd`` gives at each corner the three offsets become a common 1.6 to 2.5 MHz, the rest being the stand-in loads of that deck. The fit's DCO points use an ideal 200 uA replica and a 0.9 V ``vvar``, and the loop deck the real bias. Fixed in the comparison: the compared model run takes the open-loop frequency measured on transistors at its codes (``model_f0_correction_mhz``) and the transistor run's starting ``prop`` state. On the CI run's own ten-cycle data the mismatch became 0.9, 8.6 and 4.6 % at tt, ss and ff, and a run of the bench at ss after the change gave 8.6 %. The fit's DCO points still use the ideal bias, so the model's own band sits 2 to 5 MHz off the loop deck's; the band search and lock time figures are the model's, in its own band.
+   In the CI run of 5a0b23d the model corrected half of the 48 ps step in 42.4 ns against the transistors' 37.6 ns at typical (12.8 %), but in 21.0 ns against 42.9 ns at ss_1p14v_125c (51.1 %), and at ff_1p26v_m40c not within the ten cycles at all. The model started from the transistor run's codes and first offset, but at those codes its frequency was 0.3 MHz high at tt, 2.9 MHz low at ss and 5.2 MHz high at ff against the transistor deck's open-loop run, a phase drift of up to 10 ps a cycle that swamps the acquisition gear's first cycles. The error is hardly in the bank shares: the fit's DCO deck (the banks bench's deck), run by hand at the first preset run's codes, was 0.2 MHz low, 2.9 MHz low and 4.5 MHz high against the loop deck at tt, ss and ff, and with ``vbp`` and ``vvar`` set to the values that ``bias_rppd`` gives at each corner the three offsets become a common 1.6 to 2.5 MHz, the rest being the stand-in loads of that deck. The fit's DCO points use an ideal 200 uA replica and a 0.9 V ``vvar``, and the loop deck the real bias. Fixed in the comparison: the compared model run takes the open-loop frequency measured on transistors at its codes (``model_f0_correction_mhz``) and the transistor run's starting ``prop`` state. On the CI run's own ten-cycle data the mismatch became 0.9, 8.6 and 4.6 % at tt, ss and ff, and a run of the bench at ss after the change gave 8.6 %. Closed: the fit now reads the oscillator on the loop deck itself, and the compared model run takes no frequency from the transistors (Model, the DCO fit on the loop's deck).
 
 CI time of the two-run form
    Each corner's loop bench took two open-loop runs of about 9 CPU minutes and two ten-cycle runs of about 12, all waiting 80 ns before the window, so CI took about an hour on 8 cores. Two earlier estimates of the 2-core time counted the open-loop runs' CPU twice, since each gear's ``cpu_minutes`` includes them. With the preset codes loaded at 10 ns the feedback period is within 0.3 ps of its final value by 40 ns at every corner, so the runs now wait 40 ns and the open-loop window holds three feedback edges instead of five: at ss the ten-cycle runs took 9.5 CPU minutes each and the two open-loop runs 13.7 together, in a run by hand beside other work. In the CI runs of 91e3797 each corner's loop bench took about 33 CPU minutes, and the whole of ``.ci/run`` took 50 minutes held to 6 cores and 105 minutes held to 2, within CI's 120; on all 8 cores the CI run of f924d6a took 36 minutes, over the 30-minute aim.
