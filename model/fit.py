@@ -1402,7 +1402,7 @@ def fit(run_dir, header, netlist, vdd, corner, log=print):
 
 # every committed source that the fit by hand reads, besides the kit: the cells' netlists,
 # the drawn core's layout script (the extracted core comes from it), and the fit's code
-INPUT_SOURCES = (["spice/dco_osc.sp", "layout/dco_core.py", "signoff/dco_core.toml",
+INPUT_SOURCES = (["layout/dco_core.py", "signoff/dco_core.toml",
                   "scripts/merge_extracted.py", "model/fit.py", "benches/banks.py",
                   "benches/measure.py", "benches/loop.py", "benches/pushing.sp",
                   "scripts/ngrun.py"]
