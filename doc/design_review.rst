@@ -244,7 +244,7 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - In that supply step the feedback chain's delay fell by 29 ps (about 1 ps/mV), and with the oscillator 0.75 MHz outside what the proportional path pulls, the tracking gear let the edge drift late at about 1.5 ps a cycle.
      - high
      - Less supply sensitivity of the oscillator and the feedback path, a tracking gear that follows a supply step, and each block's supply sensitivity measured.
-     - A supply step while locked, in the model and on transistors. In the model, built: the supply input acts through the pushing and the fb edge's delay sensitivity, which the fit takes at each corner from two runs of the pushing bench's circuit 30 mV either side of the corner's supply, and the model bench steps the supply by 30 mV up and down at four times in lock (rows ``supply_step_lock``, ``supply_step_cal_fail`` and ``supply_step_recovery``). The tracking gear doubles its integral step on each cycle of a run longer than 9 equal decisions, up to one code, and takes back 5/8 of that boost at the reversal, and the lock detector holds lock within twice its limits once it has declared lock. With the parameters of the CI run of 9a3bbf7 and the fit's supply runs on d02e4ed (-14.4, +1.6 and -48.2 MHz/V, -0.76, -1.21 and -0.49 ps/mV at tt, ss and ff), no run loses lock or sets ``cal_fail``, the edge moves by at most 23.4, 37.5 and 28.3 ps, and it is back within 10 ps after 26, 40 and 31 cycles. Before, every run lost lock, and at ff the edge moved 65.2 ps and came back after 117 cycles. On transistors, built: ``make supply-step`` (``benches/supply_step.py``) runs the loop deck on the extracted core in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run, 8 cycles in lock, a 30 mV step of every block's supply with a 1 ns edge and 32 cycles after it, and prints each cycle's edge offset, decision, fine code and the lock flag of the lock detector's RTL replayed at each of its 64 window phases. At tt_1p20v_25c with the filter of 7e2c0f2 the edge jumped -14.6 ps, then drifted late with 29 late decisions in a row and fine from 64 to 62, stood +36.6 ps late and still rising after 32 cycles, and that commit's lock detector dropped lock in 10 of its 64 window phases. With the filter of 15bee1f the edge jumped -14.6 ps on the step up and +18.2 ps on the step down, moved by at most +24.6 and -25.3 ps, was back within 10 ps from cycles 26 and 27, with fine from 64 down to 51 and up to 78, and no window phase dropped lock. Each block's share of the sensitivity is in the datasheet (``make supply-shares`` on ff7ad36): the feedback edge's -0.72 ps/mV lies in ``cml_to_cmos`` and ``tspc_div16``, the reference path moves -0.14 ps/mV, and of the oscillator's static -21.8 MHz/V the ``vbp`` replica's shortfall gives -28.0, while the step itself pushed about -43 MHz/V over its first 250 ns.
+     - A supply step while locked, in the model and on transistors. In the model, built: the supply input acts through the pushing and the fb edge's delay sensitivity, which the fit takes at each corner from two runs of the pushing bench's circuit 30 mV either side of the corner's supply, and the model bench steps the supply by 30 mV up and down at four times in lock (rows ``supply_step_lock``, ``supply_step_cal_fail`` and ``supply_step_recovery``). The tracking gear doubles its integral step on each cycle of a run longer than 9 equal decisions, up to one code, and takes back 5/8 of that boost at the reversal, and the lock detector holds lock within twice its limits once it has declared lock. With the parameters of the CI run of 9a3bbf7 and the fit's supply runs on d02e4ed (-14.4, +1.6 and -48.2 MHz/V, -0.76, -1.21 and -0.49 ps/mV at tt, ss and ff), no run loses lock or sets ``cal_fail``, the edge moves by at most 23.4, 37.5 and 28.3 ps, and it is back within 10 ps after 26, 40 and 31 cycles. Before, every run lost lock, and at ff the edge moved 65.2 ps and came back after 117 cycles. On transistors, built: ``make supply-step`` (``benches/supply_step.py``) runs the loop deck on the extracted core in the tracking gear at coarse 18 and fine 64 on a reference matched to the open-loop run, 8 cycles in lock, a 30 mV step of every block's supply with a 1 ns edge and 32 cycles after it, and prints each cycle's edge offset, decision, fine code and the lock flag of the lock detector's RTL replayed at each of its 64 window phases. At tt_1p20v_25c with the filter of 7e2c0f2 the edge jumped -14.6 ps, then drifted late with 29 late decisions in a row and fine from 64 to 62, stood +36.6 ps late and still rising after 32 cycles, and that commit's lock detector dropped lock in 10 of its 64 window phases. With the filter of 15bee1f the edge jumped -14.6 ps on the step up and +18.2 ps on the step down, moved by at most +24.6 and -25.3 ps, was back within 10 ps from cycles 26 and 27, with fine from 64 down to 51 and up to 78, and no window phase dropped lock. Each block's share of the sensitivity is in the datasheet (``make supply-shares`` on ff7ad36): the feedback edge's -0.72 ps/mV lies in ``cml_to_cmos`` and ``tspc_div16``, the reference path moves -0.14 ps/mV, and of the oscillator's static -21.8 MHz/V the ``vbp`` replica's shortfall gives -28.0, while the step itself pushed about -43 MHz/V over its first 250 ns. Less supply sensitivity itself is not built: the shares name where it arises (the ``vbp`` replica's current and ``vvar`` follow the supply, and nine tenths of the feedback edge's sensitivity lie in its CMOS stages), and the oscillator and the feedback edge are redesigned for it in the work that follows.
    * - B13
      - From a 120 ps start on transistors the acquisition gear crossed in 12 cycles but orbited 17 to 21 ps peak to peak while the kick stayed full, and held 12 of 60 cycles.
      - low
