@@ -335,3 +335,6 @@ Bring-up code
 
 The model under Verilator
    Verilator rejected ``$abs`` in ``div_model.sv``, a Verilog-AMS function that Icarus accepts; the model now has its own. Verilator 5.046 truncates ``$realtime * 1e-12`` to whole picoseconds, and its ``$sscanf`` gives -1 when a line ends before the last conversion, so every line of the parameter file read as garbled. The testbench's runner builds the model from a copy patched for these two, and stops if the model no longer matches the patches. Debian 13's Verilator 5.032 builds the testbench, but every run crashed with a use of freed memory in the coroutine of a fork that the model ends with ``disable fork``, so the runner refuses versions older than 5.036.
+
+Feedback edges dropped under Verilator
+   With the typical parameters refitted on the loop's own deck, four of the five bring-up scenarios ended in ``cal_fail`` at 14.25 us, while Icarus locked every one of 64 cold starts on the same file. Under Verilator the loop sat locked in phase at coarse 18 and fine 51, but ``fb`` skipped about four edges in each 64-cycle window, so the lock detector's feedback count was never 64 and lock was never declared. The divider model scheduled each committed edge with a delayed nonblocking assignment inside the loop that waits for the next edge, and Verilator ran that assignment as part of the loop, so the ``disable fork`` after a retune dropped an edge already committed. The old parameters never retuned in that narrow interval. The edge now waits in a process of its own. Icarus gives the same 64 cold starts to the femtosecond (worst lock time 12.377 us, residual 1.257 MHz), and the five scenarios pass (``make test-sw`` on the commit that carries this note).

@@ -18,6 +18,7 @@ module div_model (
   int  rising_edges = 0;
   int  unknown_holds = 0;
   event rearm;
+  event output_due;
 
   // white timing noise of the dividers on each rising fb edge (params.div_jitter_s rms),
   // and the part of the last rising edge's time that it gave
@@ -51,8 +52,18 @@ module div_model (
     edge_time[HISTORY - 1] = t_edge;
     edge_level[HISTORY - 1] = value;
     level = value;
-    fb <= #((t_edge - now_s()) * 1e12) value;
+    -> output_due;
   endtask
+
+  // The output edge waits in a process of its own. Verilator ran a delayed
+  // nonblocking assignment here as part of the loop below, and its disable fork
+  // on a retune dropped an edge already committed.
+  always begin
+    real wait_ps;
+    @(output_due);
+    wait_ps = (edge_time[HISTORY - 1] - now_s()) * 1e12;
+    fb <= #(wait_ps) edge_level[HISTORY - 1];
+  end
 
   // tank edge to fb edge, moved by the supply's offset from nominal
   function automatic real delay_s();
