@@ -104,6 +104,9 @@ ikick tank_n tank_p pulse(0 26m 0 10p 10p 50p 1)
 * steps held at the 5 ps limit, so the trapezoidal shift of (omega h)^2/12 is the same in every run
 * A 10 Gohm shunt on every node gives the tspc nodes and the dividers' balanced points a dc
 * path at the operating point.
+* The bias's enable inverter is held at its level, since at ff_1p26v_m40c 30 mV low the
+* operating point failed on it (timestep too small on xbias.en_b).
+.ic v(xbias.en_b)=0
 .options trtol=100 rshunt=1e10 klu
 
 .control

@@ -134,7 +134,7 @@ CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9
 | lock flag: window phases that drop it within the run, first drop | 10 of 64, cycle 23 | 0 of 64, held | 0 of 64, held |
 | CPU, open-loop run and step run | 61.9 minutes (21.9 and 40.0) | 53.2 minutes (7.1 and 46.1) | 49.4 minutes (7.1 and 42.3) |
 
-The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions, so fine ran from 64 to 51 (up) and to 78 (down) and took back part of it at the reversal, and the edge was back within 10 ps 26 and 27 cycles after the step, with no window phase dropping lock. The edge's jump is the feedback chain's -0.72 ps/mV less the reference path's -0.14 (see the datasheet's supply sensitivity by block), and the drift after it is the oscillator's pushing in the step, about -43 MHz/V in the first 250 ns against -21.8 MHz/V static (the design failures, pushing in a step against the static shares). Replayed through the lock detector of 15bee1f, which holds lock within twice its limits once locked, the decisions of the 7e2c0f2 run also hold lock in every phase within its 32 cycles. The filter of 5e8e064, merged after these runs, gave the same outputs as that of 15bee1f on 200 random decision sequences of 400 cycles in both gears (an Icarus comparison by hand). The open-loop runs of the first run took 21.9 CPU minutes for three codes, since the loop bench's guess of coarse 29 lies 109 MHz low on the extracted core, and the bench now starts at coarse 18 at typical.
+The tracking gear of 7e2c0f2 steps 1/16 of a code a cycle, and the edge drifted late by 0.9 to 1.9 ps a cycle to the end. The one of 15bee1f doubles its step along a run of more than 9 equal decisions, so fine ran from 64 to 51 (up) and to 78 (down) and took back part of it at the reversal, and the edge was back within 10 ps 26 and 27 cycles after the step, with no window phase dropping lock. The edge's jump is the feedback chain's -0.72 ps/mV less the reference path's -0.14 (see the datasheet's supply sensitivity by block), and the drift after it is the oscillator's pushing in the step, about -43 MHz/V in the first 250 ns against -21.8 MHz/V static (the design failures, pushing in a step against the static shares). Replayed through the lock detector of 15bee1f, which holds lock within twice its limits once locked, the decisions of the 7e2c0f2 run also hold lock in every phase within its 32 cycles. The filter of 5e8e064, merged after these runs, gave the same outputs as that of 15bee1f on 200 random decision sequences of 400 cycles in both gears (an Icarus comparison by hand), and `make supply-step` at tt_1p20v_25c on 051ef7d, with the final filter and the fit on the loop's own deck merged, repeated the +30 mV run on 15bee1f figure for figure (jump -14.64 ps, worst +24.59 ps at cycle 18, back within 10 ps from cycle 26, fine 51 to 64 and last 58, no window phase dropping lock) in 42.0 CPU minutes. The open-loop runs of the first run took 21.9 CPU minutes for three codes, since the loop bench's guess of coarse 29 lies 109 MHz low on the extracted core, and the bench now starts at coarse 18 at typical.
 
 ## Drawn DCO core
 
@@ -242,14 +242,14 @@ In a run by hand of `flow/run.sh` at a14c70f, the routed logic has 4,586 cells, 
 
 `sw/` holds C bring-up code written against the registers above (`sw/hohlok.h`, `sw/hohlok_bringup.c`). It reaches the block only through a small access layer (`sw/hohlok_access.h`): 32-bit register reads and writes, and waits of reference cycles or microseconds, which on a CPU are memory-mapped accesses and a timer. `hohlok_start_and_lock` checks ID, writes `enable` and `start` and polls STATUS until `locked` or `cal_fail`; `hohlok_band_code` reads CODES; `hohlok_set_postdiv` changes the output without a restart and reads it back; `hohlok_ride_ref_loss` waits out a reference loss, checks that the codes held still, and waits for the relock. Every call returns a status code.
 
-`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the run by hand at a14c70f, on the typical parameters that `make params` fitted on the extracted core (Verilator 5.046):
+`make test-sw` builds a Verilator testbench into `build/sw/` and runs five scenarios on the typical parameters with fixed seeds. The C program steps the model and the logic, and each register access posts a transfer to an APB master in the testbench through exported DPI functions. The testbench also holds a reference that can be stopped, and a behavioural post-divider that times the output edges; it stands in for the transistor post-divider only there. Results of the clean-clone CI run of 02a2739 (its `make test`), on the typical parameters that `make params` fitted on the extracted core with the DCO read on the loop's own deck (Verilator 5.046):
 
 | Scenario | Pass condition | Exit status | Result |
 |---|---|---|---|
-| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.455 us, read at 11.550 us |
-| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 18, fine 59, and 18, 59 at the logic's outputs when read |
-| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 249.9997, 500.0014, 1000.0009 and 249.9996 ps |
-| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 18 and 59 throughout, relock 2.935 us after the return |
+| `lock` | STATUS.locked within 15 us of the start | 0 | locked after 11.407 us, read at 11.550 us |
+| `band` | CODES inside both banks and equal to the logic's codes | 0 | coarse 18, fine 51, and 18, 52 at the logic's outputs when read (the loop moves fine between the two reads) |
+| `postdiv` | 4.0, 2.0, 1.0 and 4.0 GHz in turn: select read back, mean period within 0.01 %, lock held | 0 | 250.0002, 500.0000, 999.9999 and 250.0001 ps |
+| `refloss` | reference stopped for 10 us: `ref_lost` set, codes unchanged, relock within 15 us | 0 | flag read after 90 ns, codes 18 and 51 before the stop and in the gap, 18 and 52 in holdover with no change at the logic while frozen, relock 3.168 us after the return |
 | `noref` | no reference at all: `cal_fail` with `ref_lost` and no lock | 3 | `cal_fail` read 14.100 us after the start |
 
 Verilator runs the model from a copy in `build/sw/model/` patched in two places, because Verilator 5.046 truncates `$realtime * 1e-12` to whole picoseconds and its `$sscanf` returns -1 when a line ends before the last conversion; the runner stops if the model no longer matches the patches. Verilator older than 5.036 is refused, since Debian 13's 5.032 crashes in the model's `disable fork` (see the design failures).
