@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 9a3bbf7 on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations; exit 0 in 46.9 minutes, SIGNOFF PASS on both), unless its cell says otherwise; a range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 02a2739 on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations, 52.2 minutes), unless its cell says otherwise. That run ended in SIGNOFF FAIL on `signoff/hohlok.toml` alone because the model bench at ff_1p26v_m40c stopped in the fit's supply runs (the operating point 30 mV below the corner's supply failed on the bias's enable inverter, now held by an `.ic` in the pushing circuit, see the design failures); the model rows at ff_1p26v_m40c come from `signoff sim signoff/hohlok.toml model --corner ff_1p26v_m40c` on e6841f1. A range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
@@ -36,21 +36,27 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | fine step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 238 to 255 kHz | 210 kHz | 272 kHz |  |  |
 | proportional step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 934 to 1038 kHz | 813 kHz | 1091 kHz |  |  |
 | `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1004 |  |  |  |  |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.334 | 12.276 | 12.347 |  |  |
-| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 3.755 | 2.269 | 5.229 |  |  |
-| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.661 | 2.886 | 3.330 |  |  |
-| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 0.430 | 0.475 | 0.424 |  |  |
-| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -114.75 | -116.44 | -111.75 |  |  |
-| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 | 28.82 |  |  |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 66 | 89 | 63 |  |  |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 76 | 73 | 71 |  |  |
-| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.458 ps | 0, 0, 7.031 ps | 0, 0, 0.666 ps |  |  |
-| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.073 ps | 0, 0, 0.982 ps | 0, 0, 1.178 ps |  |  |
-| reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 124.935 MHz, -2.07 MHz | 124.932 MHz, -2.19 MHz | 124.949 MHz, -1.62 MHz |  |  |
-| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 5.6 | 6.2 | 4.1 |  |  |
-| tracking gear, the same comparison (no row) | model and extracted |  | 8.6 | 22.9 | 14.1 |  |  |
-| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 8.4, 14.9 and 14.4 min | 8.1, 14.7 and 14.9 min | 8.8, 15.9 and 15.6 min |  |  |
-| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.75 |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.377 | 12.272 |  |  |  |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 1.257 | 0.908 |  |  |  |
+| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.620 | 2.677 |  |  |  |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 1.061 | 1.019 |  |  |  |
+| beside it: the linear budget with the detector's quantization, `rj_linear_ps`, and the noisy run over it | model |  | 0.750 ps, 1.41 | 0.725 ps, 1.41 |  ps,  |  |  |
+| beside it: the noisy run with a reference floor of -145 and -155 dBc/Hz, `rj_ref145_ps`, `rj_ref155_ps` | model |  | 1.172, 1.012 ps | 1.125, 0.974 ps | ,  ps |  |  |
+| `supply_step_lock` and `supply_step_cal_fail` (project rows), runs of 30 mV steps up and down that lose lock or set `cal_fail` | model | 0 | 0, 0 | 0, 0 | ,  |  |  |
+| `supply_step_recovery` (project row), cycles until the fb edge stays within 10 ps, and the worst excursion | model | at most 64 cycles | 25, 22.2 ps | 39, 38.0 ps | ,  ps |  |  |
+| the model's supply input, fitted: pushing and the fb edge's delay | extracted |  | -24.7 MHz/V, -0.745 ps/mV | -7.5 MHz/V, -1.232 ps/mV |  MHz/V,  ps/mV |  |  |
+| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.06 | -116.52 |  |  |  |
+| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 |  |  |  |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 89 | 80 | 66 |  |  |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 51 | 40 | 49 |  |  |
+| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.465 ps | 0, 0, 0.141 ps | 0, 0, 0.733 ps |  |  |
+| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.070 ps | 0, 0, 0.985 ps | 0, 0, 1.184 ps |  |  |
+| reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 125.003 MHz, 0.10 MHz | 125.002 MHz, 0.07 MHz | 124.999 MHz, -0.02 MHz |  |  |
+| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 4.8 | 10.4 | 3.7 |  |  |
+| the model against the open-loop run at the fit's codes, `model_open_loop_error_mhz` | model and extracted |  | -0.02 MHz | -0.12 MHz | -0.06 MHz |  |  |
+| tracking gear, the same comparison (no row) | model and extracted |  | 22.7 | 48.7 | 0.1 |  |  |
+| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 7.9, 14.5 and 14.5 min | 8.3, 15.0 and 14.8 min | 8.3, 15.3 and 15.4 min |  |  |
+| `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.74 |  |  |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 120.8 | 123.0 | 122.1 | 122.2 |
 | post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 120.6 ps, both | 123.0 ps, both | 122.2 ps, both | 122.4 ps, both |
 | post-divider, shortest select pulse taken | schematic |  | 0.8 ns | 0.9 ns | 0.8 ns | 0.9 ns | 0.8 ns |
@@ -60,9 +66,9 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 351.0 | 478.7 | 258.3 | 499.8 | 303.1 |
 | `supply_pushing` (stretch), `mhz_per_v`, and the feedback chain's `chain_ps_per_mv` beside it | extracted | at most 50 MHz/V | 24.58, -0.769 ps/mV |  |  |  |  |
 | `logic_bench`, `failures` | model at tt | 0 | 0 |  |  |  |  |
-| `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.896, 3.896 |  |  |  |  |
+| `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.088, 3.088 |  |  |  |  |
 | `logic_reset`, `reset_unknown_outputs` (Icarus) | logic | 0 | 0 |  |  |  |  |
-| `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.756, 0.096 ns |  |  |  |  |
+| `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.408, 0.097 ns |  |  |  |  |
 | `logic_route`, `route_violations` | routed logic | 0 | 0 |  |  |  |  |
 
 The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
