@@ -36,17 +36,17 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | fine step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 238 to 255 kHz | 210 kHz | 272 kHz |  |  |
 | proportional step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 934 to 1038 kHz | 813 kHz | 1091 kHz |  |  |
 | `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1004 |  |  |  |  |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.377 | 12.272 |  |  |  |
-| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 1.257 | 0.908 |  |  |  |
-| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.620 | 2.677 |  |  |  |
-| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 1.061 | 1.019 |  |  |  |
-| beside it: the linear budget with the detector's quantization, `rj_linear_ps`, and the noisy run over it | model |  | 0.750 ps, 1.41 | 0.725 ps, 1.41 |  ps,  |  |  |
-| beside it: the noisy run with a reference floor of -145 and -155 dBc/Hz, `rj_ref145_ps`, `rj_ref155_ps` | model |  | 1.172, 1.012 ps | 1.125, 0.974 ps | ,  ps |  |  |
-| `supply_step_lock` and `supply_step_cal_fail` (project rows), runs of 30 mV steps up and down that lose lock or set `cal_fail` | model | 0 | 0, 0 | 0, 0 | ,  |  |  |
-| `supply_step_recovery` (project row), cycles until the fb edge stays within 10 ps, and the worst excursion | model | at most 64 cycles | 25, 22.2 ps | 39, 38.0 ps | ,  ps |  |  |
-| the model's supply input, fitted: pushing and the fb edge's delay | extracted |  | -24.7 MHz/V, -0.745 ps/mV | -7.5 MHz/V, -1.232 ps/mV |  MHz/V,  ps/mV |  |  |
-| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.06 | -116.52 |  |  |  |
-| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 |  |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.377 | 12.272 | 12.346 |  |  |
+| `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 1.257 | 0.908 | 1.279 |  |  |
+| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.620 | 2.677 | 3.804 |  |  |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 1.061 | 1.019 | 1.089 |  |  |
+| beside it: the linear budget with the detector's quantization, `rj_linear_ps`, and the noisy run over it | model |  | 0.750 ps, 1.41 | 0.725 ps, 1.41 | 0.808 ps, 1.35 |  |  |
+| beside it: the noisy run with a reference floor of -145 and -155 dBc/Hz, `rj_ref145_ps`, `rj_ref155_ps` | model |  | 1.172, 1.012 ps | 1.125, 0.974 ps | 1.208, 1.010 ps |  |  |
+| `supply_step_lock` and `supply_step_cal_fail` (project rows), runs of 30 mV steps up and down that lose lock or set `cal_fail` | model | 0 | 0, 0 | 0, 0 | 0, 0 |  |  |
+| `supply_step_recovery` (project row), cycles until the fb edge stays within 10 ps, and the worst excursion | model | at most 64 cycles | 25, 22.2 ps | 39, 38.0 ps | 35, 34.4 ps |  |  |
+| the model's supply input, fitted: pushing and the fb edge's delay | extracted |  | -24.7 MHz/V, -0.745 ps/mV | -7.5 MHz/V, -1.232 ps/mV | -56.1 MHz/V, -0.489 ps/mV |  |  |
+| `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.06 | -116.52 | -111.71 |  |  |
+| `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 | 28.82 |  |  |
 | `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 89 | 80 | 66 |  |  |
 | `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 51 | 40 | 49 |  |  |
 | ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.465 ps | 0, 0, 0.141 ps | 0, 0, 0.733 ps |  |  |
