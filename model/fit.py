@@ -1270,6 +1270,9 @@ def supply_sensitivity(low, high, span):
     return result
 
 
+SUPPLY_HELD_NODE = ".ic v(xbias.en_b)"
+
+
 def fit_supply(run_dir, header, netlist, vdd, step=SUPPLY_STEP):
     """Supply parameters from two runs of the pushing bench's circuit, at vdd minus and plus
     step, side by side: (params, detail, CPU seconds)."""
@@ -1281,7 +1284,19 @@ def fit_supply(run_dir, header, netlist, vdd, step=SUPPLY_STEP):
         sub.mkdir(parents=True, exist_ok=True)
         (sub / ".spiceinit").write_text(ngrun.spiceinit())
         text, columns = supply_deck(header, netlist, sign * step)
-        wave, spent = simulate(sub, "supply", text, columns)
+        try:
+            wave, spent = simulate(sub, "supply", text, columns)
+        except FitError as error:
+            # The held enable inverter got the operating point through at ff_1p26v_m40c
+            # 30 mV low but lost it at ss_1p14v_125c 30 mV high, so a failed start is
+            # taken once more with that node free.
+            if "operating point" not in str(error) or SUPPLY_HELD_NODE not in text:
+                raise
+            again = sub / "free_enable"
+            again.mkdir(parents=True, exist_ok=True)
+            (again / ".spiceinit").write_text(ngrun.spiceinit())
+            free = "\n".join(line for line in text.splitlines() if SUPPLY_HELD_NODE not in line)
+            wave, spent = simulate(again, "supply", free + "\n", columns)
         return supply_point(wave), spent
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
