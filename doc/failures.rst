@@ -340,4 +340,4 @@ Feedback edges dropped under Verilator
    With the typical parameters refitted on the loop's own deck, four of the five bring-up scenarios ended in ``cal_fail`` at 14.25 us, while Icarus locked every one of 64 cold starts on the same file. Under Verilator the loop sat locked in phase at coarse 18 and fine 51, but ``fb`` skipped about four edges in each 64-cycle window, so the lock detector's feedback count was never 64 and lock was never declared. The divider model scheduled each committed edge with a delayed nonblocking assignment inside the loop that waits for the next edge, and Verilator ran that assignment as part of the loop, so the ``disable fork`` after a retune dropped an edge already committed. The old parameters never retuned in that narrow interval. The edge now waits in a process of its own. Icarus gives the same 64 cold starts to the femtosecond (worst lock time 12.377 us, residual 1.257 MHz), and the five scenarios pass (``make test-sw`` on the commit that carries this note).
 
 Supply fit at ff_1p26v_m40c
-   In the clean-clone CI run of 02a2739 the model bench stopped at ff_1p26v_m40c, in the fit's supply run 30 mV below the corner's supply: the operating point failed with a time step too small on ``xbias.en_b``, the output of the bias's enable inverter. The fit's supply runs take the pushing bench's circuit, which CI runs at typical alone, so that circuit had never been run at ff. An ``.ic`` holds ``xbias.en_b`` at its level through the operating point (low, with the bias enabled); a run by hand of the same deck with it passed the operating point. The typical parameters were regenerated, since the pushing circuit is among the fit's sources.
+   In the clean-clone CI run of 02a2739 the model bench stopped at ff_1p26v_m40c, in the fit's supply run 30 mV below the corner's supply: the operating point failed with a time step too small on ``xbias.en_b``, the output of the bias's enable inverter. The fit's supply runs take the pushing bench's circuit, which CI runs at typical alone, so that circuit had never been run at ff. An ``.ic`` holds ``xbias.en_b`` at its level through the operating point (low, with the bias enabled); a run by hand of the same deck with it passed the operating point. The next clean-clone run (f26a6be) then stopped at ss_1p14v_125c, 30 mV high, with the same failure on an internal node of the enable's tie cell, a start that had passed without the ``.ic``. The fit now takes a supply run whose operating point fails once more with the enable inverter free. The typical parameters were regenerated, since the pushing circuit and the fit are among the fit's sources.
