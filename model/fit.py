@@ -520,7 +520,7 @@ def detector_deck(header, netlist, vdd, ref_edges, stop, fbb_load=0.0,
     return "\n".join(lines) + "\n", names
 
 
-def simulate(run_dir, name, text, columns):
+def simulate(run_dir, name, text, columns, echo=True):
     """Run one deck in run_dir; returns the waveforms by column name and the CPU seconds."""
     path = Path(run_dir) / f"{name}.sp"
     path.write_text(text)
@@ -528,9 +528,11 @@ def simulate(run_dir, name, text, columns):
     if data_file.exists():
         data_file.unlink()
     try:
-        _, cpu = ngrun.run_timed(path, run_dir, timeout=1800)
+        _, cpu = ngrun.run_timed(path, run_dir, timeout=1800, echo=echo)
     except RuntimeError as error:
-        raise FitError(str(error)) from None
+        failed = FitError(str(error))
+        failed.cpu = getattr(error, "cpu", 0.0)
+        raise failed from None
     try:
         data = np.loadtxt(data_file, ndmin=2)
     except (OSError, ValueError) as error:
@@ -1285,18 +1287,23 @@ def fit_supply(run_dir, header, netlist, vdd, step=SUPPLY_STEP):
         (sub / ".spiceinit").write_text(ngrun.spiceinit())
         text, columns = supply_deck(header, netlist, sign * step)
         try:
-            wave, spent = simulate(sub, "supply", text, columns)
+            wave, spent = simulate(sub, "supply", text, columns, echo=False)
         except FitError as error:
             # The held enable inverter got the operating point through at ff_1p26v_m40c
             # 30 mV low but lost it at ss_1p14v_125c 30 mV high, so a failed start is
-            # taken once more with that node free.
+            # taken once more with that node free. Its log stays in the run's folder, since
+            # the sign-off takes any simulator error in a bench's output as a failed run.
             if "operating point" not in str(error) or SUPPLY_HELD_NODE not in text:
+                sys.stderr.write((sub / "run.log").read_text(errors="replace")[-4000:])
                 raise
+            print(f"supply run {sign * step * 1e3:+.0f} mV: no operating point with the bias's "
+                  f"enable inverter held, so it starts again with that node free ({sub}/run.log)")
             again = sub / "free_enable"
             again.mkdir(parents=True, exist_ok=True)
             (again / ".spiceinit").write_text(ngrun.spiceinit())
             free = "\n".join(line for line in text.splitlines() if SUPPLY_HELD_NODE not in line)
             wave, spent = simulate(again, "supply", free + "\n", columns)
+            spent += getattr(error, "cpu", 0.0)
         return supply_point(wave), spent
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:

@@ -141,11 +141,12 @@ def run(deck, run_dir, timeout=3600):
     return run_timed(deck, run_dir, timeout)[0]
 
 
-def run_timed(deck, run_dir, timeout=3600):
+def run_timed(deck, run_dir, timeout=3600, echo=True):
     """As run, and also give the CPU seconds of this ngspice process alone.
 
     The child is reaped with wait4, so two runs at once from two threads
-    each get their own CPU time.
+    each get their own CPU time. With echo false a failed run's log stays in
+    its run.log alone, for a caller that starts the run again.
     """
     deck = Path(deck)
     target = Path(run_dir) / deck.name
@@ -169,9 +170,12 @@ def run_timed(deck, run_dir, timeout=3600):
            if re.search(r"\berror\b|fatal|no such|could not|timestep too small",
                         l, re.IGNORECASE)]
     if proc.returncode != 0 or bad:
-        sys.stderr.write(log[-4000:])
+        if echo:
+            sys.stderr.write(log[-4000:])
         reason = "; ".join(bad[:3]) or f"exit status {proc.returncode}"
-        raise RuntimeError(f"ngspice failed in {run_dir}: {reason}")
+        failed = RuntimeError(f"ngspice failed in {run_dir}: {reason}")
+        failed.cpu = cpu
+        raise failed
     return log, cpu
 
 

@@ -506,3 +506,43 @@ def test_supply_deck_is_the_pushing_bench_at_one_supply(tmp_path):
     assert "alter vstep dc = -0.03" in text
     assert text.count(".control") == 1 and "foreach" not in text
     assert columns == ["tank_p", "tank_n", "div2_p", "div2_n", "clk2g", "fb", "prop", "vdd"]
+
+
+def test_supply_run_starts_again_with_the_enable_free(tmp_path, monkeypatch, capsys):
+    calls = []
+    waves = {-1: supply_wave(f_hz=4.0e9 - 1e6)[0], 1: supply_wave(f_hz=4.0e9 + 1e6)[0]}
+
+    def simulate(folder, name, text, columns, echo=True):
+        high = "high" in str(folder)
+        calls.append((str(folder), echo, fit.SUPPLY_HELD_NODE in text))
+        if high and fit.SUPPLY_HELD_NODE in text:
+            failed = fit.FitError("ngspice failed: The operating point could not be simulated")
+            failed.cpu = 5.0
+            raise failed
+        return waves[1 if high else -1], 1.0
+
+    monkeypatch.setattr(fit, "supply_deck", lambda header, netlist, step:
+                        (f"{fit.SUPPLY_HELD_NODE}=0\n* step {step}\n", []))
+    monkeypatch.setattr(fit, "simulate", simulate)
+    params, detail, cpu = fit.fit_supply(tmp_path, "header", "cells", 1.2)
+    assert params["dco_pushing_hz_per_v"] == pytest.approx(2e6 / 0.06, rel=0.01)
+    assert cpu == 7.0
+    free = [c for c in calls if c[0].endswith("free_enable")]
+    assert free == [(str(tmp_path / "supply" / "high" / "free_enable"), True, False)]
+    assert all(not echo for folder, echo, _ in calls if not folder.endswith("free_enable"))
+    out = capsys.readouterr()
+    assert "starts again" in out.out and "+30 mV" in out.out
+    assert "operating point could not" not in out.out + out.err
+
+
+def test_supply_run_other_failures_are_not_retried(tmp_path, monkeypatch):
+    def simulate(folder, name, text, columns, echo=True):
+        (folder / "run.log").write_text("Error: no such vector v(tank_p)\n")
+        raise fit.FitError("ngspice failed: no such vector")
+
+    monkeypatch.setattr(fit, "supply_deck", lambda header, netlist, step:
+                        (f"{fit.SUPPLY_HELD_NODE}=0\n", []))
+    monkeypatch.setattr(fit, "simulate", simulate)
+    with pytest.raises(fit.FitError, match="no such vector"):
+        fit.fit_supply(tmp_path, "header", "cells", 1.2)
+    assert not list(tmp_path.glob("supply/*/free_enable"))
