@@ -57,6 +57,11 @@ KICK = 8
 COARSE_GUESS = {"tt_1p20v_25c": 29, "ss_1p14v_125c": 19, "ff_1p26v_m40c": 40}
 EDGE = 100e-12             # reference 10-90 edge
 SAVED = ["v(ref_in)", "v(ref)", "v(fb)", "i(vsup)"] + [f"v(fine{n})" for n in range(7)]
+# the logic's stand-in: bridge delays and the cosimulation's output delay
+ADC_DELAY = 1e-12
+COSIM_DELAY = 250e-12
+DAC_EDGE = 40e-12
+LOGIC_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2
 
 # ten-cycle form
 TEN_CYCLES = 10
@@ -69,14 +74,24 @@ PRESET_PERIODS = 3.2       # window length: at least two feedback cycles, 0.01 M
 PRESET_EDGES = 3           # feedback edges a window holds near 4.0 GHz
 PRELOAD = 10e-9            # clock edge that loads the preset codes, after the reset
 PROP_STEP = 1e6            # design step of the proportional varactor, high minus low
-PROP_SHIFT = 1e-12         # design feedback-edge shift a cycle, half the prop step at 4.0 GHz
 GEAR_START = {"acquisition": -48e-12, "tracking": -6e-12}
 SIGN_TOLERANCE = 3e-12     # offsets this close to the balance point are not judged
 POWER_CYCLES = 8
-PROBES = ["early", "xtop.prop", "xtop.tank_p", "xtop.tank_n"]
+# the fine bank's drive nodes, driven from vvar inside the core
+BANK_PROBES = ["xtop.vvar"] + [f"xtop.xosc.xcore.drive{n}" for n in range(7)]
+BANK_NAMES = ["vvar"] + [f"drive{n}" for n in range(7)]
+PROBES = ["early", "xtop.prop", "xtop.tank_p", "xtop.tank_n"] + BANK_PROBES
+PROBE_NAMES = ["early", "prop", "tank_p", "tank_n"] + BANK_NAMES
 BALANCE = 0.0              # design fb-minus-ref offset at which the decision is balanced
 TEN_REACH = 10e6           # the reference at most 0.25 % from 125 MHz
 PRESET_FINE_REACH = 40     # preset fine within 64 +- 40, so that the kick of 8 never clamps
+# After reference edge k + 1 the code of decision k has reached the bank (about 0.5 ns)
+# and prop still holds it until the retimed decision k + 1 lands 4.4 ns after the edge.
+ACTS_BEGIN = 1e-9
+ACTS_STOP = 4e-9
+REVERSAL_SHARE = 0.5       # least frequency move at a reversal, in prop steps
+SIDE_SHARE = 0.25          # tracking: least distance from 32 times the reference, in prop steps
+LATENCY_REACH = 2e-9       # a drive node's edge this long after a reference edge at most
 
 
 def context(args):
@@ -245,11 +260,12 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
     lines += [
         "ain [ref early rst_a start_a track_a p6_a p5_a p4_a p3_a p2_a p1_a p0_a k3_a k2_a k1_a k0_a]",
         "+ [clk_d early_d rst_d start_d track_d p6 p5 p4 p3 p2 p1 p0 k3 k2 k1 k0] adc",
-        f".model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        f".model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={ADC_DELAY:g} "
+        f"fall_delay={ADC_DELAY:g}",
         f"afilter [{'clk_f' if preload is not None else 'clk_d'} rst_d early_d start_d track_d "
         "p6 p5 p4 p3 p2 p1 p0 k3 k2 k1 k0]",
         "+ [d6 d5 d4 d3 d2 d1 d0 tracking acquiring at_rail rail_high rc5 rc4 rc3 rc2 rc1 rc0] filter",
-        '.model filter d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay=250e-12',
+        f'.model filter d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay={COSIM_DELAY:g}',
     ]
     if preload is not None:
         # One clock edge long before the compared window loads the preset codes, as the
@@ -263,7 +279,8 @@ def deck(header, netlist, vdd, coarse, preset, ref_first, ref_edges, start_at, s
             ".model preload d_or rise_delay=1e-12 fall_delay=1e-12"]
     lines += [
         "aout [d6 d5 d4 d3 d2 d1 d0] [fine6 fine5 fine4 fine3 fine2 fine1 fine0] dac",
-        f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=40e-12 t_fall=40e-12",
+        f".model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={DAC_EDGE:g} "
+        f"t_fall={DAC_EDGE:g}",
     ]
     if drive is not None:
         driven = {line.split()[1] for line in drive if line.strip() and line[0] not in "*+"}
@@ -533,9 +550,9 @@ def read_params(path):
 
 
 def loop_steps(params, f_dco):
-    """Fine step, prop step (Hz) and the prop path's edge shift a cycle at f_dco."""
+    """Fine step and prop step (Hz) at f_dco."""
     if params is None:
-        return FINE_STEP, PROP_STEP, PROP_SHIFT
+        return FINE_STEP, PROP_STEP
 
     # df = f^3 / (2 f0^2) times a share of the tank capacitance at coarse 0, fine 0
     try:
@@ -544,7 +561,7 @@ def loop_steps(params, f_dco):
         prop_step = slope * params["dco_prop_share"]
     except KeyError as missing:
         raise RuntimeError(f"fitted parameters: no {missing}") from None
-    return fine_step, prop_step, prop_step / 2 / f_dco * PERIOD
+    return fine_step, prop_step
 
 
 def preset_run(run_dir, header, netlist, vdd, coarse, fine=64, preload=None, name="preset"):
@@ -593,7 +610,7 @@ def find_preset(run_dir, header, netlist, vdd, corner, codes, params):
         found = preset_run(run_dir, header, netlist, vdd, coarse, fine, PRELOAD, "loaded")
         cpu += found["cpu"]
         print(f"preset run at coarse {coarse} fine {fine}: {found['f_dco'] / 1e9:.6f} GHz")
-        fine_step, prop_step, _ = loop_steps(params, found["f_dco"])
+        fine_step, prop_step = loop_steps(params, found["f_dco"])
         period, middle = matched_reference(found["f_dco"], found["prop_high"], prop_step)
         if abs(middle - F_TARGET) <= TEN_REACH and abs(fine - 64) <= PRESET_FINE_REACH:
             break
@@ -607,8 +624,7 @@ def find_preset(run_dir, header, netlist, vdd, corner, codes, params):
                            f"the target with fine within 64 +- {PRESET_FINE_REACH} at {corner}")
 
     return dict(found, coarse=coarse, fine=fine, period=period, offset=middle - F_TARGET,
-                fine_step=fine_step, prop_step=prop_step,
-                prop_shift=prop_step / 2 / found["f_dco"] * period, cpu=cpu)
+                fine_step=fine_step, prop_step=prop_step, cpu=cpu)
 
 
 def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
@@ -626,46 +642,69 @@ def closed_ten(run_dir, header, netlist, vdd, preset, balance, gear):
     text = deck(header, netlist, vdd, preset["coarse"], preset["fine"], ref_first,
                 TEN_CYCLES + 1, ref_first, stop, "ten", gear, probes=PROBES, preload=PRELOAD,
                 period=preset["period"])
-    wave, cpu = simulate(folder, text, "ten", ["early", "prop", "tank_p", "tank_n"])
-    # The acquisition gear's integral winds up on the way in, so after the crossing
-    # its correction is only held to the right sign.
-    least = preset["prop_shift"] / 2 if gear == "tracking" else 0.0
-    result = analyse_ten(wave, vdd, balance, least, preset["period"])
+    wave, cpu = simulate(folder, text, "ten", PROBE_NAMES)
+    result = analyse_ten(wave, vdd, balance, preset["prop_step"], gear, preset["prop_high"],
+                         preset["period"])
     result["cpu"] = cpu
-
-    offsets = result["offsets"] if result["offsets"] is not None else np.full(len(result["ref"]), np.nan)
-    table = np.column_stack([result["ref"][:-1], offsets[:-1], result["decisions"],
-                             result["prop"], result["fine"], result["fb_counts"]])
-    np.savetxt(folder / "cycles.txt", table, fmt="%.6e %.4e %d %.4f %d %d",
-               header=f"{gear} gear, balance {balance:.4e} s: reference edge (s), "
-                      "fb minus ref (s), early, prop (V), fine code, fb edges in the period")
+    write_cycles(folder / "cycles.txt", result, gear, balance)
     return result
 
 
-def analyse_ten(wave, vdd, balance, least, period=PERIOD):
-    """Per-cycle table and the count, sign and correction checks of one ten-cycle run."""
+def write_cycles(path, result, gear, balance):
+    """The cycles table of one ten-cycle run; a cycle without a figure holds nan."""
+    size = TEN_CYCLES
+
+    def column(values):
+        values = np.full(size, np.nan) if values is None else np.asarray(values, dtype=float)
+        return np.append(values, np.full(size - values.size, np.nan))[:size]
+
+    offsets = result["offsets"][:-1] if result["offsets"] is not None else None
+    acts = result.get("acting")
+    table = np.column_stack([result["ref"][:-1], column(offsets), result["decisions"],
+                             result["prop"], result["fine"], result["fb_counts"],
+                             column(None if acts is None else acts[1:])])
+    np.savetxt(path, table, fmt="%.6e %.4e %d %.4f %d %d %.6e",
+               header=f"{gear} gear, balance {balance:.4e} s: reference edge (s), "
+                      "fb minus ref (s), early, prop (V), fine code, fb edges in the period, "
+                      "tank frequency where the decision alone acts (Hz)")
+
+
+def analyse_ten(wave, vdd, balance, prop_step, gear, prop_start, period=PERIOD):
+    """Per-cycle table and the count, sign and frequency checks of one ten-cycle run.
+
+    Decision k is judged on the tank's frequency from ACTS_BEGIN to ACTS_STOP after
+    reference edge k + 1, where its code and prop alone act. acting[0] is that window
+    after edge 0, where the preset codes and prop_start act.
+    """
     t = wave["t"]
     ref = measure.crossings(t, wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(t, wave["fb"], vdd / 2, "rise")
     if len(ref) != TEN_CYCLES + 1:
         raise RuntimeError(f"{len(ref)} reference edges, {TEN_CYCLES + 1} expected")
+    if not (np.isfinite(prop_step) and prop_step > 0):
+        raise RuntimeError(f"prop step {prop_step} Hz")
 
     # count: one fb edge within half a period of each reference edge, 32 oscillator
     # cycles a fb period
     fb_counts = measure.edges_per_period(fb, np.append(ref[:-1], ref[-2] + period) - period / 2)
-    tank = measure.crossings(t, wave["tank_p"] - wave["tank_n"], 0.0, "rise")
+    tank = measure.cubic_crossings(t, wave["tank_p"] - wave["tank_n"])
     fb_inside = fb[(fb > ref[0] - period / 2) & (fb < ref[-1] + period / 2)]
     dco_counts = measure.edges_per_period(tank, fb_inside) if len(fb_inside) > 1 else np.array([])
     count_errors = int(np.sum(fb_counts != 1) + np.sum(dco_counts != 32)
                        + max(0, TEN_CYCLES - len(dco_counts)))
     result = {"ref": ref, "fb_counts": fb_counts, "dco_counts": dco_counts,
-              "count_errors": count_errors}
+              "count_errors": count_errors, "target": 32 / period, "prop_step": prop_step}
 
     # decision on edge k, retimed on the falling edge, read before edge k + 1
     middle = ref[:-1] + 0.875 * period
     result["decisions"] = (np.interp(middle, t, wave["early"]) > vdd / 2).astype(int)
     result["prop"] = np.interp(middle, t, wave["prop"])
     result["fine"] = fine_codes(wave, ref[:-1] + period / 2, vdd).astype(int)
+    result["latency"] = bank_latency(wave, ref)
+    failures = []
+    if count_errors:
+        failures.append(f"{count_errors} periods with a wrong count")
+    result["failures"] = failures
     try:
         result["offsets"] = measure.phase_offsets(ref, fb, period)
     except ValueError as error:
@@ -673,14 +712,13 @@ def analyse_ten(wave, vdd, balance, least, period=PERIOD):
         if not count_errors:
             raise
         result["offsets"] = None
-        result["failures"] = [f"{count_errors} periods with a wrong count", f"no offsets: {error}"]
+        failures.append(f"no offsets: {error}")
         return result
 
     offsets, decisions = result["offsets"], result["decisions"]
     result["sign_errors"] = measure.sign_errors(offsets[:-1], decisions, balance, SIGN_TOLERANCE)
-    correction = measure.correction_per_cycle(offsets, decisions)
-    result["correction"] = correction["worst"]
-    result["correction_by_decision"] = correction
+    if result["sign_errors"]:
+        failures.append(f"{result['sign_errors']} decisions of the wrong sign")
     try:
         result["crossing"] = measure.crossing_time(ref, offsets, balance) - ref[0]
     except ValueError:
@@ -689,22 +727,49 @@ def analyse_ten(wave, vdd, balance, least, period=PERIOD):
     last = (t >= ref[-1 - POWER_CYCLES]) & (t <= ref[-1])
     result["power"] = -vdd * np.trapezoid(wave["isup"][last], t[last]) / (t[last][-1] - t[last][0])
 
-    failures = []
-    if count_errors:
-        failures.append(f"{count_errors} periods with a wrong count")
-    if result["sign_errors"]:
-        failures.append(f"{result['sign_errors']} decisions of the wrong sign")
-    # A preset that misses by a fraction of a fine step adds the same drift to both
-    # decisions' moves, so the mean of the two is the prop path's own shift.
-    worst = correction["worst"] * 1e12
-    shift = correction["shift"] * 1e12
-    if correction["worst"] <= 0:
-        failures.append(f"correction {worst:.2f} ps a cycle, not toward the balance point")
-    elif least > 0 and correction["shift"] < least:
-        failures.append(f"correction {shift:.2f} ps a cycle, less than {least * 1e12:.2f} ps, "
-                        "half of the prop path's shift")
-    result["failures"] = failures
+    # The run stops 1 ns after its last edge, so the last decision has no window.
+    try:
+        acting = measure.window_frequencies(tank, ref[:-1], ACTS_BEGIN, ACTS_STOP)
+    except ValueError as error:
+        failures.append(f"no frequency where the decisions act: {error}")
+        result["acting"] = None
+        return result
+    result["acting"] = acting
+    commands = np.append(int(bool(prop_start)), decisions[:-1])
+    judged = decisions[:-1]
+    reversals, moves = measure.reversal_moves(acting, commands)
+    result["reversals"] = reversals - 1
+    result["reversal_moves"] = moves
+    least = REVERSAL_SHARE * prop_step
+    for k, move in zip(reversals - 1, moves):
+        if move < least:
+            before = "the start" if k == 0 else f"decision {k - 1}"
+            failures.append(f"decision {k} ({'early' if judged[k] else 'late'}) moved the "
+                            f"frequency {move / 1e6:+.3f} MHz from {before} the commanded way, "
+                            f"less than {least / 1e6:.3f} MHz")
+    result["margins"] = measure.side_margins(acting[1:], judged, result["target"])
+    if gear == "tracking":
+        least = SIDE_SHARE * prop_step
+        for k, margin in enumerate(result["margins"]):
+            if margin < least:
+                failures.append(f"decision {k} ({'early' if judged[k] else 'late'}) left the "
+                                f"frequency {margin / 1e6:+.3f} MHz on the side of 32 times the "
+                                f"reference that moves the edge toward balance, less than "
+                                f"{least / 1e6:.3f} MHz")
     return result
+
+
+def bank_latency(wave, ref):
+    """Reference edge to the fine bank's drive nodes at half of vvar, after the first edge:
+    (latency s, edges) from measure.code_latency, or None where the code never moved."""
+    level = float(np.median(wave["vvar"])) / 2
+    effects = []
+    for n in range(7):
+        edges = measure.crossings(wave["t"], wave[f"drive{n}"], level, "both")
+        effects.append(edges[edges > ref[0]])
+    if not any(e.size for e in effects):
+        return None
+    return measure.code_latency([ref] * 7, effects, LATENCY_REACH)
 
 
 def ten_cycle(run_dir, header, netlist, vdd, corner, codes, params=None,
@@ -742,8 +807,38 @@ def ten_cycle(run_dir, header, netlist, vdd, corner, codes, params=None,
     return results, failed
 
 
-def print_ten(results, failed, wall):
-    """Figures of the ten-cycle runs; the acquisition gear's have no prefix."""
+def cycle_rows(result):
+    """One row of the cycles table for each decision: reference edge (ns from the first),
+    fb minus ref (ps), decision, prop (V), fine code, and the tank's frequency where the
+    decision acts against 32 times the reference (MHz); a missing figure is None."""
+    ref = result["ref"]
+    offsets = result["offsets"]
+    acting = result.get("acting")
+    rows = []
+    for k in range(TEN_CYCLES):
+        frequency = None
+        if acting is not None and k + 1 < acting.size:
+            frequency = (acting[k + 1] - result["target"]) / 1e6
+        rows.append({"ref_ns": (ref[k] - ref[0]) * 1e9,
+                     "offset_ps": None if offsets is None else offsets[k] * 1e12,
+                     "early": int(result["decisions"][k]), "prop_v": float(result["prop"][k]),
+                     "fine": int(result["fine"][k]), "acting_mhz": frequency})
+    return rows
+
+
+def row_text(row):
+    offset = "-" if row["offset_ps"] is None else f"{row['offset_ps']:+8.3f}"
+    acting = "-" if row["acting_mhz"] is None else f"{row['acting_mhz']:+7.3f}"
+    return (f"{row['ref_ns']:7.3f} {offset:>8} {'early' if row['early'] else 'late':>5} "
+            f"{row['prop_v']:6.3f} {row['fine']:4d} {acting:>7}")
+
+
+ROW_HEADER = "ref (ns)  fb-ref (ps) decision prop (V) fine  acts (MHz from 32 fref)"
+
+
+def print_ten(results, failed, wall, table=True):
+    """Figures of the ten-cycle runs; the acquisition gear's have no prefix. table prints
+    each gear's cycles table too."""
     preset = next(iter(results.values()))["preset"] if results else None
     if preset is not None:
         print(f"coarse = {preset['coarse']}")
@@ -752,6 +847,7 @@ def print_ten(results, failed, wall):
         print(f"open_prop_high = {int(preset['prop_high'])}")
         print(f"preset_offset_mhz = {preset['offset'] / 1e6:.3f}")
         print(f"reference_mhz = {1e-6 / preset['period']:.5f}")
+        print(f"prop_step_mhz = {preset['prop_step'] / 1e6:.4f}")
         print(f"balance_ps = {next(iter(results.values()))['balance'] * 1e12:.2f}")
         print(f"open_cpu_minutes = {preset['cpu'] / 60:.2f}")
     for gear, error in failed.items():
@@ -759,6 +855,10 @@ def print_ten(results, failed, wall):
     for gear, result in results.items():
         prefix = "" if gear == "acquisition" else "tracking_"
         print(f"{prefix}count_errors = {result['count_errors']}")
+        if result["latency"] is not None:
+            print(f"{prefix}code_latency_ps = {result['latency'][0] * 1e12:.1f}")
+        else:
+            print(f"{gear} gear: the fine code did not move, no latency")
         if result["offsets"] is None:
             print(f"{prefix}check_failures = {len(result['failures'])}")
             for reason in result["failures"]:
@@ -766,14 +866,13 @@ def print_ten(results, failed, wall):
             continue
         print(f"{prefix}start_error_ps = {(result['offsets'][0] - result['balance']) * 1e12:.2f}")
         print(f"{prefix}sign_errors = {result['sign_errors']}")
-        print(f"{prefix}correction_ps_per_cycle = {result['correction'] * 1e12:.3f}")
-        shift = result["correction_by_decision"]["shift"]
-        print(f"{prefix}correction_shift_ps_per_cycle = {shift * 1e12:.3f}")
-        print(f"{prefix}correction_share = {shift / result['preset']['prop_shift']:.3f}")
-        for decision in ("early", "late"):
-            value = result["correction_by_decision"][decision]
-            if value is not None:
-                print(f"{prefix}correction_{decision}_ps_per_cycle = {value * 1e12:.3f}")
+        if result["acting"] is not None:
+            moves = result["reversal_moves"]
+            print(f"{prefix}reversals = {moves.size}")
+            if moves.size:
+                print(f"{prefix}reversal_move_mhz = {np.min(moves) / 1e6:.3f}")
+            if gear == "tracking":
+                print(f"{prefix}side_margin_mhz = {np.min(result['margins']) / 1e6:.3f}")
         if gear == "acquisition":
             if result["crossing"] is not None:
                 print(f"crossing_ns = {result['crossing'] * 1e9:.3f}")
@@ -784,6 +883,10 @@ def print_ten(results, failed, wall):
         print(f"{prefix}cpu_minutes = {(result['cpu'] + result['preset']['cpu']) / 60:.2f}")
         for reason in result["failures"]:
             print(f"{gear} gear: check failed: {reason}")
+        if table:
+            print(f"{gear} gear, transistors: {ROW_HEADER}")
+            for row in cycle_rows(result):
+                print(f"  {row_text(row)}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
 
 

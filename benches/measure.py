@@ -202,36 +202,6 @@ def sign_errors(offsets, decisions, balance, tolerance):
     return int(np.sum(early & (decisions == 0)) + np.sum(late & (decisions == 1)))
 
 
-def correction_per_cycle(offsets, decisions):
-    """Mean move of the offset a cycle in the direction the decision asks, for each decision.
-
-    decisions[k] is the decision on offsets[k], and offsets has one more entry. The move
-    from offsets[k] to offsets[k + 1] counts only when decisions[k - 1] and decisions[k]
-    agree, because the proportional path switches half a cycle after its decision and the
-    first half of that cycle still runs on the one before. An early decision asks for a
-    later feedback edge, so its moves count positive when the offset grows.
-    """
-    offsets = _offsets(offsets, least=3)
-    decisions = _decisions(decisions, offsets.size - 1)
-
-    moves = np.diff(offsets)[1:]
-    held = decisions[1:] == decisions[:-1]
-    toward = np.where(decisions[1:] == 1, moves, -moves)
-    result = {"early": None, "late": None, "cycles": int(np.sum(held))}
-    for name, value in (("early", 1), ("late", 0)):
-        chosen = held & (decisions[1:] == value)
-        if np.any(chosen):
-            result[name] = float(np.mean(toward[chosen]))
-    if result["cycles"] == 0:
-        raise ValueError("no cycle with the same decision on both sides")
-    found = [v for v in (result["early"], result["late"]) if v is not None]
-    result["worst"] = min(found)
-    # mean of both decisions' moves, free of a frequency offset that adds to one and takes
-    # from the other; the worse one alone where only one decision occurs
-    result["shift"] = sum(found) / 2 if len(found) == 2 else found[0]
-    return result
-
-
 def crossing_time(times, offsets, balance):
     """Interpolated time at which the offset first reaches the balance point from its start."""
     times = _edges(times, "times")
@@ -251,6 +221,150 @@ def crossing_time(times, offsets, balance):
     k = reached[0]
     share = distance[k - 1] / (distance[k - 1] - distance[k])
     return float(times[k - 1] + share * (times[k] - times[k - 1]))
+
+def cubic_crossings(t, v, level=0.0):
+    """Rising crossings of level, each from the cubic through the four samples around it.
+
+    A linear interpolation at 50 steps a cycle leaves an error of about 10 fs that beats with
+    the time grid; over a 1.5 ns window that is tens of kHz, against about 3 kHz for the cubic.
+    """
+    t, v = _trace(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+    v = v - level
+    k = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    k = k[(k >= 1) & (k + 2 < v.size)]
+    if k.size == 0:
+        return np.array([])
+    index = k[:, None] + np.arange(-1, 3)[None, :]
+    tt, vv = t[index], v[index]
+    monotonic = np.all(np.diff(vv, axis=1) > 0, axis=1)
+
+    # inverse Lagrange interpolation of t at the level
+    found = np.zeros(k.size)
+    for i in range(4):
+        weight = np.ones(k.size)
+        for j in range(4):
+            if j != i:
+                weight *= (0.0 - vv[:, j]) / np.where(monotonic, vv[:, i] - vv[:, j], 1.0)
+        found += weight * tt[:, i]
+    linear = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    return np.where(monotonic, found, linear)
+
+
+def window_frequency(crossings, begin, stop, least=3):
+    """Frequency over the crossings from begin to stop: the slope of their times by count."""
+    crossings = np.asarray(crossings, dtype=float)
+    inside = crossings[(crossings >= begin) & (crossings <= stop)]
+    if inside.size < least + 1 or not np.all(np.isfinite(inside)):
+        raise ValueError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns holds "
+                         f"{max(inside.size - 1, 0)} tank cycles, {least} needed")
+    periods = np.diff(inside)
+    middle = float(np.median(periods))
+    if not middle > 0 or np.any(np.abs(periods / middle - 1) > 0.1):
+        raise ValueError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns: tank cycles from "
+                         f"{periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, "
+                         "a cycle missing or garbled")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1.0 / slope
+
+
+def window_frequencies(crossings, starts, begin, stop, least=3):
+    """window_frequency from begin to stop after each start, for each start."""
+    starts = _edges(starts, "window starts")
+    begin, stop = float(begin), float(stop)
+    if not (math.isfinite(begin) and math.isfinite(stop) and 0 <= begin < stop):
+        raise ValueError(f"window from {begin} to {stop} s after its start")
+    return np.array([window_frequency(crossings, s + begin, s + stop, least) for s in starts])
+
+
+def _frequencies(frequencies, least=1):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < least:
+        raise ValueError(f"at least {least} window frequencies needed")
+    if not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise ValueError("a window frequency is not positive and finite")
+    return frequencies
+
+
+def reversal_moves(frequencies, decisions):
+    """Frequency move at each reversal of the decisions, in the direction the new one commands.
+
+    frequencies[k] is the window in which decisions[k] alone acts. An early decision (1)
+    commands a lower frequency, so its move counts positive when the frequency falls. Gives
+    the indices of the reversals and their moves (Hz); none when the decisions never reverse.
+    """
+    frequencies = _frequencies(frequencies, least=2)
+    decisions = _decisions(decisions, frequencies.size)
+    reversals = np.flatnonzero(decisions[1:] != decisions[:-1]) + 1
+    moves = np.diff(frequencies)[reversals - 1]
+    return reversals, np.where(decisions[reversals] == 1, -moves, moves)
+
+
+def side_margins(frequencies, decisions, target):
+    """How far each window lies on the side of target that its decision commands (Hz).
+
+    An early decision (1) commands a frequency below target, a late one above it; a window
+    on the wrong side has a negative margin.
+    """
+    frequencies = _frequencies(frequencies)
+    decisions = _decisions(decisions, frequencies.size)
+    target = _positive(target, "target frequency")
+    return np.where(decisions == 1, target - frequencies, frequencies - target)
+
+
+def code_latency(causes, effects, reach):
+    """Weighted mean delay from the code's causes to the bank's code nodes, and the count.
+
+    causes[k] and effects[k] are the edge times of bit k: what moves it (the reference edge,
+    or the bit at the logic's output) and where it reaches the bank. The effects that follow
+    one cause (a slow edge with the tank's ripple on it can cross the level more than once)
+    are timed together, from that cause to their mean, and weigh 2 to the k, the bit's share
+    of the bank. A bit that never moves adds nothing; an effect without a cause within reach
+    before it fails.
+    """
+    if len(causes) != len(effects) or not len(effects):
+        raise ValueError(f"{len(causes)} bits of causes against {len(effects)} of effects")
+    reach = _positive(reach, "reach")
+    total, weight, count = 0.0, 0.0, 0
+    for bit, (cause, effect) in enumerate(zip(causes, effects)):
+        effect = np.asarray(effect, dtype=float)
+        if effect.size == 0:
+            continue
+        effect = _edges(effect, f"bit {bit}'s bank edges")
+        cause = _edges(cause, f"bit {bit}'s causes")
+        before = np.searchsorted(cause, effect) - 1
+        if np.any(before < 0):
+            raise ValueError(f"bit {bit} moved at {effect[before < 0][0]:.6e} s before any cause")
+        late = effect - cause[before] > reach
+        if np.any(late):
+            raise ValueError(f"bit {bit} moved at {effect[late][0]:.6e} s, more than "
+                             f"{reach * 1e9:.2f} ns after its cause")
+        for k in np.unique(before):
+            total += 2**bit * (float(np.mean(effect[before == k])) - cause[k])
+            weight += 2**bit
+            count += 1
+    if count == 0:
+        raise ValueError("no bit of the code moved")
+    return total / weight, count
+
+
+def move_agreement(measured, simulated):
+    """Per-cycle move of the offsets, transistors against model from the same start.
+
+    Gives both moves and the cycle whose moves differ most; the model run must cover
+    every transistor cycle.
+    """
+    measured = _offsets(measured, least=2)
+    simulated = _offsets(simulated, least=2)
+    if simulated.size < measured.size:
+        raise ValueError(f"{simulated.size} model cycles against {measured.size} on transistors")
+    ours, theirs = np.diff(measured), np.diff(simulated[:measured.size])
+    worst = int(np.argmax(np.abs(ours - theirs)))
+    return {"transistor": ours, "model": theirs, "worst_cycle": worst,
+            "worst": float(ours[worst] - theirs[worst])}
+
 
 def _code(key):
     """Return a band point key as a checked (coarse, fine) pair of ints."""

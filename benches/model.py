@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 import run as model_run  # noqa: E402
@@ -31,6 +32,7 @@ SETTLE_START = -48e-12       # the transistor loop bench's start
 SETTLE_CYCLES = 100
 HOLD_WINDOW = 10e-12       # the transistor loop bench's window around the final mean
 HALF_STEP = 0.5              # share of the ten-cycle run's step whose correction time is compared
+AGREEMENT = 0.3e-12          # largest difference of a cycle's move, transistors against model
 
 
 class BenchError(RuntimeError):
@@ -301,15 +303,48 @@ def reference_scaled(params, period):
     return dict(params, dco_f0_hz=params["dco_f0_hz"] * period / model_run.PERIOD)
 
 
+def bench_latency(results):
+    """The code latency over both gears' ten-cycle runs, each run weighed by its count of
+    code edges; BenchError where the code moved in neither."""
+    found = [r["latency"] for r in results.values() if r.get("latency") is not None]
+    if not found:
+        raise BenchError("the fine code moved in no ten-cycle run, so no code latency")
+    count = sum(n for _, n in found)
+    return sum(value * n for value, n in found) / count
+
+
+def agreement(measured, simulated, tolerance=AGREEMENT):
+    """measure.move_agreement of one gear, and the failure it makes, if any."""
+    try:
+        found = measure.move_agreement(measured, simulated)
+    except ValueError as error:
+        raise BenchError(f"no cycle-by-cycle comparison: {error}") from None
+    k = found["worst_cycle"]
+    failure = None
+    if abs(found["worst"]) > tolerance:
+        failure = (f"cycle {k} moved the edge {found['transistor'][k] * 1e12:+.3f} ps on "
+                   f"transistors and {found['model'][k] * 1e12:+.3f} ps in the model, more "
+                   f"than {tolerance * 1e12:.1f} ps apart")
+    return found, failure
+
+
+def print_side_by_side(gear, result, simulated):
+    """The transistor run's cycles table with the model's offsets and moves beside it."""
+    print(f"{gear} gear, transistors and model: {loop.ROW_HEADER} | model fb-ref (ps), "
+          "move (ps), transistor move less the model's (ps)")
+    measured = result["offsets"]
+    for k, row in enumerate(loop.cycle_rows(result)):
+        text = f"  {loop.row_text(row)} | {simulated[k] * 1e12:+8.3f}"
+        if k + 1 < measured.size:
+            ours = measured[k + 1] - measured[k]
+            theirs = simulated[k + 1] - simulated[k]
+            text += f" {theirs * 1e12:+7.3f} {(ours - theirs) * 1e12:+7.3f}"
+        print(text)
+
+
 def loop_bench(args):
     run_dir, header, netlist, vdd, corner = context(args)
     wall = time.time()
-    try:
-        import loop
-    except ImportError as error:
-        raise BenchError(f"benches/loop.py cannot be imported: {error}") from None
-    if not hasattr(loop, "ten_cycle"):
-        raise BenchError("benches/loop.py has no ten_cycle(), so the transistor side is missing")
 
     # The preset search needs the DCO's part of the fit alone, so it starts once that part is
     # done, and the chain, bias and detector runs go on beside it.
@@ -323,7 +358,17 @@ def loop_bench(args):
                                          model_run.preset_codes(early), params=early,
                                          complete=complete)
         params = complete() if complete else params
-    path = (run_dir / "params.txt").resolve()
+    loop.print_ten(results, failed, wall, table=False)
+    if failed:
+        raise BenchError("; ".join(f"{g} gear on transistors: {e}" for g, e in failed.items()))
+
+    # Every model run of this bench takes the code latency from its own ten-cycle runs,
+    # which time the code from the reference edge itself.
+    values = model_run.read_params(run_dir / "params.txt")
+    values["dco_code_latency_s"] = bench_latency(results)
+    print(f"model_code_latency_ps = {values['dco_code_latency_s'] * 1e12:.1f}")
+    path = run_dir / "params_loop.txt"
+    model_run.write_params(path, values)
 
     # model settling from the transistor loop bench's start, 100 cycles in each gear
     held = {}
@@ -338,51 +383,60 @@ def loop_bench(args):
             print(f"model {gear} gear: no settling within {SETTLE_CYCLES} cycles")
         print(f"model_{prefix}final_offset_ps = {np.mean(offsets[-16:]) * 1e12:.2f}")
 
-    # ten cycles on transistors in each gear, and the model from the same start and codes
-    loop.print_ten(results, failed, wall)
-    if failed:
-        raise BenchError("; ".join(f"{g} gear on transistors: {e}" for g, e in failed.items()))
-
-    # The two-run form: the cycles held come from the model's 100-cycle run, and stand
-    # only where the ten transistor cycles of that gear pass their count, sign and
-    # correction checks; otherwise the figure is 0.
+    # The compared model run starts from the transistor run's codes, prop state and first
+    # offset, with the preset loaded at the same time, on the transistor run's reference,
+    # which is matched to the open-loop frequency there. The model keeps its 8 ns, so its
+    # frequency is scaled by the periods' ratio.
+    agreed = {}
     for gear, result in results.items():
         prefix = "" if gear == "acquisition" else "tracking_"
-        passed = result["offsets"] is not None and not result["failures"]
-        figure = held[gear] if passed else 0
-        print(f"{prefix}hold_cycles = {figure}")
-        print(f"{gear} gear: hold_cycles from the model's 100-cycle settling run at {corner}; "
-              f"ten transistor cycles {'passed' if passed else 'failed'} their checks")
-
-    # The compared model run starts from the transistor run's codes, prop state and first
-    # offset, on the transistor run's reference, which is matched to the open-loop frequency
-    # there. The model keeps its 8 ns, so its frequency is scaled by the periods' ratio.
-    values = model_run.read_params(path)
-    for gear, result in results.items():
         if result["offsets"] is None:
-            raise BenchError(f"the {gear} transistor run gave no offsets")
+            agreed[gear] = "the transistor run gave no offsets"
+            continue
         measured = np.asarray(result["offsets"], dtype=float)
         preset = result["preset"]
-        prefix = "" if gear == "acquisition" else "tracking_"
         prop = int(bool(preset["prop_high"]))
         error = model_run.frequency(values, preset["coarse"], preset["fine"], prop) - preset["f_dco"]
         print(f"{prefix}model_open_loop_error_mhz = {error / 1e6:.3f}")
         scaled = reference_scaled(values, preset["period"])
         simulated = model_run.settle(run_dir / f"against_{gear}", scaled, gear,
                                      float(measured[0]), measured.size, coarse=preset["coarse"],
-                                     preset=preset["fine"], prop_start=prop)
+                                     preset=preset["fine"], prop_start=prop, preload=loop.PRELOAD)
+        print_side_by_side(gear, result, simulated)
+        try:
+            found, agreed[gear] = agreement(measured, simulated)
+        except BenchError as failure:
+            agreed[gear] = str(failure)
+        else:
+            print(f"{prefix}model_move_difference_ps = {found['worst'] * 1e12:.3f}")
+            print(f"{prefix}model_move_worst_cycle = {found['worst_cycle']}")
         try:
             compared = compare_settling(simulated, measured, result["balance"])
-        except BenchError as error:
-            # No agreement figure then, so its row fails; the hold figures above still
-            # stand, since they rest on the model run and the transistor checks alone.
-            print(f"{gear} gear: no settling comparison: {error}")
+        except BenchError as failure:
+            # No agreement figure then, so its row fails.
+            print(f"{gear} gear: no settling comparison: {failure}")
             continue
         print(f"{prefix}model_crossing_ns = {compared['crossing_model'] * 1e9:.3f}")
         print(f"{prefix}transistor_crossing_ns = {compared['crossing_transistor'] * 1e9:.3f}")
         print(f"{prefix}model_moved_ps = {compared['moved_model'] * 1e12:.2f}")
         print(f"{prefix}transistor_moved_ps = {compared['moved_transistor'] * 1e12:.2f}")
         print(f"{prefix}settle_mismatch_pct = {compared['mismatch_pct']:.1f}")
+
+    # The two-run form: the cycles held come from the model's 100-cycle run, and stand
+    # only where the ten transistor cycles of that gear pass their count, sign and
+    # frequency checks and move the edge as the model does in every cycle; otherwise the
+    # figure is 0.
+    for gear, result in results.items():
+        prefix = "" if gear == "acquisition" else "tracking_"
+        reasons = list(result["failures"])
+        if agreed.get(gear):
+            reasons.append(f"against the model: {agreed[gear]}")
+        figure = held[gear] if result["offsets"] is not None and not reasons else 0
+        print(f"{prefix}hold_cycles = {figure}")
+        print(f"{gear} gear: hold_cycles from the model's 100-cycle settling run at {corner}; "
+              f"ten transistor cycles {'failed' if reasons else 'passed'} their checks")
+        for reason in reasons:
+            print(f"{gear} gear: check failed: {reason}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
 
 

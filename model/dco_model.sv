@@ -10,6 +10,9 @@ module dco_model (
   input logic       prop
 );
 
+  // the code as the bank sees it, dco_code_latency_s after the logic's
+  logic [6:0] fine_bank;
+
   real f_hz = 0.0;
   real phase_base = 0.0;
   real t_base = 0.0;
@@ -61,11 +64,11 @@ module dco_model (
     t_base = now_s();
     if (running) begin
       // an unknown code leaves no frequency to run at, so it ends the run
-      if ((^{coarse, fine, prop}) === 1'bx) begin
+      if ((^{coarse, fine_bank, prop}) === 1'bx) begin
         unknown_codes++;
-        $fatal(1, "dco_model: unknown code at %0t: coarse %b fine %b prop %b", $realtime, coarse, fine, prop);
+        $fatal(1, "dco_model: unknown code at %0t: coarse %b fine %b prop %b", $realtime, coarse, fine_bank, prop);
       end else begin
-        f_hz = frequency(coarse, fine, prop);
+        f_hz = frequency(coarse, fine_bank, prop);
         if (f_hz < f_low_hz * (1.0 - 1e-12) || f_hz > f_high_hz * (1.0 + 1e-12)) begin
           range_errors++;
           $error("dco_model: %g Hz outside the fitted range %g to %g Hz", f_hz, f_low_hz, f_high_hz);
@@ -107,7 +110,12 @@ module dco_model (
     f_low_hz = frequency(6'd63, 7'd127, 1'b1);
   end
 
-  always @(coarse or fine or prop)
+  always @(fine) begin
+    wait (params.ready);
+    fine_bank <= #(params.dco_code_latency_s * 1e12) fine;
+  end
+
+  always @(coarse or fine_bank or prop)
     if (params.ready)
       update();
 

@@ -39,7 +39,7 @@ NAMES = (["dco_f0_hz"]
          + ["dco_prop_share", "dco_amp_v", "dco_start_s", "dco_power_w",
             "div_delay_s", "div_realign_s", "cnt_delay_s", "ref_delay_s",
             "bbpd_offset_s", "bbpd_window_s", "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s",
-            "dco_pushing_hz_per_v", "div_supply_s_per_v"])
+            "dco_pushing_hz_per_v", "div_supply_s_per_v", "dco_code_latency_s"])
 
 # the loop deck's cells
 CELLS = loop.CELLS
@@ -126,47 +126,16 @@ def units_on(state):
 
 
 def tank_crossings(t, v):
-    """Rising zero crossings of v, each from the cubic through the four samples around it.
-
-    A linear interpolation at 50 steps a cycle leaves an error of about 10 fs that beats with
-    the time grid; over a 1.5 ns window that is tens of kHz, against about 3 kHz for the cubic.
-    """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    k = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
-    k = k[(k >= 1) & (k + 2 < v.size)]
-    if k.size == 0:
-        return np.array([])
-    index = k[:, None] + np.arange(-1, 3)[None, :]
-    tt, vv = t[index], v[index]
-    monotonic = np.all(np.diff(vv, axis=1) > 0, axis=1)
-    # inverse Lagrange interpolation of t at v = 0
-    found = np.zeros(k.size)
-    for i in range(4):
-        weight = np.ones(k.size)
-        for j in range(4):
-            if j != i:
-                weight *= (0.0 - vv[:, j]) / np.where(monotonic, vv[:, i] - vv[:, j], 1.0)
-        found += weight * tt[:, i]
-    linear = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-    return np.where(monotonic, found, linear)
+    """Rising zero crossings of v, each from the cubic through the four samples around it."""
+    return measure.cubic_crossings(t, v)
 
 
 def window_frequency(crossings, begin, stop, least=MIN_CYCLES):
     """Frequency over the crossings from begin to stop: the slope of their times by count."""
-    crossings = np.asarray(crossings, dtype=float)
-    inside = crossings[(crossings >= begin) & (crossings <= stop)]
-    if inside.size < least + 1 or not np.all(np.isfinite(inside)):
-        raise FitError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns holds "
-                       f"{max(inside.size - 1, 0)} tank cycles, {least} needed")
-    periods = np.diff(inside)
-    middle = float(np.median(periods))
-    if not middle > 0 or np.any(np.abs(periods / middle - 1) > 0.1):
-        raise FitError(f"window {begin * 1e9:.3f} to {stop * 1e9:.3f} ns: tank cycles from "
-                       f"{periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps, "
-                       "a cycle missing or garbled")
-    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
-    return 1.0 / slope
+    try:
+        return measure.window_frequency(crossings, begin, stop, least)
+    except ValueError as error:
+        raise FitError(str(error)) from None
 
 
 def lagrange(x, xs, ys):
@@ -925,14 +894,18 @@ def reduced_top(netlist, top=ROOT / "spice" / "hohlok_analog.sp"):
 
 
 DCO_PROBES = ["xtop.tank_p", "xtop.tank_n", "xtop.prop", "xtop.vvar"]
+DCO_NAMES = ["tank_p", "tank_n", "prop", "vvar"]
+# the main run also saves the fine bank's drive nodes
+MAIN_PROBES = DCO_PROBES + [p for p in loop.BANK_PROBES if p not in DCO_PROBES]
+MAIN_NAMES = DCO_NAMES + [n for n in loop.BANK_NAMES if n not in DCO_NAMES]
 
 
-def dco_deck(header, netlist, vdd, events, top, postdiv_nodes):
+def dco_deck(header, netlist, vdd, events, top, postdiv_nodes, probes=DCO_PROBES):
     """The loop deck (benches/loop.py) with the codes and hold from sources, the reference's
     pulses for prop (its one source line as a pwl), and the analog top of reduced_top."""
     edges = events["ref_edges"]
     text = loop.deck(header, netlist, vdd, 0, 0, edges[0] if edges else 0.0, len(edges), None,
-                     events["stop"], "dco", probes=DCO_PROBES, analog_top=top,
+                     events["stop"], "dco", probes=probes, analog_top=top,
                      drive=dco_drive(events, vdd))
     kept, sources = [], 0
     for line in text.splitlines():
@@ -991,6 +964,26 @@ def dco_windows(wave, vdd, windows):
     return measured
 
 
+def code_latency(wave, vdd):
+    """The fine code's latency from the logic's clock edge to the bank: the loop deck's logic
+    delay (benches/loop.py LOGIC_DELAY) and the delay from each fine input of the analog top
+    at half supply to its drive node in the core at half of vvar (measure.code_latency).
+
+    Gives (latency s, the drivers' share s)."""
+    t = wave["t"]
+    level = float(np.median(wave["vvar"])) / 2
+    causes = [measure.crossings(t, wave[f"fine{n}"], vdd / 2, "both") for n in range(7)]
+    effects = [measure.crossings(t, wave[f"drive{n}"], level, "both") for n in range(7)]
+    missing = [n for n in range(7) if causes[n].size == 0 or effects[n].size == 0]
+    if missing:
+        raise FitError(f"DCO main run: fine bits {missing} never reached their drive nodes")
+    try:
+        drivers, _ = measure.code_latency(causes, effects, loop.LATENCY_REACH)
+    except ValueError as error:
+        raise FitError(f"DCO main run: {error}") from None
+    return loop.LOGIC_DELAY + drivers, drivers
+
+
 def dco_base(corner):
     return FIT_COARSE.get(corner, FIT_COARSE_OTHER), FIT_FINE
 
@@ -1009,12 +1002,12 @@ def dco_run(run_dir, header, netlist, vdd, corner=None):
         where = folder / name
         where.mkdir(exist_ok=True)
         (where / ".spiceinit").write_text(ngrun.spiceinit())
-        text = dco_deck(header, netlist, vdd, events, top, nodes)
+        text = dco_deck(header, netlist, vdd, events, top, nodes, MAIN_PROBES)
         try:
-            wave, cpu = loop.simulate(where, text, "dco", ["tank_p", "tank_n", "prop", "vvar"])
+            wave, cpu = loop.simulate(where, text, "dco", MAIN_NAMES)
         except (RuntimeError, OSError, ValueError) as error:
             raise FitError(f"DCO run {name}: {error}") from None
-        return dco_windows(wave, vdd, windows), cpu
+        return dco_windows(wave, vdd, windows), code_latency(wave, vdd), cpu
 
     def coarse_runs():
         runs = coarse_schedule(*base)
@@ -1045,14 +1038,14 @@ def dco_run(run_dir, header, netlist, vdd, corner=None):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         main_job = pool.submit(one, "main", *dco_schedule(*base))
         coarse_job = pool.submit(coarse_runs)
-        main, main_cpu = main_job.result()
+        main, latency, main_cpu = main_job.result()
         coarse, coarse_cpu = coarse_job.result()
     np.savetxt(folder / "windows.txt",
                [(w["begin"], w["stop"], *w["state"], w["f"], w["vvar"]) for w in main + coarse],
                fmt="%.6e %.6e %d %d %d %.6f %.6f",
                header="begin (s), stop (s), coarse, fine, prop, frequency (Hz), vvar (V); "
                       "the main run, then the coarse runs")
-    return main, coarse, (base[0], base[1], 1), main_cpu + coarse_cpu
+    return main, coarse, (base[0], base[1], 1), latency, main_cpu + coarse_cpu
 
 
 def chain_deck(header, netlist, vdd):
@@ -1328,6 +1321,8 @@ def dco_figures(points):
     figures["dco_vvar_pull_khz_per_mv"] = (-f**3 / 2 * points["vvar_g"] * units_on(base) * 1e-3
                                            / 1e3)
     figures["dco_base_scatter_khz"] = f**3 / 2 * points["base_rms_u"] / 1e3
+    figures["dco_code_latency_ps"] = points["params"]["dco_code_latency_s"] * 1e12
+    figures["dco_drivers_delay_ps"] = points["drivers_delay_s"] * 1e12
     return figures
 
 
@@ -1344,8 +1339,10 @@ def fit_dco(run_dir, header, netlist, vdd, corner=None):
     points holds the measured windows, the base, each bit's step at the base and the
     detail of dco_shares.
     """
-    main, coarse, base, cpu = dco_run(run_dir, header, netlist, vdd, corner)
+    main, coarse, base, latency, cpu = dco_run(run_dir, header, netlist, vdd, corner)
     params, detail = dco_shares(main, base, coarse)
+    params["dco_code_latency_s"] = latency[0]
+    detail["drivers_delay_s"] = latency[1]
     detail["windows"] = main + coarse
     detail["steps"] = bit_steps(params, base)
     detail["params"] = params

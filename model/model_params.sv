@@ -4,7 +4,7 @@
 // appear once, and a line that is not `name = value` stops the run.
 module model_params;
 
-  localparam int COUNT = 29;
+  localparam int COUNT = 30;
 
   real dco_f0_hz;
   real dco_coarse_share [6];
@@ -24,6 +24,7 @@ module model_params;
   real retime_delay_s;
   real dco_pushing_hz_per_v;
   real div_supply_s_per_v;
+  real dco_code_latency_s;
 
   // noise sources, off unless given as plusargs
   real dco_jitter_s = 0.0;
@@ -68,6 +69,7 @@ module model_params;
     names[26] = "retime_delay_s";
     names[27] = "dco_pushing_hz_per_v";
     names[28] = "div_supply_s_per_v";
+    names[29] = "dco_code_latency_s";
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "model_params: no +params=PATH given");
@@ -119,6 +121,7 @@ module model_params;
     retime_delay_s = values[26];
     dco_pushing_hz_per_v = values[27];
     div_supply_s_per_v = values[28];
+    dco_code_latency_s = values[29];
 
     if ($value$plusargs("dco_jitter_s=%f", value))
       dco_jitter_s = value;
@@ -147,6 +150,9 @@ module model_params;
     if (dco_pushing_hz_per_v > 1e9 || dco_pushing_hz_per_v < -1e9 ||
         div_supply_s_per_v > 1e-8 || div_supply_s_per_v < -1e-8)
       $fatal(1, "model_params: a supply sensitivity beyond 1 GHz/V or 10 ps/mV");
+    // the code must reach the bank before the next reference edge
+    if (dco_code_latency_s < 0.0 || dco_code_latency_s >= 4e-9)
+      $fatal(1, "model_params: dco_code_latency_s %g outside 0 to 4 ns", dco_code_latency_s);
     ready = 1'b1;
   end
 

@@ -24,7 +24,7 @@ NAMES = (["dco_f0_hz"] + [f"dco_coarse_share_{k}" for k in range(6)]
          + ["dco_prop_share", "dco_amp_v", "dco_start_s", "dco_power_w", "div_delay_s",
             "div_realign_s", "cnt_delay_s", "ref_delay_s", "bbpd_offset_s", "bbpd_window_s",
             "bbpd_tau_s", "bbpd_clk_q_s", "retime_delay_s", "dco_pushing_hz_per_v",
-            "div_supply_s_per_v"])
+            "div_supply_s_per_v", "dco_code_latency_s"])
 
 F_TARGET = 4.0e9
 PERIOD = 8e-9
@@ -287,8 +287,13 @@ def realign_offsets(events):
 
 # runs
 
-def settle(run_dir, params, gear, start_error_s, cycles, coarse=None, preset=None, prop_start=0):
-    """Per-cycle fb-minus-ref offsets (s) at the detector inputs from the transistor bench's start."""
+def settle(run_dir, params, gear, start_error_s, cycles, coarse=None, preset=None, prop_start=0,
+           preload=None):
+    """Per-cycle fb-minus-ref offsets (s) at the detector inputs from the transistor bench's start.
+
+    preload, where given, is the time at which the filter is loaded with the preset once
+    before the first reference edge, as in the ten-cycle transistor deck.
+    """
     if gear not in ("acquisition", "tracking"):
         raise ValueError(f"gear {gear!r}")
     run_dir = Path(run_dir)
@@ -300,9 +305,12 @@ def settle(run_dir, params, gear, start_error_s, cycles, coarse=None, preset=Non
     preset = found[1] if preset is None else preset
     vvp = compile_bench(run_dir, "tb_loop", ["loop_filter.sv"])
     folder = run_dir / f"settle_{gear}"
-    simulate(vvp, folder, {"params": path, "gear": gear, "start_error_s": f"{start_error_s:.6e}",
-                           "cycles": cycles, "coarse": coarse, "preset": preset,
-                           "prop_start": int(bool(prop_start)), "out": "edges.txt"}, "settle")
+    plusargs = {"params": path, "gear": gear, "start_error_s": f"{start_error_s:.6e}",
+                "cycles": cycles, "coarse": coarse, "preset": preset,
+                "prop_start": int(bool(prop_start)), "out": "edges.txt"}
+    if preload is not None:
+        plusargs["preload_s"] = f"{preload:.6e}"
+    simulate(vvp, folder, plusargs, "settle")
     edges = read_edges(folder / "edges.txt")
     offsets = cycle_offsets(edges, cycles)
     np.savetxt(folder / "offsets.txt", np.column_stack([edges["ref"][:cycles], offsets]),

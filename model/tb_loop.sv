@@ -3,7 +3,9 @@
 // The model around rtl/loop_filter.sv, started as the transistor loop bench starts:
 // codes forced at coarse and fine 64, the first reference edge placed so that the
 // feedback edge is start_error_s from it at the detector, and the filter loaded
-// with the preset on that edge in the chosen gear.
+// with the preset on that edge in the chosen gear. With +preload_s the filter is
+// loaded with the preset once before as well, on a clock edge of its own at that
+// time, as the ten-cycle transistor deck loads it.
 module tb_loop;
 
   localparam real PERIOD_PS = 8000.0;
@@ -20,6 +22,7 @@ module tb_loop;
   logic       start_tracking = 1'b0;
   logic [6:0] preset = 7'd64;
   logic [3:0] kick = 4'd8;
+  logic       preload_clk = 1'b0;
 
   logic       ref_clk, fb, early, prop;
   logic [3:0] cnt_q;
@@ -47,7 +50,7 @@ module tb_loop;
   );
 
   loop_filter filter (
-    .clk            (ref_clk),
+    .clk            (ref_clk | preload_clk),
     .rst_n          (rst_n),
     .early          (early),
     .start          (start),
@@ -66,6 +69,7 @@ module tb_loop;
   int    cycles = 100;
   int    ref_edges = 0;
   real   start_error_s = -48e-12;
+  real   preload_s = 0.0;
   string gear = "acquisition";
   string out = "edges.txt";
 
@@ -100,6 +104,7 @@ module tb_loop;
     void'($value$plusargs("out=%s", out));
     void'($value$plusargs("ref_jitter_s=%f", ref_jitter_s));
     void'($value$plusargs("ref_seed=%d", ref_seed));
+    void'($value$plusargs("preload_s=%f", preload_s));
     if (ref_jitter_s < 0.0 || ref_jitter_s > 100e-12)
       $fatal(1, "tb_loop: ref_jitter_s %g outside 0 to 100 ps", ref_jitter_s);
     if ($value$plusargs("coarse=%d", value))
@@ -117,6 +122,22 @@ module tb_loop;
     #1 rst_n = 1'b0;
     #3999 rst_n = 1'b1;
     en = 1'b1;
+
+    // preload: the start pulse spans the clock edge, as in the deck
+    if (preload_s > 0.0) begin
+      if (preload_s * 1e12 - 4000.0 <= $realtime ||
+          preload_s * 1e12 + 4000.0 >= analog.params.dco_start_s * 1e12 + SETTLE_PS)
+        $fatal(1, "tb_loop: preload at %g s is not between the reset and the first prediction",
+               preload_s);
+      #(preload_s * 1e12 - 4000.0 - $realtime);
+      start = gear == "acquisition";
+      start_tracking = gear == "tracking";
+      #4000.0 preload_clk = 1'b1;
+      #3000.0;
+      start = 1'b0;
+      start_tracking = 1'b0;
+      #1000.0 preload_clk = 1'b0;
+    end
 
     // the feedback edge after start-up and the settling time, predicted from the phase at fine 64
     #(analog.params.dco_start_s * 1e12 + SETTLE_PS - $realtime);

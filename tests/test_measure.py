@@ -193,61 +193,6 @@ def test_edges_per_period_refuses_bad_input(edges, bounds):
         measure.edges_per_period(edges, bounds)
 
 
-# start 6 ps early, the proportional path moves it 1 ps a cycle, the decision flips at the balance
-TRACK_OFFSETS = np.array([-6.0, -5.1, -4.1, -3.1, -2.1, -1.1, -0.1, 0.9, 0.9, -0.1, -0.1]) * PS
-TRACK_DECISIONS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 1]
-
-
-def test_correction_per_cycle_known_answer():
-    result = measure.correction_per_cycle(TRACK_OFFSETS, TRACK_DECISIONS)
-    assert result["early"] == pytest.approx(1.0 * PS, abs=1e-18)
-    assert result["late"] == pytest.approx(1.0 * PS, abs=1e-18)
-    assert result["cycles"] == 7
-    assert result["worst"] == pytest.approx(1.0 * PS, abs=1e-18)
-
-
-@pytest.mark.parametrize("flip", [False, True], ids=["early_first", "late_first"])
-def test_correction_per_cycle_takes_worse_decision(flip):
-    # the move toward the balance is 1.5 ps a cycle on one side and 0.25 ps on the other
-    decisions = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0])
-    moves = np.array([0.0, 1.5, 1.5, 1.5, 0.0, -0.25, -0.25, -0.25, -0.25]) * PS
-    if flip:
-        decisions, moves = 1 - decisions, -moves
-    offsets = np.concatenate(([-5 * PS], -5 * PS + np.cumsum(moves)))
-    result = measure.correction_per_cycle(offsets, decisions)
-    first, second = ("late", "early") if flip else ("early", "late")
-    assert result[first] == pytest.approx(1.5 * PS, abs=1e-18)
-    assert result[second] == pytest.approx(0.25 * PS, abs=1e-18)
-    assert result["worst"] == pytest.approx(0.25 * PS, abs=1e-18)
-    # a drift of 0.625 ps a cycle adds to one side and takes from the other
-    assert result["shift"] == pytest.approx(0.875 * PS, abs=1e-18)
-
-
-def test_correction_per_cycle_is_negative_when_phase_runs_away():
-    offsets = -6 * PS - 0.4 * PS * np.arange(11)
-    result = measure.correction_per_cycle(offsets, [1] * 10)
-    assert result["late"] is None
-    assert result["worst"] == pytest.approx(-0.4 * PS, abs=1e-18)
-    assert result["shift"] == pytest.approx(-0.4 * PS, abs=1e-18)
-
-
-@pytest.mark.parametrize(
-    "offsets, decisions",
-    [
-        (TRACK_OFFSETS, TRACK_DECISIONS[:-1]),
-        (TRACK_OFFSETS, TRACK_DECISIONS + [1]),
-        (TRACK_OFFSETS, [1, 1, 1, 1, 1, 2, 1, 0, 0, 1]),
-        (np.where(np.arange(11) == 4, math.nan, TRACK_OFFSETS), TRACK_DECISIONS),
-        (TRACK_OFFSETS, [1, 0, 1, 0, 1, 0, 1, 0, 1, 0]),
-        (TRACK_OFFSETS[:2], TRACK_DECISIONS[:1]),
-    ],
-    ids=["too_few_decisions", "too_many_decisions", "not_binary", "nan", "no_held_cycle", "too_short"],
-)
-def test_correction_per_cycle_refuses_bad_input(offsets, decisions):
-    with pytest.raises(ValueError):
-        measure.correction_per_cycle(offsets, decisions)
-
-
 def test_sign_errors_with_detector_offset():
     balance = 9 * PS
     offsets = np.array([-39.0, 2.0, 7.0, 10.0, 13.0, 20.0]) * PS
@@ -294,6 +239,157 @@ def test_crossing_time_refuses_bad_input():
         measure.crossing_time(times[::-1], np.array([-4.0, -3.0, -2.0, 1.0]) * PS, 0.0)
     with pytest.raises(ValueError):
         measure.crossing_time(times, np.array([-4.0, math.nan, -2.0, 1.0]) * PS, 0.0)
+
+
+# where each decision acts
+
+def stepped_sine(steps, stop, dt=5 * PS):
+    """A tank sine sampled every dt whose frequency changes at known times: steps is a list of
+    (time, frequency), the first at time 0."""
+    t = np.arange(0, stop, dt)
+    times = np.array([s for s, _ in steps])
+    frequency = np.array([f for _, f in steps])[np.searchsorted(times, t, side="right") - 1]
+    cycles = np.concatenate(([0.0], np.cumsum(frequency[:-1] * dt))) + 0.137
+    return t, 0.6 * np.sin(2 * np.pi * cycles)
+
+
+def test_window_frequencies_follow_the_steps():
+    # 4.0 GHz, 3.9995 GHz from 8.6 ns, 4.0015 GHz from 16.5 ns: each window after a start
+    steps = [(0.0, 4.0e9), (8.6 * NS, 3.9995e9), (16.5 * NS, 4.0015e9)]
+    t, v = stepped_sine(steps, 30 * NS)
+    crossings = measure.cubic_crossings(t, v)
+    found = measure.window_frequencies(crossings, [0.0, 8 * NS, 16 * NS], 1 * NS, 4 * NS)
+    assert found == pytest.approx([4.0e9, 3.9995e9, 4.0015e9], abs=2e3)
+    # a window that straddles a step reads between its two frequencies
+    mixed = measure.window_frequencies(crossings, [6 * NS], 1 * NS, 4 * NS)[0]
+    assert 3.9995e9 + 1e5 < mixed < 4.0e9 - 1e5
+
+
+def test_cubic_crossings_at_a_level():
+    t = np.arange(0, 3 * NS, 5 * PS)
+    v = 0.2 + 0.5 * np.sin(2 * np.pi * 4e9 * t)
+    found = measure.cubic_crossings(t, v, 0.2)
+    assert np.diff(found) == pytest.approx(0.25 * NS, abs=1e-16)
+    assert found[0] == pytest.approx(0.25 * NS, abs=1e-16)
+
+
+@pytest.mark.parametrize("change", ["missing_cycle", "extra_crossing", "short", "backwards", "empty"])
+def test_window_frequencies_refuse_garbled_windows(change):
+    crossings = np.arange(80) / 4e9 + 1 * PS
+    starts, begin, stop = [0.0, 8 * NS], 1 * NS, 4 * NS
+    if change == "missing_cycle":
+        crossings = np.delete(crossings, 45)
+    elif change == "extra_crossing":
+        crossings = np.sort(np.append(crossings, 9.61 * NS))
+    elif change == "short":
+        begin, stop = 1 * NS, 1.5 * NS
+    elif change == "backwards":
+        begin, stop = 4 * NS, 1 * NS
+    else:
+        crossings = np.array([])
+    with pytest.raises(ValueError):
+        measure.window_frequencies(crossings, starts, begin, stop)
+
+
+def test_reversal_moves_in_the_commanded_direction():
+    # early (1) commands a lower frequency, late (0) a higher one
+    frequencies = np.array([4000.0, 3999.5, 3999.4, 4000.6, 4000.5, 3999.7]) * 1e6
+    decisions = [1, 1, 1, 0, 0, 1]
+    reversals, moves = measure.reversal_moves(frequencies, decisions)
+    assert list(reversals) == [3, 5]
+    assert moves == pytest.approx([1.2e6, 0.8e6])
+    # a proportional path that pulls the wrong way gives negative moves
+    _, wrong = measure.reversal_moves(frequencies[::-1].copy(), decisions)
+    assert wrong[0] < 0
+    # the same steps with the decisions the other way round are moves against the command
+    _, swapped = measure.reversal_moves(frequencies, [0, 0, 0, 1, 1, 0])
+    assert swapped == pytest.approx([-1.2e6, -0.8e6])
+    # no reversal, no moves
+    reversals, moves = measure.reversal_moves(frequencies, [1] * 6)
+    assert reversals.size == 0 and moves.size == 0
+
+
+def test_side_margins_known_answer():
+    target = 4000e6
+    frequencies = np.array([3999.5, 3999.9, 4000.45, 4000.1]) * 1e6
+    margins = measure.side_margins(frequencies, [1, 1, 0, 0], target)
+    assert margins == pytest.approx([0.5e6, 0.1e6, 0.45e6, 0.1e6])
+    # a window on the wrong side has a negative margin
+    assert measure.side_margins(frequencies, [0, 1, 1, 0], target) == pytest.approx(
+        [-0.5e6, 0.1e6, -0.45e6, 0.1e6])
+
+
+@pytest.mark.parametrize(
+    "frequencies, decisions, target",
+    [
+        ([4e9, 4e9], [1], 4e9),
+        ([4e9, math.nan], [1, 0], 4e9),
+        ([4e9, 4e9], [1, 2], 4e9),
+        ([4e9, -4e9], [1, 0], 4e9),
+        ([4e9, 4e9], [1, 0], 0.0),
+    ],
+    ids=["too_few_decisions", "nan", "not_binary", "negative", "no_target"],
+)
+def test_side_margins_and_reversals_refuse_bad_input(frequencies, decisions, target):
+    with pytest.raises(ValueError):
+        measure.side_margins(frequencies, decisions, target)
+    if target > 0:
+        with pytest.raises(ValueError):
+            measure.reversal_moves(frequencies, decisions)
+
+
+def test_code_latency_weighs_each_bit_by_its_share():
+    ref = np.array([10.0, 18.0, 26.0]) * NS
+    # bit 0 follows 100 ps after two edges, bit 3 400 ps after one
+    effects = [ref[:2] + 100 * PS, np.array([]), np.array([]), ref[1:2] + 400 * PS]
+    latency, count = measure.code_latency([ref] * 4, effects, 2 * NS)
+    assert count == 3
+    assert latency == pytest.approx((2 * 100 + 8 * 400) / 10 * PS)
+    # crossings of one slow edge count once, at their mean
+    ripple = [ref[:1] + np.array([380, 400, 420]) * PS]
+    assert measure.code_latency([ref], ripple, 2 * NS) == (pytest.approx(400 * PS), 1)
+    # each bit from its own cause
+    causes = [ref[:1], ref[1:2] + 250 * PS]
+    effects = [ref[:1] + 100 * PS, ref[1:2] + 350 * PS]
+    assert measure.code_latency(causes, effects, 2 * NS)[0] == pytest.approx(100 * PS)
+
+
+@pytest.mark.parametrize("change", ["before_any_cause", "beyond_reach", "nothing_moved", "bits"])
+def test_code_latency_refuses_bad_input(change):
+    ref = np.array([10.0, 18.0]) * NS
+    causes, effects = [ref, ref], [ref + 100 * PS, np.array([])]
+    if change == "before_any_cause":
+        effects[0] = np.array([9.0, 10.1]) * NS
+    elif change == "beyond_reach":
+        effects[0] = ref + 2.5 * NS
+    elif change == "nothing_moved":
+        effects[0] = np.array([])
+    else:
+        causes = [ref]
+    with pytest.raises(ValueError):
+        measure.code_latency(causes, effects, 2 * NS)
+
+
+def test_move_agreement_finds_the_worst_cycle_in_either_order():
+    measured = np.array([-6.0, -5.0, -3.8, -2.9, -2.6]) * PS
+    simulated = np.array([-6.0, -4.9, -3.9, -2.6, -2.2, -1.0]) * PS
+    found = measure.move_agreement(measured, simulated)
+    assert found["transistor"] == pytest.approx(np.array([1.0, 1.2, 0.9, 0.3]) * PS)
+    assert found["model"] == pytest.approx(np.array([1.1, 1.0, 1.3, 0.4]) * PS)
+    assert found["worst_cycle"] == 2
+    assert found["worst"] == pytest.approx(-0.4 * PS)
+    swapped = measure.move_agreement(simulated[:5], np.append(measured, 0.0))
+    assert swapped["worst_cycle"] == 2
+    assert swapped["worst"] == pytest.approx(0.4 * PS)
+
+
+def test_move_agreement_refuses_a_short_or_garbled_model_run():
+    measured = np.array([-6.0, -5.0, -3.8]) * PS
+    with pytest.raises(ValueError):
+        measure.move_agreement(measured, measured[:2])
+    with pytest.raises(ValueError):
+        measure.move_agreement(measured, np.array([-6.0, math.nan, -3.8]) * PS)
+
 
 # band composition
 

@@ -197,6 +197,50 @@ def test_model_fb_period_follows_the_codes(tmp_path):
     assert np.allclose(period, 32 / run.frequency(params, 30, 64), rtol=0, atol=2e-15)
 
 
+def test_preload_loads_the_preset_before_the_first_edge(tmp_path):
+    # far from fine 64, the first period runs on 64 unless the preset is loaded before it;
+    # from 60 ps early every decision is early, so prop and the code hold
+    params = dict(run.read_params(EXAMPLE), dco_code_latency_s=0.0)
+    coarse, _ = run.preset_codes(params)
+    moves = {}
+    for preload in (None, 10 * NS):
+        offsets = run.settle(tmp_path / str(preload), params, "tracking", -60 * PS, 4,
+                             coarse=coarse, preset=30, prop_start=1, preload=preload)
+        moves[preload] = np.diff(offsets)
+    assert moves[10 * NS][0] == pytest.approx(moves[10 * NS][1], abs=0.01 * PS)
+    assert abs(moves[None][0] - moves[None][1]) > 0.3 * PS
+
+
+def test_code_latency_delays_each_code_change(tmp_path):
+    # a code change reaches the oscillator that much later, so at edge n the edge lags by
+    # the latency times the frequency the code moved since the start, over the frequency
+    params = run.read_params(EXAMPLE)
+    coarse, fine = run.preset_codes(params)
+    runs = {}
+    for latency in (0.0, 1 * NS):
+        folder = tmp_path / f"{latency:g}"
+        offsets = run.settle(folder, dict(params, dco_code_latency_s=latency), "acquisition",
+                             -48 * PS, 8, coarse=coarse, preset=fine, prop_start=1,
+                             preload=10 * NS)
+        runs[latency] = (offsets, run.read_edges(folder / "settle_acquisition" / "edges.txt"))
+    offsets, edges = runs[0.0]
+    # the log gives each edge the code from before it, so the code set at edge n - 1 is
+    # logged at edge n
+    codes = edges["fine"][:8]
+    assert list(runs[1 * NS][1]["fine"][:8]) == list(codes)
+    assert codes[2] > codes[1] + 8
+    start = run.frequency(params, coarse, fine, 1)
+    for n in (2, 5):
+        moved = start - run.frequency(params, coarse, int(codes[n]), 1)
+        lag = runs[1 * NS][0][n] - offsets[n]
+        assert lag == pytest.approx(-1 * NS * moved / start, rel=0.03)
+
+
+def test_a_code_latency_out_of_range_fails(tmp_path):
+    params = dict(run.read_params(EXAMPLE), dco_code_latency_s=5 * NS)
+    with pytest.raises(run.ModelError, match="dco_code_latency_s"):
+        run.settle(tmp_path, params, "tracking", 0.0, 4)
+
 def test_model_refuses_a_garbled_params_file(tmp_path):
     with pytest.raises(run.ModelError):
         run.settle(tmp_path, CASES / "model_params_garbled.txt", "tracking", 0.0, 10)
@@ -446,3 +490,30 @@ def test_supply_worst_in_either_order():
     assert not run.supply_worst([calm, dict(rough, came_back=False)])["all_back"]
     with pytest.raises(ValueError):
         run.supply_worst([])
+
+
+def test_bench_latency_weighs_each_run_by_its_edges():
+    bench = load_bench()
+    results = {"acquisition": {"latency": (500 * PS, 30)}, "tracking": {"latency": (700 * PS, 10)}}
+    assert bench.bench_latency(results) == pytest.approx(550 * PS)
+    results["tracking"]["latency"] = None
+    assert bench.bench_latency(results) == pytest.approx(500 * PS)
+    results["acquisition"]["latency"] = None
+    with pytest.raises(bench.BenchError):
+        bench.bench_latency(results)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["model_slower", "model_faster"])
+def test_agreement_fails_a_cycle_beyond_the_tolerance(sign):
+    bench = load_bench()
+    measured = np.array([-6.0, -5.0, -4.0, -3.0, -2.0]) * PS
+    simulated = measured.copy()
+    simulated[3:] += sign * 0.31 * PS
+    found, failure = bench.agreement(measured, simulated)
+    assert found["worst_cycle"] == 2
+    assert failure is not None and "cycle 2" in failure
+    within = measured.copy()
+    within[3:] += sign * 0.29 * PS
+    assert bench.agreement(measured, within)[1] is None
+    with pytest.raises(bench.BenchError):
+        bench.agreement(measured, simulated[:3])

@@ -24,13 +24,15 @@ The oscillator runs at f = dco_f0_hz / sqrt(1 + s), where s sums the shares of t
 
 | Block | Behaviour |
 |---|---|
-| oscillator | starts `dco_start_s` after `en` rises, stops when it falls; an unknown code ends the run; a frequency outside the fitted range is an error |
+| oscillator | starts `dco_start_s` after `en` rises, stops when it falls; a fine code reaches it `dco_code_latency_s` after the logic sets it; an unknown code ends the run; a frequency outside the fitted range is an error |
 | divider | fb rises every 32 DCO cycles and falls halfway, `div_delay_s` after the tank edge; `hold` freezes it; on release the first rising edge comes `div_realign_s` later, rounded to the 2 GHz clock at the present frequency |
 | prescaler | counts 2 GHz edges while `cnt_en` is high; q3 toggles every 8 counts, `cnt_delay_s` after the clock edge; q0 to q2 are brought up to date at each q3 edge and when the gate closes, which is when the logic reads them; `cnt_clr` while the gate is open is an error |
 | detector | the decision is the level of fb at ref plus `bbpd_offset_s`; within `bbpd_window_s`/2 of an fb edge it is random and counted as unsettled at the retime edge; it resolves after `bbpd_clk_q_s` for large skews and after the half period plus `bbpd_tau_s` times ln(window / 2 skew) near the balance point |
 | retime | early and prop follow the decision `retime_delay_s` after the falling ref edge |
 
 The resolution time reaches the retime edge exactly at the window's edge, so `bbpd_window_s` must be fitted with the same meaning: the skew range whose decision is not settled at the retime edge.
+
+`dco_code_latency_s` is the time from the logic's clock edge, the reference edge at the detector, to the fine bank's drive nodes. `fit.py` takes it as the loop deck's logic delay (the bridges and the cosimulation's output delay, `LOGIC_DELAY` of `benches/loop.py`) plus the delay from each fine input of the analog top to its drive node in the core at half of `vvar`, measured in the DCO fit's main run and weighed by the bit's share of the bank. The loop bench replaces it with the delay from the reference edge itself to the drive nodes in its own ten-cycle runs.
 
 `dco_amp_v` and `dco_power_w` are carried for the figures and take no part in the timing.
 
@@ -56,6 +58,7 @@ Every noise source is off unless set by plusarg, so the limit cycle and the cold
 | `div_seed` | divider | seed of the dividers' noise |
 | `ref_jitter_s`, `ref_seed` | tb_loop | noise of the rising reference edges (s rms) and its seed |
 | `gear`, `start_error_s`, `cycles`, `coarse`, `preset`, `out` | tb_loop | gear, fb-minus-ref at the first decision, reference cycles, codes, edge log |
+| `prop_start`, `preload_s` | tb_loop | the retimed decision before the first reference edge; a time at which the filter is loaded with the preset once before, on a clock edge of its own, as the ten-cycle transistor deck does at 10 ns |
 | `ref_phase_s`, `limit_s`, `out` | tb_cold | reference start phase (its first edge at 50 ns plus this, logged as `reference`), end of the run, event log |
 
 ## Runs

@@ -9,5 +9,5 @@ Deliberate test bugs. Each is a patch (for `patch -p1` from the project's root) 
 | `retime_rising_edge.patch` | the retiming flop of the proportional path is clocked on the rising reference edge | `retime_edge` (retime deck) |
 | `cml_div2_dc_feed.patch` | the divider's latches take their clocks straight from `dco_buffer`, bypassing the ac coupling | `divider_chain_cold`, the limit of `divider_chain` at ss_1p14v_m40c, where the starved divider stops, so that the planted copy runs the chain deck once |
 | `layout_swapped_coarse.patch` | in the drawing the inputs of coarse bits 4 and 5 are swapped at the bank drivers (`layout/dco_core.py`, rebuilt by `make layout`) | LVS of `signoff/dco_core.toml` |
-| `dead_prop.patch` | the proportional varactor's driver input is tied low | not a `[[fault]]`: the ten-cycle tracking run fails its correction check with it, run by hand (see the README) |
+| `dead_prop.patch` | the proportional varactor's driver input is tied low | not a `[[fault]]`: the ten-cycle tracking run fails its frequency checks with it (the tank stays on one side of 32 times the reference), run by hand (see the README) |
 
