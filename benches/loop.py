@@ -85,8 +85,9 @@ PROBE_NAMES = ["early", "prop", "tank_p", "tank_n"] + BANK_NAMES
 BALANCE = 0.0              # design fb-minus-ref offset at which the decision is balanced
 TEN_REACH = 10e6           # the reference at most 0.25 % from 125 MHz
 PRESET_FINE_REACH = 40     # preset fine within 64 +- 40, so that the kick of 8 never clamps
-# After reference edge k + 1 the code of decision k has reached the bank (about 0.5 ns)
-# and prop still holds it until the retimed decision k + 1 lands 4.4 ns after the edge.
+# From 1 ns after reference edge k + 1 the code of decision k is at the bank (it takes up to
+# 0.75 ns), and prop holds decision k until the retimed decision k + 1 lands 4.4 ns after
+# the edge.
 ACTS_BEGIN = 1e-9
 ACTS_STOP = 4e-9
 REVERSAL_SHARE = 0.5       # least frequency move at a reversal, in prop steps
@@ -761,15 +762,15 @@ def analyse_ten(wave, vdd, balance, prop_step, gear, prop_start, period=PERIOD):
 
 def bank_latency(wave, ref):
     """Reference edge to the fine bank's drive nodes at half of vvar, after the first edge:
-    (latency s, edges) from measure.code_latency, or None where the code never moved."""
+    (latency s, code changes) from measure.code_latency, or None where the code never moved."""
     level = float(np.median(wave["vvar"])) / 2
-    effects = []
-    for n in range(7):
-        edges = measure.crossings(wave["t"], wave[f"drive{n}"], level, "both")
-        effects.append(edges[edges > ref[0]])
-    if not any(e.size for e in effects):
+    edges = {}
+    for way in ("rise", "fall"):
+        found = [measure.crossings(wave["t"], wave[f"drive{n}"], level, way) for n in range(7)]
+        edges[way] = [e[e > ref[0]] for e in found]
+    if not any(e.size for way in edges.values() for e in way):
         return None
-    return measure.code_latency([ref] * 7, effects, LATENCY_REACH)
+    return measure.code_latency([ref] * 7, edges["rise"], edges["fall"], LATENCY_REACH)
 
 
 def ten_cycle(run_dir, header, netlist, vdd, corner, codes, params=None,

@@ -314,40 +314,54 @@ def side_margins(frequencies, decisions, target):
     return np.where(decisions == 1, target - frequencies, frequencies - target)
 
 
-def code_latency(causes, effects, reach):
-    """Weighted mean delay from the code's causes to the bank's code nodes, and the count.
+def code_latency(causes, rises, falls, reach):
+    """The fine code's latency from its causes to the bank, fitted over the code's changes.
 
-    causes[k] and effects[k] are the edge times of bit k: what moves it (the reference edge,
-    or the bit at the logic's output) and where it reaches the bank. The effects that follow
-    one cause (a slow edge with the tank's ripple on it can cross the level more than once)
-    are timed together, from that cause to their mean, and weigh 2 to the k, the bit's share
-    of the bank. A bit that never moves adds nothing; an effect without a cause within reach
-    before it fails.
+    causes[k] are the times that move bit k (the reference edges, or the bit at the logic's
+    output), rises[k] and falls[k] the times at which its node at the bank crosses the level
+    each way. The crossings that follow one cause (a slow edge with the tank's ripple on it
+    can cross more than once) give that bit's delay as their mean and its direction as the
+    last one's. A change of the code at one cause steps it by D codes, the signed sum of 2 to
+    the k of its bits, and shifts the tank's phase as D times a delay P / D, where P sums each
+    bit's signed 2 to the k times its delay; the latency is the least-squares delay over the
+    changes, sum D P / sum D^2. Gives the latency and the number of changes; a crossing
+    without a cause within reach before it fails, and so does a code that never moved.
     """
-    if len(causes) != len(effects) or not len(effects):
-        raise ValueError(f"{len(causes)} bits of causes against {len(effects)} of effects")
+    if not (len(causes) == len(rises) == len(falls)) or not len(causes):
+        raise ValueError(f"{len(causes)}, {len(rises)} and {len(falls)} bits of causes, rises "
+                         "and falls")
     reach = _positive(reach, "reach")
-    total, weight, count = 0.0, 0.0, 0
-    for bit, (cause, effect) in enumerate(zip(causes, effects)):
-        effect = np.asarray(effect, dtype=float)
-        if effect.size == 0:
+    changes = {}
+    for bit in range(len(causes)):
+        found = []
+        for direction, edges in ((1, rises[bit]), (-1, falls[bit])):
+            edges = np.asarray(edges, dtype=float)
+            if edges.size:
+                found += [(float(x), direction) for x in _edges(edges, f"bit {bit}'s bank edges")]
+        if not found:
             continue
-        effect = _edges(effect, f"bit {bit}'s bank edges")
-        cause = _edges(cause, f"bit {bit}'s causes")
-        before = np.searchsorted(cause, effect) - 1
+        found.sort()
+        cause = _edges(causes[bit], f"bit {bit}'s causes")
+        times = np.array([x for x, _ in found])
+        before = np.searchsorted(cause, times) - 1
         if np.any(before < 0):
-            raise ValueError(f"bit {bit} moved at {effect[before < 0][0]:.6e} s before any cause")
-        late = effect - cause[before] > reach
+            raise ValueError(f"bit {bit} moved at {times[before < 0][0]:.6e} s before any cause")
+        late = times - cause[before] > reach
         if np.any(late):
-            raise ValueError(f"bit {bit} moved at {effect[late][0]:.6e} s, more than "
+            raise ValueError(f"bit {bit} moved at {times[late][0]:.6e} s, more than "
                              f"{reach * 1e9:.2f} ns after its cause")
         for k in np.unique(before):
-            total += 2**bit * (float(np.mean(effect[before == k])) - cause[k])
-            weight += 2**bit
-            count += 1
-    if count == 0:
-        raise ValueError("no bit of the code moved")
-    return total / weight, count
+            mine = np.flatnonzero(before == k)
+            delay = float(np.mean(times[mine])) - cause[k]
+            step = found[mine[-1]][1] * 2**bit
+            total = changes.setdefault(float(cause[k]), [0.0, 0.0])
+            total[0] += step
+            total[1] += step * delay
+    steps = np.array([step for step, _ in changes.values()])
+    shifts = np.array([shift for _, shift in changes.values()])
+    if not changes or not np.any(steps):
+        raise ValueError("no change of the code")
+    return float(np.sum(steps * shifts) / np.sum(steps**2)), len(changes)
 
 
 def move_agreement(measured, simulated):

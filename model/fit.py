@@ -967,18 +967,20 @@ def dco_windows(wave, vdd, windows):
 def code_latency(wave, vdd):
     """The fine code's latency from the logic's clock edge to the bank: the loop deck's logic
     delay (benches/loop.py LOGIC_DELAY) and the delay from each fine input of the analog top
-    at half supply to its drive node in the core at half of vvar (measure.code_latency).
+    at half supply to its drive node in the core at half of vvar (measure.code_latency, each
+    bit's toggles a change of its own).
 
     Gives (latency s, the drivers' share s)."""
     t = wave["t"]
     level = float(np.median(wave["vvar"])) / 2
     causes = [measure.crossings(t, wave[f"fine{n}"], vdd / 2, "both") for n in range(7)]
-    effects = [measure.crossings(t, wave[f"drive{n}"], level, "both") for n in range(7)]
-    missing = [n for n in range(7) if causes[n].size == 0 or effects[n].size == 0]
+    rises = [measure.crossings(t, wave[f"drive{n}"], level, "rise") for n in range(7)]
+    falls = [measure.crossings(t, wave[f"drive{n}"], level, "fall") for n in range(7)]
+    missing = [n for n in range(7) if causes[n].size == 0 or rises[n].size + falls[n].size == 0]
     if missing:
         raise FitError(f"DCO main run: fine bits {missing} never reached their drive nodes")
     try:
-        drivers, _ = measure.code_latency(causes, effects, loop.LATENCY_REACH)
+        drivers, _ = measure.code_latency(causes, rises, falls, loop.LATENCY_REACH)
     except ValueError as error:
         raise FitError(f"DCO main run: {error}") from None
     return loop.LOGIC_DELAY + drivers, drivers

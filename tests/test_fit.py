@@ -506,3 +506,37 @@ def test_supply_deck_is_the_pushing_bench_at_one_supply(tmp_path):
     assert "alter vstep dc = -0.03" in text
     assert text.count(".control") == 1 and "foreach" not in text
     assert columns == ["tank_p", "tank_n", "div2_p", "div2_n", "clk2g", "fb", "prop", "vdd"]
+
+
+# the fine code's latency
+
+def toggled(t, times, high, width):
+    level = np.zeros(t.size)
+    for n, when in enumerate(times):
+        level += (1 if n % 2 == 0 else -1) * np.clip((t - when) / width + 0.5, 0, 1)
+    return level * high
+
+
+def latency_wave(delays, skip=()):
+    t = np.arange(0, 20e-9, 5e-12)
+    wave = {"t": t, "vvar": np.full(t.size, 0.9)}
+    for n in range(7):
+        on = 1e-9 + 2e-9 * n
+        wave[f"fine{n}"] = toggled(t, [on, on + 1e-9], 1.2, 40e-12)
+        moved = [] if n in skip else [on + delays[n], on + 1e-9 + delays[n]]
+        wave[f"drive{n}"] = toggled(t, moved, 0.9, 100e-12)
+    return wave
+
+
+def test_code_latency_from_the_drive_nodes():
+    delays = [600e-12, 550e-12, 500e-12, 450e-12, 400e-12, 350e-12, 300e-12]
+    latency, drivers = fit.code_latency(latency_wave(delays), 1.2)
+    # every toggle is a change of one bit, weighed by the square of its step
+    expected = sum(4**n * d for n, d in enumerate(delays)) / sum(4**n for n in range(7))
+    assert drivers == pytest.approx(expected, abs=0.1e-12)
+    assert latency == pytest.approx(fit.loop.LOGIC_DELAY + expected, abs=0.1e-12)
+
+
+def test_code_latency_fails_for_a_bit_that_never_reaches_its_drive_node():
+    with pytest.raises(fit.FitError, match="fine bits \\[4\\]"):
+        fit.code_latency(latency_wave([400e-12] * 7, skip=(4,)), 1.2)

@@ -338,36 +338,44 @@ def test_side_margins_and_reversals_refuse_bad_input(frequencies, decisions, tar
             measure.reversal_moves(frequencies, decisions)
 
 
-def test_code_latency_weighs_each_bit_by_its_share():
+def test_code_latency_is_the_least_squares_delay_of_the_code_changes():
     ref = np.array([10.0, 18.0, 26.0]) * NS
-    # bit 0 follows 100 ps after two edges, bit 3 400 ps after one
-    effects = [ref[:2] + 100 * PS, np.array([]), np.array([]), ref[1:2] + 400 * PS]
-    latency, count = measure.code_latency([ref] * 4, effects, 2 * NS)
-    assert count == 3
-    assert latency == pytest.approx((2 * 100 + 8 * 400) / 10 * PS)
-    # crossings of one slow edge count once, at their mean
-    ripple = [ref[:1] + np.array([380, 400, 420]) * PS]
-    assert measure.code_latency([ref], ripple, 2 * NS) == (pytest.approx(400 * PS), 1)
-    # each bit from its own cause
+    none = np.array([])
+    # edge 0: bit 0 on after 100 ps, a step of 1; edge 1: bit 3 off after 400 ps and bit 4
+    # on after 300 ps, a step of 8 whose phase is that of 8 codes after (16 300 - 8 400) / 8 ps
+    rises = [ref[:1] + 100 * PS, none, none, none, ref[1:2] + 300 * PS]
+    falls = [none, none, none, ref[1:2] + 400 * PS, none]
+    latency, count = measure.code_latency([ref] * 5, rises, falls, 2 * NS)
+    assert count == 2
+    assert latency == pytest.approx((1 * 100 + 64 * 200) / (1 + 64) * PS)
+    # the same bits the other way round give the same latency
+    assert measure.code_latency([ref] * 5, falls, rises, 2 * NS)[0] == pytest.approx(latency)
+    # crossings of one slow edge count once, at their mean, in the last one's direction
+    rises = [ref[:1] + np.array([380, 420]) * PS]
+    falls = [ref[:1] + np.array([400]) * PS]
+    assert measure.code_latency([ref], rises, falls, 2 * NS) == (pytest.approx(400 * PS), 1)
+    # each bit from its own cause, each a change of its own: weighed by the square of its step
     causes = [ref[:1], ref[1:2] + 250 * PS]
-    effects = [ref[:1] + 100 * PS, ref[1:2] + 350 * PS]
-    assert measure.code_latency(causes, effects, 2 * NS)[0] == pytest.approx(100 * PS)
+    rises = [ref[:1] + 100 * PS, ref[1:2] + 450 * PS]
+    found = measure.code_latency(causes, rises, [none, none], 2 * NS)
+    assert found == (pytest.approx((1 * 100 + 4 * 200) / 5 * PS), 2)
 
 
 @pytest.mark.parametrize("change", ["before_any_cause", "beyond_reach", "nothing_moved", "bits"])
 def test_code_latency_refuses_bad_input(change):
     ref = np.array([10.0, 18.0]) * NS
-    causes, effects = [ref, ref], [ref + 100 * PS, np.array([])]
+    none = np.array([])
+    causes, rises, falls = [ref, ref], [ref + 100 * PS, none], [none, none]
     if change == "before_any_cause":
-        effects[0] = np.array([9.0, 10.1]) * NS
+        rises[0] = np.array([9.0, 10.1]) * NS
     elif change == "beyond_reach":
-        effects[0] = ref + 2.5 * NS
+        rises[0] = ref + 2.5 * NS
     elif change == "nothing_moved":
-        effects[0] = np.array([])
+        rises[0] = none
     else:
         causes = [ref]
     with pytest.raises(ValueError):
-        measure.code_latency(causes, effects, 2 * NS)
+        measure.code_latency(causes, rises, falls, 2 * NS)
 
 
 def test_move_agreement_finds_the_worst_cycle_in_either_order():
