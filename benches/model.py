@@ -305,7 +305,7 @@ def reference_scaled(params, period):
 
 def bench_latency(results):
     """The code latency over both gears' ten-cycle runs, each run weighed by its count of
-    code edges; BenchError where the code moved in neither."""
+    code changes; BenchError where the code moved in neither."""
     found = [r["latency"] for r in results.values() if r.get("latency") is not None]
     if not found:
         raise BenchError("the fine code moved in no ten-cycle run, so no code latency")

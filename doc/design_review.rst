@@ -260,3 +260,23 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - medium
      - The same device model setting in the schematic's varactors, so that schematic and layout differ by wiring alone.
      - The banks bench on both, side by side at typical, in the README. Built. At a37cc2e the fine step is 281.7 kHz on the schematic and 246.8 kHz on the extracted core, both with the wiring estimate, a ratio of 0.876 against the 0.869 that the cube of their frequency ratio predicts.
+
+Review after the compact core and the real bias
+-----------------------------------------------
+
+The IP was read and run at main 08ce8c3, after the feedback chain, the post-divider's retiming, the compact core with its wiring inductance and most of the real bias had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - B16
+     - ``lock_transistors`` is 0 at ss_1p14v_125c because the ten-cycle check judges a transition cycle. The new fine code reaches the bank some time after the reference edge, while the feedback period that the next decision judges spans the 0.79 ns before the fb edge, so the first period after a reversal still carries the old code: the edge moved +0.27 ps away from balance in that one cycle, then 1.7 to 2.7 ps a cycle toward it. The check is marginal at every corner.
+     - high
+     - Each decision judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act: at every reversal the frequency moves by at least half the proportional step the commanded way, and in the tracking gear it lies at least a quarter of the step on the side of 32 times the reference that the decision commands. The count and sign checks stay. The model carries the code latency (``dco_code_latency_s``), fitted from the reference edge or the logic's output to the bank's drive nodes over the code's changes, and runs the same ten cycles from the same start, codes, prop state and preload, with every cycle's move within 0.3 ps of the transistors'.
+     - ``lock_transistors``, ``lock_transistors_typical`` and ``lock_tracking`` at the three corners, ``tests/test_loop_ten.py`` (a synthetic loop: a working one passes, a dead, a reversed or a weak proportional path and an offset reference fail), ``tests/faults/dead_prop.patch`` by hand. Built. At ss on 262b29d (``signoff sim`` of the loop bench) every transistor check passed (reversals 5.27 and 1.00 MHz, tracking windows at least 0.44 MHz on their side), the latency was 671 ps in the fit and 737 ps in the ten-cycle run, and the model missed by 0.56 and 1.41 ps, so ``lock_transistors`` and ``lock_tracking`` read 0 there. Replayed on the ten-cycle waveforms of the clean-clone CI run of 02a2739, the acquisition gear misses by 0.59 and 0.41 ps at tt and ff and the tracking gear by 1.47 ps at ff. The rows stand in ``signoff/pending``, with the causes in the design failures (Model against the ten transistor cycles). ``dead_prop.patch`` on a copy of aa286bb failed ten of the tracking gear's frequency checks at typical.

@@ -321,6 +321,26 @@ Pushing in a step against the static shares (open)
 Stop time on the time-step grid
    The supply-share deck stopped at its last point with a time step too small on the branch of the series source on ``vb``, because its stop time of 20 ns, printed with four digits, fell on the 5 ps grid of the step limit. The stop is now 20.0013 ns and printed in full.
 
+Ten-cycle check across two codes
+   The ten-cycle check took the feedback edge's move over whole reference periods. The code that a decision sets reaches the fine bank's drive nodes 0.50 to 0.74 ns after the next reference edge (below), and the fb edge that the following decision judges carries the tank's phase from 0.79 ns before it at ss_1p14v_125c, so the period after a reversal ran on the old code for about 1.5 ns at ss and its move said little about the decision. At 08ce8c3 that one cycle moved the edge 0.27 ps away from balance at ss and set ``lock_transistors`` to 0 there, and in the clean-clone CI run of 02a2739 the check passed at all three corners on 0.465, 0.141 and 0.733 ps a cycle. Each decision is now judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act. At every reversal the frequency must move by at least half the proportional step the way the new decision commands, and in the tracking gear every window must lie at least a quarter of the step on the side of 32 times the reference that the decision commands. The count and sign checks stay. The loop bench at ss on 262b29d (``signoff sim``) moved the tank 5.27 MHz at the acquisition gear's reversal and at least 1.00 MHz at the tracking gear's two, with every tracking window at least 0.44 MHz on its side. The same analysis replayed on the waveforms of the CI run of 02a2739 gives 5.75 and 6.06 MHz, 1.06 and 1.14 MHz and 0.49 and 0.56 MHz at tt and ff. With ``tests/faults/dead_prop.patch`` applied to a copy of aa286bb, the tracking run at typical (``loop.ten_cycle`` by hand on the extracted core with the typical parameters of that CI run, 18.5 CPU minutes with its open-loop run) failed ten of these checks: its first decision moved the tank 0.04 MHz from the start, and every window stayed 0.25 to 0.54 MHz on the wrong side.
+
+Fine code's latency in the model
+   The model's oscillator took a new fine code at the reference edge itself. It now takes it ``dco_code_latency_s`` later. The fit reads the latency in its DCO run on the loop deck, as the deck's logic delay (271 ps of bridges and cosimulation) and the delay from each fine input of the analog top to its drive node in the core at half of ``vvar``. The loop bench reads it from the reference edge to the drive nodes in its own ten-cycle runs and uses that in all its model runs. Each change of the code is weighed as the tank's phase sees it: a bit's delay counts with the sign and size of its step, and the latency is the least-squares delay over the changes. Weighing each bit's edge by its share alone had put the ten-cycle run at ss at 877 ps (the loop bench on aa286bb), because a step of 9 codes there turns bit 3 off at 960 ps and bit 4 on at 742 ps. Fitted over the changes the fit gives 583.5, 671 and 504 ps at tt, ss and ff (``make params`` on 262b29d at tt, the loop bench at ss, and the fit's main DCO run by hand on the netlists of the CI run of 02a2739 at ff), and the ten-cycle run at ss gives 737 ps. The tank's own phase across the two large steps of that run's acquisition gear, replayed on the CI run's waveforms, gives 639 and 707 ps at ss, 681 and 774 ps at tt and 499 and 525 ps at ff.
+
+Model's first cycle on fine 64
+   The compared model run loaded the preset on the first reference edge, while the ten-cycle deck loads it at 10 ns, so the model's first feedback period ran on fine 64 up to that edge. At ss its first move was 2.41 and 2.35 ps in the acquisition and tracking gears against 0.97 and 0.94 ps on transistors (the CI run of 02a2739). ``tb_loop`` now loads the filter with the preset once more at the time given by ``+preload_s``, and the compared run takes the deck's 10 ns. Its first move at ss is then 1.25 ps in both gears.
+
+Model against the ten transistor cycles (open)
+   Each cycle's move of the edge on transistors must agree with the model's from the same start within 0.3 ps. It does not, so ``lock_transistors``, ``lock_transistors_typical`` and ``lock_tracking`` read 0 where it misses: at ss_1p14v_125c in the loop bench on 262b29d by 0.56 ps in the acquisition gear (cycle 2) and 1.41 ps in the tracking gear (cycle 8), and in the replays on the waveforms of the CI run of 02a2739 by 0.59 and 0.41 ps in the acquisition gear at tt and ff and 1.47 ps in the tracking gear at ff. The tracking gear at tt agrees within 0.12 ps. Four parts of the model differ, found by comparing each window's frequency with the model's at the same codes and by timing each fb edge from the tank edge behind it.
+
+   The model's frequency is low. At the preset codes it lies 0.05, 0.15 and 0.12 MHz below the tank in the first window at tt, ss and ff (0.02, 0.12 and 0.06 MHz below the open-loop run, ``model_open_loop_error_mhz``). After the kick's first step of 9 codes it lies 0.17 to 0.28 MHz below at ss and 0.09 to 0.29 MHz at ff, and at tt the tank steps 0.11 MHz from fine 63 to 64 where the model steps 0.31 MHz. 0.1 MHz is 0.2 ps a cycle.
+
+   The transistor runs still drift down by 5 to 11 kHz a cycle at fixed codes (at ss from 0.51 to 0.57 MHz below 32 times the reference over six windows), which the model does not.
+
+   In the cycle in which the fb edge comes to follow the reference edge by 8 to 12 ps, the fb node crosses 0.75, 0.31 and 0.57 ps later after its tank edge at tt, ss and ff, and 0.14 to 0.21 ps of it returns in the next cycle, while the tank's own share of that cycle's move is as in the cycles before. The model's fb edge has a fixed delay from the tank. The mechanism is not established.
+
+   In the tracking gear the model's edge gains 0.15 to 0.31 ps a cycle at ss and ff, so its decisions reverse one cycle sooner, and from there the moves differ by a proportional step's worth. With the open-loop run's frequency in place of the fit's (a check by hand on the CI run's waveforms, not a bench setting), the acquisition gear still misses by 0.63, 0.33 and 0.44 ps at tt, ss and ff, and the tracking gear at ss, where the drift alone turns its decisions a cycle sooner. The rows stay open until the model carries the bank's response to a code step and the fb edge's delay near the reference edge.
+
 hohlok_logic, routed
 --------------------
 

@@ -47,15 +47,17 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | the model's supply input, fitted: pushing and the fb edge's delay | extracted |  | -24.7 MHz/V, -0.745 ps/mV | -7.5 MHz/V, -1.232 ps/mV | -56.1 MHz/V, -0.489 ps/mV |  |  |
 | `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.06 | -116.52 | -111.71 |  |  |
 | `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 | 28.82 |  |  |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form) | model run, transistor check | at least 32 cycles | 89 | 80 | 66 |  |  |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form) | model run, transistor check | at least 32 cycles | 51 | 40 | 49 |  |  |
-| ten transistor cycles, acquisition gear: count errors, sign errors, worse correction a cycle | extracted | 0, 0, toward balance | 0, 0, 0.465 ps | 0, 0, 0.141 ps | 0, 0, 0.733 ps |  |  |
-| ten transistor cycles, tracking gear: count errors, sign errors, mean move of both decisions a cycle | extracted | 0, 0, at least half the shift | 0, 0, 1.070 ps | 0, 0, 0.985 ps | 0, 0, 1.184 ps |  |  |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form; the model's 100-cycle count beside it) | model run, transistor check | at least 32 cycles | 0 (73), replay | 0 (80), 262b29d | 0 (66), replay |  |  |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form; the model's count beside it) | model run, transistor check | at least 32 cycles | 55, replay | 0 (58), 262b29d | 0 (49), replay |  |  |
+| ten transistor cycles, acquisition gear: count errors, sign errors, least frequency move at a reversal, `reversal_move_mhz` | extracted | 0, 0, at least half the prop step | 0, 0, 5.746 MHz, replay | 0, 0, 5.267 MHz, 262b29d | 0, 0, 6.060 MHz, replay |  |  |
+| ten transistor cycles, tracking gear: count errors, sign errors, least move at a reversal, least distance on the commanded side of 32 times the reference, `tracking_side_margin_mhz` | extracted | 0, 0, half and a quarter of the prop step | 0, 0, 1.064, 0.494 MHz, replay | 0, 0, 1.004, 0.441 MHz, 262b29d | 0, 0, 1.138, 0.557 MHz, replay |  |  |
+| the ten cycles against the model's from the same start: largest difference of a cycle's move, `model_move_difference_ps`, and its cycle, acquisition then tracking gear | model and extracted | at most 0.3 ps | 0.592 (8), 0.122 (0), replay | 0.561 (2), 1.414 (8), 262b29d | 0.412 (1), 1.469 (8), replay |  |  |
+| the fine code's latency: the fit's, `dco_code_latency_ps`, and the ten-cycle run's, `code_latency_ps` | extracted | | 583.5 ps (`make params` on 262b29d) | 671.3 and 736.5 ps, 262b29d | 504.0 ps (the fit's DCO run by hand on the netlists of 02a2739) |  |  |
 | reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 125.003 MHz, 0.10 MHz | 125.002 MHz, 0.07 MHz | 124.999 MHz, -0.02 MHz |  |  |
-| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 4.8 | 10.4 | 3.7 |  |  |
+| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.8, replay | 5.6, 262b29d | 3.8, replay |  |  |
 | the model against the open-loop run at the fit's codes, `model_open_loop_error_mhz` | model and extracted |  | -0.02 MHz | -0.12 MHz | -0.06 MHz |  |  |
-| tracking gear, the same comparison (no row) | model and extracted |  | 22.7 | 48.7 | 0.1 |  |  |
-| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 7.9, 14.5 and 14.5 min | 8.3, 15.0 and 14.8 min | 8.3, 15.3 and 15.4 min |  |  |
+| tracking gear, the same comparison (no row) | model and extracted |  | 6.1, replay | 20.4, 262b29d | 11.3, replay |  |  |
+| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 7.9, 14.5 and 14.5 min | 8.3, 15.0 and 14.8 min (6.5, 12.8 and 12.0 min on 262b29d) | 8.3, 15.3 and 15.4 min |  |  |
 | `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.74 |  |  |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 120.8 | 123.0 | 122.1 | 122.2 |
 | post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 120.6 ps, both | 123.0 ps, both | 122.2 ps, both | 122.4 ps, both |
@@ -71,9 +73,13 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.408, 0.097 ns |  |  |  |  |
 | `logic_route`, `route_violations` | routed logic | 0 | 0 |  |  |  |  |
 
-The acquisition gear's worse correction is the mean move after the decisions that follow the crossing, where the integral, wound up on the way in, still carries the edge on; it is small at every corner but toward the balance point.
+In the loop rows, "262b29d" is `signoff sim signoff/hohlok.toml loop --corner ss_1p14v_125c` on that commit, and "replay" is the same analysis and model comparison run by hand at 262b29d on the ten-cycle waveforms of the clean-clone CI run of 02a2739 (the circuits have not changed since), with that run's fitted parameters and the code latency of the fit at the corner, since those waveforms hold no drive nodes of the bank.
 
-The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs it from the 48 ps start for 100 cycles in each gear, and then runs ten reference cycles on transistors alone in each gear, started in lock: the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64. Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period, decisions of the right sign, and a correction toward the balance point (in the tracking gear at least half the proportional path's shift a cycle, from the mean of both decisions' moves). `hold_cycles` is the model run's count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's transistor checks fail. `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors from the same first offset, codes and `prop` state. The compared model run is the fitted model on the transistor run's reference (its frequency scaled by the ratio of the two reference periods, so that both loops start with the same frequency error against their own reference); the fit reads the oscillator on this same deck, so the run takes no frequency from the transistors, and `model_open_loop_error_mhz` is the model's frequency at the codes against the open-loop run (-0.03, -0.16 and -0.11 MHz at tt, ss and ff against the open-loop runs of the CI run of 76b98f1, by hand; until then the run took the transistors' frequency, `model_f0_correction_mhz`, see the design failures). `lock_transistors` at ss_1p14v_125c is met in the run of 8a8da5e (89 cycles), where every run before it failed: there the acquisition run now crosses the balance point at 64.1 ns instead of 61.5 ns, so no decision after the crossing falls within its ten cycles, and the correction check judges the early decisions alone (7.03 ps a cycle toward balance). Before, with a 125 MHz reference, the fine code's quantisation left the oscillator 0.175 MHz from lock, and the two late decisions after the crossing moved the edge 0.275 ps a cycle away from balance. The check itself is unchanged, and it still judges cycles in which two codes act, since the code reaches the bank about 0.5 ns after the reference edge. With `tests/faults/dead_prop.patch` applied to a copy of 91e3797, the ten-cycle tracking run at typical moved the edge -0.81 ps a cycle and failed its check (a run by hand of `benches/loop.py --ten-cycle --gear tracking` on the typical parameters fitted in the CI run of 91e3797, 18.2 CPU minutes with its two open-loop runs).
+The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs ten reference cycles on transistors in each gear, started in lock (the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early), and then runs the model from the 48 ps start for 100 cycles in each gear. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64.
+
+Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period and decisions of the right sign. Each decision is then judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act, since the code reaches the bank's drive nodes up to 0.75 ns after that edge while the fb edge carries the tank's phase from 0.5 to 0.8 ns before it. At every reversal, and against the open-loop run's prop state at the start, the frequency must move by at least half the proportional step the way the new decision commands (an early decision commands a lower frequency). In the tracking gear every window must also lie at least a quarter of the step on the side of 32 times the reference that its decision commands. The cycles table (`cycles.txt` in each gear's folder, and the bench's output) gives each decision's window frequency. The model then runs the same ten cycles from the same first offset, codes and `prop` state, with the preset loaded at 10 ns as in the deck, and every cycle's move of the edge on transistors must agree with the model's within 0.3 ps; the bench prints both tables side by side. `hold_cycles` is the model's 100-cycle count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's ten transistor cycles fail any of these checks. Every model run of the loop bench takes the code latency from its own ten-cycle runs (`code_latency_ps`, from the reference edge to the drive nodes at half of `vvar`, fitted over the code's changes), and the model bench takes the fit's (`dco_code_latency_ps`). `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors. The compared model run is the fitted model on the transistor run's reference (its frequency scaled by the ratio of the two reference periods); the fit reads the oscillator on this same deck, so the run takes no frequency from the transistors, and `model_open_loop_error_mhz` is the model's frequency at the codes against the open-loop run.
+
+At ss_1p14v_125c on 262b29d every ten-cycle check on transistors passed, but the model's moves missed by 0.56 ps in the acquisition gear's cycle 2 (+5.71 ps on transistors, +6.27 ps in the model) and by 1.41 ps in the tracking gear's cycle 8 (-0.16 against +1.25 ps), so both hold figures are 0; the replays miss in the acquisition gear at tt and ff and in the tracking gear at ff. The design failures (Model against the ten transistor cycles) give the causes, and `signoff/pending` the rows. With `tests/faults/dead_prop.patch` applied to a copy of aa286bb, the ten-cycle tracking run at typical failed ten of the frequency checks: its first decision moved the tank 0.04 MHz from the start, and every window stayed 0.25 to 0.54 MHz on the wrong side (`loop.ten_cycle` by hand on the extracted core with the typical parameters of the CI run of 02a2739, 18.5 CPU minutes with its open-loop run).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
