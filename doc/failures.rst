@@ -337,7 +337,7 @@ Model against the ten transistor cycles (open)
 
    The transistor runs still drift down by 5 to 11 kHz a cycle at fixed codes (at ss from 0.51 to 0.57 MHz below 32 times the reference over six windows), which the model does not.
 
-   In the cycle in which the fb edge comes to follow the reference edge by 8 to 12 ps, the fb node crosses 0.75, 0.31 and 0.57 ps later after its tank edge at tt, ss and ff, and 0.14 to 0.21 ps of it returns in the next cycle, while the tank's own share of that cycle's move is as in the cycles before. The model's fb edge has a fixed delay from the tank. The mechanism is not established.
+   In the cycle in which the fb edge comes to follow the reference edge by 8 to 12 ps, the fb node crosses 0.75, 0.31 and 0.57 ps later after its tank edge at tt, ss and ff, and 0.14 to 0.21 ps of it returns in the next cycle, while the tank's own share of that cycle's move is as in the cycles before. The model's fb edge has a fixed delay from the tank. At tt the fb node's rise from 30 to 70 % of the supply takes 29.7 ps when it comes 6 ps before the reference edge and 30.5 ps when it comes 12 ps after, so the detector's clock edge may load the node, but the mechanism is not established.
 
    In the tracking gear the model's edge gains 0.15 to 0.31 ps a cycle at ss and ff, so its decisions reverse one cycle sooner, and from there the moves differ by a proportional step's worth. With the open-loop run's frequency in place of the fit's (a check by hand on the CI run's waveforms, not a bench setting), the acquisition gear still misses by 0.63, 0.33 and 0.44 ps at tt, ss and ff, and the tracking gear at ss, where the drift alone turns its decisions a cycle sooner. The rows stay open until the model carries the bank's response to a code step and the fb edge's delay near the reference edge.
 
