@@ -325,7 +325,7 @@ Ten-cycle check across two codes
    The ten-cycle check took the feedback edge's move over whole reference periods. The code that a decision sets reaches the fine bank's drive nodes 0.50 to 0.74 ns after the next reference edge (below), and the fb edge that the following decision judges carries the tank's phase from 0.79 ns before it at ss_1p14v_125c, so the period after a reversal ran on the old code for about 1.5 ns at ss and its move said little about the decision. At 08ce8c3 that one cycle moved the edge 0.27 ps away from balance at ss and set ``lock_transistors`` to 0 there, and in the clean-clone CI run of 02a2739 the check passed at all three corners on 0.465, 0.141 and 0.733 ps a cycle. Each decision is now judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act. At every reversal the frequency must move by at least half the proportional step the way the new decision commands, and in the tracking gear every window must lie at least a quarter of the step on the side of 32 times the reference that the decision commands. The count and sign checks stay. The loop bench at ss on 262b29d (``signoff sim``) moved the tank 5.27 MHz at the acquisition gear's reversal and at least 1.00 MHz at the tracking gear's two, with every tracking window at least 0.44 MHz on its side. The same analysis replayed on the waveforms of the CI run of 02a2739 gives 5.75 and 6.06 MHz, 1.06 and 1.14 MHz and 0.49 and 0.56 MHz at tt and ff. With ``tests/faults/dead_prop.patch`` applied to a copy of aa286bb, the tracking run at typical (``loop.ten_cycle`` by hand on the extracted core with the typical parameters of that CI run, 18.5 CPU minutes with its open-loop run) failed ten of these checks: its first decision moved the tank 0.04 MHz from the start, and every window stayed 0.25 to 0.54 MHz on the wrong side.
 
 Fine code's latency in the model
-   The model's oscillator took a new fine code at the reference edge itself. It now takes it ``dco_code_latency_s`` later. The fit reads the latency in its DCO run on the loop deck, as the deck's logic delay (271 ps of bridges and cosimulation) and the delay from each fine input of the analog top to its drive node in the core at half of ``vvar``. The loop bench reads it from the reference edge to the drive nodes in its own ten-cycle runs and uses that in all its model runs. Each change of the code is weighed as the tank's phase sees it: a bit's delay counts with the sign and size of its step, and the latency is the least-squares delay over the changes. Weighing each bit's edge by its share alone had put the ten-cycle run at ss at 877 ps (the loop bench on aa286bb), because a step of 9 codes there turns bit 3 off at 960 ps and bit 4 on at 742 ps. Fitted over the changes the fit gives 583.5, 671 and 504 ps at tt, ss and ff (``make params`` on 262b29d at tt, the loop bench at ss, and the fit's main DCO run by hand on the netlists of the CI run of 02a2739 at ff), and the ten-cycle run at ss gives 737 ps. The tank's own phase across the two large steps of that run's acquisition gear, replayed on the CI run's waveforms, gives 639 and 707 ps at ss, 681 and 774 ps at tt and 499 and 525 ps at ff.
+   The model's oscillator took a new fine code at the reference edge itself. It now takes it ``dco_code_latency_s`` later. The fit reads the latency in its DCO run on the loop deck, as the deck's logic delay (271 ps of bridges and cosimulation) and the delay from each fine input of the analog top to its drive node in the core at half of ``vvar``. The loop bench reads it from the reference edge to the drive nodes in its own ten-cycle runs and uses that in all its model runs. Each change of the code is weighed as the tank's phase sees it: a bit's delay counts with the sign and size of its step, and the latency is the least-squares delay over the changes. Weighing each bit's edge by its share alone had put the ten-cycle run at ss at 877 ps (the loop bench on aa286bb), because a step of 9 codes there turns bit 3 off at 960 ps and bit 4 on at 742 ps. Fitted over the changes the fit gives 583.5, 671 and 504 ps at tt, ss and ff (``make params`` on 262b29d at tt, the loop bench at ss, and the fit's main DCO run by hand on the netlists of the CI run of 02a2739 at ff), and the ten-cycle run at ss gives 737 ps. The tank's own phase across the two large steps of that run's acquisition gear, replayed on the CI run's waveforms, gives 639 and 707 ps at ss, 681 and 774 ps at tt and 499 and 525 ps at ff. With the latency in the model, the model bench at tt (``signoff sim`` on 6577c8e) met every row: lock time 12.264 us, limit cycle 3.584 ps, ``rj_ps`` 1.050 ps and 25 cycles back after the supply steps, against 12.377 us, 3.620 ps, 1.061 ps and 25 cycles in the CI run of 02a2739.
 
 Model's first cycle on fine 64
    The compared model run loaded the preset on the first reference edge, while the ten-cycle deck loads it at 10 ns, so the model's first feedback period ran on fine 64 up to that edge. At ss its first move was 2.41 and 2.35 ps in the acquisition and tracking gears against 0.97 and 0.94 ps on transistors (the CI run of 02a2739). ``tb_loop`` now loads the filter with the preset once more at the time given by ``+preload_s``, and the compared run takes the deck's 10 ns. Its first move at ss is then 1.25 ps in both gears.
