@@ -335,7 +335,7 @@ Model against the ten transistor cycles (open)
 
    The model's frequency is low. At the preset codes it lies 0.05, 0.15 and 0.12 MHz below the tank in the first window at tt, ss and ff (0.02, 0.12 and 0.06 MHz below the open-loop run, ``model_open_loop_error_mhz``). After the kick's first step of 9 codes it lies 0.17 to 0.28 MHz below at ss and 0.09 to 0.29 MHz at ff, and at tt the tank steps 0.11 MHz from fine 63 to 64 where the model steps 0.31 MHz. 0.1 MHz is 0.2 ps a cycle.
 
-   The transistor runs still drift down by 5 to 11 kHz a cycle at fixed codes (at ss from 0.51 to 0.57 MHz below 32 times the reference over six windows), which the model does not.
+   The transistor runs still drift down by 5 to 11 kHz a cycle at fixed codes (at ss from 0.51 to 0.57 MHz below 32 times the reference over six windows), which the model does not. The drift is ``vvar`` coming back after the preset load: at 10 ns the load turns fine bit 6 off, ``vvar`` drops from 0.897 to 0.886 V and recovers with a time constant of about 40 ns, 0.906 V at 100 ns, and the tank follows it through the bits and the proportional varactor that it drives, from 3.99987 GHz at 14 ns to 3.99951 GHz at 94 ns (about -18 kHz/mV; the ten-cycle tracking run at ss on 262b29d, read from its saved ``vvar``). A prop toggle moves ``vvar`` by about 1 mV, so in lock the effect is small, but a change of the top fine bit kicks it by about 11 mV, and the bias's ``vvar`` output is that slow to recover. Neither the model nor the bench's start carries it.
 
    In the cycle in which the fb edge comes to follow the reference edge by 8 to 12 ps, the fb node crosses 0.75, 0.31 and 0.57 ps later after its tank edge at tt, ss and ff, and 0.14 to 0.21 ps of it returns in the next cycle, while the tank's own share of that cycle's move is as in the cycles before. The model's fb edge has a fixed delay from the tank. At tt the fb node's rise from 30 to 70 % of the supply takes 29.7 ps when it comes 6 ps before the reference edge and 30.5 ps when it comes 12 ps after, so the detector's clock edge may load the node, but the mechanism is not established.
 
