@@ -79,7 +79,7 @@ The loop rows use the specification's two-run form, because a 100-cycle closed t
 
 Each ten-cycle run must show exactly one feedback edge and 32 oscillator cycles a reference period and decisions of the right sign. Each decision is then judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act, since the code reaches the bank's drive nodes up to 0.75 ns after that edge while the fb edge carries the tank's phase from 0.5 to 0.8 ns before it. At every reversal, and against the open-loop run's prop state at the start, the frequency must move by at least half the proportional step the way the new decision commands (an early decision commands a lower frequency). In the tracking gear every window must also lie at least a quarter of the step on the side of 32 times the reference that its decision commands. The cycles table (`cycles.txt` in each gear's folder, and the bench's output) gives each decision's window frequency. The model then runs the same ten cycles from the same first offset, codes and `prop` state, with the preset loaded at 10 ns as in the deck, and every cycle's move of the edge on transistors must agree with the model's within 0.3 ps; the bench prints both tables side by side. `hold_cycles` is the model's 100-cycle count of trailing cycles within 10 ps of the final offset, and is 0 when that gear's ten transistor cycles fail any of these checks. Every model run of the loop bench takes the code latency from its own ten-cycle runs (`code_latency_ps`, from the reference edge to the drive nodes at half of `vvar`, fitted over the code's changes), and the model bench takes the fit's (`dco_code_latency_ps`). `settle_mismatch_pct` compares the interpolated time in which the acquisition run corrects half of its step, model against transistors. The compared model run is the fitted model on the transistor run's reference (its frequency scaled by the ratio of the two reference periods); the fit reads the oscillator on this same deck, so the run takes no frequency from the transistors, and `model_open_loop_error_mhz` is the model's frequency at the codes against the open-loop run.
 
-At ss_1p14v_125c on 262b29d every ten-cycle check on transistors passed, but the model's moves missed by 0.56 ps in the acquisition gear's cycle 2 (+5.71 ps on transistors, +6.27 ps in the model) and by 1.41 ps in the tracking gear's cycle 8 (-0.16 against +1.25 ps), so both hold figures are 0; the replays miss in the acquisition gear at tt and ff and in the tracking gear at ff. The design failures (Model against the ten transistor cycles) give the causes, and `signoff/pending` the rows. With `tests/faults/dead_prop.patch` applied to a copy of aa286bb, the ten-cycle tracking run at typical failed ten of the frequency checks: its first decision moved the tank 0.04 MHz from the start, and every window stayed 0.25 to 0.54 MHz on the wrong side (`loop.ten_cycle` by hand on the extracted core with the typical parameters of the CI run of 02a2739, 18.5 CPU minutes with its open-loop run).
+At ss_1p14v_125c on 262b29d every ten-cycle check on transistors passed, but the model's moves missed by 0.56 ps in the acquisition gear's cycle 2 (+5.71 ps on transistors, +6.27 ps in the model) and by 1.41 ps in the tracking gear's cycle 8 (-0.16 against +1.25 ps), so both hold figures are 0. On f7deb54 (`signoff sim` of the loop bench at tt and ff) every transistor check passed too, and the model missed in the acquisition gear by 0.60 ps at tt (cycle 8, +9.48 against +8.88 ps, where the fb edge passes the reference edge) and 0.40 ps at ff (cycle 9), and in the tracking gear at ff by 1.47 ps (cycle 8, -0.20 against +1.27 ps); the tracking gear at tt agreed within 0.12 ps and holds 55 cycles. The design failures (Model against the ten transistor cycles) give the causes, and `signoff/pending` the rows. With `tests/faults/dead_prop.patch` applied to a copy of aa286bb, the ten-cycle tracking run at typical failed ten of the frequency checks: its first decision moved the tank 0.04 MHz from the start, and every window stayed 0.25 to 0.54 MHz on the wrong side (`loop.ten_cycle` by hand on the extracted core with the typical parameters of the CI run of 02a2739, 18.5 CPU minutes with its open-loop run).
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
