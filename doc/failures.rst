@@ -362,5 +362,8 @@ Feedback edges dropped under Verilator
 Supply fit at ff_1p26v_m40c
    In the clean-clone CI run of 02a2739 the model bench stopped at ff_1p26v_m40c, in the fit's supply run 30 mV below the corner's supply: the operating point failed with a time step too small on ``xbias.en_b``, the output of the bias's enable inverter. The fit's supply runs take the pushing bench's circuit, which CI runs at typical alone, so that circuit had never been run at ff. An ``.ic`` holds ``xbias.en_b`` at its level through the operating point (low, with the bias enabled); a run by hand of the same deck with it passed the operating point. The next clean-clone run (f26a6be) then stopped at ss_1p14v_125c, 30 mV high, with the same failure on an internal node of the enable's tie cell, a start that had passed without the ``.ic``. The fit now takes a supply run whose operating point fails once more with the enable inverter free. The typical parameters were regenerated, since the pushing circuit and the fit are among the fit's sources.
 
+Bench time-outs on a busy machine
+   A clean-clone run of c54604d made on six cores beside other simulations (a load of about 22) stopped the model bench at its 30-minute time-out at all three corners, the loop bench at its 75 minutes and the flow at its 20, so 15 rows gave no value. On a quiet machine the model bench takes 21 to 25 minutes a corner (also held to two cores), and the flow took 1059 s of its 20 minutes in the clean-clone run of 02a2739. The model bench's time-out is now 45 minutes and the flow's 40, and the loop bench keeps 75 (34.6 minutes a corner held to two cores).
+
 Supply fit's second start in the bench's output
    The clean-clone run of c54604d still failed at ss_1p14v_125c, although the second start with the enable inverter free converged there. The simulator runner wrote the tail of the failed first start's log to the bench's output, and the sign-off voids any run whose output holds a simulator error. A start that the fit takes again now keeps its log in its own folder, the bench prints one line saying that the run was started again and why, and the failed start's CPU is counted in the fit's. Any other failure still prints the log and stops the bench.
