@@ -130,37 +130,6 @@ alterparam width = 2e-9
 * early does on the rising edge: ref 100 ps before the fall gives the early decision and
 * 100 ps after it the late one
 
-* sign at fixed leads and lags, each after the opposite decision
-set errors = 0
-foreach offset -50e-12 -5e-12 -1e-12 1e-12 5e-12 50e-12
-  let second = $base - ($offset)
-  let first = $base_fall - 100e-12*$offset/abs($offset)
-  alterparam first = $&first
-  alterparam second = $&second
-  reset
-  tran $tstep $tstop 0 $tmax
-  let half = v(vdd)[0]/2
-  meas tran qfirst find v(q) at=$read_first > /dev/null
-  meas tran qsecond find v(q) at=$read_second > /dev/null
-  let wrong = abs((qfirst gt half) - ($offset gt 0)) + abs((qsecond gt half) - ($offset lt 0))
-  let errors = $errors + wrong
-  set errors = "$&errors"
-  if abs($offset) gt 40e-12
-    meas tran tclk when v(ref)=$&half rise=2 > /dev/null
-    meas tran tq when v(q)=$&half cross=1 td=$before_second > /dev/null
-    let delay = (tq - tclk)*1e12
-    if $offset lt 0
-      set delay_early = "$&delay"
-    else
-      set delay_late = "$&delay"
-    end
-  end
-  destroy all
-end
-echo "sign_errors = $errors"
-echo "clk_to_q_early_ps = $delay_early"
-echo "clk_to_q_late_ps = $delay_late"
-
 * threshold by bisection, once after an early and once after a late decision
 foreach precedent -100e-12 100e-12
   set low = -16e-12
@@ -201,6 +170,48 @@ let offset_fb = ($after_early + $after_late)/2*1e12 + $fb_lag*1e12
 echo "offset_ps = $&offset"
 echo "offset_fb_ps = $&offset_fb"
 echo "hysteresis_ps = $&hysteresis"
+
+* sign at 1, 5 and 50 ps either side of the threshold, each after the opposite decision
+* Each input is placed against the threshold measured after the decision that precedes it,
+* since the loop balances at the threshold and the offset is a static phase error.
+set errors = 0
+foreach skew -50e-12 -5e-12 -1e-12 1e-12 5e-12 50e-12
+  let threshold = $after_late
+  let first = $base_fall + 100e-12
+  if $skew gt 0
+    let threshold = $after_early
+    let first = $base_fall - 100e-12
+  end
+  let second = $base - threshold - ($skew)
+  alterparam first = $&first
+  alterparam second = $&second
+  reset
+  tran $tstep $tstop 0 $tmax
+  let half = v(vdd)[0]/2
+  meas tran qfirst find v(q) at=$read_first > /dev/null
+  meas tran qsecond find v(q) at=$read_second > /dev/null
+  let wrong = abs((qfirst gt half) - ($skew gt 0)) + abs((qsecond gt half) - ($skew lt 0))
+  let errors = $errors + wrong
+  set errors = "$&errors"
+  if abs($skew) gt 40e-12
+    meas tran tclk when v(ref)=$&half rise=2 > /dev/null
+    meas tran tq when v(q)=$&half cross=1 td=$before_second > /dev/null
+    let delay = (tq - tclk)*1e12
+    if $skew lt 0
+      set delay_early = "$&delay"
+    else
+      set delay_late = "$&delay"
+    end
+  end
+  destroy all
+end
+let threshold = $after_early*1e12
+echo "sign_threshold_after_early_ps = $&threshold"
+let threshold = $after_late*1e12
+echo "sign_threshold_after_late_ps = $&threshold"
+echo "sign_errors = $errors"
+echo "clk_to_q_early_ps = $delay_early"
+echo "clk_to_q_late_ps = $delay_late"
 
 * resolution one picosecond either side of the threshold, and the latch's regeneration
 * time constant from its decision times at 1 and 10 ps
