@@ -53,7 +53,7 @@ CHECKS = {
         ("prop_settle_fall_ps", None, 4000, "prop within 1 % of vss before the next rising edge"),
     ],
     "bbpd_saff": [
-        ("sign_errors", None, 0, "decisions of the right sign down to 1 ps"),
+        ("sign_errors", None, 0, "right sign down to 1 ps from the measured threshold"),
         ("resolve_ps", None, 1000, "resolution 1 ps from the threshold within the 1 ns design target"),
     ],
     "bias_rppd": [

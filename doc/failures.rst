@@ -136,7 +136,7 @@ Unequal loads on fb and fb_b
    The closed loop at typical settled with the feedback edge about 9 ps late. The detector's own offset against the crossing of ``fb`` and ``fb_b`` was under 0.5 ps at every corner, but the 10 fF route capacitor in ``hohlok_analog`` sat on ``fb`` alone, so ``fb`` crossed mid-rail 10 ps after the crossing. ``fb_b`` now carries the same 10 fF, and the fitted balance point moved from +8.8 ps to -1.0 ps at typical. The logic's ``fb`` clock must be taken through its own buffer, so that its load stays off the detector.
 
 Offset at fast and hot
-   At ff devices, 1.14 V and 125 C the block bench's threshold is -4.5 ps, so one decision of its sign test at 1 ps is wrong. The input inverters' delay matches the latch's aperture at typical and drifts at that crossing. The offset is a static phase offset of a few picoseconds and is carried in the model through ``bbpd_offset_s``, fitted at each corner.
+   At ff devices, 1.14 V and 125 C the block bench's threshold was -4.5 ps in the crossings run of 04e05d4, and its sign test, then judged against zero skew, took one decision at 1 ps as wrong. The input inverters' delay matches the latch's aperture at typical and drifts at that crossing. The offset is a static phase offset of a few picoseconds and is carried in the model through ``bbpd_offset_s``, fitted at each corner. The sign test now places its inputs about the threshold measured after the preceding decision, where the loop balances, and by hand on 609cf37 with ``scripts/ngrun.py`` it found no wrong decision at that corner, about a threshold of -4.125 ps.
 
 cml_div2
 --------

@@ -64,6 +64,12 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | post-divider supply current | schematic |  | 5.99 mA | 4.83 mA | 7.25 mA | 5.03 mA | 6.13 mA |
 | `divider_chain`, `f_max_ghz` (at ss_1p14v_m40c also the project row `divider_chain_cold`) | schematic | at least 4.8 GHz | 5.6 | 4.8 | 5.6 | 5.0 | 5.6 |
 | `retime_edge` (project row), `prop_delay_ps` | schematic | at most 1000 ps | 351.0 | 478.7 | 258.3 | 499.8 | 303.1 |
+| sense amplifier, `benches/blocks/bbpd_saff.sp` by hand on 609cf37 with `scripts/ngrun.py`: wrong decisions 1, 5 and 50 ps either side of the threshold, `sign_errors` | schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+| the same runs: threshold after an early and after a late decision, `sign_threshold_after_early_ps`, `sign_threshold_after_late_ps` | schematic |  | -1.625, -1.625 ps | -1.625, -1.625 ps | -1.125, -1.125 ps | 2.125, 2.125 ps | -4.125, -4.125 ps |
+| the same runs: `offset_ps`, `hysteresis_ps` | schematic |  | -1.625, 0 ps | -1.625, 0 ps | -1.125, 0 ps | 2.125, 0 ps | -4.125, 0 ps |
+| the same runs: `resolve_ps`, `tau_ps` | schematic | at most 1000 ps (design target) | 312.6, 7.32 ps | 459.7, 10.48 ps | 217.3, 5.64 ps | 523.0, 16.66 ps | 271.9, 6.64 ps |
+| the same runs: clock-to-q of an early and of a late decision 50 ps from the threshold, `clk_to_q_early_ps`, `clk_to_q_late_ps` | schematic |  | 233.6, 155.6 ps | 335.7, 224.9 ps | 166.3, 113.1 ps | 337.9, 229.0 ps | 209.3, 142.7 ps |
+| the same runs: CPU of one run |  |  | 26.7 min | 32.3 min | 27.1 min | 37.3 min | 28.7 min |
 | `supply_pushing` (stretch), `mhz_per_v`, and the feedback chain's `chain_ps_per_mv` beside it | extracted | at most 50 MHz/V | 24.58, -0.769 ps/mV |  |  |  |  |
 | `logic_bench`, `failures` | model at tt | 0 | 0 |  |  |  |  |
 | `ref_loss_flag` and `ref_loss_freeze`, periods | model at tt | at most 4 | 3.088, 3.088 |  |  |  |  |
@@ -77,7 +83,7 @@ The loop rows use the specification's two-run form, because a 100-cycle closed t
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`).
+The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`). That check judged the sign against zero skew. The bench now measures the threshold first, after an early and after a late decision, and places its leads and lags 1, 5 and 50 ps either side of the threshold measured after the decision that precedes each, since the loop balances at the threshold. By hand on 609cf37 with `scripts/ngrun.py` it found no wrong decision at the five locked corners, about thresholds from -4.125 to +2.125 ps (the rows of the sense amplifier in the table above). Every one of these thresholds lies at least 1 ps from zero skew, so the check about zero would have taken one decision at 1 ps as wrong at each corner. At typical with wcs passives (`--corners-file benches/crossings.toml`) the same run printed no wrong decision about a threshold of -1.625 ps and every other figure as at typical, but failed on its first measure, the mid-rail crossing of `fb` after its crossing with `fb_b`, so it has no `offset_fb_ps`. Typical with bcs passives was not run.
 
 | Figure | ss_1p14v_m40c (wcs, coil Q 10) | ff_1p14v_125c (bcs, coil Q 12) | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|
@@ -89,7 +95,7 @@ The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m4
 | smallest amplitude | 0.570 V | 0.523 V | 0.556 V | 0.592 V |
 | post-divider `min_phase_ps` (at least 112) | 122.1 | 122.2 | 122.2 | 122.7 |
 | feedback divider `fmax_ghz` of `tspc_div16` | 4 | 7 | 6 | 6 |
-| sense amplifier offset, sign errors at 1 ps | -0.4 ps, 0 | -4.5 ps, 1 | -2.6 ps, 1 | -2.6 ps, 1 |
+| sense amplifier offset, sign errors at 1 ps from zero skew | -0.4 ps, 0 | -4.5 ps, 1 | -2.6 ps, 1 | -2.6 ps, 1 |
 
 Phase noise is an estimate from simulated sensitivities and device noise (`model/jitter_budget.py`, its decks in `benches/noise_decks.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges. Random jitter (`random_jitter`) is taken from the model's noisy run in the tracking gear, with the oscillator's period jitter from that estimate, the reference's edge jitter from an assumed floor of -150 dBc/Hz, and the detector's and dividers' noise, each seeded; the oscillator edge's error against the ideal reference grid is integrated from 10 kHz to 40 MHz over 2^17 cycles. The linear budget, with the detector's quantization noise, is printed beside it as the breakdown by source, and the jitter at floors of -145 and -155 dBc/Hz is in the datasheet. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
