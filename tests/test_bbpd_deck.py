@@ -34,17 +34,20 @@ def reference_source():
     return kept
 
 
-def synthetic(after_early, after_late, high_ps=40.0, low_ps=40.0, wrong_beyond=1.0):
+def synthetic(after_early, after_late, high_ps=40.0, low_ps=40.0, wrong_beyond=1.0,
+              fb_lag=1 * PS):
     """The deck's control section on an ideal detector whose thresholds after an early and a
     late decision are given in seconds. Its decision lands high_ps or low_ps plus 8 ps times
     ln(1 ps over the distance from the threshold) after the clock, and q follows 30 ps later.
-    Decisions farther than wrong_beyond seconds from their threshold take the wrong sign."""
+    Decisions farther than wrong_beyond seconds from their threshold take the wrong sign, and
+    fb crosses mid-rail fb_lag after its crossing with fb_b."""
     return "\n".join([
         "ideal detector on the bbpd_saff bench's control section",
         ".param vdd=1.2",
         *reference_source(),
         f".param after_early={after_early} after_late={after_late}",
         f".param high_ps={high_ps} low_ps={low_ps} wrong_beyond={wrong_beyond}",
+        f".param fb_lag={fb_lag}",
         f".include {DETECTOR}",
         "vsupply vdd 0 {vdd}",
         "vdetector vdd_saff 0 {vdd}",
@@ -100,6 +103,14 @@ def test_wrong_decisions_are_counted(tmp_path):
                        wrong_beyond=30 * PS)
     assert figures["sign_errors"] == 8
     assert FAILURE.search(log)
+
+
+def test_fb_at_mid_rail_before_the_crossing(tmp_path):
+    figures, log = run(tmp_path, after_early=-2.125 * PS, after_late=-2.125 * PS,
+                       fb_lag=-1.5 * PS)
+    assert not FAILURE.search(log), log
+    assert figures["offset_fb_ps"] == pytest.approx(-3.625, abs=0.1)
+    assert figures["sign_errors"] == 0
 
 
 def test_threshold_out_of_range_fails(tmp_path):

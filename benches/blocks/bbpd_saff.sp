@@ -79,7 +79,8 @@ tran $tstep 14n 0 $tmax
 let half = v(vdd)[0]/2
 meas tran tfall when v(fb)=v(fb_b) fall=1 td=1.5n > /dev/null
 meas tran trise when v(fb)=v(fb_b) rise=1 td=tfall > /dev/null
-meas tran tfbhalf when v(fb)=$&half rise=1 td=trise > /dev/null
+* fb can pass mid-rail just before it crosses fb_b, so the search starts at the falling edge
+meas tran tfbhalf when v(fb)=$&half rise=1 td=tfall > /dev/null
 let gap = trise - tfall
 if abs(gap - 4e-9) gt 100e-12
   echo "error: bbpd_saff fb falls $&gap s before it rises, the chain does not divide by 32"

@@ -5,11 +5,11 @@
 .subckt ideal_detector clk fb fb_b q q_b supply ground
 .param fall_at=5.5e-9 rise_at=9.5e-9 fb_width=20e-12
 
-* fb crosses mid-rail 1 ps after its crossing with fb_b
-bfb fb ground v = vdd*(1 - 0.5*(1 + tanh((time - fall_at - 1e-12)/fb_width))
-+ + 0.5*(1 + tanh((time - rise_at - 1e-12)/fb_width)))
-bfbb fb_b ground v = vdd*(0.5*(1 + tanh((time - fall_at + 1e-12)/fb_width))
-+ - 0.5*(1 + tanh((time - rise_at + 1e-12)/fb_width)))
+* fb crosses mid-rail fb_lag after its crossing with fb_b
+bfb fb ground v = vdd*(1 - 0.5*(1 + tanh((time - fall_at - fb_lag)/fb_width))
++ + 0.5*(1 + tanh((time - rise_at - fb_lag)/fb_width)))
+bfbb fb_b ground v = vdd*(0.5*(1 + tanh((time - fall_at + fb_lag)/fb_width))
++ - 0.5*(1 + tanh((time - rise_at + fb_lag)/fb_width)))
 
 * distances from the threshold, positive for fb early
 bfirst distance_first ground v = (fall_at - first - edge/2)*1e12
