@@ -264,4 +264,4 @@ These cases were found by reading the IP as built (every netlist, the core's lay
      - The detector bench's sign check at 1 ps was judged against zero skew, while the loop balances at the detector's measured threshold. Its -2.6 to -4.5 ps offset is a static phase error, yet at three of the four crossings it read as one wrong decision.
      - low
      - The bench measures the threshold first, by bisection after an early and after a late decision, and places the sign check's leads and lags 1, 5 and 50 ps either side of the threshold measured after the opposite decision that precedes each, as the resolution check does. It prints both thresholds that the check used.
-     - ``benches/blocks/bbpd_saff.sp`` at the five locked corners, and ``tests/test_bbpd_deck.py``, which runs the bench's control section on an ideal detector with known thresholds, decision times and regeneration. With thresholds 4.25 ps apart, in both orders, it finds no wrong sign and reads back the thresholds, resolution, time constant and clock-to-q that the detector was given, and a copy that judges about zero skew, about the mean threshold or with the two thresholds swapped fails it. Where every decision beyond 30 ps is wrong it counts the 8 wrong decisions, and a threshold outside the search range fails the run. Built. By hand on 609cf37 with ``scripts/ngrun.py`` at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c: no wrong decision at any corner, thresholds of -1.625, -1.625, -1.125, +2.125 and -4.125 ps with no hysteresis above the bisection's 0.25 ps step, ``resolve_ps`` 312.6, 459.7, 217.3, 523.0 and 271.9 ps, 27 to 37 CPU minutes a corner. Each threshold lies at least 1 ps from zero skew, so judged about zero every corner would have shown one wrong decision at 1 ps.
+     - ``benches/blocks/bbpd_saff.sp`` at the five locked corners, and ``tests/test_bbpd_deck.py``, which runs the bench's control section on an ideal detector with known thresholds, decision times and regeneration. With thresholds 4.25 ps apart, in both orders, it finds no wrong sign and reads back the thresholds, resolution, time constant and clock-to-q that the detector was given, and a copy that judges about zero skew, about the mean threshold or with the two thresholds swapped fails it. Where every decision beyond 30 ps is wrong it counts the 8 wrong decisions, and a threshold outside the search range fails the run. Built. By hand on 609cf37 with ``scripts/ngrun.py`` at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c: no wrong decision at any corner, thresholds of -1.625, -1.625, -1.125, +2.125 and -4.125 ps with no hysteresis above the bisection's 0.25 ps step, ``resolve_ps`` 312.6, 459.7, 217.3, 523.0 and 271.9 ps, 27 to 37 CPU minutes a corner. Each threshold lies at least 1 ps from zero skew, so judged about zero every corner would have shown one wrong decision at 1 ps. At typical with wcs and with bcs passives the runs on 609cf37 found no wrong decision about -1.625 ps but stopped on the mid-rail crossing of ``fb`` (the design failures), and on 80c9e05, with that search from the falling edge, the run with wcs passives passed.

@@ -138,6 +138,9 @@ Unequal loads on fb and fb_b
 Offset at fast and hot
    At ff devices, 1.14 V and 125 C the block bench's threshold was -4.5 ps in the crossings run of 04e05d4, and its sign test, then judged against zero skew, took one decision at 1 ps as wrong. The input inverters' delay matches the latch's aperture at typical and drifts at that crossing. The offset is a static phase offset of a few picoseconds and is carried in the model through ``bbpd_offset_s``, fitted at each corner. The sign test now places its inputs about the threshold measured after the preceding decision, where the loop balances, and by hand on 609cf37 with ``scripts/ngrun.py`` it found no wrong decision at that corner, about a threshold of -4.125 ps.
 
+The bench's mid-rail crossing of fb missed
+   At typical with wcs and with bcs passives the block bench on 609cf37 stopped on its first measure, where ``fb`` crosses mid-rail after its crossing with ``fb_b``, about 1.7 ps later. The search started at that crossing, and the run at typical passed with the same 1.7 ps, so the measure missed a crossing less than one 2 ps time step after its start. The search now starts at the falling edge. On 80c9e05 the run at typical with wcs passives passed, and ``tests/test_bbpd_deck.py`` covers ``fb`` at mid-rail 1.5 ps before the crossing.
+
 cml_div2
 --------
 

@@ -79,7 +79,8 @@ tran $tstep 14n 0 $tmax
 let half = v(vdd)[0]/2
 meas tran tfall when v(fb)=v(fb_b) fall=1 td=1.5n > /dev/null
 meas tran trise when v(fb)=v(fb_b) rise=1 td=tfall > /dev/null
-* fb can pass mid-rail just before it crosses fb_b, so the search starts at the falling edge
+* fb passes mid-rail within a time step of its crossing with fb_b, and a search that starts
+* at that crossing can miss it, so it starts at the falling edge.
 meas tran tfbhalf when v(fb)=$&half rise=1 td=tfall > /dev/null
 let gap = trise - tfall
 if abs(gap - 4e-9) gt 100e-12

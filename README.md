@@ -83,7 +83,7 @@ The loop rows use the specification's two-run form, because a 100-cycle closed t
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`). That check judged the sign against zero skew. The bench now measures the threshold first, after an early and after a late decision, and places its leads and lags 1, 5 and 50 ps either side of the threshold measured after the decision that precedes each, since the loop balances at the threshold. By hand on 609cf37 with `scripts/ngrun.py` it found no wrong decision at the five locked corners, about thresholds from -4.125 to +2.125 ps (the rows of the sense amplifier in the table above). Every one of these thresholds lies at least 1 ps from zero skew, so the check about zero would have taken one decision at 1 ps as wrong at each corner. At typical with wcs passives (`--corners-file benches/crossings.toml`) the same run printed no wrong decision about a threshold of -1.625 ps and every other figure as at typical, but failed on its first measure, the mid-rail crossing of `fb` after its crossing with `fb_b`, so it has no `offset_fb_ps`. Typical with bcs passives was not run.
+The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`). That check judged the sign against zero skew. The bench now measures the threshold first, after an early and after a late decision, and places its leads and lags 1, 5 and 50 ps either side of the threshold measured after the decision that precedes each, since the loop balances at the threshold. By hand on 609cf37 with `scripts/ngrun.py` it found no wrong decision at the five locked corners, about thresholds from -4.125 to +2.125 ps (the rows of the sense amplifier in the table above). Every one of these thresholds lies at least 1 ps from zero skew, so the check about zero would have taken one decision at 1 ps as wrong at each corner. At typical with wcs and with bcs passives (`--corners-file benches/crossings.toml`) the runs on 609cf37 printed no wrong decision about a threshold of -1.625 ps and the other figures as at typical, but failed on their first measure, the mid-rail crossing of `fb` (see the design failures). With that search started at the falling edge, the run by hand on 80c9e05 at typical with wcs passives passed, with no wrong decision about -1.625 ps and `offset_fb_ps` of 0.085 ps, as at typical.
 
 | Figure | ss_1p14v_m40c (wcs, coil Q 10) | ff_1p14v_125c (bcs, coil Q 12) | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|
