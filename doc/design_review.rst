@@ -280,8 +280,43 @@ The IP was read and run at main 08ce8c3, after the feedback chain, the post-divi
      - high
      - Each decision judged on the tank's frequency from 1 to 4 ns after the next reference edge, where its code and prop alone act: at every reversal the frequency moves by at least half the proportional step the commanded way, and in the tracking gear it lies at least a quarter of the step on the side of 32 times the reference that the decision commands. The count and sign checks stay. The model carries the code latency (``dco_code_latency_s``), fitted from the reference edge or the logic's output to the bank's drive nodes over the code's changes, and runs the same ten cycles from the same start, codes, prop state and preload, with every cycle's move within 0.3 ps of the transistors'.
      - ``lock_transistors``, ``lock_transistors_typical`` and ``lock_tracking`` at the three corners, ``tests/test_loop_ten.py`` (a synthetic loop: a working one passes, a dead, a reversed or a weak proportional path and an offset reference fail), ``tests/faults/dead_prop.patch`` by hand. Built. At ss on 262b29d (``signoff sim`` of the loop bench) every transistor check passed (reversals 5.27 and 1.00 MHz, tracking windows at least 0.44 MHz on their side), the latency was 671 ps in the fit and 737 ps in the ten-cycle run, and the model missed by 0.56 and 1.41 ps, so ``lock_transistors`` and ``lock_tracking`` read 0 there. Replayed on the ten-cycle waveforms of the clean-clone CI run of 02a2739, the acquisition gear misses by 0.59 and 0.41 ps at tt and ff and the tracking gear by 1.47 ps at ff. The rows stand in ``signoff/pending``, with the causes in the design failures (Model against the ten transistor cycles). ``dead_prop.patch`` on a copy of aa286bb failed ten of the tracking gear's frequency checks at typical.
+   * - B17
+     - A supply ramp from 1.14 to 1.26 V over 2 us at ff_1p26v_m40c ends in ``cal_fail`` in 6 of 8 seeds of the model with the measured -69.4 MHz/V and -0.49 ps/mV, since the tracking gear slews at most 2.3 MHz/us against the 4.2 MHz/us the ramp asks, and the lock timer then fails a calibrated loop.
+     - high
+     - Less pushing at every corner, a tracking gear that slews faster after a run of equal decisions, no ``cal_fail`` from the lock timer once calibrated, and a lock detector that does not flag a loss at a few ps.
+     - Ramps over the range and steps of both signs at the three loop corners in the model. Partly built: the model's supply input, the tracking gear's boost and the lock detector's hold, with the 30 mV steps of B12. The ramps, the 50 mV steps and less pushing are not built.
+   * - B18
+     - 10 mV of supply ripple at 1 MHz in lock puts 8.4 ps peak of phase modulation on the output (a spur of -19.5 dBc at 4.0 GHz in the model at tt), since the feedback chain's -0.77 ps/mV passes to the output inside the loop's bandwidth.
+     - high
+     - A feedback edge whose delay hardly depends on the supply, retimed by a CML clock of the divider or run from a regulated supply.
+     - A project row on the feedback edge's supply sensitivity at the three loop corners, and the ripple case in the model with its spur. Not built; each block's share is measured (``make supply-shares``, B12).
+   * - B19
+     - The 3.6 ohm feed resistor that holds ``gate_stress`` is a device in the coil's model file, so no layout draws it, no LVS checks it and no extraction carries its wiring or its capacitance on ``cs``.
+     - medium
+     - The resistor moves into ``dco_core`` between ``cs`` and a feed port, drawn with contacts across its width and metal rated for 25 mA at both heads.
+     - LVS and extraction of the core with it, and ``gate_stress`` and ``dco_startup`` on the extracted core. Not built.
+   * - B20
+     - The chain's limit at ss_1p14v_125c is about 4.95 GHz, 3 % over its row, and exactly 4.8 GHz at 0.3 V peak drive at both slow corners, set by the retiming flop of ``tspc_div16`` after four ripple stages.
+     - medium
+     - The ripple out of the retiming path, a duty-cycle-corrected ``cml_to_cmos``, and finer steps in the block bench.
+     - A project row with the chain driven at 0.3 V peak at the five corners. Not built.
+   * - B21
+     - The post-divider's two select bits cross into the CML domain through separate flops, so a change from 01 to 10 can pass through 00 for one ``clk4`` cycle.
+     - medium
+     - Both bits captured together on one synchronised load strobe.
+     - The post-divider deck with the bits skewed by up to one ``clk4`` period. Not built.
    * - B22
      - The detector bench's sign check at 1 ps was judged against zero skew, while the loop balances at the detector's measured threshold. Its -2.6 to -4.5 ps offset is a static phase error, yet at three of the four crossings it read as one wrong decision.
      - low
      - The bench measures the threshold first, by bisection after an early and after a late decision, and places the sign check's leads and lags 1, 5 and 50 ps either side of the threshold measured after the opposite decision that precedes each, as the resolution check does. It prints both thresholds that the check used.
      - ``benches/blocks/bbpd_saff.sp`` at the five locked corners, and ``tests/test_bbpd_deck.py``, which runs the bench's control section on an ideal detector with known thresholds, decision times and regeneration. With thresholds 4.25 ps apart, in both orders, it finds no wrong sign and reads back the thresholds, resolution, time constant and clock-to-q that the detector was given, and a copy that judges about zero skew, about the mean threshold or with the two thresholds swapped fails it. Where every decision beyond 30 ps is wrong it counts the 8 wrong decisions, and a threshold outside the search range fails the run. Built. By hand on 609cf37 with ``scripts/ngrun.py`` at tt_1p20v_25c, ss_1p14v_125c, ff_1p26v_m40c, ss_1p14v_m40c and ff_1p14v_125c: no wrong decision at any corner, thresholds of -1.625, -1.625, -1.125, +2.125 and -4.125 ps with no hysteresis above the bisection's 0.25 ps step, ``resolve_ps`` 312.6, 459.7, 217.3, 523.0 and 271.9 ps, 27 to 37 CPU minutes a corner. Each threshold lies at least 1 ps from zero skew, so judged about zero every corner would have shown one wrong decision at 1 ps. At typical with wcs and with bcs passives the runs on 609cf37 found no wrong decision about -1.625 ps but stopped on the mid-rail crossing of ``fb`` (the design failures), and on 80c9e05, with that search from the falling edge, the run with wcs passives passed.
+   * - B23
+     - The jitter budget's pattern for the coils' noise does not match the feed's elements, so the feed's noise is booked as other.
+     - low
+     - A pattern that matches every element of both coil subcircuits and the feed resistor.
+     - The budget's table by source. Not built.
+   * - B24
+     - Two diode-connected PMOS devices across the tank hold the DCO's amplitude and dissipate 1.2 to 3.2 times the coil's own loss, so the loaded tank's Q is a third to a half of the coil's and ``dco_phase_noise`` is missed at ff_1p26v_m40c.
+     - high
+     - The amplitude set by the pair's current, through an amplitude loop or a bias code trimmed at start-up, with nothing across the tank conducting in steady state.
+     - A project row on the DCO's figure of merit at the three loop corners, ``dco_phase_noise`` at the three corners and ``gate_stress`` over the start-up transient. Not built; ``dco_phase_noise`` stands in ``signoff/pending``.
