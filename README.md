@@ -133,7 +133,7 @@ The latches' tails run below saturation at every corner, because the data pairs'
 
 The select flops launch on the rising edge of a full-swing `clk4`, made from `c4` by a differential stage and two inverters, and each select bit enters CML through a latch clocked by `clk4` itself, open while `clk4` is low, ahead of the first retiming latches. Hold across the CMOS-to-CML boundary is the flops' clock-to-q on that same clock (at least 140 ps, at ff_1p26v_m40c), and the entry latches open at least 190 ps after the select settles. Every tail takes its bias from a replica of half a latch whose amplifier sets a unit swing of a third of vdd (0.369 to 0.427 V over the corners, where the earlier VGS/R reference gave 0.372 to 0.509 V). The post-divider's deck also switches back to back, 4.0, 2.0, 1.0 and 4.0 GHz with the changes 0.9 ns apart, and requests 2.0 GHz for 1.0, 0.8, 1.2 and 0.9 ns: the shortest pulse taken and the longest dropped are in the table, and a select value must stand for 1.0 ns to be taken at every corner. A shorter one is dropped cleanly, never cut into the output.
 
-CI time: the clean-clone run of 9a3bbf7 on all 8 cores of this machine took 46.9 minutes (2813 s): the tests 121 s, the drawing and extraction 8 s, `signoff/dco_core.toml` 28 s, and `signoff/hohlok.toml` 2654 s, its spec stage 2502 s and its faults stage 151 s. In the spec stage the banks bench's 24 runs took the first 10 minutes, the model bench's three corners ran from 8 to 27 minutes and the loop bench's from 9 to 41, side by side, the post-divider, pushing, chain, logic, prop and retiming benches filled the cores between, and the flow ran from 28 to 42 minutes. Held to two cores (`taskset -c 0,1`) the whole run does not come within the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The clean-clone run of 08ce8c3 took 127.5 minutes held to two cores; the cuts of 8a8da5e and e5be77c keep every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit): the fit's detector runs load the clock with the gated-off prescaler's pins, the post-divider deck steps at 4 ps, the loop bench's search run gave way to a reference matched to one open-loop run, the banks bench runs its step points only where it shows them and reads a sample without them over a shorter window. The model and loop benches of e5be77c shared each corner's fit, and that was taken out again, since benches share no results. The clean-clone run of e5be77c held to two cores, alone on this machine, was stopped after 104.5 minutes with its spec stage at 101.5 minutes, the loop bench still running at ss and ff, and seven benches and the faults stage not started (about 140 minutes in all, estimated). The loop bench's transistor runs take 37 CPU minutes a corner on two cores (the open-loop run 7.7, each ten-cycle run 14.5 to 14.8 at typical), and the banks bench took 25.3 minutes.
+CI time held to two cores: the clean-clone run of c54604d held to two cores (`taskset -c 0,1`, the other six cores kept to other work) took 164.6 minutes, 280.3 CPU minutes of user time, against the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The tests took 104 s, `signoff/dco_core.toml` 41 s, and `signoff/hohlok.toml` its spec stage 156.5 minutes and its faults stage 5.6. The spec stage runs two benches at a time. Its CPU, sampled from each run's processes, went to the loop bench (113.7 minutes, 42 %; 36.2, 37.8 and 39.7 at tt, ss and ff, of which each ten-cycle run about 12 to 15), the model bench (63.2 minutes, 24 %), the banks bench's 24 mismatch runs (46.8, 17 %), the post-divider's five corners (14.3, 5 %), the chain's five (13.7, 5 %), the flow (about 13, 5 %, from the run's user time less the sampled benches) and the pushing, retiming, logic and prop benches (7.1 together). In time the banks bench ran from 0 to 26 minutes, the model bench from 26 to 72, the loop bench from 51 to 124, the pushing, post-divider, chain and retiming benches from 99 to 139 and the flow from 136 to 156. That run failed on the model bench at ss_1p14v_125c (the supply fit's second start, mended since) and on the flow, which its 20-minute time-out stopped; its time-out is now 40 minutes. Earlier attempts kept every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit), and the clean-clone run of 08ce8c3 had taken 127.5 minutes held to two cores; the model's noisy run, the fit on the loop's own deck and the supply runs have added CPU since. What would bring the run within 100 minutes changes the loop deck, whose PSP devices in every analog block cost about 0.12 CPU minutes a nanosecond.
 
 ### Supply step while locked
 
