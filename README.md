@@ -21,7 +21,7 @@ A higher coarse or fine code adds capacitance and lowers the frequency. `early` 
 
 ## Results
 
-Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit 02a2739 on 2026-12-25, on all 8 cores of this machine with an empty HOME (`signoff run` whole on both configurations, 52.2 minutes), unless its cell says otherwise. That run ended in SIGNOFF FAIL on `signoff/hohlok.toml` alone because the model bench at ff_1p26v_m40c stopped in the fit's supply runs (the operating point 30 mV below the corner's supply failed on the bias's enable inverter, now held by an `.ic` in the pushing circuit, see the design failures); the model rows at ff_1p26v_m40c come from `signoff sim signoff/hohlok.toml model --corner ff_1p26v_m40c` on e6841f1. A range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
+Rows marked "extracted" come from transistor netlists of the blocks with the DCO core extracted from its layout (the other blocks are schematics with estimated wire loads). signoff's own table marks these rows "met on the schematic", because the coils and the other blocks in those benches have no layout. Rows marked "model" come from the real-number model fitted at each corner to block runs of that corner (`benches/model.py`). Every figure below comes from the clean-clone run of `.ci/run` on commit d00f117 on 2026-12-25, with an empty HOME, on six of this machine's cores while a run held to two cores had the other two (`signoff run` whole on both configurations, 66.6 minutes), unless its cell says otherwise. That run ended in SIGNOFF OPEN on `signoff/hohlok.toml`: every row was met but `lock_transistors_typical`, `lock_transistors` and `lock_tracking`, which stand in `signoff/pending` (the ten transistor cycles pass every check of their own, and the model's moves miss theirs by more than 0.3 ps in some cycle), and the stretch row `dco_phase_noise`. A range is the spread over the 8 mismatch samples of a corner. An empty cell is a corner at which the row is not judged.
 
 | Row | Source | Limit | tt_1p20v_25c | ss_1p14v_125c | ff_1p26v_m40c | ss_1p14v_m40c | ff_1p14v_125c |
 |---|---|---|---|---|---|---|---|
@@ -36,28 +36,28 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | fine step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 238 to 255 kHz | 210 kHz | 272 kHz |  |  |
 | proportional step at coarse 32 (every sample at tt, the first elsewhere) | extracted |  | 934 to 1038 kHz | 813 kHz | 1091 kHz |  |  |
 | `prop_step_typical` (project row), `prop_step_khz`, coarse 32, fine 0, no mismatch | extracted | 500 to 1500 kHz | 1004 |  |  |  |  |
-| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.377 | 12.272 | 12.346 |  |  |
+| `lock_time`, `lock_time_us`, worst of 64 seeds | model | at most 15 us | 12.264 | 12.369 | 12.393 |  |  |
 | `search_residual` (project row), `search_residual_mhz` | model | at most 8 MHz | 1.257 | 0.908 | 1.279 |  |  |
-| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.620 | 2.677 | 3.804 |  |  |
-| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 1.061 | 1.019 | 1.089 |  |  |
-| beside it: the linear budget with the detector's quantization, `rj_linear_ps`, and the noisy run over it | model |  | 0.750 ps, 1.41 | 0.725 ps, 1.41 | 0.808 ps, 1.35 |  |  |
-| beside it: the noisy run with a reference floor of -145 and -155 dBc/Hz, `rj_ref145_ps`, `rj_ref155_ps` | model |  | 1.172, 1.012 ps | 1.125, 0.974 ps | 1.208, 1.010 ps |  |  |
+| `limit_cycle`, `limit_cycle_pp_ps` | model | at most 5 ps | 3.584 | 2.637 | 3.772 |  |  |
+| `random_jitter`, `rj_ps` (estimate) | model | at most 1.5 ps | 1.050 | 1.011 | 1.075 |  |  |
+| beside it: the linear budget with the detector's quantization, `rj_linear_ps`, and the noisy run over it | model |  | 0.750 ps, 1.40 | 0.725 ps, 1.39 | 0.808 ps, 1.33 |  |  |
+| beside it: the noisy run with a reference floor of -145 and -155 dBc/Hz, `rj_ref145_ps`, `rj_ref155_ps` | model |  | 1.168, 0.995 ps | 1.119, 0.957 ps | 1.197, 0.997 ps |  |  |
 | `supply_step_lock` and `supply_step_cal_fail` (project rows), runs of 30 mV steps up and down that lose lock or set `cal_fail` | model | 0 | 0, 0 | 0, 0 | 0, 0 |  |  |
-| `supply_step_recovery` (project row), cycles until the fb edge stays within 10 ps, and the worst excursion | model | at most 64 cycles | 25, 22.2 ps | 39, 38.0 ps | 35, 34.4 ps |  |  |
+| `supply_step_recovery` (project row), cycles until the fb edge stays within 10 ps, and the worst excursion | model | at most 64 cycles | 25, 22.2 ps | 39, 37.7 ps | 35, 35.2 ps |  |  |
 | the model's supply input, fitted: pushing and the fb edge's delay | extracted |  | -24.7 MHz/V, -0.745 ps/mV | -7.5 MHz/V, -1.232 ps/mV | -56.1 MHz/V, -0.489 ps/mV |  |  |
 | `dco_phase_noise` (stretch), `dco_pn_1mhz_dbc` (estimate) | extracted | at most -112 dBc/Hz | -115.06 | -116.52 | -111.71 |  |  |
 | `dco_power` (stretch), `dco_power_mw` | extracted | at least 8 mW | 22.26 | 16.99 | 28.82 |  |  |
-| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form; the model's 100-cycle count beside it) | model run, transistor check | at least 32 cycles | 0 (73), replay | 0 (80), 262b29d | 0 (66), replay |  |  |
-| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form; the model's count beside it) | model run, transistor check | at least 32 cycles | 55, replay | 0 (58), 262b29d | 0 (49), replay |  |  |
-| ten transistor cycles, acquisition gear: count errors, sign errors, least frequency move at a reversal, `reversal_move_mhz` | extracted | 0, 0, at least half the prop step | 0, 0, 5.746 MHz, replay | 0, 0, 5.267 MHz, 262b29d | 0, 0, 6.060 MHz, replay |  |  |
-| ten transistor cycles, tracking gear: count errors, sign errors, least move at a reversal, least distance on the commanded side of 32 times the reference, `tracking_side_margin_mhz` | extracted | 0, 0, half and a quarter of the prop step | 0, 0, 1.064, 0.494 MHz, replay | 0, 0, 1.004, 0.441 MHz, 262b29d | 0, 0, 1.138, 0.557 MHz, replay |  |  |
-| the ten cycles against the model's from the same start: largest difference of a cycle's move, `model_move_difference_ps`, and its cycle, acquisition then tracking gear | model and extracted | at most 0.3 ps | 0.592 (8), 0.122 (0), replay | 0.561 (2), 1.414 (8), 262b29d | 0.412 (1), 1.469 (8), replay |  |  |
-| the fine code's latency: the fit's, `dco_code_latency_ps`, and the ten-cycle run's, `code_latency_ps` | extracted | | 583.5 ps (`make params` on 262b29d) | 671.3 and 736.5 ps, 262b29d | 504.0 ps (the fit's DCO run by hand on the netlists of 02a2739) |  |  |
+| `lock_transistors_typical` (tt) and `lock_transistors`, `hold_cycles`, acquisition gear (two-run form; the model's 100-cycle count beside it) | model run, transistor check | at least 32 cycles | 0 (80) | 0 (80) | 0 (66) |  |  |
+| `lock_tracking` (project row), `tracking_hold_cycles`, tracking gear (two-run form; the model's count beside it) | model run, transistor check | at least 32 cycles | 55 (55) | 0 (58) | 0 (49) |  |  |
+| ten transistor cycles, acquisition gear: count errors, sign errors, least frequency move at a reversal, `reversal_move_mhz` | extracted | 0, 0, at least half the prop step | 0, 0, 5.746 MHz | 0, 0, 5.267 MHz | 0, 0, 6.060 MHz |  |  |
+| ten transistor cycles, tracking gear: count errors, sign errors, least move at a reversal, least distance on the commanded side of 32 times the reference, `tracking_side_margin_mhz` | extracted | 0, 0, half and a quarter of the prop step | 0, 0, 1.064 MHz, 0.494 MHz | 0, 0, 1.004 MHz, 0.441 MHz | 0, 0, 1.138 MHz, 0.557 MHz |  |  |
+| the ten cycles against the model's from the same start: largest difference of a cycle's move, `model_move_difference_ps`, and its cycle, acquisition then tracking gear | model and extracted | at most 0.3 ps | +0.604 ps (cycle 8), -0.122 ps (cycle 0) | -0.561 ps (cycle 2), -1.414 ps (cycle 8) | -0.404 ps (cycle 9), -1.470 ps (cycle 8) |  |  |
+| the fine code's latency: the fit's, `dco_code_latency_ps`, and the ten-cycle run's, `code_latency_ps` | extracted |  | 583.5 and 758.4 ps | 671.3 and 736.5 ps | 504.0 and 564.1 ps |  |  |
 | reference of the ten-cycle runs, `reference_mhz`, and the fit's codes from 4.0 GHz, `preset_offset_mhz` | extracted |  | 125.003 MHz, 0.10 MHz | 125.002 MHz, 0.07 MHz | 124.999 MHz, -0.02 MHz |  |  |
-| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.8, replay | 5.6, 262b29d | 3.8, replay |  |  |
+| `settling_agreement`, `settle_mismatch_pct` | model and extracted | at most 20 % | 1.4 | 5.6 | 3.6 |  |  |
 | the model against the open-loop run at the fit's codes, `model_open_loop_error_mhz` | model and extracted |  | -0.02 MHz | -0.12 MHz | -0.06 MHz |  |  |
-| tracking gear, the same comparison (no row) | model and extracted |  | 6.1, replay | 20.4, 262b29d | 11.3, replay |  |  |
-| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 7.9, 14.5 and 14.5 min | 8.3, 15.0 and 14.8 min (6.5, 12.8 and 12.0 min on 262b29d) | 8.3, 15.3 and 15.4 min |  |  |
+| tracking gear, the same comparison (no row) | model and extracted |  | 6.1 | 20.4 | 11.4 |  |  |
+| CPU of the transistor runs: the open-loop run, then each gear's ten-cycle run |  |  | 7.4, 21.2 and 21.8 min | 7.2, 21.0 and 21.1 min | 7.7, 21.7 and 21.5 min |  |  |
 | `power`, `power_mw`, last 8 cycles of the ten-cycle acquisition run | extracted | at most 60 mW at tt | 39.56 | 30.84 | 49.74 |  |  |
 | `postdiv_min_phase`, `min_phase_ps` | schematic | at least 112 ps | 122.5 | 120.8 | 123.0 | 122.1 | 122.2 |
 | post-divider, back to back 4.0, 2.0, 1.0, 4.0 GHz, changes 0.9 ns apart: shortest phase, 2.0 and 1.0 GHz reached | schematic |  | 122.5 ps, both | 120.6 ps, both | 123.0 ps, both | 122.2 ps, both | 122.4 ps, both |
@@ -79,7 +79,7 @@ Rows marked "extracted" come from transistor netlists of the blocks with the DCO
 | `logic_setup_slack`, `logic_hold_slack` (slow and fast Liberty, 5 % derate) | routed logic | at least 0 ns | 0.408, 0.097 ns |  |  |  |  |
 | `logic_route`, `route_violations` | routed logic | 0 | 0 |  |  |  |  |
 
-In the loop rows, "262b29d" is `signoff sim signoff/hohlok.toml loop --corner ss_1p14v_125c` on that commit, and "replay" is the same analysis and model comparison run by hand at 262b29d on the ten-cycle waveforms of the clean-clone CI run of 02a2739 (the circuits have not changed since), with that run's fitted parameters and the code latency of the fit at the corner, since those waveforms hold no drive nodes of the bank.
+In the loop rows, the model's 100-cycle count stands beside each hold figure, which is 0 where that gear's ten transistor cycles fail a check; every check on transistors passed at the three corners, and the agreement with the model decided each 0.
 
 The loop rows use the specification's two-run form, because a 100-cycle closed transistor run costs 65 to 80 CPU minutes a corner. The `loop` bench fits the model at the corner (its chain, bias and detector runs beside the open-loop run, once the DCO points are done), runs ten reference cycles on transistors in each gear, started in lock (the acquisition gear from a 48 ps phase step, the tracking gear with no kick from 6 ps early), and then runs the model from the 48 ps start for 100 cycles in each gear. One short open-loop run of the same deck, with the codes that the fit puts at 4.0 GHz loaded 30 ns before its window, gives the oscillator's frequency at those codes, and the ten-cycle runs take a reference of 32 periods of the frequency half-way between the proportional varactor's states (`reference_mhz`, at most 0.25 % from 125 MHz; `preset_offset_mhz` is how far the fit's codes left the oscillator from 4.0 GHz on this deck). The loop then starts in lock at those codes, with no residual of the fine code's quantisation, and a second open-loop run follows only where the fit misses by more than 10 MHz or puts the fine code more than 40 codes from 64.
 
@@ -133,7 +133,7 @@ The latches' tails run below saturation at every corner, because the data pairs'
 
 The select flops launch on the rising edge of a full-swing `clk4`, made from `c4` by a differential stage and two inverters, and each select bit enters CML through a latch clocked by `clk4` itself, open while `clk4` is low, ahead of the first retiming latches. Hold across the CMOS-to-CML boundary is the flops' clock-to-q on that same clock (at least 140 ps, at ff_1p26v_m40c), and the entry latches open at least 190 ps after the select settles. Every tail takes its bias from a replica of half a latch whose amplifier sets a unit swing of a third of vdd (0.369 to 0.427 V over the corners, where the earlier VGS/R reference gave 0.372 to 0.509 V). The post-divider's deck also switches back to back, 4.0, 2.0, 1.0 and 4.0 GHz with the changes 0.9 ns apart, and requests 2.0 GHz for 1.0, 0.8, 1.2 and 0.9 ns: the shortest pulse taken and the longest dropped are in the table, and a select value must stand for 1.0 ns to be taken at every corner. A shorter one is dropped cleanly, never cut into the output.
 
-CI time held to two cores: the clean-clone run of c54604d held to two cores (`taskset -c 0,1`, the other six cores kept to other work) took 164.6 minutes, 280.3 CPU minutes of user time, against the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The tests took 104 s, `signoff/dco_core.toml` 41 s, and `signoff/hohlok.toml` its spec stage 156.5 minutes and its faults stage 5.6. The spec stage runs two benches at a time. Its CPU, sampled from each run's processes, went to the loop bench (113.7 minutes, 42 %; 36.2, 37.8 and 39.7 at tt, ss and ff, of which each ten-cycle run about 12 to 15), the model bench (63.2 minutes, 24 %), the banks bench's 24 mismatch runs (46.8, 17 %), the post-divider's five corners (14.3, 5 %), the chain's five (13.7, 5 %), the flow (about 13, 5 %, from the run's user time less the sampled benches) and the pushing, retiming, logic and prop benches (7.1 together). In time the banks bench ran from 0 to 26 minutes, the model bench from 26 to 72, the loop bench from 51 to 124, the pushing, post-divider, chain and retiming benches from 99 to 139 and the flow from 136 to 156. That run failed on the model bench at ss_1p14v_125c (the supply fit's second start, mended since) and on the flow, which its 20-minute time-out stopped; its time-out is now 40 minutes. Earlier attempts kept every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit), and the clean-clone run of 08ce8c3 had taken 127.5 minutes held to two cores; the model's noisy run, the fit on the loop's own deck and the supply runs have added CPU since. What would bring the run within 100 minutes changes the loop deck, whose PSP devices in every analog block cost about 0.12 CPU minutes a nanosecond.
+CI time: the clean-clone run of d00f117 on six cores of this machine took 66.6 minutes (the tests 126 s, `signoff/dco_core.toml` 20 s, `signoff/hohlok.toml` 3840 s, its faults stage 117 s), and the one of 02a2739 on all eight 52.2 minutes. Held to two cores, the clean-clone run of c54604d (`taskset -c 0,1`, the other six cores kept to other work) took 164.6 minutes, 280.3 CPU minutes of user time, against the 100 minutes that this project holds for a 2-core machine (`ci_two_cores` in `signoff/pending`). The tests took 104 s, `signoff/dco_core.toml` 41 s, and `signoff/hohlok.toml` its spec stage 156.5 minutes and its faults stage 5.6. The spec stage runs two benches at a time. Its CPU, sampled from each run's processes, went to the loop bench (113.7 minutes, 42 %; 36.2, 37.8 and 39.7 at tt, ss and ff, of which each ten-cycle run about 12 to 15), the model bench (63.2 minutes, 24 %), the banks bench's 24 mismatch runs (46.8, 17 %), the post-divider's five corners (14.3, 5 %), the chain's five (13.7, 5 %), the flow (about 13, 5 %, from the run's user time less the sampled benches) and the pushing, retiming, logic and prop benches (7.1 together). In time the banks bench ran from 0 to 26 minutes, the model bench from 26 to 72, the loop bench from 51 to 124, the pushing, post-divider, chain and retiming benches from 99 to 139 and the flow from 136 to 156. That run failed on the model bench at ss_1p14v_125c (the supply fit's second start, mended since) and on the flow, which its 20-minute time-out stopped; its time-out is now 40 minutes. Earlier attempts kept every check (the design failures, CI time with the real bias and CI time on two cores with a shared fit), and the clean-clone run of 08ce8c3 had taken 127.5 minutes held to two cores; the model's noisy run, the fit on the loop's own deck and the supply runs have added CPU since. What would bring the run within 100 minutes changes the loop deck, whose PSP devices in every analog block cost about 0.12 CPU minutes a nanosecond.
 
 ### Supply step while locked
 
@@ -196,7 +196,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (46.9 minutes on 8 cores in the clean-clone run of 9a3bbf7) |
+| `make signoff` | the main job: draws and extracts the DCO core, then `signoff run` on `signoff/hohlok.toml` and `signoff/dco_core.toml`, every bench at its corners (52.2 minutes on 8 cores in the clean-clone run of 02a2739, 66.6 on six in that of d00f117) |
 | `make test` | the tests: measurement code, the logic's unit benches and reset test, the loop filter's testbench, the behavioural smoke loop and the bring-up code's scenarios (`make test-sw`) |
 
 Further targets: `make loop-ten` (the loop in its two-run form at `CORNER`, by hand on the schematic core), `make model` (the model bench at `CORNER`), `make logic` (the logic bench), `make loop` (the 100-cycle transistor loop in both gears, about an hour of CPU a gear), `make banks`, `make banks-sweep` (with `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make bench-BLOCK` (a block's own bench at `CORNER`), `make blocks`, `make crossings` (every block bench at the crossings of the ranges; `EXTRACTED=build/extracted/dco_core_merged.spice` for the drawn core), `make params` (regenerates `model/params/tt_1p20v_25c.txt`, the typical parameters of the logic bench and of the bring-up code's simulation, by the fit on the extracted core; the file records a hash of every source that the fit reads, and the logic bench fails when they have changed since), `make smoke`, `make plots`, `make layout` (the drawn core's GDS), `make extract` (its extracted and merged netlist), `make banks-extracted` (the banks bench on it), `make flow` (the routed logic), `make test-sw`, `make power` (power by block), `make supply-step` (a 30 mV supply step while locked on transistors at `CORNER`, `STEP_MV=-30` for a step down, about an hour of CPU), `make supply-shares` (each block's share of the supply sensitivity, 16 short runs) and `make release` (`signoff run --release` on both configurations, which fails while `signoff/pending` holds a row).
