@@ -8,7 +8,7 @@ Description
 
 The oscillator is a PMOS-only cross-coupled LC DCO whose tail source is replaced by a feed coil. Its tank is tuned by a 6-bit binary ``cap_cmim`` coarse bank switched by ``sg13_lv_nmos`` devices, a 7-bit binary MOS-varactor fine bank, and one proportional varactor. A capacitive-feedback buffer drives a CML divide-by-2 and a TSPC divide-by-16 to the 125 MHz feedback clock, and a second buffer drives the post-divider and the output driver.
 
-A sense-amplifier flip-flop compares the feedback edge with the buffered reference. Its decision is retimed on the falling reference edge and drives the proportional varactor directly, and the logic integrates it into the fine code. After enable, the sequencer flushes the dividers, a binary band search by frequency count sets the coarse code over windows doubling from 16 to 512 reference cycles, and the integral filter acquires in a fast gear and shifts without a phase kick into a tracking gear, whose integral step grows along a run of more than 9 equal decisions so that it follows a supply step. A lock detector reports lock and loss of lock. A watchdog clocked from the divided oscillator flags a lost reference within four reference periods and freezes the codes, and the loop relocks from the held codes when the reference returns.
+A sense-amplifier flip-flop compares the feedback edge with the buffered reference. Its decision is retimed on the falling reference edge and drives the proportional varactor directly, and the logic integrates it into the fine code. After enable, the sequencer flushes the dividers, a binary band search by frequency count sets the coarse code over windows doubling from 16 to 512 reference cycles, and the integral filter acquires in a fast gear and shifts without a phase kick into a tracking gear, whose integral step grows along a run of more than 9 equal decisions so that it follows a supply step. A lock detector reports lock and loss of lock. A temperature drift after lock that takes the fine code to either end of its range makes the sequencer step the coarse code and realign the divider, which sets ``lock_lost`` until the loop has reacquired. A watchdog clocked from the divided oscillator flags a lost reference within four reference periods of the first missing edge and freezes the codes, and the loop relocks from the held codes when the reference returns.
 
 ::
 
@@ -44,7 +44,7 @@ Operating conditions
    * - APB clock
      - 50 MHz or less (the logic is timed at 20 ns)
 
-The specification has five corners. tt_1p20v_25c (typical devices and passives, 1.20 V, 25 C), ss_1p14v_125c (slow devices, 1.14 V, 125 C) and ff_1p26v_m40c (fast devices, 1.26 V, -40 C) bound the oscillator's band, gain and noise and hold every row. ss_1p14v_m40c (slow devices, wcs passives, coil Q of 12, 1.14 V, -40 C) and ff_1p14v_125c (fast devices, bcs passives, coil Q of 10, 1.14 V, 125 C) are the crossings at low supply, where headroom and small swings limit the CMOS and CML blocks, and hold the rows of those blocks.
+The specification has five corners. tt_1p20v_25c (typical devices and passives, coil Q of 11, 1.20 V, 25 C), ss_1p14v_125c (slow devices, wcs passives, coil Q of 10, 1.14 V, 125 C) and ff_1p26v_m40c (fast devices, bcs passives, coil Q of 12, 1.26 V, -40 C) hold every row, and the oscillator's and the loop's rows are judged at these three alone. They do not bound the oscillator's band. Slow devices at -40 C put its top lower, at 4.114 GHz at ss_1p14v_m40c against 4.129 to 4.133 GHz at ss_1p14v_125c, and fast devices at 1.14 V and 125 C put its bottom higher, at 3.734 GHz at ff_1p14v_125c against 3.692 to 3.701 GHz at ff_1p26v_m40c (the README's crossings table, one sample a corner by hand on b32b9b7). Both stay inside the limits of ``band_high`` and ``band_low``. Slow devices at 1.26 V and -40 C are no corner, and no run of the project gives the band there. The oscillator's pushing, -7.5 MHz/V at ss_1p14v_125c in the run of d00f117, would put the top lower still. ss_1p14v_m40c (slow devices, wcs passives, coil Q of 12, 1.14 V, -40 C) and ff_1p14v_125c (fast devices, bcs passives, coil Q of 10, 1.14 V, 125 C) are the crossings at low supply, where headroom and small swings limit the CMOS and CML blocks, and hold the rows of those blocks.
 
 Ports
 -----
@@ -183,12 +183,12 @@ APB, 32-bit registers at byte offsets. Writes take effect on the APB clock and c
 Bring-up
 --------
 
-After reset, software writes CTRL with ``enable`` and ``start`` set and polls STATUS until ``locked`` or ``cal_fail`` is set. Lock takes about 12 us from the start. CODES then holds the band and fine codes. ``postdiv_sel`` can be changed at any time without a glitch at the output and without disturbing the loop. A select value is taken when it stands for at least 1.0 ns, and a shorter one may be dropped, never cut into the output (pulses of 0.8 ns were dropped at both slow corners). Writes to CTRL are at least two APB cycles apart, so software always meets this. During a reference loss STATUS shows ``ref_lost``, the codes stay frozen, and the loop relocks by itself when the reference returns. A reference that never arrives ends the sequence with ``cal_fail``. ``sw/hohlok_bringup.c`` implements these steps against a two-function register access layer.
+After reset, software writes CTRL with ``enable`` and ``start`` set and polls STATUS until ``locked`` or ``cal_fail`` is set. Lock takes about 12 us from the start. CODES then holds the band and fine codes. ``postdiv_sel`` can be changed at any time without disturbing the loop, and a change keeps every output phase at 112 ps or more. Its two bits pass into the output's clock domain through separate flip-flops, so a change between codes 1 and 2 (2.0 and 1.0 GHz) can pass through code 0 and put 4.0 GHz cycles on the output for one ``clk4`` cycle, which a block clocked from the output sees as 250 ps periods. Code 3 also gives 1.0 GHz, and a change between it and code 1 moves one bit only. The bring-up code writes code 2 for 1.0 GHz. A select value is taken when it stands for at least 1.0 ns, and a shorter one may be dropped, never cut into the output (pulses of 0.8 ns were dropped at both slow corners). Writes to CTRL are at least two APB cycles apart, so software always meets this. During a reference loss STATUS shows ``ref_lost``, the codes stay frozen, and the loop relocks by itself when the reference returns. A reference that never arrives ends the sequence with ``cal_fail``. ``sw/hohlok_bringup.c`` implements these steps against a two-function register access layer.
 
 Results
 -------
 
-Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 9a3bbf7, on 8 cores (``signoff run`` whole on both configurations). An empty cell is a corner at which the row is not judged: the loop's rows hold at the three corners that bound the oscillator, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the run of ``.ci/run`` on a clean clone of commit d00f117 on 2026-12-25, with an empty HOME, on six cores (``signoff run`` whole on both configurations), the run whose figures the README gives. That run ended in SIGNOFF PASS on the drawn core and SIGNOFF OPEN on the IP, with the items under "Not met" below open. An empty cell is a corner at which the row is not judged: the loop's and the oscillator's rows hold at the three corners that the specification gives them, and the CMOS and CML blocks' rows at all five. "Extracted" means the transistor netlists of the blocks with the DCO core extracted from its layout, "schematic" the blocks' netlists with estimated wire loads, and "model" the real-number model fitted at that corner to block runs of the same CI run. A range is the spread over the 8 mismatch samples of a corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      - 5.06 to 5.42
      -
      -
-   * - ``gate_stress``, peak gate-source voltage
+   * - ``gate_stress``, peak gate-source or gate-drain voltage of the thin-oxide devices on the tank (see below)
      - extracted
      - at most 1.65 V
      - 1.490 to 1.505
@@ -268,23 +268,23 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
    * - ``lock_time``, cold start, worst of 64 seeds
      - model
      - at most 15 us
-     - 12.334
-     - 12.276
-     - 12.347
+     - 12.264
+     - 12.369
+     - 12.393
      -
      -
-   * - ``search_residual``, frequency error after the band search
+   * - ``search_residual`` (project row), frequency error after the band search
      - model
      - at most 8 MHz
-     - 3.755
-     - 2.269
-     - 5.229
+     - 1.257
+     - 0.908
+     - 1.279
      -
      -
-   * - ``ref_loss_flag`` and ``ref_loss_freeze``
+   * - ``ref_loss_flag`` and ``ref_loss_freeze``, from the first missing edge
      - model at tt
      - at most 4 periods
-     - 3.896, 3.896
+     - 3.088, 3.088
      -
      -
      -
@@ -297,7 +297,7 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      - 123.0
      - 122.1
      - 122.2
-   * - ``divider_chain``, highest frequency divided by 32 from 0.4 V tank sines
+   * - ``divider_chain``, highest frequency divided by 32 from 0.4 V tank sines (at ss_1p14v_m40c also ``divider_chain_cold``)
      - schematic
      - at least 4.8 GHz
      - 5.6
@@ -305,20 +305,36 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      - 5.6
      - 5.0
      - 5.6
-   * - ``random_jitter``, 10 kHz to 40 MHz (estimate)
+   * - ``random_jitter``, 10 kHz to 40 MHz, the model's noisy run (estimate)
      - model, extracted core
      - at most 1.5 ps rms
-     - 0.430
-     - 0.475
-     - 0.424
+     - 1.050
+     - 1.011
+     - 1.075
      -
      -
    * - ``limit_cycle``, tracking gear, peak to peak
      - model
      - at most 5 ps
-     - 3.661
-     - 2.886
-     - 3.330
+     - 3.584
+     - 2.637
+     - 3.772
+     -
+     -
+   * - ``supply_step_lock`` and ``supply_step_cal_fail`` (project rows), 30 mV supply steps that lose lock or set ``cal_fail``
+     - model
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+     -
+   * - ``supply_step_recovery`` (project row), cycles until the feedback edge stays within 10 ps
+     - model
+     - at most 64 cycles
+     - 25
+     - 39
+     - 35
      -
      -
    * - ``power``, output at 4.0 GHz
@@ -329,31 +345,31 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      -
      -
      -
-   * - ``lock_transistors_typical`` and ``lock_transistors``, cycles held within 10 ps (two-run form)
+   * - ``lock_transistors_typical`` and ``lock_transistors``, acquisition gear, cycles held within 10 ps (two-run form; the model's 100-cycle count in parentheses)
      - model run, transistor check
      - at least 32
-     - 66
-     - 89
-     - 63
+     - 0, not met (80)
+     - 0, not met (80)
+     - 0, not met (66)
      -
      -
-   * - ``lock_tracking``, the same in the tracking gear
+   * - ``lock_tracking`` (project row), the same in the tracking gear
      - model run, transistor check
      - at least 32
-     - 76
-     - 73
-     - 71
+     - 55
+     - 0, not met (58)
+     - 0, not met (49)
      -
      -
    * - ``settling_agreement``, time to correct half of a 48 ps step
      - model and extracted
      - at most 20 %
+     - 1.4
      - 5.6
-     - 6.2
-     - 4.1
+     - 3.6
      -
      -
-   * - ``retime_edge``, decision to proportional varactor
+   * - ``retime_edge`` (project row), falling edge of the buffered reference (``ref_buffer``'s output) to ``prop`` at half of ``vvar``
      - schematic
      - at most 1000 ps
      - 351.0
@@ -361,7 +377,7 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      - 258.3
      - 499.8
      - 303.1
-   * - ``logic_bench``, failed cases of 509
+   * - ``logic_bench``, failed cases
      - model at tt
      - 0
      - 0
@@ -380,7 +396,7 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
    * - ``logic_setup_slack`` and ``logic_hold_slack``, slow and fast Liberty, 5 % derate
      - routed logic
      - at least 0 ns
-     - 0.756, 0.096 ns
+     - 0.408, 0.097 ns
      -
      -
      -
@@ -396,9 +412,9 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
    * - ``dco_phase_noise`` at 1 MHz (stretch, estimate)
      - extracted
      - at most -112 dBc/Hz
-     - -114.75
-     - -116.44
-     - -111.75
+     - -115.06
+     - -116.52
+     - -111.71, not met
      -
      -
    * - ``dco_power`` (stretch)
@@ -418,14 +434,16 @@ Every figure below comes from the run of ``.ci/run`` on a clean clone of commit 
      -
      -
 
-The loop rows use the specification's two-run form. At each corner the model, fitted in the same run, settles from a 48 ps phase step for 100 reference cycles in each gear, and ten reference cycles on transistors alone, started near lock, must show one feedback edge and 32 oscillator cycles a period, decisions of the right sign, and a correction toward the balance point. In this run every ten-cycle run had no count or sign error.
+``gate_stress`` judges gate voltages alone, against the specification's 1.65 V. The kit's lv MOS models flag 1.6 V between any two terminals (their safe-operating limits on gate-source, gate-drain, gate-bulk, drain-source, drain-bulk and source-bulk voltage are all 1.6 V, and the header of their parameter file gives 1.5 V as the maximum drain-source voltage). The pair's drains are tank nodes, which the grounded centre tap lets swing below ground, and its sources and bulks sit on ``cs``, so its drain-to-source voltage, which is also its drain-to-bulk voltage, peaks above 1.6 V at tt_1p20v_25c and at ff_1p26v_m40c. The limiters' bulks are on ``cs`` too and see the same drain-to-bulk voltage. The highest ``gate_stress`` samples at ff_1p26v_m40c also lie above 1.6 V. No row judges these peaks, and no run of the project gives their figures.
+
+The loop rows use the specification's two-run form. At each corner the model, fitted in the same run, settles from a 48 ps phase step for 100 reference cycles in each gear, and ten reference cycles on transistors, started at the codes of lock (the acquisition gear from a 48 ps phase step, the tracking gear from 6 ps early), are checked on their own. Each period must hold one feedback edge and 32 oscillator cycles, and each decision must have the right sign. The tank's frequency is judged from 1 to 4 ns after the next reference edge. At every reversal it must move by at least half the proportional step the way the new decision commands, and in the tracking gear it must also lie at least a quarter of that step on the commanded side of 32 times the reference. The model then runs the same ten cycles from the same start, and every cycle's move of the feedback edge must agree with the transistors' within 0.3 ps. A gear that fails any of these checks holds 0 cycles. In this run every transistor check passed at the three corners, and the agreement with the model decided each 0 (the README gives each gear's moves).
 
 Random jitter
 -------------
 
 ``random_jitter`` is judged on the model's noisy run at each of the three loop corners. The model runs in the tracking gear after lock with four noise sources, each with its own fixed seed. The oscillator carries its phase noise at 1 MHz from the jitter budget (impulse sensitivity and ``.noise`` along the cycle) as white-frequency period jitter, and each reference edge carries the reference's floor. The detector and the dividers carry their white edge jitter from ``.noise`` at the switching points of their paths, 0.09 and 0.25 ps at typical. The oscillator's edge, which is the feedback edge less the dividers' own noise, is taken against the reference's ideal grid over 131,072 tracking cycles. Its one-sided density (Welch, segments of 65,536 cycles, 1.9 kHz bins) is integrated from 10 kHz to 40 MHz, and the figure holds the limit cycle.
 
-The linear budget adds the detector's quantization noise, (pi/2 - 1) sigma^2 input-referred, with sigma solved as a fixed point, and gives the breakdown by source. At typical its terms are 0.64 ps from the quantization, 0.32 ps from the reference, 0.19 ps from the dividers, 0.07 ps from the detector and 0.03 ps from the oscillator. It comes out 1.33 to 1.43 times below the noisy run, whose error lies mostly between 10 and 30 MHz.
+The linear budget adds the detector's quantization noise, (pi/2 - 1) sigma^2 input-referred, with sigma solved as a fixed point, and gives the breakdown by source. It comes out 1.33 to 1.40 times below the noisy run, whose error lies mostly between 10 and 30 MHz. At typical its terms were 0.64 ps from the quantization, 0.32 ps from the reference, 0.19 ps from the dividers, 0.07 ps from the detector and 0.03 ps from the oscillator, 0.744 ps in all (the model bench's code by hand on ef86773, with the parameters and the budget's simulations of the CI run of 76b98f1).
 
 The reference is assumed to be a clean crystal with a white phase floor of -150 dBc/Hz at 125 MHz, counted up to half the reference rate, which puts 450 fs rms on each edge (sigma = sqrt(L f_ref) / (2 pi f_ref)). A higher floor, or a floor that stays white beyond 62.5 MHz and folds into the edges' jitter, raises the figure. The model bench also gives the noisy run at 5 dB either side of the assumed floor, with the same seeds.
 
@@ -439,30 +457,36 @@ The reference is assumed to be a clean crystal with a white phase floor of -150 
      - ``rj_linear_ps``, -150 dBc/Hz
      - noisy over linear
    * - tt_1p20v_25c
-     - 1.062
-     - 1.182
-     - 1.021
-     - 0.744
-     - 1.43
+     - 1.050
+     - 1.168
+     - 0.995
+     - 0.750
+     - 1.40
    * - ss_1p14v_125c
-     - 0.986
-     - 1.093
-     - 0.936
-     - 0.733
-     - 1.34
+     - 1.011
+     - 1.119
+     - 0.957
+     - 0.725
+     - 1.39
    * - ff_1p26v_m40c
-     - 1.082
-     - 1.229
-     - 1.017
-     - 0.812
+     - 1.075
+     - 1.197
+     - 0.997
+     - 0.808
      - 1.33
 
-The figures (ps rms) come from the model bench's code, run by hand on ef86773 with the parameters and the budget's simulations of the CI run of 76b98f1. Four other seeds at typical gave 1.060 to 1.068 ps. The noisy runs take 65 to 85 s of CPU a corner.
+The figures (ps rms) come from the model bench in the CI run of d00f117. On the parameters of the CI run of 76b98f1, four other seeds at typical gave 1.060 to 1.068 ps against 1.062 ps with the bench's seeds, and the noisy runs took 65 to 85 s of CPU a corner (by hand on ef86773).
 
 Not met
 -------
 
-Every binding row of the specification is met at its corners, ``core_wiring_inductance`` of the drawn core included (26.05 pH, estimated from the drawing, against at most 50 pH). The stretch row ``dco_phase_noise`` is missed at ff_1p26v_m40c (-111.75 dBc/Hz against -112). ``lock_transistors`` at ss_1p14v_125c is met in this run for the first time, because its acquisition run crossed the balance point late enough that no decision after the crossing was judged. CI held to two cores is not shown within the project's 100 minutes. Both open items stand in ``signoff/pending``.
+Every other row of the specification is met at its corners in the run of d00f117. The items below stand in ``signoff/pending``.
+
+- ``lock_transistors_typical`` is missed at tt_1p20v_25c, because in cycle 8 of the acquisition gear the model's move of the feedback edge differs from the transistors' by 0.60 ps against at most 0.3 ps.
+- ``lock_transistors`` is missed at all three loop corners, where the model's moves differ from the transistors' by 0.60, 0.56 and 0.40 ps at tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c.
+- ``lock_tracking`` is missed at ss_1p14v_125c and ff_1p26v_m40c, where the model's moves in the tracking gear differ by 1.41 and 1.47 ps, and met at tt_1p20v_25c with 55 cycles.
+- The stretch row ``dco_phase_noise`` is missed at ff_1p26v_m40c, at -111.71 dBc/Hz against at most -112 dBc/Hz.
+- CI held to two cores took 164.6 minutes on c54604d, against the project's 100 minutes for a 2-core machine.
 
 Power by block
 --------------

@@ -89,9 +89,9 @@ At ss_1p14v_125c on 262b29d every ten-cycle check on transistors passed, but the
 
 The 100-cycle transistor runs are the make target `make loop`. Their last results are from commit 4f1c0f4 with the earlier RF-mode varactors, recorded in the design failures: at typical the acquisition run held 61 cycles and the tracking run stopped in ngspice at 490.7 ns; they have not been run again on the present core.
 
-The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which bound the oscillator's band, gain and noise and hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`). That check judged the sign against zero skew. The bench now measures the threshold first, after an early and after a late decision, and places its leads and lags 1, 5 and 50 ps either side of the threshold measured after the decision that precedes each, since the loop balances at the threshold. By hand on 609cf37 with `scripts/ngrun.py` it found no wrong decision at the five locked corners, about thresholds from -4.125 to +2.125 ps (the rows of the sense amplifier in the table above). Every one of these thresholds lies at least 1 ps from zero skew, so the check about zero would have taken one decision at 1 ps as wrong at each corner. At typical with wcs and with bcs passives (`--corners-file benches/crossings.toml`) the runs on 609cf37 printed no wrong decision about a threshold of -1.625 ps and the other figures as at typical, but failed on their first measure, the mid-rail crossing of `fb` (see the design failures). With that search started at the falling edge, the run by hand on 80c9e05 at typical with wcs passives passed, with no wrong decision about -1.625 ps and `offset_fb_ps` of 0.085 ps, as at typical.
+The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c, which hold every row, and the two crossings at low supply, ss_1p14v_m40c (wcs passives, coil Q of 12) and ff_1p14v_125c (bcs passives, coil Q of 10), which hold the rows of the CMOS and CML blocks (`postdiv_min_phase`, `divider_chain`, `retime_edge`). The loop's rows keep the three corners, each with its reason in the configuration, because the loop bench is the longest. `make crossings EXTRACTED=build/extracted/dco_core_merged.spice` (`benches/crossings.py`, every block bench, the post-divider deck and the banks bench at the crossings of `benches/crossings.toml`, with the drawn core's extracted netlist in the banks and core benches) was run by hand on 04e05d4, the banks bench on b32b9b7 (the same `spice/` and the same deck but a comment), on the extracted core with the wiring estimate. The block benches were then still the ones with ideal bias sources, before they took `bias_rppd` and their real neighbours. Every check of the set was met except the sense amplifier's sign check: its offset is -4.5, -2.6 and -2.6 ps at ff_1p14v_125c and at typical with wcs and with bcs passives, so a 1 ps input gave one wrong decision there (the offset B4 names; the loop balances it, see `balance_ps`). That check judged the sign against zero skew. The bench now measures the threshold first, after an early and after a late decision, and places its leads and lags 1, 5 and 50 ps either side of the threshold measured after the decision that precedes each, since the loop balances at the threshold. By hand on 609cf37 with `scripts/ngrun.py` it found no wrong decision at the five locked corners, about thresholds from -4.125 to +2.125 ps (the rows of the sense amplifier in the table above). Every one of these thresholds lies at least 1 ps from zero skew, so the check about zero would have taken one decision at 1 ps as wrong at each corner. At typical with wcs and with bcs passives (`--corners-file benches/crossings.toml`) the runs on 609cf37 printed no wrong decision about a threshold of -1.625 ps and the other figures as at typical, but failed on their first measure, the mid-rail crossing of `fb` (see the design failures). With that search started at the falling edge, the run by hand on 80c9e05 at typical with wcs passives passed, with no wrong decision about -1.625 ps and `offset_fb_ps` of 0.085 ps, as at typical.
 
-| Figure | ss_1p14v_m40c (wcs, coil Q 10) | ff_1p14v_125c (bcs, coil Q 12) | tt, wcs passives | tt, bcs passives |
+| Figure | ss_1p14v_m40c (wcs), run at coil Q 10 | ff_1p14v_125c (bcs), run at coil Q 12 | tt, wcs passives | tt, bcs passives |
 |---|---|---|---|---|
 | band edges `f_low_ghz`, `f_high_ghz` (limits at most 3.90, at least 4.10) | 3.482, 4.114 | 3.734, 4.326 | 3.480, 4.114 | 3.730, 4.321 |
 | `overlap_pct` (at least 30) | 53.8 | 67.6 | 58.4 | 67.9 |
@@ -102,6 +102,8 @@ The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m4
 | post-divider `min_phase_ps` (at least 112) | 122.1 | 122.2 | 122.2 | 122.7 |
 | feedback divider `fmax_ghz` of `tspc_div16` | 4 | 7 | 6 | 6 |
 | sense amplifier offset, sign errors at 1 ps from zero skew | -0.4 ps, 0 | -4.5 ps, 1 | -2.6 ps, 1 | -2.6 ps, 1 |
+
+`benches/crossings.toml` runs the two crossings at coil Q of 10 and 12, the reverse of the specification's corners, which set 12 at ss_1p14v_m40c and 10 at ff_1p14v_125c. The oscillator's figures in the first two columns were therefore taken at the other end of the coil's range, while the post-divider, divider and detector figures do not depend on the coil. The crossings also show that the three loop corners do not bound the band: its top is lowest at ss_1p14v_m40c, as low as at typical devices with wcs passives, and its bottom highest at ff_1p14v_125c, both inside the limits of `band_high` and `band_low`.
 
 Phase noise is an estimate from simulated sensitivities and device noise (`model/jitter_budget.py`, its decks in `benches/noise_decks.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges. Random jitter (`random_jitter`) is taken from the model's noisy run in the tracking gear, with the oscillator's period jitter from that estimate, the reference's edge jitter from an assumed floor of -150 dBc/Hz, and the detector's and dividers' noise, each seeded; the oscillator edge's error against the ideal reference grid is integrated from 10 kHz to 40 MHz over 2^17 cycles. The linear budget, with the detector's quantization noise, is printed beside it as the breakdown by source, and the jitter at floors of -145 and -155 dBc/Hz is in the datasheet. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
