@@ -19,7 +19,7 @@ First review
      - With the pair's gates at the tank's 0 V and the sources at vdd, gm/ID is at most 2.7/V. Sized for 9 mW the loop gain at ss_1p14v_125c with coil Q of 10 is 0.6 to 0.8, so the oscillator does not start, and the gates see vdd plus the amplitude (1.76 V at ff) against the 1.65 V of ``gate_stress``.
      - high
      - The pair is cross-coupled through cap_cmim and its gates are biased from a PMOS replica near vdd - 0.7 V. Tank coil of 1.2 nH.
-     - Rows ``dco_startup`` (``banks.startup_gain``) and ``gate_stress`` (``banks.vgs_peak_v``) at every corner with 8 mismatch samples. Built. ``gate_stress`` judges gate voltages alone. The pair's drain-to-source and drain-to-bulk peaks exceed the 1.6 V that the kit's lv MOS models flag at tt_1p20v_25c and ff_1p26v_m40c, and no row judges them (the datasheet's results).
+     - Rows ``dco_startup`` (``banks.startup_gain``) and ``gate_stress`` (``banks.vgs_peak_v``) at tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m40c with 8 mismatch samples. Built. ``gate_stress`` judges gate voltages alone. The pair's drain-to-source and drain-to-bulk peaks exceed the 1.6 V that the kit's lv MOS models flag at tt_1p20v_25c and ff_1p26v_m40c, and no row judges them (the datasheet's results).
    * - R2
      - After the band search the feedback edge lies anywhere within 4 ns of the reference. A sign-only loop orbits for 1400 to 4000 cycles and cold start takes 21 to 35 us.
      - high

@@ -103,7 +103,7 @@ The specification's five corners are tt_1p20v_25c, ss_1p14v_125c and ff_1p26v_m4
 | feedback divider `fmax_ghz` of `tspc_div16` | 4 | 7 | 6 | 6 |
 | sense amplifier offset, sign errors at 1 ps from zero skew | -0.4 ps, 0 | -4.5 ps, 1 | -2.6 ps, 1 | -2.6 ps, 1 |
 
-`benches/crossings.toml` runs the two crossings at coil Q of 10 and 12, the reverse of the specification's corners, which set 12 at ss_1p14v_m40c and 10 at ff_1p14v_125c. The oscillator's figures in the first two columns were therefore taken at the other end of the coil's range, while the post-divider, divider and detector figures do not depend on the coil. The crossings also show that the three loop corners do not bound the band: its top is lowest at ss_1p14v_m40c, as low as at typical devices with wcs passives, and its bottom highest at ff_1p14v_125c, both inside the limits of `band_high` and `band_low`.
+`benches/crossings.toml` runs the two crossings at coil Q of 10 and 12, the reverse of the specification's corners, which set 12 at ss_1p14v_m40c and 10 at ff_1p14v_125c. The oscillator's figures in the first two columns were therefore taken at the other end of the coil's range, while the post-divider, divider and detector figures do not depend on the coil. The datasheet's operating conditions give what these figures mean for the band's edges.
 
 Phase noise is an estimate from simulated sensitivities and device noise (`model/jitter_budget.py`, its decks in `benches/noise_decks.py`): an impulse-sensitivity transient with 24 charge kicks and `.noise` at 24 bias points along the cycle, and `.noise` at the switching points of the reference and feedback edges. Random jitter (`random_jitter`) is taken from the model's noisy run in the tracking gear, with the oscillator's period jitter from that estimate, the reference's edge jitter from an assumed floor of -150 dBc/Hz, and the detector's and dividers' noise, each seeded; the oscillator edge's error against the ideal reference grid is integrated from 10 kHz to 40 MHz over 2^17 cycles. The linear budget, with the detector's quantization noise, is printed beside it as the breakdown by source, and the jitter at floors of -145 and -155 dBc/Hz is in the datasheet. `doc/phase_noise.png` shows phase noise by source at typical on the extracted core, from the parameters that the CI run of 74a693f fitted (`python3 model/jitter_budget.py --corner tt_1p20v_25c --params ... --extracted build/extracted/dco_core_merged.spice --plot doc/phase_noise.png`): -115.7 dBc/Hz at 1 MHz, where the pair gives 61 % of the noise, the bias 18 % and the limiters 13 %.
 
